@@ -1,0 +1,81 @@
+# ==============================================================================
+#  tap.py   well and substrate taps, tap rings
+# ==============================================================================
+
+from rhomemtile.description import Cell, DescriptionError, snap
+
+
+def _spread(kit, start, stop, size, space, margin):
+    """Centres of as many cuts of `size` as fit between start and stop."""
+    usable = stop - start - 2 * margin
+    if usable < size:
+        return []
+    pitch = size + space
+    count = int((usable - size) / pitch + 1e-9) + 1
+    span = (count - 1) * pitch
+    middle = (start + stop) / 2
+    return [snap(middle - span / 2 + i * pitch, kit.GRID) for i in range(count)]
+
+
+def tap_strip(kit, kind, length, net, rail=True, name="tap_strip"):
+    """A contacted tap strip along x from 0 to `length`, bottom edge at y = 0.
+
+    kind "n" is an n+ tap for an n-well, "p" a p+ tap for the substrate. With
+    `rail` the strip carries a metal 1 rail of its own net over its contacts.
+    """
+    rule = kit.RULES
+    if kind not in ("n", "p"):
+        raise DescriptionError(f"{name}: tap kind must be 'n' or 'p', not '{kind}'")
+    height = rule["tap.height"]
+    size = rule["licon.size"]
+    end = rule["tap.enclose.licon.end"]
+    if length < size + 2 * end:
+        raise DescriptionError(f"{name}: a tap of length {length} cannot hold a contact")
+
+    cell = Cell(name, kit)
+    cell.box("tap", 0, 0, length, height, net=net)
+    grow = rule["implant.enclose.diff"]
+    cell.box("nsdm" if kind == "n" else "psdm", -grow, -grow, length + grow, height + grow)
+
+    middle = height / 2
+    licons = _spread(kit, 0, length, size, rule["licon.space"], end)
+    for cx in licons:
+        cell.box("licon", cx - size / 2, middle - size / 2, cx + size / 2, middle + size / 2, net=net)
+    li_end = rule["li.enclose.licon.end"]
+    cell.box("li", licons[0] - size / 2 - li_end, middle - size / 2,
+             licons[-1] + size / 2 + li_end, middle + size / 2, net=net)
+
+    if rail:
+        mcon = rule["mcon.size"]
+        mcons = _spread(kit, licons[0] - size / 2, licons[-1] + size / 2, mcon,
+                        rule["mcon.space"], 0.0)
+        for cx in mcons:
+            cell.box("mcon", cx - mcon / 2, middle - mcon / 2, cx + mcon / 2, middle + mcon / 2, net=net)
+        half = mcon / 2 + rule["met1.enclose.mcon"]
+        cell.box("met1", 0, middle - half, length, middle + half, net=net)
+    cell.anchors["middle"] = (length / 2, middle)
+    return cell
+
+
+def tap_ring(kit, kind, box, net, name="tap_ring"):
+    """A closed ring of tap around `box` (x1, y1, x2, y2), clear of it by the diffusion spacing."""
+    rule = kit.RULES
+    height = rule["tap.height"]
+    gap = rule["diff.space"]
+    x1, y1, x2, y2 = box
+    left, right = x1 - gap - height, x2 + gap + height
+    bottom, top = y1 - gap - height, y2 + gap + height
+
+    ring = Cell(name, kit)
+    horizontal = tap_strip(kit, kind, right - left, net, rail=True, name=name)
+    ring.place(horizontal, left, bottom)
+    ring.place(horizontal, left, top - height)
+    side = top - bottom - 2 * height
+    vertical = tap_strip(kit, kind, side, net, rail=True, name=name)
+    for shape in vertical.shapes:
+        bx1, by1, bx2, by2 = shape.box
+        for x0 in (left, right - height):
+            ring.box(shape.layer, x0 + by1, bottom + height + bx1, x0 + by2, bottom + height + bx2, net=shape.net)
+    ring.anchors["outer"] = (left, bottom)
+    ring.anchors["outer_top"] = (right, top)
+    return ring

@@ -1,0 +1,139 @@
+# ==============================================================================
+#  gain_cell.py   hand sizing of the 2T and 4T gain cells
+# ==============================================================================
+
+from rhomemtile.kits import KITS, get_kit
+
+# ------------------------------------------------------------------------------
+#  SKY130 sizes, in um
+# ------------------------------------------------------------------------------
+
+# PW and PB share one diffusion stack, so they must be drawn at one size.
+SKY130_SIZES = {
+    "PW": {"w": 0.42, "l": 0.15},
+    "PB": {"w": 0.42, "l": 0.15},
+    "PF": {"w": 0.42, "l": 0.15},
+    "PR": {"w": 0.84, "l": 0.15},
+}
+
+# ------------------------------------------------------------------------------
+#  SKY130 measured constants
+# ------------------------------------------------------------------------------
+
+# Margin below the 1.8 V oxide limit assumed for VNEG in the write runs
+VNEG_MARGIN = 0.1
+
+# Source and drain extension past the gate, contacted (licon.11 + licon.1 + licon.5c)
+DIFFUSION_EXTENSION = 0.285
+
+# pfet_01v8, W 0.42 um, drain at 0.1 V, gate, source and well at VDD, 85 C.
+# From benches/characterise/pfet_leakage.cir at tt (1.20 V) and ff (1.32 V).
+OFF_CURRENT_TT_PA = {0.15: 275.3, 0.20: 30.89, 0.30: 2.034, 0.50: 0.3049}
+OFF_CURRENT_FF_PA = {0.15: 1826.0, 0.20: 129.9, 0.30: 5.225, 0.50: 0.3249}
+
+# One contacted p+ diffusion of W 0.42 um reverse biased to the well, 85 C.
+# The model gives the same figure at tt and ff. From pfet_leakage.cir.
+JUNCTION_LEAKAGE_PA = 0.2687
+
+# Gate capacitance at the '0' hold bias, 85 C, ff. From gain_cell_hold.cir.
+GATE_CAPACITANCE_PR_FF = 0.489
+GATE_CAPACITANCE_PF_FF = 0.224
+
+# Hold figures of the chosen sizes at 85 C, per corner.
+#   vdd      supply of the corner, V
+#   zero     written '0' after WWL returns to VDD, worse of 2T and 4T, V
+#            (benches/characterise/gain_cell_write.cir, 10 ns write)
+#   c_2t     SN capacitance, smaller of the values at zero and VDD/2, fF
+#   c_4t     the same for the 4T cell, fF
+#   i_2t     leakage into a held '0', larger of the values at zero and VDD/2, pA
+#   i_4t     the same for the 4T cell, pA
+#            (benches/characterise/gain_cell_hold.cir, WBL at VDD)
+SKY130_HOLD = {
+    #        vdd    zero    c_2t    c_4t    i_2t     i_4t
+    "tt": (1.20, 0.1274, 0.6988, 0.8912, 269.0,  0.2692),
+    "ss": (1.08, 0.1043, 0.7020, 0.8993, 34.33,  0.2687),
+    "ff": (1.32, 0.1512, 0.6997, 0.8846, 1737.0, 0.2700),
+    "sf": (1.20, 0.2570, 0.7353, 0.9484, 10.01,  0.2686),
+    "fs": (1.20, 0.1108, 0.6750, 0.8500, 3283.0, 0.2714),
+}
+
+CORNERS = tuple(SKY130_HOLD)
+
+# ------------------------------------------------------------------------------
+#  Equations
+# ------------------------------------------------------------------------------
+
+
+def retention_estimate_ms(capacitance_ff, swing_v, leakage_pa):
+    """Time for a constant leakage to move the storage node by the swing."""
+    if leakage_pa <= 0:
+        raise ValueError("leakage must be positive")
+    return capacitance_ff * 1e-15 * swing_v / (leakage_pa * 1e-12) * 1e3
+
+
+def vneg(vdd, oxide_limit, margin=VNEG_MARGIN):
+    return vdd - (oxide_limit - margin)
+
+
+def on_grid(value, grid):
+    return abs(value / grid - round(value / grid)) < 1e-6
+
+
+# ------------------------------------------------------------------------------
+#  Kit lookup
+# ------------------------------------------------------------------------------
+
+
+def _check_kit(kit_name):
+    if kit_name == "sky130":
+        return get_kit(kit_name)
+    if kit_name in KITS:
+        raise ValueError(f"no gain-cell sizing for kit '{kit_name}' yet, only for sky130")
+    raise ValueError(f"unknown kit '{kit_name}': sizing exists for sky130 only")
+
+
+def size_cells(kit_name):
+    kit = _check_kit(kit_name)
+    sizes = {name: dict(size) for name, size in SKY130_SIZES.items()}
+
+    for name, size in sizes.items():
+        if size["w"] < kit.W_MIN or size["l"] < kit.L_MIN:
+            raise ValueError(f"{name} is below the {kit.TITLE} minimum device size")
+        if not (on_grid(size["w"], kit.GRID) and on_grid(size["l"], kit.GRID)):
+            raise ValueError(f"{name} is off the {kit.GRID} um grid")
+    return sizes
+
+
+def cell_figures(kit_name, corner="ff"):
+    """SN capacitance, leakage and C dV / I retention at 85 C for one corner.
+
+    The swing runs from the written '0' to VDD/2, because the '1' settles
+    above mid-supply and the '0' decides the crossing.
+    """
+    kit = _check_kit(kit_name)
+    if corner not in SKY130_HOLD:
+        raise ValueError(f"unknown corner '{corner}': the corners are {', '.join(CORNERS)}")
+    vdd, zero, c_2t, c_4t, i_2t, i_4t = SKY130_HOLD[corner]
+    swing = vdd / 2 - zero
+    t_2t = retention_estimate_ms(c_2t, swing, i_2t)
+    t_4t = retention_estimate_ms(c_4t, swing, i_4t)
+
+    return {
+        "corner":        corner,
+        "temp_c":        85,
+        "vdd_v":         vdd,
+        "vneg_v":        round(vneg(vdd, kit.OXIDE_LIMIT), 4),
+        "v_zero_v":      zero,
+        "swing_v":       round(swing, 4),
+        "c_sn_2t_ff":    c_2t,
+        "c_sn_4t_ff":    c_4t,
+        "i_leak_2t_pa":  i_2t,
+        "i_leak_4t_pa":  i_4t,
+        "t_ret_2t_ms":   t_2t,
+        "t_ret_4t_ms":   t_4t,
+        "ratio_4t_2t":   t_4t / t_2t,
+    }
+
+
+def corner_figures(kit_name):
+    return [cell_figures(kit_name, corner) for corner in CORNERS]

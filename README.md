@@ -1,0 +1,47 @@
+# rhomemtile
+
+rhomemtile is a Python library of layout primitives and a gain-cell eDRAM array compiler built on it, for the open SKY130 and IHP SG13G2 PDKs. The storage element is the 4T all-PMOS gain cell with internal feedback. A 2T gain cell is drawn beside it as the reference for retention, and a 6T SRAM cell as the reference for area. Every cell is drawn by Python code on `klayout.db`, and the same description that draws the GDS writes the SPICE netlist.
+
+## 1 Commands
+
+The two commands below are the whole interface for a new checkout.
+
+| command     | what it does |
+|-------------|--------------|
+| `make`      | creates the virtual environment `.venv`, installs the package and its dependencies, and builds the GDS and netlists of every cell into `build/<kit>/` |
+| `make test` | runs the pytest suites, then `signoff run` on every kit's configuration, and fails on a FAIL or ERROR verdict |
+
+CI runs `.ci/run`, which installs what it needs, runs both commands and prints `signoff/pending`.
+
+## 2 Required tools
+
+The tools below must be on `PATH`. They come with the chip design machine and are not installed by the Makefile.
+
+| tool      | use |
+|-----------|-----|
+| `signoff` | sign-off: DRC, LVS, extraction, the specification and the lock of the limits |
+| `magic`, `netgen` | called by `signoff` for DRC, extraction and LVS |
+| `klayout` | called by `signoff` for the kit's DRC deck |
+| `ngspice` | benches and characterisation runs |
+
+The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2).
+
+## 3 Sign-off
+
+Sign-off is the installed `signoff` command, configured in `signoff/gc_<kit>.toml`. Each configuration includes the locked limits file of its name. Only a run whose last line is `SIGNOFF PASS` is signed off. A verdict of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the list of what is not met or not built yet.
+
+## 4 Layout of the repository
+
+The repository is arranged as shown in the table below.
+
+| path | contents |
+|------|----------|
+| `rhomemtile/kits/` | layers, design rules, devices and models of each kit |
+| `rhomemtile/description.py` | the cell description and its layout and netlist back ends |
+| `rhomemtile/primitives/` | MOS stack, taps and tap ring, via stack |
+| `rhomemtile/sizing/` | hand sizing of the bitcells |
+| `rhomemtile/cells/` | bitcells |
+| `benches/` | ngspice decks |
+| `signoff/` | configurations, the copied limits and the pending list |
+| `tests/` | pytest suites |
+| `docs/` | design notes and the review table |

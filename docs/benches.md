@@ -1,0 +1,99 @@
+# Bench Definitions
+
+## 1 Operating conditions
+
+Every bench is an ngspice deck with a title line, rendered per kit and run on the extracted cells, which prints its figures as `name = value`. Each run uses one thread and a fixed seed. Every limit inside a bench is a count of steps or iterations, and TSTEP and TMAX are set explicitly. Only the measured nodes are saved.
+
+The corners are listed in the table below.
+
+| corner | process | VDD    | temperature |
+|--------|---------|--------|-------------|
+| tt     | tt      | 1.20 V | 27 °C       |
+| ss     | ss      | 1.08 V | -40 °C      |
+| ff     | ff      | 1.32 V | 85 °C       |
+| sf     | sf      | 1.20 V | 85 °C       |
+| fs     | fs      | 1.20 V | -40 °C      |
+
+A row that asks for both temperatures runs each process at -40 °C and at 85 °C with the corner's supply.
+
+VNEG is a source in every bench and tracks the supply as VNEG = VDD - (oxide limit - margin). The margin is 0.1 V for now and will be set from the undershoot and bootstrap that the oxide rows record. The resulting levels are given in the table below.
+
+| VDD    | VNEG, SKY130 (limit 1.8 V) | VNEG, SG13G2 (limit 1.65 V) |
+|--------|----------------------------|-----------------------------|
+| 1.08 V | -0.62 V                    | -0.47 V                     |
+| 1.20 V | -0.50 V                    | -0.35 V                     |
+| 1.32 V | -0.38 V                    | -0.23 V                     |
+
+## 2 Writing data
+
+Every bench writes its data through the write path, with the bench's VNEG and the write pulse below, and never by initial conditions. The write pulse is the time that the wwl_driver input is held asserted, measured between its VDD/2 crossings.
+
+| parameter         | value | status                                      |
+|-------------------|-------|---------------------------------------------|
+| write pulse width | 2 ns  | provisional, equal to the write_delay limit |
+
+The width is set again from the worst t_write_ns that the write bench measures, plus margin, and it must never exceed the write_delay limit. The retention, read, calibration and pattern benches all use this one width. The 1 us pulse of the write bench is a reference for the settled level and is used for no data.
+
+Hold is WWL at VDD, RWL and RBL at ground, and WBL at the level opposite the stored bit.
+
+## 3 Retention bench
+
+Eight 4T cells and eight 2T cells are written, four of each type '0' and four '1', and then held. The retention time is the earliest time at which the highest SN among the '0' cells of one type meets the lowest SN among its '1' cells, which is the estimate of the reference paper ("4T Gain-Cell with Internal-Feedback for Ultra-Low Retention Power at Scaled CMOS Nodes", Section II). The transient uses a TMAX near 5 us and stops at the crossing. A 4T run that reaches the 1 s bound prints the bound as a lower limit, and a 2T run that reaches it fails.
+
+| figure       | definition                                             |
+|--------------|--------------------------------------------------------|
+| t_ret_4t_ms  | retention time of the 4T cells                         |
+| t_ret_2t_ms  | retention time of the 2T cells in the same run         |
+| ratio_4t_2t  | t_ret_4t_ms over t_ret_2t_ms                           |
+
+## 4 Write bench
+
+The write bench drives the wwl_driver of one half row and watches the cell farthest from it. The delay runs from the driver input crossing VDD/2 to SN completing 90% of its swing towards the level that a 1 us pulse reaches. Both '0' over '1' and '1' over '0' are written, and the worse is printed. The bench also prints the largest gate voltage against any other terminal of any device over the transient.
+
+| figure      | definition                                                        |
+|-------------|-------------------------------------------------------------------|
+| t_write_ns  | worse of the two write delays                                     |
+| oxide_v     | largest gate-to-terminal voltage of any MOS device in the bench   |
+
+## 5 Read bench
+
+The read bench is a command bench. It reads SIGNOFF_CORNER and SIGNOFF_SEED and runs its deck with the trim code of that process corner and sample (Section 6). RBL is pre-discharged, and RWL is then raised. The read window is 10 ns from RWL crossing VDD/2, which is the read_delay limit. All reads are made on the row farthest from the sense inverter.
+
+The bench makes two reads in one run:
+
+1. Aged '0'. Every cell of the column is written '0' and held 0.5 ms with WBL at VDD. The other 15 cells of the column are then written '0' again, and the aged cell is read. The delay runs from RWL crossing VDD/2 to the sense output crossing VDD/2.
+2. Aged '1'. Every cell of the column is written '1' and held 0.5 ms with WBL at ground, and the cell is read with the same code. The sense output must not cross VDD/2 inside the read window.
+
+The rewrite in the first read is made because unselected cells holding a fresh '0' clamp RBL lower than aged ones, and that is the state met by the last row of a refresh pass. If the aged '1' flips inside the window, t_read_ns is printed as the bound of the read transient (1 us), so read_delay fails. The bench prints oxide_v as the write bench does, together with the largest forward bias of any junction on RWL.
+
+| figure     | definition                                                                |
+|------------|---------------------------------------------------------------------------|
+| t_read_ns  | delay of the aged '0' read, or the 1 us bound if the aged '1' flips       |
+| oxide_v    | largest gate-to-terminal voltage of any MOS device in the bench           |
+
+## 6 Calibration
+
+The trim code of a part is found once for each process corner and mismatch sample, at 27 °C and 1.20 V, and that code is used in every read and pattern run of the part at either temperature and any supply. The array has no means of finding its code again in use, so the benches model a part that was trimmed once.
+
+The routine searches the 3-bit code from the most significant bit down, as an on-chip successive-approximation loop would. At each step it compares the read path's trip point, referred to SN, with the SN level at which the decayed '0' and '1' meet, and keeps or clears the bit. Before the search it measures the trip at codes 001, 010 and 100. If these steps are not in binary order within the stated tolerance, it reports a faulty trim and keeps the mid code (100), so the gain is exactly 1.00. Trip points come from short runs on the extracted read path.
+
+Sensed retention at a code is the earliest time at which the worst decayed '0' or '1' crosses the SN trip at that code.
+
+| figure  | definition                                                                        |
+|---------|-----------------------------------------------------------------------------------|
+| gain    | sensed retention at the calibrated code over sensed retention at code 100, at 85 °C |
+
+## 7 Pattern bench
+
+The pattern bench runs 32 cycles on gc_array_16x16 with a write and a read in each cycle, with the cycle time set from the measured delays. It writes every row, both halves and both data values, and at least one row has both halves written back to back and both read. At least 16 words are read back. Each read is strobed at a fixed time in its cycle and compared with the expected word, and a read that cannot be decided counts as an error.
+
+One cycle reads the same word that it writes. That read is not compared, and a later cycle reads the word and compares it with the written data.
+
+| figure         | definition                                                    |
+|----------------|---------------------------------------------------------------|
+| bit_errors     | bits that differ from the expected word, undecided bits included |
+| bits_compared  | bits compared, the same-word read excluded                    |
+
+## 8 Read and write of the same word
+
+The write and read ports can address the same word in one cycle. The write then completes, and the read returns unknown data, because a '0' written over a '1' charges RBL while a '1' written over a '0' finds RBL already charged. One word can therefore mix old and new bits. The behavioural Verilog model returns X on every bit of such a read.
