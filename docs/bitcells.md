@@ -1,0 +1,44 @@
+# Bitcells
+
+## 1 Design
+
+The 4T cell (gc4t_bitcell) holds its bit on SN, the gate of the read device PR. A write passes from WBL through PW to the buffer node BN and through PB to SN, with both gates on WWL. The feedback device PF ties BN towards ground while SN holds a '0' and is cut off while SN holds a '1'. The 2T reference cell (gc2t_bitcell) is PW and PR alone, with PW between WBL and SN. All devices are sky130_fd_pr__pfet_01v8 in one n-well tied to VDD.
+
+The devices of both cells are listed in the table below. The sizes come from the hand sizing in "Gain-Cell Sizing on SKY130".
+
+| device | drain | gate | source | W (um) | L (um) | cells   |
+|--------|-------|------|--------|--------|--------|---------|
+| PW     | BN    | WWL  | WBL    | 0.42   | 0.15   | 4T, 2T (drain on SN) |
+| PB     | SN    | WWL  | BN     | 0.42   | 0.15   | 4T      |
+| PF     | GND   | SN   | BN     | 0.42   | 0.15   | 4T      |
+| PR     | RWL   | SN   | RBL    | 0.84   | 0.15   | 4T, 2T  |
+
+## 2 Ports
+
+Every port is labelled on metal in the top cell. The ports are listed in the table below.
+
+| port | layer  | direction  | function |
+|------|--------|------------|----------|
+| WBL  | met2   | vertical   | write bit line |
+| RBL  | met2   | vertical   | read bit line |
+| WWL  | met1   | horizontal | write word line, VDD in hold and VNEG during a write |
+| RWL  | met1   | horizontal | read word line, ground in hold and VDD during a read |
+| VDD  | met1   | horizontal | supply and n-well bias, over the n-well tap |
+| GND  | met1   | horizontal | ground for PF (4T cell only) |
+
+## 3 Floorplan
+
+The cells are drawn by `rhomemtile/cells/bitcells.py` from the MOS stack, tap strip and via stack primitives. From the bottom edge, the 4T cell holds the GND rail, the PF stack, a poly channel that joins the SN gates of PF and PR and carries the RWL line, the PW and PB stack beside the PR stack, a poly channel that joins the two WWL gates under the WWL line, and the n-well tap under the VDD rail at the top edge. The 2T cell has the same rows without the GND rail and PF.
+
+Word lines and rails cross the cell on metal 1 from edge to edge, and the bit lines cross it on metal 2. The rails lie on the top and bottom edges, so rows tile by mirroring about a rail, and every diffusion and tap keeps half the diffusion spacing from the side edges, so cells abut in a row. The n-well extends past the top edge by the tap enclosure, and mirrored rows share it.
+
+## 4 Figures
+
+The figures below come from `signoff run signoff/gc_sky130.toml` on the cells built by `make`. The area is signoff's bounding box of the drawn layout, the n-well overhang included, and the pitch is the tiling step.
+
+| cell         | pitch (um)      | area (um²) | wiring capacitance (fF) |
+|--------------|-----------------|------------|-------------------------|
+| gc4t_bitcell | 2.330 x 3.295   | 8.41       | 4.09                    |
+| gc2t_bitcell | 1.900 x 2.670   | 5.67       | 2.80                    |
+
+Both cells pass signoff's drc, lvs and pex checks on their own. A 2 x 3 tile of each cell, with rows mirrored about both rails, was also run through Magic's full DRC while the cells were drawn and showed no errors. That tile run is not part of CI.
