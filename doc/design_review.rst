@@ -13,12 +13,12 @@ The planned benches of the gain-cell array are defined in "rhomemtile Architectu
 2.1 Aged '1' is never read
 --------------------------
 
-The read bench reads only a decayed '0', and calibration_gain is a ratio, so a '1' that decays below the trip before the levels meet passes every row. The read bench now also reads a '1' held 0.5 ms with WBL at ground, with the same trim code, and read_delay fails if the output flips inside the read window. At ff and 85 °C with RWL at VDD the aged '1' stays near 1.0 V and raises RBL by less than 65 mV in 10 ns. With RWL boosted by 0.3 V, one candidate of the read-path study, the same '1' charges RBL to 0.69 V to 0.97 V in 10 ns, so the case holds for the plan.
+The read bench reads only a decayed '0', and calibration_gain is a ratio, so a '1' that decays below the trip before the levels meet passes every row. The read bench now also reads a '1' held 0.5 ms with WBL at ground, with the same trim code, and read_delay fails if the output flips inside the read window. At ff and 85 °C with RWL at VDD the aged '1' stays near 1.0 V and raises RBL by less than 65 mV in 10 ns. With RWL boosted by 0.3 V, one candidate of the read-path study, the same '1' charges RBL to 0.70 V to 0.97 V in 10 ns, so the case holds for the plan.
 
 2.2 Aged neighbours hide the RBL clamp
 --------------------------------------
 
-Unselected cells holding a '0' conduct from RBL to their grounded RWL, and a fresh '0' clamps RBL lower than an aged one. A bench that ages the whole column therefore misses the last row of a refresh pass. The other 15 cells are now rewritten '0' after the hold and before the aged cell is read. On the extracted cell at ff and 85 °C the refreshed column settles 61 mV lower, and at the issue's example levels the read no longer reaches 0.66 V.
+Unselected cells holding a '0' conduct from RBL to their grounded RWL, and a fresh '0' clamps RBL lower than an aged one. A bench that ages the whole column therefore misses the last row of a refresh pass. The other 15 cells are now rewritten '0' after the hold and before the aged cell is read. On the extracted cell at ff and 85 °C the refreshed column settles 60 mV lower, and at the issue's example levels the read no longer reaches 0.66 V.
 
 2.3 Data written with a pulse nobody uses
 -----------------------------------------

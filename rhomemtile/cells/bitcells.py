@@ -4,7 +4,7 @@
 
 import math
 
-from rhomemtile.description import Cell, snap
+from rhomemtile.description import Cell, DescriptionError, snap
 from rhomemtile.primitives import mos_stack, tap_strip, via_stack
 
 
@@ -12,13 +12,19 @@ def _up(value, grid):
     return round(math.ceil(value / grid - 1e-6) * grid, 6)
 
 
+def edge_cut(kit):
+    """Least distance from a mirror edge to a contact cut, half the wider cut spacing."""
+    rule = kit.RULES
+    return max(rule["licon.space"], rule["mcon.space"]) / 2
+
+
 def gain_cell(kit, feedback=True, sizes=None):
     """The 4T cell with feedback, or with feedback=False the 2T reference cell.
 
-    Rows from the bottom: GND rail, PF, SN poly channel with the RWL line, PW/PB
-    beside PR, WWL poly channel with the WWL line, n-well tap under the VDD rail.
-    Word lines and rails run on metal 1 across the cell, bit lines on metal 2
-    through it, so rows tile by mirroring about the rails.
+    Rows from the bottom edge: a rail (GND in the 4T cell, RWL in the 2T cell),
+    PF with the SN poly contact beside it, a poly channel for the SN gates and
+    the RWL line, PW and PB beside PR, a poly channel for the WWL gates under
+    the WWL line, and the n-well tap under the VDD rail on the top edge.
     """
     rule = kit.RULES
     grid = kit.GRID
@@ -26,165 +32,183 @@ def gain_cell(kit, feedback=True, sizes=None):
         from rhomemtile.sizing import size_cells
         sizes = size_cells(kit.NAME)
     pw, pb, pf, pr = (sizes[key] for key in ("PW", "PB", "PF", "PR"))
-    name = "gc4t_bitcell" if feedback else "gc2t_bitcell"
-    cell = Cell(name, kit)
+    if feedback and pw != pb:
+        raise DescriptionError("PW and PB share one diffusion stack, so they need one size")
+    cell = Cell("gc4t_bitcell" if feedback else "gc2t_bitcell", kit)
 
     licon = rule["licon.size"]
-    diff_space = rule["diff.space"]
-    edge = diff_space / 2
+    half = licon / 2
+    li_space = rule["li.space"]
+    edge = rule["diff.space"] / 2
+    poly_edge = rule["poly.space"] / 2
     poly_cap = rule["poly.extend.gate"]
     pad_end = rule["poly.enclose.licon.end"]
     pad_side = rule["poly.enclose.licon"]
-    polylicon_to_pdiff = rule["polylicon.space.pdiff"]
-    npc_grow = rule["npc.enclose.polylicon"]
+    to_pdiff = rule["polylicon.space.pdiff"]
+    line = half + rule["met1.enclose.mcon"]
 
-    # devices
+    # ------------------------------------------------------------------------
+    #  Devices
+    # ------------------------------------------------------------------------
+
     if feedback:
         write = mos_stack(kit, "pmos", pw["w"], pw["l"], ["WWL", "WWL"], ["WBL", "BN", "SN"],
-                          ["PW", "PB"], "VDD", implant=False) if pw == pb else None
-        if write is None:
-            raise ValueError("the shared write stack needs PW and PB of one size")
+                          ["PW", "PB"], "VDD", implant=False)
         feed = mos_stack(kit, "pmos", pf["w"], pf["l"], ["SN"], ["BN", "GND"], ["PF"], "VDD",
                          implant=False)
     else:
         write = mos_stack(kit, "pmos", pw["w"], pw["l"], ["WWL"], ["WBL", "SN"], ["PW"], "VDD",
                           implant=False)
-        feed = None
     read = mos_stack(kit, "pmos", pr["w"], pr["l"], ["SN"], ["RBL", "RWL"], ["PR"], "VDD",
                      implant=False)
+    sn_node = 2 if feedback else 1
 
-    # vertical plan
-    rail = licon + 2 * rule["met1.enclose.mcon"]
-    # GND contact held back from the edge, clear of its mirror image
-    gnd_rail = _up(edge_cut(kit) + licon + rule["met1.enclose.mcon"], grid)
-    low_row = _up(gnd_rail + rule["li.space"], grid) if feedback else None
+    # ------------------------------------------------------------------------
+    #  Vertical plan
+    # ------------------------------------------------------------------------
+
+    # bottom rail, its contact held back from the edge so it clears its mirror image
+    rail_y = _up(edge_cut(kit) + half, grid)
+    rail_top = _up(rail_y + line, grid)
+
+    # lowest cut and poly clear of their mirror images, npc included
+    npc_edge = rule["npc.space"] / 2 + rule["npc.enclose.polylicon"]
+    lowest_licon = _up(max(edge_cut(kit), poly_edge + pad_end, npc_edge), grid)
+
     if feedback:
+        low_row = _up(max(rule["nwell.enclose.pdiff"], poly_edge + poly_cap), grid)
         low_top = low_row + pf["w"]
-        bar_bottom = low_top + rule["poly.space.diff"]
+        sn_y = snap(max(low_row + pf["w"] / 2, lowest_licon + half), grid)
+        bar_bottom = _up(max(low_top + rule["poly.space.diff"], sn_y + half + pad_end), grid)
+        bar_top = bar_bottom + rule["poly.width"]
+        upper_row = _up(bar_top + rule["poly.space"] + poly_cap, grid)
+        channel = snap((low_top + upper_row) / 2, grid)
     else:
-        bar_bottom = _up(edge + 0.2, grid)
-    bar_top = bar_bottom + rule["poly.width"]
-    upper_row = _up(bar_top + rule["poly.space"] + poly_cap, grid)
+        sn_y = _up(lowest_licon + half, grid)
+        upper_row = _up(sn_y + half + to_pdiff, grid)
+        channel = sn_y
     upper_top = upper_row + max(pw["w"], pr["w"])
-    wwl_licon = _up(upper_top + polylicon_to_pdiff, grid)
-    tap_bottom = _up(wwl_licon + licon + rule["polylicon.space.diff"], grid)
+    wwl_y = _up(upper_top + to_pdiff + half, grid)
+    tap_bottom = _up(wwl_y + half + rule["polylicon.space.diff"], grid)
     tap_height = rule["tap.height"]
     height = _up(tap_bottom + tap_height, grid)
+    vdd_y = tap_bottom + tap_height / 2
 
-    # horizontal plan
+    # ------------------------------------------------------------------------
+    #  Horizontal plan
+    # ------------------------------------------------------------------------
+
     x_write = _up(edge, grid)
-    write_length = write.anchors["end"][0]
-    x_read = _up(x_write + write_length + diff_space, grid)
-    read_length = read.anchors["end"][0]
-    width = _up(x_read + read_length + edge, grid)
+    x_read = _up(x_write + write.anchors["end"][0] + rule["diff.space"], grid)
+    width = _up(x_read + read.anchors["end"][0] + edge, grid)
+
+    def at(stack, x0, y0, key):
+        x, y = stack.anchors[key]
+        return x0 + x, y0 + y
 
     cell.place(write, x_write, upper_row)
     cell.place(read, x_read, upper_row)
+    read_gate = at(read, x_read, upper_row, "gate0")[0]
+    rwl_x = at(read, x_read, upper_row, "node1")[0]
+    sn_diff_x = at(write, x_write, upper_row, f"node{sn_node}")[0]
     if feedback:
-        # PF sits under PB with its BN contact under the BN contact of the write stack
-        x_feed = _up(x_write + write.anchors["node1"][0] - feed.anchors["node0"][0], grid)
+        # PF under PB, its BN contact under the BN contact of the write stack
+        bn_x = at(write, x_write, upper_row, "node1")[0]
+        x_feed = _up(bn_x - feed.anchors["node0"][0], grid)
         cell.place(feed, x_feed, low_row)
+        feed_gate = at(feed, x_feed, low_row, "gate0")[0]
+        gnd_x = at(feed, x_feed, low_row, "node1")[0]
+        sn_x = _up(x_feed + feed.anchors["end"][0] + to_pdiff + half, grid)
+    else:
+        # SN contact left of the RWL contact by one local interconnect space
+        sn_x = snap(rwl_x - licon - li_space, grid)
 
-    # wells, implant and tap
-    # The well reaches the rail edge so that mirrored rows share one well.
+    # ------------------------------------------------------------------------
+    #  Well, implant and tap
+    # ------------------------------------------------------------------------
+
+    # The well starts on the bottom edge so that mirrored rows share one well.
     grow = rule["nwell.enclose.pdiff"]
-    left, _, right, _ = cell.bbox(["diff", "tap"])
+    left, _, right, _ = cell.bbox(["diff"])
     cell.box("nwell", min(0, left - grow), 0, max(width, right + grow), height + grow)
-    implant = rule["implant.enclose.diff"]
-    cell.box("psdm", 0, 0 if feedback else bar_bottom - implant, width, tap_bottom - implant)
+    cell.box("psdm", 0, 0, width, tap_bottom - rule["implant.enclose.diff"])
     cell.place(tap_strip(kit, "n", width - 2 * edge, "VDD"), edge, tap_bottom)
-    cell.box("met1", 0, tap_bottom + tap_height / 2 - rail / 2, width, tap_bottom + tap_height / 2 + rail / 2, net="VDD")
+    cell.box("met1", 0, vdd_y - line, width, vdd_y + line, net="VDD")
+    cell.pin("VDD", "met1", 0, vdd_y - line, width, vdd_y + line)
 
-    # WWL poly bar over the write gates, contact between them
-    write_gates = [x_write + write.anchors[f"gate{i}"][0] for i in range(2 if feedback else 1)]
+    # ------------------------------------------------------------------------
+    #  WWL
+    # ------------------------------------------------------------------------
+
+    write_gates = [at(write, x_write, upper_row, f"gate{i}")[0] for i in range(2 if feedback else 1)]
     wwl_x = snap(sum(write_gates) / len(write_gates), grid)
-    pad_bottom = wwl_licon - pad_end
-    pad_top = wwl_licon + licon + pad_end
+    pad_left = min(min(write_gates) - pw["l"] / 2, wwl_x - half - pad_side)
+    pad_right = max(max(write_gates) + pw["l"] / 2, wwl_x + half + pad_side)
     for gx in write_gates:
-        cell.box("poly", gx - pw["l"] / 2, upper_row + pw["w"], gx + pw["l"] / 2, pad_bottom, net="WWL")
-    cell.box("poly", min(write_gates) - pw["l"] / 2, pad_bottom,
-             max(max(write_gates) + pw["l"] / 2, wwl_x + licon / 2 + pad_side), pad_top, net="WWL")
-    cell.box("poly", min(min(write_gates) - pw["l"] / 2, wwl_x - licon / 2 - pad_side), pad_bottom,
-             max(write_gates) + pw["l"] / 2, pad_top, net="WWL")
-    _poly_contact(cell, kit, wwl_x, wwl_licon + licon / 2, "WWL")
-
-    # WWL line over the contact
-    line = rail / 2
-    wwl_y = wwl_licon + licon / 2
-    cell.box("mcon", wwl_x - licon / 2, wwl_y - licon / 2, wwl_x + licon / 2, wwl_y + licon / 2, net="WWL")
+        cell.box("poly", gx - pw["l"] / 2, upper_row + pw["w"], gx + pw["l"] / 2, wwl_y, net="WWL")
+    cell.box("poly", pad_left, wwl_y - half - pad_end, pad_right, wwl_y + half + pad_end, net="WWL")
+    _poly_contact(cell, kit, wwl_x, wwl_y, "WWL")
+    _mcon(cell, wwl_x, wwl_y, half, "WWL")
     cell.box("met1", 0, wwl_y - line, width, wwl_y + line, net="WWL")
     cell.pin("WWL", "met1", 0, wwl_y - line, width, wwl_y + line)
 
-    # SN poly bar joining the storage gates, contact beside PF
-    read_gate = x_read + read.anchors["gate0"][0]
-    bar_left = read_gate - pr["l"] / 2
+    # ------------------------------------------------------------------------
+    #  SN gates and contact
+    # ------------------------------------------------------------------------
+
+    gate_bottom = upper_row - poly_cap
     if feedback:
-        feed_gate = x_feed + feed.anchors["gate0"][0]
-        bar_left = feed_gate - pf["l"] / 2
-        cell.box("poly", feed_gate - pf["l"] / 2, low_top, feed_gate + pf["l"] / 2, bar_bottom, net="SN")
-        feed_end = x_feed + feed.anchors["end"][0]
-        sn_x = _up(feed_end + polylicon_to_pdiff + licon / 2, grid)
-        sn_y = snap(low_row + pf["w"] / 2, grid)
+        cell.box("poly", feed_gate - pf["l"] / 2, low_top, feed_gate + pf["l"] / 2, bar_top, net="SN")
+        cell.box("poly", feed_gate - pf["l"] / 2, bar_bottom, read_gate + pr["l"] / 2, bar_top, net="SN")
+        cell.box("poly", read_gate - pr["l"] / 2, bar_bottom, read_gate + pr["l"] / 2, gate_bottom, net="SN")
+        cell.box("poly", sn_x - half - pad_side, sn_y - half - pad_end, sn_x + half + pad_side, bar_top, net="SN")
     else:
-        sn_x = snap((x_write + write_length + x_read) / 2 - 0.3, grid)
-        sn_y = None
-    cell.box("poly", read_gate - pr["l"] / 2, bar_bottom, read_gate + pr["l"] / 2, upper_row - poly_cap, net="SN")
+        cell.box("poly", read_gate - pr["l"] / 2, sn_y, read_gate + pr["l"] / 2, gate_bottom, net="SN")
+        cell.box("poly", sn_x - half - pad_side, sn_y - half - pad_end,
+                 max(sn_x + half + pad_side, read_gate + pr["l"] / 2), sn_y + half + pad_end, net="SN")
+    _poly_contact(cell, kit, sn_x, sn_y, "SN")
+
+    # storage diffusion down to the channel, across and down to the contact
+    sn_li_bottom = at(write, x_write, upper_row, f"li{sn_node}_bottom")[1]
+    cell.box("li", sn_diff_x - half, channel - half, sn_diff_x + half, sn_li_bottom, net="SN")
+    cell.box("li", min(sn_diff_x, sn_x) - half, channel - half, max(sn_diff_x, sn_x) + half, channel + half, net="SN")
+    cell.box("li", sn_x - half, sn_y - half, sn_x + half, channel + half, net="SN")
+
+    # ------------------------------------------------------------------------
+    #  RWL
+    # ------------------------------------------------------------------------
+
+    rwl_y = channel if feedback else rail_y
+    rwl_li_top = at(read, x_read, upper_row, "li1_bottom")[1]
+    cell.box("li", rwl_x - half, rwl_y - half, rwl_x + half, rwl_li_top, net="RWL")
+    _mcon(cell, rwl_x, rwl_y, half, "RWL")
+    low, high = (rwl_y - line, rwl_y + line) if feedback else (0, rail_top)
+    cell.box("met1", 0, low, width, high, net="RWL")
+    cell.pin("RWL", "met1", 0, low, width, high)
+
+    # ------------------------------------------------------------------------
+    #  Bit lines on metal 2
+    # ------------------------------------------------------------------------
+
+    for stack, x0, net in ((write, x_write, "WBL"), (read, x_read, "RBL")):
+        x, y = at(stack, x0, upper_row, "node0")
+        cell.place(via_stack(kit, "li", "met2", net, vertical=True), x, y)
+        side = half + rule["met2.enclose.via1"]
+        cell.box("met2", x - side, 0, x + side, height, net=net)
+        cell.pin(net, "met2", x - side, 0, x + side, height)
+
+    # ------------------------------------------------------------------------
+    #  BN and GND
+    # ------------------------------------------------------------------------
 
     if feedback:
-        cell.box("poly", bar_left, bar_bottom, read_gate + pr["l"] / 2, bar_top, net="SN")
-        cell.box("poly", sn_x - licon / 2 - pad_side, sn_y - licon / 2 - pad_end,
-                 sn_x + licon / 2 + pad_side, bar_top, net="SN")
-        _poly_contact(cell, kit, sn_x, sn_y, "SN")
-    else:
-        sn_y = snap((bar_bottom + bar_top) / 2, grid)
-        cell.box("poly", read_gate - pr["l"] / 2 - 0.4, sn_y - licon / 2 - pad_end,
-                 read_gate + pr["l"] / 2, sn_y + licon / 2 + pad_end, net="SN")
-        sn_x = snap(read_gate - pr["l"] / 2 - 0.4 + pad_side + licon / 2, grid)
-        _poly_contact(cell, kit, sn_x, sn_y, "SN")
-
-    # SN local interconnect from the storage diffusion to the poly contact
-    sn_node = "node2" if feedback else "node1"
-    sn_diff_x = x_write + write.anchors[sn_node][0]
-    sn_li_bottom = upper_row + write.anchors[f"li{sn_node[-1]}_bottom"][1]
-    run_bottom = bar_bottom + 0.1 if feedback else sn_y - licon / 2
-    run_top = run_bottom + rule["li.width"]
-    cell.box("li", sn_diff_x - licon / 2, run_bottom, sn_diff_x + licon / 2, sn_li_bottom, net="SN")
-    cell.box("li", min(sn_diff_x, sn_x) - licon / 2, run_bottom, max(sn_diff_x, sn_x) + licon / 2, run_top, net="SN")
-    cell.box("li", sn_x - licon / 2, min(sn_y - licon / 2, run_bottom), sn_x + licon / 2, run_top, net="SN")
-
-    # RWL line through the poly channel
-    rwl_x = x_read + read.anchors["node1"][0]
-    rwl_y = snap(bar_bottom + 0.1 + rule["li.width"] / 2, grid) if feedback else snap(upper_row - 0.5, grid)
-    cell.box("li", rwl_x - licon / 2, rwl_y - licon / 2, rwl_x + licon / 2,
-             upper_row + read.anchors["li1_bottom"][1], net="RWL")
-    cell.box("mcon", rwl_x - licon / 2, rwl_y - licon / 2, rwl_x + licon / 2, rwl_y + licon / 2, net="RWL")
-    cell.box("met1", 0, rwl_y - line, width, rwl_y + line, net="RWL")
-    cell.pin("RWL", "met1", 0, rwl_y - line, width, rwl_y + line)
-
-    # bit lines on metal 2
-    for stack, x0, node, net in ((write, x_write, "node0", "WBL"), (read, x_read, "node0", "RBL")):
-        bx, by = x0 + stack.anchors[node][0], upper_row + stack.anchors[node][1]
-        cell.place(via_stack(kit, "li", "met2", net, vertical=True), bx, by)
-        half = licon / 2 + rule["met2.enclose.via1"]
-        cell.box("met2", bx - half, 0, bx + half, height, net=net)
-        cell.pin(net, "met2", bx - half, 0, bx + half, height)
-
-    # BN and GND
-    if feedback:
-        bn_x = x_write + write.anchors["node1"][0]
-        cell.box("li", bn_x - licon / 2, low_row + feed.anchors["li0_bottom"][1], bn_x + licon / 2,
-                 upper_row + write.anchors["li1_top"][1], net="BN")
-        gnd_x = x_feed + feed.anchors["node1"][0]
-        gnd_y = gnd_rail - rule["met1.enclose.mcon"] - licon / 2
-        cell.box("li", gnd_x - licon / 2, gnd_y - licon / 2, gnd_x + licon / 2,
-                 low_row + feed.anchors["li1_top"][1], net="GND")
-        cell.box("mcon", gnd_x - licon / 2, gnd_y - licon / 2, gnd_x + licon / 2, gnd_y + licon / 2, net="GND")
-        cell.box("met1", 0, 0, width, gnd_rail, net="GND")
-        cell.pin("GND", "met1", 0, 0, width, gnd_rail)
-
-    # VDD rail over the tap
-    vdd_y = tap_bottom + tap_height / 2
-    cell.pin("VDD", "met1", 0, vdd_y - line, width, vdd_y + line)
+        cell.box("li", bn_x - half, at(feed, x_feed, low_row, "li0_bottom")[1],
+                 bn_x + half, at(write, x_write, upper_row, "li1_top")[1], net="BN")
+        cell.box("li", gnd_x - half, rail_y - half, gnd_x + half,
+                 at(feed, x_feed, low_row, "li1_top")[1], net="GND")
+        _mcon(cell, gnd_x, rail_y, half, "GND")
+        cell.box("met1", 0, 0, width, rail_top, net="GND")
+        cell.pin("GND", "met1", 0, 0, width, rail_top)
 
     cell.box("boundary", 0, 0, width, height)
     cell.ports = ["WBL", "WWL", "RBL", "RWL", "VDD"] + (["GND"] if feedback else [])
@@ -192,10 +216,8 @@ def gain_cell(kit, feedback=True, sizes=None):
     return cell
 
 
-def edge_cut(kit):
-    """Least distance from a rail edge to a contact cut, half the wider cut spacing."""
-    rule = kit.RULES
-    return max(rule["licon.space"], rule["mcon.space"]) / 2
+def _mcon(cell, x, y, half, net):
+    cell.box("mcon", x - half, y - half, x + half, y + half, net=net)
 
 
 def _poly_contact(cell, kit, x, y, net):

@@ -24,6 +24,9 @@ SIZE_CASE     = "lower"
 VDD_NOMINAL = 1.2
 OXIDE_LIMIT = 1.8
 
+# Room left under the oxide limit for WWL undershoot until the oxide rows measure it
+VNEG_MARGIN = 0.1
+
 W_MIN = 0.42
 L_MIN = 0.15
 
@@ -88,7 +91,6 @@ RULES = {
     "implant.enclose.diff":  0.125,  # psd.5a, nsd.5a
     "implant.width":         0.38,   # psd.1, nsd.1
     "implant.space":         0.38,   # psd.2, nsd.2
-    "implant.area":          0.255,  # psd.10a, nsd.10a
     # poly
     "poly.width":            0.15,   # poly.1a
     "poly.space":            0.21,   # poly.2
@@ -156,6 +158,6 @@ def device_sizes(w, l, fingers=1):
     return text + (f" nf={fingers}" if fingers > 1 else "")
 
 
-def vneg(vdd, margin=0.1):
+def vneg(vdd, margin=VNEG_MARGIN):
     """Underdrive rail that tracks the supply within the oxide limit."""
     return vdd - (OXIDE_LIMIT - margin)

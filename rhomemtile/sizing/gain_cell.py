@@ -20,9 +20,6 @@ SKY130_SIZES = {
 #  SKY130 measured constants
 # ------------------------------------------------------------------------------
 
-# Margin below the 1.8 V oxide limit assumed for VNEG in the write runs
-VNEG_MARGIN = 0.1
-
 # Source and drain extension past the gate, contacted (licon.11 + licon.1 + licon.5c)
 DIFFUSION_EXTENSION = 0.285
 
@@ -69,10 +66,6 @@ def retention_estimate_ms(capacitance_ff, swing_v, leakage_pa):
     if leakage_pa <= 0:
         raise ValueError("leakage must be positive")
     return capacitance_ff * 1e-15 * swing_v / (leakage_pa * 1e-12) * 1e3
-
-
-def vneg(vdd, oxide_limit, margin=VNEG_MARGIN):
-    return vdd - (oxide_limit - margin)
 
 
 def on_grid(value, grid):
@@ -122,7 +115,7 @@ def cell_figures(kit_name, corner="ff"):
         "corner":        corner,
         "temp_c":        85,
         "vdd_v":         vdd,
-        "vneg_v":        round(vneg(vdd, kit.OXIDE_LIMIT), 4),
+        "vneg_v":        round(kit.vneg(vdd), 4),
         "v_zero_v":      zero,
         "swing_v":       round(swing, 4),
         "c_sn_2t_ff":    c_2t,

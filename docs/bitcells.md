@@ -22,13 +22,13 @@ Every port is labelled on metal in the top cell. The ports are listed in the tab
 | WBL  | met2   | vertical   | write bit line |
 | RBL  | met2   | vertical   | read bit line |
 | WWL  | met1   | horizontal | write word line, VDD in hold and VNEG during a write |
-| RWL  | met1   | horizontal | read word line, ground in hold and VDD during a read |
+| RWL  | met1   | horizontal | read word line, ground in hold and VDD during a read (the bottom rail of the 2T cell) |
 | VDD  | met1   | horizontal | supply and n-well bias, over the n-well tap |
 | GND  | met1   | horizontal | ground for PF (4T cell only) |
 
 ## 3 Floorplan
 
-The cells are drawn by `rhomemtile/cells/bitcells.py` from the MOS stack, tap strip and via stack primitives. From the bottom edge, the 4T cell holds the GND rail, the PF stack, a poly channel that joins the SN gates of PF and PR and carries the RWL line, the PW and PB stack beside the PR stack, a poly channel that joins the two WWL gates under the WWL line, and the n-well tap under the VDD rail at the top edge. The 2T cell has the same rows without the GND rail and PF.
+The cells are drawn by `rhomemtile/cells/bitcells.py` from the MOS stack, tap strip and via stack primitives. From the bottom edge, the 4T cell holds the GND rail, the PF stack with the SN poly contact beside it, a poly channel that joins the SN gates of PF and PR and carries the RWL line, the PW and PB stack beside the PR stack, a poly channel that joins the two WWL gates under the WWL line, and the n-well tap under the VDD rail at the top edge. The 2T cell has no PF and no GND. Its bottom rail is RWL, and its SN poly contact sits under PR.
 
 Word lines and rails cross the cell on metal 1 from edge to edge, and the bit lines cross it on metal 2. The rails lie on the top and bottom edges, so rows tile by mirroring about a rail, and every diffusion and tap keeps half the diffusion spacing from the side edges, so cells abut in a row. The n-well extends past the top edge by the tap enclosure, and mirrored rows share it.
 
@@ -38,7 +38,7 @@ The figures below come from `signoff run signoff/gc_sky130.toml` on the cells bu
 
 | cell         | pitch (um)      | area (um²) | wiring capacitance (fF) |
 |--------------|-----------------|------------|-------------------------|
-| gc4t_bitcell | 2.330 x 3.295   | 8.41       | 4.09                    |
-| gc2t_bitcell | 1.900 x 2.670   | 5.67       | 2.80                    |
+| gc4t_bitcell | 2.330 x 3.065   | 7.85       | 3.99                    |
+| gc2t_bitcell | 1.900 x 2.485   | 5.30       | 2.71                    |
 
 Both cells pass signoff's drc, lvs and pex checks on their own. A 2 x 3 tile of each cell, with rows mirrored about both rails, was also run through Magic's full DRC while the cells were drawn and showed no errors. That tile run is not part of CI.

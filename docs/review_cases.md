@@ -23,17 +23,17 @@ The ss deck writes '0' over '1' with WBL at ground and reports SN at the end of 
 | SN of the '1' before the write             | 1.406 V   | 1.297 V   |
 | SN at the end of the 2 ns pulse            | 0.328 V   | 0.358 V   |
 | SN at the end of the 1 us pulse            | 0.040 V   | 0.069 V   |
-| SN in hold after the 2 ns pulse            | 0.429 V   | 0.448 V   |
+| SN in hold after the 2 ns pulse            | 0.429 V   | 0.447 V   |
 | SN in hold after the 1 us pulse            | 0.120 V   | 0.145 V   |
 | PR current, SN after the 2 ns pulse        | 14.2 nA   | 10.2 nA   |
 | PR current, SN after the 1 us pulse        | 3.02 uA   | 2.20 uA   |
-| write delay against the 1 us level (90%)   | 47.1 ns   | 64.1 ns   |
+| write delay against the 1 us level (90%)   | 47.1 ns   | 64.2 ns   |
 
 The two pulses leave SN about 0.3 V apart in hold, and the read current differs by a factor of about 215. SN keeps falling during the long pulse through subthreshold conduction of PW and PB, as the table below shows for the extracted cell.
 
 | time after WWL falls | 2 ns    | 5 ns    | 10 ns   | 20 ns   | 50 ns   | 100 ns  | 200 ns  | 500 ns  |
 |----------------------|---------|---------|---------|---------|---------|---------|---------|---------|
-| SN, extracted        | 0.358 V | 0.311 V | 0.278 V | 0.246 V | 0.203 V | 0.172 V | 0.140 V | 0.100 V |
+| SN, extracted        | 0.358 V | 0.311 V | 0.278 V | 0.246 V | 0.204 V | 0.172 V | 0.141 V | 0.100 V |
 
 Note that the present cell does not complete a write within 2 ns at ss and -40 °C by the 1 us reference, even from an ideal WWL. The rise of SN when WWL returns from VNEG to VDD (0.10 V to 0.15 V for a '0', and 0.26 V to 0.32 V above VDD for a '1') comes from coupling through PB.
 
@@ -44,13 +44,13 @@ The ff deck writes a '1' with WBL at VDD and a '0' with WBL at ground, each over
 | hold    | '1' schematic | '0' schematic | '1' extracted | '0' extracted |
 |---------|---------------|---------------|---------------|---------------|
 | 0       | 1.401 V       | 0.269 V       | 1.440 V       | 0.312 V       |
-| 0.1 ms  | 1.020 V       | 0.270 V       | 1.052 V       | 0.330 V       |
-| 0.2 ms  | 0.995 V       | 0.272 V       | 1.033 V       | 0.347 V       |
+| 0.1 ms  | 1.020 V       | 0.270 V       | 1.052 V       | 0.329 V       |
+| 0.2 ms  | 0.995 V       | 0.272 V       | 1.033 V       | 0.346 V       |
 | 0.3 ms  | 0.980 V       | 0.273 V       | 1.024 V       | 0.364 V       |
 | 0.4 ms  | 0.970 V       | 0.275 V       | 1.020 V       | 0.381 V       |
-| 0.5 ms  | 0.962 V       | 0.276 V       | 1.017 V       | 0.399 V       |
+| 0.5 ms  | 0.962 V       | 0.276 V       | 1.017 V       | 0.398 V       |
 | 0.75 ms | 0.949 V       | 0.280 V       | 1.014 V       | 0.441 V       |
-| 1 ms    | 0.939 V       | 0.283 V       | 1.013 V       | 0.484 V       |
+| 1 ms    | 0.939 V       | 0.283 V       | 1.013 V       | 0.483 V       |
 
 The levels do not meet within 1 ms in either netlist.
 
@@ -60,16 +60,16 @@ The column deck reads one selected cell whose SN starts at its stored level and 
 
 | column | selected        | unselected       | RWL        | RBL at 10 ns, schematic | delay, schematic | RBL at 10 ns, extracted | delay, extracted |
 |--------|-----------------|------------------|------------|-------------------------|------------------|-------------------------|------------------|
-| a      | aged '0'        | aged '0'         | VDD        | 0.769 V                 | 1.61 ns          | 0.844 V                 | 2.86 ns          |
-| b      | aged '0'        | fresh '0'        | VDD        | 0.764 V                 | 1.61 ns          | 0.783 V                 | 2.91 ns          |
+| a      | aged '0'        | aged '0'         | VDD        | 0.769 V                 | 1.61 ns          | 0.844 V                 | 2.79 ns          |
+| b      | aged '0'        | fresh '0'        | VDD        | 0.764 V                 | 1.61 ns          | 0.784 V                 | 2.84 ns          |
 | c      | aged '1'        | aged '1'         | VDD        | 0.063 V                 | none             | 0.028 V                 | none             |
 | d      | fresh '1'       | fresh '1'        | VDD        | 0.001 V                 | none             | 0.005 V                 | none             |
-| e      | 0.45 V          | 0.45 V           | VDD        | 0.843 V                 | 3.35 ns          | 0.862 V                 | 3.71 ns          |
-| f      | 0.45 V          | 0.10 V           | VDD        | 0.594 V                 | none             | 0.614 V                 | none             |
-| g      | aged '1'        | aged '1'         | VDD + 0.3 V | 0.972 V                | 5.15 ns          | 0.692 V                 | 9.26 ns          |
-| h      | fresh '1'       | fresh '1'        | VDD + 0.3 V | 0.144 V                | 37.9 ns          | 0.069 V                 | none             |
+| e      | 0.45 V          | 0.45 V           | VDD        | 0.843 V                 | 3.35 ns          | 0.863 V                 | 3.62 ns          |
+| f      | 0.45 V          | 0.10 V           | VDD        | 0.594 V                 | none             | 0.615 V                 | none             |
+| g      | aged '1'        | aged '1'         | VDD + 0.3 V | 0.972 V                | 5.15 ns          | 0.703 V                 | 9.02 ns          |
+| h      | fresh '1'       | fresh '1'        | VDD + 0.3 V | 0.144 V                | 37.9 ns          | 0.070 V                 | none             |
 
-Refreshed neighbours lower the RBL level by 5 mV on the schematic and 61 mV on the extracted cell, and by about 0.25 V at the example levels, where the read no longer reaches 0.66 V. With RWL at VDD the aged '1' leaves RBL below 65 mV, but a 0.3 V boost lets the aged '1' charge RBL to 0.69 V to 0.97 V within the window while the fresh '1' stays below 0.15 V. The RWL edge lifts the floating SN of a selected '0' by 0.36 V on the schematic and 0.27 V on the extracted cell (from 0.276 V to 0.632 V and from 0.399 V to 0.666 V at 10 ns).
+Refreshed neighbours lower the RBL level by 5 mV on the schematic and 60 mV on the extracted cell, and by about 0.25 V at the example levels, where the read no longer reaches 0.66 V. With RWL at VDD the aged '1' leaves RBL below 65 mV, but a 0.3 V boost lets the aged '1' charge RBL to 0.70 V to 0.97 V within the window while the fresh '1' stays below 0.15 V. The RWL edge lifts the floating SN of a selected '0' by 0.36 V on the schematic and 0.27 V on the extracted cell (from 0.276 V to 0.632 V and from 0.398 V to 0.663 V at 10 ns).
 
 ## 5 Cases 4 and 5
 
