@@ -102,6 +102,19 @@ def test_tap_ring_closes_around_box(sky130):
     assert not inside
 
 
+@pytest.mark.parametrize("layer", ["tap", "met1"])
+def test_tap_ring_is_one_closed_loop(sky130, layer):
+    import klayout.db as kdb
+    ring = tap_ring(sky130, "p", (0, 0, 3, 2), "GND")
+    region = kdb.Region()
+    for shape in ring.shapes:
+        if shape.layer == layer:
+            region.insert(kdb.Box(*(int(round(v * 1000)) for v in shape.box)))
+    merged = list(region.each_merged())
+    assert len(merged) == 1
+    assert merged[0].holes() == 1
+
+
 def test_via_stack_pads_meet_area(sky130):
     stack = via_stack(sky130, "li", "met2", "N")
     rules = sky130.RULES

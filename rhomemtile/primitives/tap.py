@@ -76,6 +76,12 @@ def tap_ring(kit, kind, box, net, name="tap_ring"):
         bx1, by1, bx2, by2 = shape.box
         for x0 in (left, right - height):
             ring.box(shape.layer, x0 + by1, bottom + height + bx1, x0 + by2, bottom + height + bx2, net=shape.net)
+
+    # side rails run on into the corners, so the ring carries one metal loop
+    half = rule["mcon.size"] / 2 + rule["met1.enclose.mcon"]
+    for x0 in (left, right - height):
+        middle = x0 + height / 2
+        ring.box("met1", middle - half, bottom + height / 2 - half, middle + half, top - height / 2 + half, net=net)
     ring.anchors["outer"] = (left, bottom)
     ring.anchors["outer_top"] = (right, top)
     return ring
