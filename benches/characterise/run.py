@@ -41,8 +41,11 @@ def ngspice(text):
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "deck.cir"
         deck.write_text(text)
-        return subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                              cwd=folder, timeout=120).stdout
+        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                                cwd=folder)
+        if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+            raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        return result.stdout
 
 
 def run(deck, process, params):

@@ -41,7 +41,8 @@ The repository is arranged as shown in the table below.
 | `rhomemtile/primitives/` | MOS stack, taps and tap ring, via stack |
 | `rhomemtile/sizing/` | hand sizing of the bitcells |
 | `rhomemtile/cells/` | bitcells |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks: characterisation runs and review runs |
 | `signoff/` | configurations, the copied limits and the pending list |
 | `tests/` | pytest suites |
-| `docs/` | design notes and the review table |
+| `docs/` | design notes, the bench definitions and the review table |
+| `doc/` | the design review of the bench definitions |
