@@ -76,7 +76,9 @@ METAL_STACK = ["li", "met1", "met2"]
 
 # ------------------------------------------------------------------------------
 #  Design rules used by the primitives, in um
-#  Cited from "SkyWater SKY130 PDK Design Rules", periphery rules.
+#  Named as in "SkyWater SKY130 PDK Design Rules", periphery rules. That
+#  document is not under PDK_ROOT, so each value was matched against the
+#  kit's Magic tech file and KLayout deck, which quote the rule names.
 # ------------------------------------------------------------------------------
 
 RULES = {
