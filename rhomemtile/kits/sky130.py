@@ -91,8 +91,8 @@ RULES = {
     "diff.space":            0.27,   # difftap.3
     "tap.height":            0.41,   # licon.7 on both sides of one licon
     "implant.enclose.diff":  0.125,  # psd.5a, nsd.5a
-    "implant.width":         0.38,   # psd.1, nsd.1
-    "implant.space":         0.38,   # psd.2, nsd.2
+    "implant.width":         0.38,   # psdm.2, nsdm.2
+    "implant.space":         0.38,   # psdm.1, nsdm.1
     # poly
     "poly.width":            0.15,   # poly.1a
     "poly.space":            0.21,   # poly.2
@@ -111,7 +111,7 @@ RULES = {
     "polylicon.space.pdiff": 0.235,  # licon.9 with psd.5a
     "licon.space.gate":      0.055,  # licon.11
     "polylicon.space.diff":  0.19,   # licon.14
-    "npc.enclose.polylicon": 0.1,    # licon.15
+    "npc.enclose.polylicon": 0.1,    # npc as Magic grows it round poly licon
     "npc.width":             0.27,   # npc.1
     "npc.space":             0.27,   # npc.2
     # local interconnect
