@@ -45,7 +45,8 @@ def gain_cell(kit, feedback=True, sizes=None):
     pad_end = rule["poly.enclose.licon.end"]
     pad_side = rule["poly.enclose.licon"]
     to_pdiff = rule["polylicon.space.pdiff"]
-    line = half + rule["met1.enclose.mcon"]
+    mcon = rule["mcon.size"] / 2
+    line = mcon + rule["met1.enclose.mcon"]
 
     # ------------------------------------------------------------------------
     #  Devices
@@ -68,7 +69,7 @@ def gain_cell(kit, feedback=True, sizes=None):
     # ------------------------------------------------------------------------
 
     # bottom rail, its contact held back from the edge so it clears its mirror image
-    rail_y = _up(edge_cut(kit) + half, grid)
+    rail_y = _up(edge_cut(kit) + mcon, grid)
     rail_top = _up(rail_y + line, grid)
 
     # lowest cut and poly clear of their mirror images, npc included
@@ -79,7 +80,7 @@ def gain_cell(kit, feedback=True, sizes=None):
         low_row = _up(max(rule["nwell.enclose.pdiff"], poly_edge + poly_cap), grid)
         low_top = low_row + pf["w"]
         sn_y = snap(max(low_row + pf["w"] / 2, lowest_licon + half), grid)
-        bar_bottom = _up(max(low_top + rule["poly.space.diff"], sn_y + half + pad_end), grid)
+        bar_bottom = _up(low_top + rule["poly.space.diff"], grid)
         bar_top = bar_bottom + rule["poly.width"]
         upper_row = _up(bar_top + rule["poly.space"] + poly_cap, grid)
         channel = snap((low_top + upper_row) / 2, grid)
@@ -148,7 +149,7 @@ def gain_cell(kit, feedback=True, sizes=None):
         cell.box("poly", gx - pw["l"] / 2, upper_row + pw["w"], gx + pw["l"] / 2, wwl_y, net="WWL")
     cell.box("poly", pad_left, wwl_y - half - pad_end, pad_right, wwl_y + half + pad_end, net="WWL")
     _poly_contact(cell, kit, wwl_x, wwl_y, "WWL")
-    _mcon(cell, wwl_x, wwl_y, half, "WWL")
+    _mcon(cell, wwl_x, wwl_y, mcon, "WWL")
     cell.box("met1", 0, wwl_y - line, width, wwl_y + line, net="WWL")
     cell.pin("WWL", "met1", 0, wwl_y - line, width, wwl_y + line)
 
@@ -181,7 +182,7 @@ def gain_cell(kit, feedback=True, sizes=None):
     rwl_y = channel if feedback else rail_y
     rwl_li_top = at(read, x_read, upper_row, "li1_bottom")[1]
     cell.box("li", rwl_x - half, rwl_y - half, rwl_x + half, rwl_li_top, net="RWL")
-    _mcon(cell, rwl_x, rwl_y, half, "RWL")
+    _mcon(cell, rwl_x, rwl_y, mcon, "RWL")
     low, high = (rwl_y - line, rwl_y + line) if feedback else (0, rail_top)
     cell.box("met1", 0, low, width, high, net="RWL")
     cell.pin("RWL", "met1", 0, low, width, high)
@@ -206,7 +207,7 @@ def gain_cell(kit, feedback=True, sizes=None):
                  bn_x + half, at(write, x_write, upper_row, "li1_top")[1], net="BN")
         cell.box("li", gnd_x - half, rail_y - half, gnd_x + half,
                  at(feed, x_feed, low_row, "li1_top")[1], net="GND")
-        _mcon(cell, gnd_x, rail_y, half, "GND")
+        _mcon(cell, gnd_x, rail_y, mcon, "GND")
         cell.box("met1", 0, 0, width, rail_top, net="GND")
         cell.pin("GND", "met1", 0, 0, width, rail_top)
 

@@ -19,7 +19,6 @@ NMOS = "sky130_fd_pr__nfet_01v8"
 
 # The kit's devices are subcircuits, so instances take an X prefix.
 DEVICE_PREFIX = "X"
-SIZE_CASE     = "lower"
 
 VDD_NOMINAL = 1.2
 OXIDE_LIMIT = 1.8
