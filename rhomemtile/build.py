@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+from rhomemtile.benches import retention_deck
 from rhomemtile.cells.bitcells import gc2t_bitcell, gc4t_bitcell
 from rhomemtile.description import netlist, write_gds
 from rhomemtile.kits import get_kit
@@ -14,16 +15,21 @@ CELLS = {
 }
 
 
-def build(kit_name, out="build", cells=None):
+def build(kit_name, out="build", cells=None, sizes=None):
     kit = get_kit(kit_name)
     root = Path(out) / kit.NAME
     (root / "gds").mkdir(parents=True, exist_ok=True)
     (root / "spice").mkdir(parents=True, exist_ok=True)
     written = []
     for name in cells or CELLS:
-        cell = CELLS[name](kit)
+        cell = CELLS[name](kit, sizes=sizes)
         write_gds(cell, root / "gds" / f"{name}.gds")
         text = f"* {name}, written by rhomemtile from its cell description\n" + netlist(cell)
         (root / "spice" / f"{name}.spice").write_text(text)
         written.append(cell)
+
+    # benches
+    (root / "benches").mkdir(exist_ok=True)
+    deck = retention_deck(kit, {"4t": gc4t_bitcell(kit, sizes), "2t": gc2t_bitcell(kit, sizes)})
+    (root / "benches" / "retention.cir").write_text(deck)
     return written

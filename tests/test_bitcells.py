@@ -85,3 +85,69 @@ def test_cell_edges_leave_half_spacings(bitcell, sky130):
     for shape in bitcell.shapes:
         if shape.layer in ("diff", "tap"):
             assert shape.box[0] >= half - 1e-9 and shape.box[2] <= width - half + 1e-9
+
+
+# ------------------------------------------------------------------------------
+#  Long PF
+# ------------------------------------------------------------------------------
+
+# Well and implants overhang the edges to merge with the neighbours' layers.
+OVERHANG = {
+    "nwell": "nwell.enclose.pdiff",
+    "nsdm":  "implant.enclose.diff",
+    "psdm":  "implant.enclose.diff",
+}
+
+
+@pytest.fixture(params=[0.155, 0.37, 0.5, 1.5, 4.0])
+def long_pf(request, sky130):
+    sizes = size_cells("sky130")
+    sizes["PF"] = {"w": 0.42, "l": request.param}
+    return request.param, gc4t_bitcell(sky130, sizes=sizes)
+
+
+def _apart(box, other):
+    dx = max(other[0] - box[2], box[0] - other[2], 0)
+    dy = max(other[1] - box[3], box[1] - other[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def test_long_pf_matches_netlist(long_pf):
+    length, cell = long_pf
+    check_devices_match_drawing(cell)
+    feed = _device(cell, "PF")
+    assert (feed.w, feed.l) == (0.42, length)
+    line = next(line for line in netlist(cell).splitlines() if line.startswith("XPF "))
+    assert f"w=0.420 l={length:.3f}" in line
+
+
+def test_long_pf_inside_the_boundary(long_pf, sky130):
+    _, cell = long_pf
+    x1, y1, x2, y2 = next(s.box for s in cell.shapes if s.layer == "boundary")
+    assert (x2 - x1, y2 - y1) == pytest.approx(cell.anchors["size"])
+    for shape in cell.shapes:
+        grow = sky130.RULES[OVERHANG[shape.layer]] if shape.layer in OVERHANG else 0.0
+        left, bottom, right, top = shape.box
+        assert left >= x1 - grow - 1e-9 and bottom >= y1 - grow - 1e-9, shape
+        assert right <= x2 + grow + 1e-9 and top <= y2 + grow + 1e-9, shape
+
+
+def test_long_pf_keeps_nets_apart(long_pf, sky130):
+    """A long PF brings the SN interconnect under the RWL contact."""
+    _, cell = long_pf
+    for layer in ("poly", "li"):
+        space = sky130.RULES[f"{layer}.space"]
+        shapes = [s for s in cell.shapes if s.layer == layer]
+        for i, shape in enumerate(shapes):
+            for other in shapes[i + 1:]:
+                if shape.net != other.net:
+                    assert _apart(shape.box, other.box) >= space - 1e-9, (shape, other)
+
+
+def test_long_pf_tap_cuts_keep_their_spacing(long_pf, sky130):
+    _, cell = long_pf
+    rule = sky130.RULES
+    for layer in ("licon", "mcon"):
+        cuts = sorted(s.box[0] for s in cell.shapes if s.layer == layer and s.net == "VDD")
+        gaps = [b - a - rule[f"{layer}.size"] for a, b in zip(cuts, cuts[1:])]
+        assert min(gaps) >= rule[f"{layer}.space"] - 1e-9

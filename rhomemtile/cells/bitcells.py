@@ -99,13 +99,33 @@ def gain_cell(kit, feedback=True, sizes=None):
     #  Horizontal plan
     # ------------------------------------------------------------------------
 
-    x_write = _up(edge, grid)
-    x_read = _up(x_write + write.anchors["end"][0] + rule["diff.space"], grid)
-    width = _up(x_read + read.anchors["end"][0] + edge, grid)
-
     def at(stack, x0, y0, key):
         x, y = stack.anchors[key]
         return x0 + x, y0 + y
+
+    x_write = _up(edge, grid)
+    x_read = _up(x_write + write.anchors["end"][0] + rule["diff.space"], grid)
+    if feedback:
+        # PF under PB, its BN contact under the BN contact of the write stack
+        bn_x = at(write, x_write, upper_row, "node1")[0]
+        x_feed = _up(bn_x - feed.anchors["node0"][0], grid)
+        sn_x = _up(x_feed + feed.anchors["end"][0] + to_pdiff + half, grid)
+
+        # A long PF carries the SN contact under the RWL contact, so the read
+        # stack moves right until the RWL interconnect clears the SN one.
+        x_read = max(x_read, _up(sn_x + licon + li_space - read.anchors["node1"][0], grid))
+
+    # width from the wider row
+    right = x_read + read.anchors["end"][0] + edge
+    if feedback:
+        npc_end = rule["npc.enclose.polylicon"] + rule["npc.space"] / 2
+        right = max(right, sn_x + half + max(pad_side + poly_edge, npc_end))
+
+    # The tap strip rounds each of its centred cuts to the grid, so an odd
+    # width brings two cuts too close; keep the width on twice the grid. The
+    # read stack stays on the right edge, where the well encloses the tap.
+    width = _up(right, 2 * grid)
+    x_read = snap(width - read.anchors["end"][0] - edge, grid)
 
     cell.place(write, x_write, upper_row)
     cell.place(read, x_read, upper_row)
@@ -113,13 +133,10 @@ def gain_cell(kit, feedback=True, sizes=None):
     rwl_x = at(read, x_read, upper_row, "node1")[0]
     sn_diff_x = at(write, x_write, upper_row, f"node{sn_node}")[0]
     if feedback:
-        # PF under PB, its BN contact under the BN contact of the write stack
-        bn_x = at(write, x_write, upper_row, "node1")[0]
-        x_feed = _up(bn_x - feed.anchors["node0"][0], grid)
         cell.place(feed, x_feed, low_row)
-        feed_gate = at(feed, x_feed, low_row, "gate0")[0]
+        feed_left, _, feed_right, _ = feed.bbox(["poly"])
+        feed_left, feed_right = x_feed + feed_left, x_feed + feed_right
         gnd_x = at(feed, x_feed, low_row, "node1")[0]
-        sn_x = _up(x_feed + feed.anchors["end"][0] + to_pdiff + half, grid)
     else:
         # SN contact left of the RWL contact by one local interconnect space
         sn_x = snap(rwl_x - licon - li_space, grid)
@@ -159,8 +176,8 @@ def gain_cell(kit, feedback=True, sizes=None):
 
     gate_bottom = upper_row - poly_cap
     if feedback:
-        cell.box("poly", feed_gate - pf["l"] / 2, low_top, feed_gate + pf["l"] / 2, bar_top, net="SN")
-        cell.box("poly", feed_gate - pf["l"] / 2, bar_bottom, read_gate + pr["l"] / 2, bar_top, net="SN")
+        cell.box("poly", feed_left, low_top, feed_right, bar_top, net="SN")
+        cell.box("poly", feed_left, bar_bottom, read_gate + pr["l"] / 2, bar_top, net="SN")
         cell.box("poly", read_gate - pr["l"] / 2, bar_bottom, read_gate + pr["l"] / 2, gate_bottom, net="SN")
         cell.box("poly", sn_x - half - pad_side, sn_y - half - pad_end, sn_x + half + pad_side, bar_top, net="SN")
     else:

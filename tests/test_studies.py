@@ -1,0 +1,101 @@
+# ==============================================================================
+#  test_studies.py   retention study and PF sweep scripts
+# ==============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from rhomemtile.kits import get_kit
+from rhomemtile.retention import RetentionError
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def script(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+study = script("retention_study")
+sweep = script("pf_sweep")
+
+CELLS = """\
+* The cells of bench retention
+.subckt gc2t_bitcell WBL WWL RBL RWL VDD
+Cw0 sn VDD 5e-16
+.ends gc2t_bitcell
+.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND
+X0 RWL sn RBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Cw0 GND sn 1e-16
+Cw1 RBL RWL 4e-16
+Cw2 sn VDD 2.5e-16
+.ends gc4t_bitcell
+"""
+
+
+# ------------------------------------------------------------------------------
+#  Wiring capacitance of SN
+# ------------------------------------------------------------------------------
+
+def test_wiring_capacitance_counts_sn_in_either_terminal(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS)
+    assert study.wiring_capacitance_ff(path, "gc4t_bitcell") == pytest.approx(0.35)
+    assert study.wiring_capacitance_ff(path, "gc2t_bitcell") == pytest.approx(0.5)
+
+
+def test_wiring_capacitance_of_a_missing_net_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS)
+    with pytest.raises(RetentionError):
+        study.wiring_capacitance_ff(path, "gc4t_bitcell", net="bn")
+    with pytest.raises(RetentionError):
+        study.wiring_capacitance_ff(path, "gc6t_bitcell")
+
+
+# ------------------------------------------------------------------------------
+#  Run folders
+# ------------------------------------------------------------------------------
+
+def test_runs_without_every_corner_fail(tmp_path):
+    with pytest.raises(RetentionError):
+        study.collect(tmp_path)
+
+
+def test_fine_run_needs_the_tran_and_bound_lines(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "cells.spice").write_text(CELLS)
+    (run / "run.sp").write_text("* deck\n.control\ntran 1e-11 1 0 5e-06\n.endc\n.end\n")
+
+    class Run:
+        folder = run
+
+    with pytest.raises(RetentionError):
+        study.fine_run(Run, tmp_path / "fine")
+
+
+# ------------------------------------------------------------------------------
+#  Length of largest retention loss
+# ------------------------------------------------------------------------------
+
+def point(length, t_ff, ratio_sf):
+    figures = {corner: {"t_ret_4t_ms": 4.0, "ratio_4t_2t": 100.0} for corner in sweep.CORNERS}
+    figures["ff"] = {"t_ret_4t_ms": t_ff, "ratio_4t_2t": 1000.0}
+    figures["sf"] = {"t_ret_4t_ms": 4.0, "ratio_4t_2t": ratio_sf}
+    return {"length": length, "width": 2.33, "height": 3.065, "figures": figures}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sweep_picks_the_largest_loss_in_either_order(reverse):
+    points = [point(0.15, 4.0, 30.0), point(1.0, 0.4, 20.0), point(4.0, 0.6, 25.0)]
+    if reverse:
+        points.reverse()
+    text, length = sweep.report(get_kit("sky130"), points, "test run")
+    assert length == 1.0
+    assert "cut by a factor of 10.00" in text
+    assert "| 1.00 | 2.330 x 3.065 | 0.400 | 0.400 (ff) | 1000.0 | 20.0 | sf |" in text

@@ -8,10 +8,12 @@ The two commands below are the whole interface for a new checkout.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | creates the virtual environment `.venv`, installs the package and its dependencies, and builds the GDS and netlists of every cell into `build/<kit>/` |
+| `make`      | creates the virtual environment `.venv`, installs the package and its dependencies, and builds the GDS and netlists of every cell and the rendered testbenches into `build/<kit>/` |
 | `make test` | runs the pytest suites, then `signoff run` on every kit's configuration, and fails on a FAIL or ERROR verdict |
 
 CI runs `.ci/run`, which installs what it needs, runs both commands and prints `signoff/pending`.
+
+Two studies are run by hand and not in CI. `make retention-study` runs the retention bench at every corner and over 40 mismatch samples and writes `docs/retention_sky130.md` with its plot. `make pf-sweep` sweeps the length of PF and writes `docs/pf_sweep_sky130.md`. The retention study installs matplotlib, the `study` extra of the package, for its plot.
 
 ## 2 Required tools
 
@@ -41,8 +43,10 @@ The repository is arranged as shown in the table below.
 | `rhomemtile/primitives/` | MOS stack, taps and tap ring, via stack |
 | `rhomemtile/sizing/` | hand sizing of the bitcells |
 | `rhomemtile/cells/` | bitcells |
-| `benches/` | ngspice decks: characterisation runs and review runs |
+| `rhomemtile/benches.py` | rendering of the testbench templates per kit |
+| `rhomemtile/retention.py` | retention analysis of the decay waveforms |
+| `benches/` | testbench templates, study scripts, characterisation runs and review runs |
 | `signoff/` | configurations, the copied limits and the pending list |
-| `tests/` | pytest suites |
+| `tests/` | pytest suites, and the deliberate test bugs of the fault entries in `tests/faults/` |
 | `docs/` | design notes, the bench definitions and the review table |
 | `doc/` | the design review of the bench definitions |

@@ -38,13 +38,17 @@ Hold is WWL at VDD, RWL and RBL at ground, and WBL at the level opposite the sto
 
 ## 3 Retention bench
 
-Eight 4T cells and eight 2T cells are written, four of each type '0' and four '1', and then held. The retention time is the earliest time at which the highest SN among the '0' cells of one type meets the lowest SN among its '1' cells, which is the estimate of the reference paper ("4T Gain-Cell with Internal-Feedback for Ultra-Low Retention Power at Scaled CMOS Nodes", Section II). The transient uses a TMAX near 5 us and stops at the crossing. A 4T run that reaches the 1 s bound prints the bound as a lower limit, and a 2T run that reaches it fails.
+Eight 4T cells and eight 2T cells are written, four of each type '0' and four '1', and then held. The retention time is the earliest time at which the highest SN among the '0' cells of one type meets the lowest SN among its '1' cells, which is the estimate of the reference paper ("4T Gain-Cell with Internal-Feedback for Ultra-Low Retention Power at Scaled CMOS Nodes", Section II). A 4T run that reaches the 1 s bound prints the bound as a lower limit, and a 2T run that reaches it fails.
+
+The template is `benches/retention.cir`, which `make` renders per kit into `build/<kit>/benches/retention.cir` with the kit's oxide limit and VNEG margin. Each cell is written twice through WWL, first with the opposite data and then with its data, and the hold starts when every WBL has moved to the level opposite its bit. The deck uses TSTEP 10 ps and TMAX 5 us, saves only the 16 storage nodes and a crossing marker, stops when both cell types have crossed, and bounds the transient at 210,000 steps, which is 1 s over TMAX plus 10,000 steps for the writes. It writes the storage nodes to `retention.dat`, and `python3 -m rhomemtile.retention` reads them and prints the figures below. A run that ends before the 1 s bound without a 4T crossing fails, because its lower limit is undecided.
 
 | figure       | definition                                             |
 |--------------|--------------------------------------------------------|
 | t_ret_4t_ms  | retention time of the 4T cells                         |
 | t_ret_2t_ms  | retention time of the 2T cells in the same run         |
 | ratio_4t_2t  | t_ret_4t_ms over t_ret_2t_ms                           |
+
+A run stops at its crossing after about 930 steps, in about 5 s on one core. A run to the 1 s bound takes 200,000 steps and 69 s, so the bench's `minutes` is 3. With TMAX 5 us the 2T crossing at the fast corners, about 1 us after hold start, lies up to 9% from the crossing found with TMAX 50 ns, while the 4T figures agree within 0.01% ("Retention Study on SKY130", Section 4).
 
 ## 4 Write bench
 
