@@ -6,6 +6,7 @@ import importlib
 
 KITS = {
     "sky130": "rhomemtile.kits.sky130",
+    "sg13g2": "rhomemtile.kits.sg13g2",
 }
 
 

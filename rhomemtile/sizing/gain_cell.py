@@ -57,6 +57,13 @@ SKY130_HOLD = {
 CORNERS = tuple(SKY130_HOLD)
 
 # ------------------------------------------------------------------------------
+#  Tables of each kit
+# ------------------------------------------------------------------------------
+
+SIZES = {"sky130": SKY130_SIZES}
+HOLD  = {"sky130": SKY130_HOLD}
+
+# ------------------------------------------------------------------------------
 #  Equations
 # ------------------------------------------------------------------------------
 
@@ -78,16 +85,17 @@ def on_grid(value, grid):
 
 
 def _check_kit(kit_name):
-    if kit_name == "sky130":
+    sized = ", ".join(sorted(SIZES))
+    if isinstance(kit_name, str) and kit_name in SIZES:
         return get_kit(kit_name)
-    if kit_name in KITS:
-        raise ValueError(f"no gain-cell sizing for kit '{kit_name}' yet, only for sky130")
-    raise ValueError(f"unknown kit '{kit_name}': sizing exists for sky130 only")
+    if isinstance(kit_name, str) and kit_name in KITS:
+        raise ValueError(f"no gain-cell sizing for kit '{kit_name}' yet, only for {sized}")
+    raise ValueError(f"unknown kit '{kit_name}': sizing exists for {sized}")
 
 
 def size_cells(kit_name):
     kit = _check_kit(kit_name)
-    sizes = {name: dict(size) for name, size in SKY130_SIZES.items()}
+    sizes = {name: dict(size) for name, size in SIZES[kit_name].items()}
 
     for name, size in sizes.items():
         if size["w"] < kit.W_MIN or size["l"] < kit.L_MIN:
@@ -104,9 +112,10 @@ def cell_figures(kit_name, corner="ff"):
     above mid-supply and the '0' decides the crossing.
     """
     kit = _check_kit(kit_name)
-    if corner not in SKY130_HOLD:
-        raise ValueError(f"unknown corner '{corner}': the corners are {', '.join(CORNERS)}")
-    vdd, zero, c_2t, c_4t, i_2t, i_4t = SKY130_HOLD[corner]
+    hold = HOLD[kit_name]
+    if corner not in hold:
+        raise ValueError(f"unknown corner '{corner}': the corners are {', '.join(hold)}")
+    vdd, zero, c_2t, c_4t, i_2t, i_4t = hold[corner]
     swing = vdd / 2 - zero
     t_2t = retention_estimate_ms(c_2t, swing, i_2t)
     t_4t = retention_estimate_ms(c_4t, swing, i_4t)
@@ -129,4 +138,5 @@ def cell_figures(kit_name, corner="ff"):
 
 
 def corner_figures(kit_name):
-    return [cell_figures(kit_name, corner) for corner in CORNERS]
+    _check_kit(kit_name)
+    return [cell_figures(kit_name, corner) for corner in HOLD[kit_name]]
