@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
-KITS    := sky130
+KITS    := sky130 sg13g2
 CONFIGS := $(foreach kit,$(KITS),signoff/gc_$(kit).toml)
 
 NPROC   ?= $(shell nproc)
@@ -14,6 +14,7 @@ COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --qui
 STUDY   := build/study
 
 .PHONY: all setup study-setup build test pytest signoff retention-study pf-sweep clean
+.PHONY: $(addprefix retention-study-,$(KITS)) $(addprefix pf-sweep-,$(KITS))
 
 all: build
 
@@ -46,18 +47,29 @@ pytest: setup
 	@start=$$(date +%s); $(PY) -m pytest -q; status=$$?; \
 	echo "== pytest $$(( $$(date +%s) - start )) s"; exit $$status
 
-# A verdict of FAIL or ERROR fails the target; OPEN lists what is pending.
-# Core-minutes are the CPU time of signoff and every tool it ran.
+# Every configuration runs at once on its share of the cores. A verdict of
+# FAIL or ERROR fails the target; OPEN lists what is pending. Core-minutes
+# are the CPU time of signoff and every tool it ran.
 signoff: build
-	@for config in $(CONFIGS); do \
+	@share=$$(( ($(NPROC) + $(words $(CONFIGS)) - 1) / $(words $(CONFIGS)) )); \
+	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    TIMEFORMAT="%R %U %S"; \
-	    { time signoff run $$config 2>&1 | tee build/signoff-$$name.txt; } 2> build/signoff-$$name.time; \
+	    ( TIMEFORMAT="%R %U %S"; \
+	      { time signoff run -j $$share $$config > build/signoff-$$name.txt 2>&1; } 2> build/signoff-$$name.time ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/signoff-$$name.txt; \
 	    awk -v config=$$config '{ printf "== signoff %s %.0f s, %.1f core-minutes\n", config, $$1, ($$2 + $$3) / 60 }' \
 	        build/signoff-$$name.time; \
 	    verdict=$$(tail -n 1 build/signoff-$$name.txt); \
-	    case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; exit 1 ;; esac; \
-	done
+	    case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; status=1 ;; esac; \
+	done; \
+	cat $(foreach config,$(CONFIGS),build/signoff-$(basename $(notdir $(config))).time) | \
+	    awk '{ cpu += $$2 + $$3 } END { printf "== signoff total %.1f core-minutes\n", cpu / 60 }'; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 #  Studies, run by hand and not in CI
@@ -66,16 +78,20 @@ signoff: build
 study-setup: setup
 	$(PY) -m pip install --quiet --no-cache-dir -e .[study]
 
-retention-study: build study-setup
-	rm -rf $(STUDY)/retention
-	signoff sim signoff/gc_sky130.toml retention --out $(STUDY)/retention -j $(NPROC)
-	$(PY) benches/retention_study.py --kit sky130 --runs $(STUDY)/retention/spec/retention \
-	    --fine $(STUDY)/retention/fine --report docs/retention_sky130.md \
-	    --plot docs/retention_sky130.png --jobs $(NPROC) \
+retention-study: $(addprefix retention-study-,$(KITS))
+
+pf-sweep: $(addprefix pf-sweep-,$(KITS))
+
+$(addprefix retention-study-,$(KITS)): retention-study-%: build study-setup
+	rm -rf $(STUDY)/retention_$*
+	signoff sim signoff/gc_$*.toml retention --out $(STUDY)/retention_$* -j $(NPROC)
+	$(PY) benches/retention_study.py --kit $* --runs $(STUDY)/retention_$*/spec/retention \
+	    --fine $(STUDY)/retention_$*/fine --report docs/retention_$*.md \
+	    --plot docs/retention_$*.png --jobs $(NPROC) \
 	    --run-name "make retention-study at $(COMMIT)"
 
-pf-sweep: build
-	$(PY) benches/pf_sweep.py --kit sky130 --out $(STUDY)/pf_sweep --report docs/pf_sweep_sky130.md \
+$(addprefix pf-sweep-,$(KITS)): pf-sweep-%: build
+	$(PY) benches/pf_sweep.py --kit $* --out $(STUDY)/pf_sweep_$* --report docs/pf_sweep_$*.md \
 	    --jobs $(NPROC) --run-name "make pf-sweep at $(COMMIT)"
 
 clean:

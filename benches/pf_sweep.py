@@ -35,12 +35,19 @@ def point(kit_name, length, out):
     return {"length": length, "width": width, "height": height, "figures": figures}
 
 
+def sweep_lengths(kit_name):
+    """The drawn PF length first, then every longer length of the sweep."""
+    nominal = size_cells(kit_name)["PF"]["l"]
+    return (nominal,) + tuple(length for length in LENGTHS if length > nominal + 1e-9)
+
+
 def report(kit, points, run_name):
     lines = []
     add = lines.append
     at = {row["length"]: row for row in points}
-    worst = min(points, key=lambda row: row["figures"][SWEEP_CORNER]["t_ret_4t_ms"])
     nominal = at[min(at)]
+    longer = [row for row in points if row is not nominal]
+    worst = min(longer, key=lambda row: row["figures"][SWEEP_CORNER]["t_ret_4t_ms"])
 
     add(f"# PF Length Sweep on {kit.TITLE}")
     add("")
@@ -66,11 +73,16 @@ def report(kit, points, run_name):
             f"{figures[SWEEP_CORNER]['ratio_4t_2t']:.1f} | {figures[ratio]['ratio_4t_2t']:.1f} | {ratio} |")
     add("")
     cut = nominal["figures"][SWEEP_CORNER]["t_ret_4t_ms"] / worst["figures"][SWEEP_CORNER]["t_ret_4t_ms"]
-    add(f"The largest loss of retention at {SWEEP_CORNER} is at L = {worst['length']:.2f} um, "
-        f"{worst['figures'][SWEEP_CORNER]['t_ret_4t_ms']:.3f} ms against "
-        f"{nominal['figures'][SWEEP_CORNER]['t_ret_4t_ms']:.3f} ms at L = {nominal['length']:.2f} um, "
-        f"a cut by a factor of {cut:.2f}. This length is drawn by the fault patch "
-        "`tests/faults/pf_long_length.patch`.")
+    figures = (f"{worst['figures'][SWEEP_CORNER]['t_ret_4t_ms']:.3f} ms against "
+               f"{nominal['figures'][SWEEP_CORNER]['t_ret_4t_ms']:.3f} ms at the drawn L of "
+               f"{nominal['length']:.2f} um")
+    if cut > 1:
+        add(f"The largest loss of retention at {SWEEP_CORNER} is at L = {worst['length']:.2f} um, "
+            f"{figures}, a cut by a factor of {cut:.2f}.")
+    else:
+        add(f"No longer PF loses retention at {SWEEP_CORNER}. The least retention of a longer PF "
+            f"is at L = {worst['length']:.2f} um, {figures}.")
+    add(f"This length is drawn by the fault patch `tests/faults/pf_long_length_{kit.NAME}.patch`.")
     add("")
     return "\n".join(lines), worst["length"]
 
@@ -88,7 +100,7 @@ def main(argv):
     out = Path(args.out)
     try:
         with ThreadPoolExecutor(args.jobs) as pool:
-            points = list(pool.map(lambda length: point(args.kit, length, out), LENGTHS))
+            points = list(pool.map(lambda length: point(args.kit, length, out), sweep_lengths(args.kit)))
         text, length = report(kit, points, args.run_name)
     except RetentionError as error:
         print(f"pf_sweep: {error}", file=sys.stderr)

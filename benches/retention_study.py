@@ -21,7 +21,7 @@ from rhomemtile.retention import (
     read_run,
     run_figures,
 )
-from rhomemtile.sizing.gain_cell import SKY130_HOLD
+from rhomemtile.sizing.gain_cell import HOLD
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 FOLDER = re.compile(r"(tt|ss|ff|sf|fs)_temp_85(?:_sample_(\d+))?")
@@ -29,11 +29,10 @@ FOLDER = re.compile(r"(tt|ss|ff|sf|fs)_temp_85(?:_sample_(\d+))?")
 # Second simulation of the step control: the same runs with a TMAX 100 times finer
 FINE_TMAX = 5e-8
 
-# ff and 85 C pre-layout constants of the sizing note: SN capacitance of the
-# devices at the written '0', and the drain junction leakage of PB into SN
-HAND_CORNER           = "ff"
-DEVICE_CAPACITANCE_FF = SKY130_HOLD[HAND_CORNER][3]
-LEAKAGE_PA            = SKY130_HOLD[HAND_CORNER][5]
+# The hand estimate takes the pre-layout constants of the kit's sizing note at
+# this corner: SN capacitance of the devices at the written '0', and the
+# leakage into a held '0'.
+HAND_CORNER = "ff"
 
 
 # ------------------------------------------------------------------------------
@@ -109,13 +108,14 @@ def wiring_capacitance_ff(cells_spice, cell, net="sn"):
     return total
 
 
-def hand_estimate(run):
+def hand_estimate(kit, run):
+    _, _, _, device, _, leakage = HOLD[kit.NAME][HAND_CORNER]
     zero, one, meet = levels(run, "4t")
     wiring = wiring_capacitance_ff(run.folder / "cells.spice", "gc4t_bitcell")
-    capacitance = DEVICE_CAPACITANCE_FF + wiring
-    hand_ms = capacitance * 1e-15 * (meet - zero) / (LEAKAGE_PA * 1e-12) * 1e3
-    return {"zero": zero, "meet": meet, "wiring": wiring, "capacitance": capacitance,
-            "hand_ms": hand_ms}
+    capacitance = device + wiring
+    hand_ms = capacitance * 1e-15 * (meet - zero) / (leakage * 1e-12) * 1e3
+    return {"zero": zero, "meet": meet, "device": device, "wiring": wiring,
+            "capacitance": capacitance, "leakage": leakage, "hand_ms": hand_ms}
 
 
 # ------------------------------------------------------------------------------
@@ -159,7 +159,7 @@ def plot(corners, samples, path, title):
 # ------------------------------------------------------------------------------
 
 def report(kit, corners, samples, fine, hand, run_name, plot_name):
-    vdd = {"tt": 1.20, "ss": 1.08, "ff": 1.32, "sf": 1.20, "fs": 1.20}
+    vdd = {corner: HOLD[kit.NAME][corner][0] for corner in CORNERS}
     figures = {corner: run_figures(run) for corner, run in corners.items()}
     sample_figures = [run_figures(run) for run in samples]
     envelope = envelope_figures(samples)
@@ -175,7 +175,7 @@ def report(kit, corners, samples, fine, hand, run_name, plot_name):
     add("")
     add("The retention bench (`benches/retention.cir`, rendered per kit) writes four 4T and four 2T "
         "extracted cells '0' and four of each '1' through the write path, each over the opposite data, "
-        "with the one write pulse width of 2 ns and VNEG = VDD - (oxide limit - 0.1 V). In hold WWL is at "
+        f"with the one write pulse width of 2 ns and VNEG = VDD - ({kit.OXIDE_LIMIT} V - {kit.VNEG_MARGIN} V). In hold WWL is at "
         "VDD, RWL and RBL at ground and every WBL opposite its stored bit. Retention is the time from hold "
         "start to the earliest meeting of the highest '0' and the lowest '1' of one cell type. "
         "Every run is at 85 °C with the corner supply, TMAX 5 us, and stops at the crossing.")
@@ -241,10 +241,10 @@ def report(kit, corners, samples, fine, hand, run_name, plot_name):
     add("")
     ratio = figures[HAND_CORNER]["t_ret_4t_ms"] / hand["hand_ms"]
     add(f"The 4T crossing at {HAND_CORNER} was compared with a hand estimate t = C ΔV / I. C is the "
-        f"device capacitance of SN at the written '0' from the sizing note ({DEVICE_CAPACITANCE_FF:.3f} fF) "
+        f"device capacitance of SN at the written '0' from the sizing note ({hand['device']:.3f} fF) "
         f"plus the extracted wiring capacitance of SN ({hand['wiring']:.3f} fF), {hand['capacitance']:.3f} fF "
-        f"in all. I is the drain junction leakage of PB into a held '0' from the sizing note "
-        f"({LEAKAGE_PA:.3f} pA). ΔV runs from the '0' at hold start ({hand['zero']:.3f} V) to the "
+        f"in all. I is the leakage into a held '0' from the sizing note "
+        f"({hand['leakage']:.3f} pA). ΔV runs from the '0' at hold start ({hand['zero']:.3f} V) to the "
         f"level where the levels meet ({hand['meet']:.3f} V). The estimate is {hand['hand_ms']:.3f} ms "
         f"against {figures[HAND_CORNER]['t_ret_4t_ms']:.3f} ms simulated, a ratio of {ratio:.2f}.")
     add("")
@@ -272,7 +272,7 @@ def main(argv):
         with ThreadPoolExecutor(args.jobs) as pool:
             results = pool.map(lambda corner: fine_run(corners[corner], Path(args.fine) / corner), CORNERS)
             fine = dict(zip(CORNERS, results))
-        hand = hand_estimate(corners[HAND_CORNER])
+        hand = hand_estimate(kit, corners[HAND_CORNER])
         text = report(kit, corners, samples, fine, hand, args.run_name, Path(args.plot).name)
     except RetentionError as error:
         print(f"retention_study: {error}", file=sys.stderr)

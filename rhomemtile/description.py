@@ -54,12 +54,15 @@ class Cell:
 
     # drawing helpers
     def box(self, layer, x1, y1, x2, y2, net=None):
+        """A box on a layer role; a role that the kit maps to no layer draws nothing."""
         if layer not in self.kit.LAYERS:
             raise DescriptionError(f"{self.name}: layer '{layer}' is not a layer of {self.kit.NAME}")
         left, right = sorted((x1, x2))
         bottom, top = sorted((y1, y2))
         if right - left <= 0 or top - bottom <= 0:
             raise DescriptionError(f"{self.name}: empty box on {layer} at ({x1}, {y1}, {x2}, {y2})")
+        if self.kit.LAYERS[layer] is None:
+            return None
         shape = Shape(layer, tuple(snap(v, self.kit.GRID) for v in (left, bottom, right, top)), net)
         self.shapes.append(shape)
         return shape
@@ -136,12 +139,12 @@ def draw(cell, layout=None):
     def dbox(box):
         return kdb.Box(*(int(round(v / dbu)) for v in box))
 
+    # roles that share one GDS layer merge into one region
     regions = {}
     for shape in cell.shapes:
-        regions.setdefault(shape.layer, kdb.Region()).insert(dbox(shape.box))
-    for name, region in regions.items():
-        index = layout.layer(*kit.LAYERS[name])
-        top.shapes(index).insert(region.merged())
+        regions.setdefault(kit.LAYERS[shape.layer], kdb.Region()).insert(dbox(shape.box))
+    for layer, region in regions.items():
+        top.shapes(layout.layer(*layer)).insert(region.merged())
 
     for pin in cell.pins:
         box = dbox(pin.box)

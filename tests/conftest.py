@@ -14,6 +14,16 @@ def sky130():
     return get_kit("sky130")
 
 
+@pytest.fixture
+def sg13g2():
+    return get_kit("sg13g2")
+
+
+@pytest.fixture(params=["sky130", "sg13g2"])
+def kit(request):
+    return get_kit(request.param)
+
+
 def drawn_gates(cell):
     """Gate rectangles (x1, y1, x2, y2) in um found by poly AND diff in the drawn layout."""
     layout, top = draw(cell)

@@ -10,10 +10,12 @@ from rhomemtile.description import netlist
 from rhomemtile.sizing import size_cells
 
 
-@pytest.fixture(params=["gc4t_bitcell", "gc2t_bitcell"])
-def bitcell(request, sky130):
-    maker = {"gc4t_bitcell": gc4t_bitcell, "gc2t_bitcell": gc2t_bitcell}[request.param]
-    return maker(sky130)
+MAKERS = {"gc4t_bitcell": gc4t_bitcell, "gc2t_bitcell": gc2t_bitcell}
+
+
+@pytest.fixture(params=sorted(MAKERS))
+def bitcell(request, kit):
+    return MAKERS[request.param](kit)
 
 
 def _device(cell, name):
@@ -30,8 +32,8 @@ def test_every_port_is_labelled_on_metal(bitcell):
     assert all(pin.layer in ("met1", "met2") for pin in bitcell.pins)
 
 
-def test_4t_connections(sky130):
-    cell = gc4t_bitcell(sky130)
+def test_4t_connections(kit):
+    cell = gc4t_bitcell(kit)
     expected = {
         "PW": ("WWL", {"WBL", "BN"}),
         "PB": ("WWL", {"BN", "SN"}),
@@ -44,21 +46,21 @@ def test_4t_connections(sky130):
         assert dev.gate == gate and {dev.source, dev.drain} == channel
 
 
-def test_2t_is_pw_and_pr_of_the_4t(sky130):
-    four = gc4t_bitcell(sky130)
-    two = gc2t_bitcell(sky130)
+def test_2t_is_pw_and_pr_of_the_4t(kit):
+    four = gc4t_bitcell(kit)
+    two = gc2t_bitcell(kit)
     assert sorted(dev.name for dev in two.devices) == ["PR", "PW"]
     for name in ("PW", "PR"):
         assert (_device(two, name).w, _device(two, name).l) == (_device(four, name).w, _device(four, name).l)
     assert {_device(two, "PW").source, _device(two, "PW").drain} == {"WBL", "SN"}
 
 
-def test_sizes_reach_the_netlist(sky130):
-    sizes = size_cells("sky130")
-    text = netlist(gc4t_bitcell(sky130))
+def test_sizes_reach_the_netlist(kit):
+    sizes = size_cells(kit.NAME)
+    text = netlist(gc4t_bitcell(kit))
     for name, size in sizes.items():
         line = next(line for line in text.splitlines() if line.startswith(f"X{name} "))
-        assert f"w={size['w']:.3f}" in line and f"l={size['l']:.3f}" in line
+        assert line.endswith(f"{kit.PMOS} {kit.device_sizes(size['w'], size['l'])}")
 
 
 def test_rails_sit_on_the_mirror_edges(bitcell):
@@ -78,10 +80,10 @@ def test_rails_sit_on_the_mirror_edges(bitcell):
         assert gnd.box[1] == 0
 
 
-def test_cell_edges_leave_half_spacings(bitcell, sky130):
+def test_cell_edges_leave_half_spacings(bitcell):
     """Shapes keep half their spacing from the side edges, so cells abut in a row."""
     width, _ = bitcell.anchors["size"]
-    half = sky130.RULES["diff.space"] / 2
+    half = bitcell.kit.RULES["diff.space"] / 2
     for shape in bitcell.shapes:
         if shape.layer in ("diff", "tap"):
             assert shape.box[0] >= half - 1e-9 and shape.box[2] <= width - half + 1e-9
@@ -100,10 +102,10 @@ OVERHANG = {
 
 
 @pytest.fixture(params=[0.155, 0.37, 0.5, 1.5, 4.0])
-def long_pf(request, sky130):
-    sizes = size_cells("sky130")
+def long_pf(request, kit):
+    sizes = size_cells(kit.NAME)
     sizes["PF"] = {"w": 0.42, "l": request.param}
-    return request.param, gc4t_bitcell(sky130, sizes=sizes)
+    return request.param, gc4t_bitcell(kit, sizes=sizes)
 
 
 def _apart(box, other):
@@ -118,25 +120,25 @@ def test_long_pf_matches_netlist(long_pf):
     feed = _device(cell, "PF")
     assert (feed.w, feed.l) == (0.42, length)
     line = next(line for line in netlist(cell).splitlines() if line.startswith("XPF "))
-    assert f"w=0.420 l={length:.3f}" in line
+    assert line.endswith(cell.kit.device_sizes(0.42, length))
 
 
-def test_long_pf_inside_the_boundary(long_pf, sky130):
+def test_long_pf_inside_the_boundary(long_pf):
     _, cell = long_pf
     x1, y1, x2, y2 = next(s.box for s in cell.shapes if s.layer == "boundary")
     assert (x2 - x1, y2 - y1) == pytest.approx(cell.anchors["size"])
     for shape in cell.shapes:
-        grow = sky130.RULES[OVERHANG[shape.layer]] if shape.layer in OVERHANG else 0.0
+        grow = cell.kit.RULES[OVERHANG[shape.layer]] if shape.layer in OVERHANG else 0.0
         left, bottom, right, top = shape.box
         assert left >= x1 - grow - 1e-9 and bottom >= y1 - grow - 1e-9, shape
         assert right <= x2 + grow + 1e-9 and top <= y2 + grow + 1e-9, shape
 
 
-def test_long_pf_keeps_nets_apart(long_pf, sky130):
+def test_long_pf_keeps_nets_apart(long_pf):
     """A long PF brings the SN interconnect under the RWL contact."""
     _, cell = long_pf
     for layer in ("poly", "li"):
-        space = sky130.RULES[f"{layer}.space"]
+        space = cell.kit.RULES[f"{layer}.space"]
         shapes = [s for s in cell.shapes if s.layer == layer]
         for i, shape in enumerate(shapes):
             for other in shapes[i + 1:]:
@@ -144,10 +146,49 @@ def test_long_pf_keeps_nets_apart(long_pf, sky130):
                     assert _apart(shape.box, other.box) >= space - 1e-9, (shape, other)
 
 
-def test_long_pf_tap_cuts_keep_their_spacing(long_pf, sky130):
+def test_long_pf_tap_cuts_keep_their_spacing(long_pf):
     _, cell = long_pf
-    rule = sky130.RULES
+    rule = cell.kit.RULES
     for layer in ("licon", "mcon"):
         cuts = sorted(s.box[0] for s in cell.shapes if s.layer == layer and s.net == "VDD")
         gaps = [b - a - rule[f"{layer}.size"] for a, b in zip(cuts, cuts[1:])]
         assert min(gaps) >= rule[f"{layer}.space"] - 1e-9
+
+
+# ------------------------------------------------------------------------------
+#  Size range
+# ------------------------------------------------------------------------------
+
+RANGE = [(name, w, l) for name in ("PW", "PF", "PR") for w in (0.15, 0.3, 0.64, 1.0) for l in (0.13, 0.5)]
+
+
+@pytest.fixture(params=RANGE, ids=[f"{name}-{w}-{l}" for name, w, l in RANGE])
+def resized(request, kit):
+    name, w, l = request.param
+    sizes = size_cells(kit.NAME)
+    sizes[name] = {"w": max(w, kit.W_MIN), "l": max(l, kit.L_MIN)}
+    if name == "PW":
+        sizes["PB"] = dict(sizes["PW"])
+    return gc4t_bitcell(kit, sizes=sizes), gc2t_bitcell(kit, sizes=sizes)
+
+
+def test_resized_cells_match_netlist(resized):
+    for cell in resized:
+        check_devices_match_drawing(cell)
+
+
+def test_resized_cells_keep_nets_apart(resized):
+    for cell in resized:
+        for layer in ("poly", "li", "met1", "met2"):
+            space = cell.kit.RULES[f"{layer}.space"]
+            shapes = [s for s in cell.shapes if s.layer == layer]
+            for i, shape in enumerate(shapes):
+                for other in shapes[i + 1:]:
+                    if shape.net != other.net:
+                        assert _apart(shape.box, other.box) >= space - 1e-9, (cell.name, shape, other)
+
+
+def test_shapes_sit_on_the_grid(bitcell):
+    grid = bitcell.kit.GRID
+    for shape in bitcell.shapes:
+        assert all(abs(v / grid - round(v / grid)) < 1e-6 for v in shape.box), shape

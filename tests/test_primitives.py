@@ -4,10 +4,11 @@
 
 import re
 
+import klayout.db as kdb
 import pytest
 
 from conftest import check_devices_match_drawing, drawn_gates
-from rhomemtile.description import Cell, DescriptionError, netlist
+from rhomemtile.description import Cell, DescriptionError, draw, netlist
 from rhomemtile.kits import KitError, get_kit
 from rhomemtile.primitives import mos_stack, tap_ring, tap_strip, via_stack
 
@@ -22,8 +23,8 @@ def _with_ports(cell, ports):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("w, l", [(0.42, 0.15), (0.84, 0.15), (0.5, 0.35)])
-def test_stack_drawing_matches_netlist(sky130, w, l):
-    stack = mos_stack(sky130, "pmos", w, l, ["G1", "G2", "G3"], ["A", "B", "C", "D"],
+def test_stack_drawing_matches_netlist(kit, w, l):
+    stack = mos_stack(kit, "pmos", w, l, ["G1", "G2", "G3"], ["A", "B", "C", "D"],
                       ["M1", "M2", "M3"], "VDD")
     check_devices_match_drawing(stack)
 
@@ -31,33 +32,40 @@ def test_stack_drawing_matches_netlist(sky130, w, l):
     lines = [line for line in text.splitlines() if line.startswith("X")]
     assert len(lines) == 3
     for line in lines:
-        assert f"w={w:.3f}" in line and f"l={l:.3f}" in line
-        assert "sky130_fd_pr__pfet_01v8" in line
+        assert line.endswith(f"{kit.PMOS} {kit.device_sizes(w, l)}")
     assert re.search(r"^XM2 C G2 B VDD ", text, re.M)
 
 
-def test_stack_shares_uncontacted_diffusion(sky130):
-    stack = mos_stack(sky130, "pmos", 0.42, 0.15, ["G1", "G2"], ["A", "B", "C"], ["M1", "M2"], "VDD",
+def test_stack_shares_uncontacted_diffusion(kit):
+    stack = mos_stack(kit, "pmos", 0.42, 0.15, ["G1", "G2"], ["A", "B", "C"], ["M1", "M2"], "VDD",
                       contacted=[True, False, True])
     gates = drawn_gates(stack)
     assert len(gates) == 2
     gap = gates[1][0] - gates[0][2]
-    assert gap == pytest.approx(sky130.RULES["poly.space"])
+    assert gap == pytest.approx(kit.RULES["poly.space"])
     assert not any(s.layer == "licon" and s.net == "B" for s in stack.shapes)
 
 
-def test_stack_contacts_grow_with_width(sky130):
-    narrow = mos_stack(sky130, "pmos", 0.42, 0.15, ["G"], ["A", "B"], ["M"], "VDD")
-    wide = mos_stack(sky130, "pmos", 1.2, 0.15, ["G"], ["A", "B"], ["M"], "VDD")
+def test_stack_contacts_grow_with_width(kit):
+    narrow = mos_stack(kit, "pmos", 0.42, 0.15, ["G"], ["A", "B"], ["M"], "VDD")
+    wide = mos_stack(kit, "pmos", 1.2, 0.15, ["G"], ["A", "B"], ["M"], "VDD")
     count = lambda cell: sum(1 for s in cell.shapes if s.layer == "licon" and s.net == "A")
     assert count(narrow) == 1
     assert count(wide) == 3
 
 
-@pytest.mark.parametrize("w, l", [(-0.42, 0.15), (0.42, -0.15), (0.41, 0.15), (0.42, 0.14)])
-def test_stack_refuses_bad_sizes(sky130, w, l):
+@pytest.mark.parametrize("w, l", [(-0.42, 0.15), (0.42, -0.15)])
+def test_stack_refuses_bad_sizes(kit, w, l):
     with pytest.raises(DescriptionError):
-        mos_stack(sky130, "pmos", w, l, ["G"], ["A", "B"], ["M"], "VDD")
+        mos_stack(kit, "pmos", w, l, ["G"], ["A", "B"], ["M"], "VDD")
+
+
+@pytest.mark.parametrize("narrower, shorter", [(1, 0), (0, 1)])
+def test_stack_refuses_sizes_under_the_minimum(kit, narrower, shorter):
+    w = kit.W_MIN - narrower * kit.GRID
+    l = kit.L_MIN - shorter * kit.GRID
+    with pytest.raises(DescriptionError):
+        mos_stack(kit, "pmos", w, l, ["G"], ["A", "B"], ["M"], "VDD")
 
 
 def test_stack_refuses_wrong_node_count(sky130):
@@ -70,17 +78,54 @@ def test_stack_refuses_unknown_kind(sky130):
         mos_stack(sky130, "jfet", 0.42, 0.15, ["G"], ["A", "B"], ["M"], "VDD")
 
 
+@pytest.mark.parametrize("w", [0.15, 0.2, 0.295])
+def test_narrow_stack_widens_round_its_contacts(sg13g2, w):
+    rule = sg13g2.RULES
+    stack = mos_stack(sg13g2, "pmos", w, 0.13, ["G1", "G2"], ["A", "B", "C"], ["M1", "M2"], "VDD")
+    check_devices_match_drawing(stack)
+    assert [g[3] - g[1] for g in drawn_gates(stack)] == pytest.approx([w, w])
+
+    poly = [s.box for s in stack.shapes if s.layer == "poly"]
+    flares = [s.box for s in stack.shapes if s.layer == "diff"][1:]
+    assert len(flares) == 3
+    for box in flares:
+        assert box[3] - box[1] == pytest.approx(rule["licon.size"] + 2 * rule["diff.enclose.licon.end"])
+        gap = min(max(p[0] - box[2], box[0] - p[2]) for p in poly)
+        assert gap >= rule["poly.space.diff"] - 1e-9
+
+
+def test_short_narrow_stack_meets_the_diffusion_area(sg13g2):
+    stack = mos_stack(sg13g2, "pmos", 0.15, 0.13, ["G"], ["A", "B"], ["M"], "VDD")
+    length, width = stack.anchors["end"]
+    assert length * width >= sg13g2.RULES["diff.area"] - 1e-9
+
+
 # ------------------------------------------------------------------------------
 #  Taps and vias
 # ------------------------------------------------------------------------------
 
-def test_tap_strip_is_contacted_on_one_net(sky130):
-    strip = tap_strip(sky130, "n", 2.0, "VDD")
+def test_tap_strip_is_contacted_on_one_net(kit):
+    strip = tap_strip(kit, "n", 2.0, "VDD")
     contacts = [s for s in strip.shapes if s.layer == "licon"]
     assert len(contacts) >= 4
     assert {s.net for s in strip.shapes if s.net is not None} == {"VDD"}
-    assert any(s.layer == "nsdm" for s in strip.shapes)
+    assert any(s.layer == "nsdm" for s in strip.shapes) == (kit.LAYERS["nsdm"] is not None)
     assert not strip.devices
+
+
+def test_tap_strip_rail_lands_on_its_interconnect(kit):
+    rule = kit.RULES
+    strip = tap_strip(kit, "n", 2.0, "VDD")
+    li = next(s.box for s in strip.shapes if s.layer == "li")
+    for x1, y1, x2, y2 in (s.box for s in strip.shapes if s.layer == "mcon"):
+        assert y1 - li[1] >= rule["li.enclose.mcon"] - 1e-9 and li[3] - y2 >= rule["li.enclose.mcon"] - 1e-9
+        assert x1 - li[0] >= rule["li.enclose.mcon.end"] - 1e-9 and li[2] - x2 >= rule["li.enclose.mcon.end"] - 1e-9
+
+
+def test_tap_strip_grows_to_a_given_height(kit):
+    strip = tap_strip(kit, "n", 2.0, "VDD", height=1.0)
+    tap = next(s.box for s in strip.shapes if s.layer == "tap")
+    assert tap[3] - tap[1] == pytest.approx(1.0)
 
 
 def test_tap_strip_refuses_bad_input(sky130):
@@ -103,9 +148,8 @@ def test_tap_ring_closes_around_box(sky130):
 
 
 @pytest.mark.parametrize("layer", ["tap", "met1"])
-def test_tap_ring_is_one_closed_loop(sky130, layer):
-    import klayout.db as kdb
-    ring = tap_ring(sky130, "p", (0, 0, 3, 2), "GND")
+def test_tap_ring_is_one_closed_loop(kit, layer):
+    ring = tap_ring(kit, "p", (0, 0, 3, 2), "GND")
     region = kdb.Region()
     for shape in ring.shapes:
         if shape.layer == layer:
@@ -115,15 +159,30 @@ def test_tap_ring_is_one_closed_loop(sky130, layer):
     assert merged[0].holes() == 1
 
 
-def test_via_stack_pads_meet_area(sky130):
-    stack = via_stack(sky130, "li", "met2", "N")
-    rules = sky130.RULES
+@pytest.mark.parametrize("reach", [None, 0.15, 0.42])
+def test_via_stack_pads_meet_area(kit, reach):
+    stack = via_stack(kit, "li", "met2", "N", vertical=True, reach=reach)
+    rules = kit.RULES
     for layer, area in (("li", rules["li.area"]), ("met1", rules["met1.area"]), ("met2", rules["met2.area"])):
         boxes = [s.box for s in stack.shapes if s.layer == layer]
         assert boxes
         assert max((b[2] - b[0]) * (b[3] - b[1]) for b in boxes) >= area - 1e-9
     with pytest.raises(DescriptionError):
-        via_stack(sky130, "met2", "li", "N")
+        via_stack(kit, "met2", "li", "N")
+
+
+def test_via_stack_pads_keep_to_their_reach(sg13g2):
+    rules = sg13g2.RULES
+    stack = via_stack(sg13g2, "li", "met2", "N", vertical=True, reach=0.42)
+    for shape in stack.shapes:
+        x1, y1, x2, y2 = shape.box
+        assert y2 - y1 <= 0.42 + 1e-9, shape
+    for cut, metal in (("mcon", "li"), ("mcon", "met1"), ("via1", "met1"), ("via1", "met2")):
+        size = rules[f"{cut}.size"]
+        end = rules[f"{metal}.enclose.{cut}.end"]
+        pads = [s.box for s in stack.shapes if s.layer == metal]
+        assert any(min(b[2] - b[0], b[3] - b[1]) >= size + 2 * rules[f"{metal}.enclose.{cut}"] - 1e-9
+                   and max(b[2] - b[0], b[3] - b[1]) >= size + 2 * end - 1e-9 for b in pads)
 
 
 # ------------------------------------------------------------------------------
@@ -150,6 +209,25 @@ def test_description_refuses_bad_parts(sky130):
     cell.device("M1", "pmos", "D", "G", "S", "B", 0.42, 0.15)
     with pytest.raises(DescriptionError, match="twice"):
         cell.device("M1", "pmos", "D", "G", "S", "B", 0.42, 0.15)
+
+
+def test_roles_a_kit_lacks_draw_nothing(sg13g2):
+    cell = Cell("probe", sg13g2)
+    cell.box("npc", 0, 0, 1, 1)
+    cell.box("nsdm", 0, 0, 1, 1)
+    assert not cell.shapes
+    with pytest.raises(DescriptionError):
+        cell.box("npc", 0, 0, 0, 1)
+
+
+def test_roles_on_one_layer_merge(sg13g2):
+    cell = Cell("probe", sg13g2)
+    cell.box("diff", 0, 0, 1, 0.5)
+    cell.box("tap", 0, 0.5, 1, 1)
+    layout, top = draw(cell)
+    active = list(top.shapes(layout.layer(*sg13g2.LAYERS["diff"])).each())
+    assert len(active) == 1
+    assert active[0].bbox() == kdb.Box(0, 0, 1000, 1000)
 
 
 def test_place_mirrors_about_x_axis(sky130):

@@ -99,3 +99,18 @@ def test_sweep_picks_the_largest_loss_in_either_order(reverse):
     assert length == 1.0
     assert "cut by a factor of 10.00" in text
     assert "| 1.00 | 2.330 x 3.065 | 0.400 | 0.400 (ff) | 1000.0 | 20.0 | sf |" in text
+
+
+def test_sweep_without_a_loss_says_so():
+    points = [point(0.13, 2.0, 30.0), point(0.15, 2.1, 30.0), point(4.0, 4.0, 40.0)]
+    text, length = sweep.report(get_kit("sg13g2"), points, "test run")
+    assert length == 0.15
+    assert "No longer PF loses retention at ff" in text
+    assert "largest loss" not in text
+
+
+@pytest.mark.parametrize("kit, drawn", [("sky130", 0.15), ("sg13g2", 0.13)])
+def test_sweep_starts_at_the_drawn_length(kit, drawn):
+    lengths = sweep.sweep_lengths(kit)
+    assert lengths[0] == drawn
+    assert list(lengths) == sorted(set(lengths))

@@ -9,11 +9,8 @@
 
 .param vdd=1.2 vzero=0.1 vone=1.2
 .param wpw=0.42 lpw=0.15 wpb=0.42 lpb=0.15 wpf=0.42 lpf=0.15 wpr=0.42 lpr=0.15
-.param ext=0.285
 
-.subckt pmos d g s b w=0.42 l=0.15
-x1 d g s b sky130_fd_pr__pfet_01v8 w={w} l={l} ad={w*ext} as={w*ext} pd={2*(w+ext)} ps={2*(w+ext)}
-.ends
+.include pmos_sky130.cir
 
 .subckt gc2t wwl wbl sn rwl rbl vdd w_pw=0.42 l_pw=0.15 w_pr=0.42 l_pr=0.15
 xpw sn wwl wbl vdd pmos w={w_pw} l={l_pw}

@@ -1,4 +1,4 @@
-* pfet_01v8 off-state, GIDL and junction leakage at 85 C
+* PMOS off-state, GIDL and junction leakage at 85 C
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 85
@@ -8,26 +8,27 @@
 .options gmin=1e-15
 
 .param vdd=1.2 vlow=0.1 vstep=0.3
-.param wp=0.42 lp=0.15 ext=0.285
-.param ap={wp*ext} pp={2*(wp+ext)}
+.param wp=0.42 lp=0.15
+
+.include pmos_sky130.cir
 
 vdd vdd 0 {vdd}
 
 * subthreshold, Vgs 0, drain at a held '0' (PW of the 2T cell, WBL at VDD)
 vsub sub 0 {vlow}
-xsub sub vdd vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={ap} as={ap} pd={pp} ps={pp}
+xsub sub vdd vdd vdd pmos w={wp} l={lp}
 
 * subthreshold, Vgs 0, small |Vds| (PB holding a '1')
 vstep stp 0 {vdd-vstep}
-xstep stp vdd vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={ap} as={ap} pd={pp} ps={pp}
+xstep stp vdd vdd vdd pmos w={wp} l={lp}
 
 * GIDL and junction, gate at VDD, both diffusions at a '0'
 vgidl gidl 0 {vlow}
-xgidl gidl vdd gidl vdd sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={ap} as={ap} pd={pp} ps={pp}
+xgidl gidl vdd gidl vdd pmos w={wp} l={lp}
 
 * junction only, gate at the diffusion level
 vjun jun 0 {vlow}
-xjun jun jun jun vdd sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={ap} as={ap} pd={pp} ps={pp}
+xjun jun jun jun vdd pmos w={wp} l={lp}
 
 .control
 set num_threads=1

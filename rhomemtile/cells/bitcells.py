@@ -39,6 +39,8 @@ def gain_cell(kit, feedback=True, sizes=None):
     licon = rule["licon.size"]
     half = licon / 2
     li_space = rule["li.space"]
+    li_end = rule["li.enclose.licon.end"]
+    m1_space = rule["met1.space"]
     edge = rule["diff.space"] / 2
     poly_edge = rule["poly.space"] / 2
     poly_cap = rule["poly.extend.gate"]
@@ -46,7 +48,11 @@ def gain_cell(kit, feedback=True, sizes=None):
     pad_side = rule["poly.enclose.licon"]
     to_pdiff = rule["polylicon.space.pdiff"]
     mcon = rule["mcon.size"] / 2
-    line = mcon + rule["met1.enclose.mcon"]
+    line = max(mcon + rule["met1.enclose.mcon"], rule["met1.width"] / 2)
+
+    # interconnect round a metal 1 contact, half across and half along its line
+    via_side = max(half, mcon + rule["li.enclose.mcon"])
+    via_end = max(half, mcon + rule["li.enclose.mcon.end"])
 
     # ------------------------------------------------------------------------
     #  Devices
@@ -64,34 +70,90 @@ def gain_cell(kit, feedback=True, sizes=None):
                      implant=False)
     sn_node = 2 if feedback else 1
 
+    # bit line contacts, their pads kept within the height of the diffusion
+    wbl_via = via_stack(kit, "li", "met2", "WBL", vertical=True, reach=pw["w"])
+    rbl_via = via_stack(kit, "li", "met2", "RBL", vertical=True, reach=pr["w"])
+    bit_line = max(max(half, rule["via1.size"] / 2) + rule["met2.enclose.via1"], rule["met2.width"] / 2)
+
+    def extent(stack, via, layer):
+        """Box round a layer of a stack and its bit line contact, in the stack's own frame."""
+        x0, y0 = stack.anchors["node0"]
+        boxes = [s.box for s in stack.shapes if s.layer == layer]
+        boxes += [(b[0] + x0, b[1] + y0, b[2] + x0, b[3] + y0) for b in (s.box for s in via.shapes if s.layer == layer)]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    # diffusion, which a narrow stack widens round its contacts
+    diff_low = min(write.bbox(["diff"])[1], read.bbox(["diff"])[1])
+    diff_high = max(write.bbox(["diff"])[3], read.bbox(["diff"])[3])
+
+    upper_li = [extent(write, wbl_via, "li"), extent(read, rbl_via, "li")]
+    upper_m1 = [extent(write, wbl_via, "met1"), extent(read, rbl_via, "met1")]
+    li_low = min(b[1] for b in upper_li)
+    li_high = max(b[3] for b in upper_li)
+    m1_low = min(b[1] for b in upper_m1)
+    m1_high = max(b[3] for b in upper_m1)
+
     # ------------------------------------------------------------------------
     #  Vertical plan
     # ------------------------------------------------------------------------
 
     # bottom rail, its contact held back from the edge so it clears its mirror image
-    rail_y = _up(edge_cut(kit) + mcon, grid)
+    rail_y = _up(max(edge_cut(kit) + mcon, li_space / 2 + via_end), grid)
     rail_top = _up(rail_y + line, grid)
 
     # lowest cut and poly clear of their mirror images, npc included
     npc_edge = rule["npc.space"] / 2 + rule["npc.enclose.polylicon"]
-    lowest_licon = _up(max(edge_cut(kit), poly_edge + pad_end, npc_edge), grid)
+    lowest_licon = _up(max(edge_cut(kit), poly_edge + pad_end, npc_edge, li_space / 2 + li_end), grid)
 
     if feedback:
-        low_row = _up(max(rule["nwell.enclose.pdiff"], poly_edge + poly_cap), grid)
+        _, feed_low, _, feed_high = feed.bbox(["diff"])
+        low_row = _up(max(rule["nwell.enclose.pdiff"] - feed_low, poly_edge + poly_cap,
+                          rule["implant.enclose.gate"]), grid)
         low_top = low_row + pf["w"]
         sn_y = snap(max(low_row + pf["w"] / 2, lowest_licon + half), grid)
-        bar_bottom = _up(low_top + rule["poly.space.diff"], grid)
+        bar_bottom = _up(low_row + feed_high + rule["poly.space.diff"], grid)
         bar_top = bar_bottom + rule["poly.width"]
-        upper_row = _up(bar_top + rule["poly.space"] + poly_cap, grid)
-        channel = snap((low_top + upper_row) / 2, grid)
+
+        # The channel carries the SN interconnect and the RWL contact and
+        # rail; it keeps its spacings to both rows.
+        channel_li = max(half, via_end)
+        feed_li_top = max(s.box[3] for s in feed.shapes if s.layer == "li")
+        lowest = _up(max(low_row + feed_li_top + li_space + channel_li, rail_top + m1_space + line), grid)
+        above = _up(max(li_space + channel_li - li_low, line + m1_space - m1_low), grid)
+        upper_row = _up(max(bar_top + rule["poly.space"] + poly_cap,
+                            bar_top + rule["poly.space.diff"] - diff_low,
+                            lowest + above), grid)
+        channel = min(max(snap((low_top + upper_row) / 2, grid), lowest), snap(upper_row - above, grid))
     else:
+        # row over the SN contact and the RWL contact and rail
         sn_y = _up(lowest_licon + half, grid)
-        upper_row = _up(sn_y + half + to_pdiff, grid)
+        upper_row = _up(max(sn_y + half + to_pdiff - diff_low,
+                            sn_y + half + li_end + li_space - li_low,
+                            rail_y + via_end + li_space - li_low,
+                            rail_top + m1_space - m1_low,
+                            rule["implant.enclose.gate"]), grid)
         channel = sn_y
     upper_top = upper_row + max(pw["w"], pr["w"])
-    wwl_y = _up(upper_top + to_pdiff + half, grid)
-    tap_bottom = _up(wwl_y + half + rule["polylicon.space.diff"], grid)
-    tap_height = rule["tap.height"]
+    diff_top = upper_row + diff_high
+
+    # WWL contact over the row, its interconnect clear of the row's own
+    wwl_reach = max(half + li_end, via_end)
+    wwl_y = _up(max(diff_top + to_pdiff + half,
+                    upper_row + li_high + li_space + wwl_reach,
+                    upper_row + m1_high + m1_space + line), grid)
+
+    # The tap is tall enough for its cuts and rail to clear their mirror images.
+    tap_height = _up(max(rule["tap.height"],
+                         2 * (edge_cut(kit) + max(half, mcon)),
+                         m1_space + 2 * line,
+                         li_space + 2 * via_side), grid)
+    tap_bottom = _up(max(wwl_y + half + rule["polylicon.space.diff"],
+                         wwl_y + 2 * line + m1_space - tap_height / 2,
+                         wwl_y + 2 * mcon + rule["mcon.space"] - tap_height / 2,
+                         wwl_y + wwl_reach + li_space + via_side - tap_height / 2,
+                         upper_top + rule["implant.enclose.gate"] + rule["implant.space.tap"],
+                         diff_top + rule["implant.enclose.diff"] + rule["implant.space.tap"]), grid)
     height = _up(tap_bottom + tap_height, grid)
     vdd_y = tap_bottom + tap_height / 2
 
@@ -103,29 +165,40 @@ def gain_cell(kit, feedback=True, sizes=None):
         x, y = stack.anchors[key]
         return x0 + x, y0 + y
 
-    x_write = _up(edge, grid)
+    # write stack off the left edge by half of each spacing
+    wbl_li = extent(write, wbl_via, "li")
+    wbl_m1 = extent(write, wbl_via, "met1")
+    wbl_m2 = min(extent(write, wbl_via, "met2")[0], write.anchors["node0"][0] - bit_line)
+    x_write = _up(max(edge, li_space / 2 - wbl_li[0], m1_space / 2 - wbl_m1[0],
+                      rule["met2.space"] / 2 - wbl_m2), grid)
     x_read = _up(x_write + write.anchors["end"][0] + rule["diff.space"], grid)
+
+    # read stack off the right edge, where the RWL contact is
+    read_end = read.anchors["end"][0]
+    read_margin = max(edge, read.anchors["node1"][0] + via_side + li_space / 2 - read_end)
     if feedback:
         # PF under PB, its BN contact under the BN contact of the write stack
         bn_x = at(write, x_write, upper_row, "node1")[0]
         x_feed = _up(bn_x - feed.anchors["node0"][0], grid)
-        sn_x = _up(x_feed + feed.anchors["end"][0] + to_pdiff + half, grid)
+        gnd_x = x_feed + feed.anchors["node1"][0]
+        sn_x = _up(max(x_feed + feed.anchors["end"][0] + to_pdiff + half,
+                       gnd_x + via_side + li_space + half), grid)
 
         # A long PF carries the SN contact under the RWL contact, so the read
         # stack moves right until the RWL interconnect clears the SN one.
-        x_read = max(x_read, _up(sn_x + licon + li_space - read.anchors["node1"][0], grid))
+        x_read = max(x_read, _up(sn_x + half + li_space + via_side - read.anchors["node1"][0], grid))
 
     # width from the wider row
-    right = x_read + read.anchors["end"][0] + edge
+    right = x_read + read_end + read_margin
     if feedback:
         npc_end = rule["npc.enclose.polylicon"] + rule["npc.space"] / 2
-        right = max(right, sn_x + half + max(pad_side + poly_edge, npc_end))
+        right = max(right, sn_x + half + max(pad_side + poly_edge, npc_end, li_space / 2))
 
     # The tap strip rounds each of its centred cuts to the grid, so an odd
     # width brings two cuts too close; keep the width on twice the grid. The
     # read stack stays on the right edge, where the well encloses the tap.
     width = _up(right, 2 * grid)
-    x_read = snap(width - read.anchors["end"][0] - edge, grid)
+    x_read = snap(width - read_end - read_margin, grid)
 
     cell.place(write, x_write, upper_row)
     cell.place(read, x_read, upper_row)
@@ -139,18 +212,23 @@ def gain_cell(kit, feedback=True, sizes=None):
         gnd_x = at(feed, x_feed, low_row, "node1")[0]
     else:
         # SN contact left of the RWL contact by one local interconnect space
-        sn_x = snap(rwl_x - licon - li_space, grid)
+        sn_x = snap(rwl_x - via_side - li_space - half, grid)
 
     # ------------------------------------------------------------------------
     #  Well, implant and tap
     # ------------------------------------------------------------------------
 
     # The well starts on the bottom edge so that mirrored rows share one well.
+    # Well and implant overhang the side edges where the diffusion needs it.
     grow = rule["nwell.enclose.pdiff"]
+    implant = rule["implant.enclose.diff"]
+    tie = rule["nwell.enclose.ntap"]
     left, _, right, _ = cell.bbox(["diff"])
-    cell.box("nwell", min(0, left - grow), 0, max(width, right + grow), height + grow)
-    cell.box("psdm", 0, 0, width, tap_bottom - rule["implant.enclose.diff"])
-    cell.place(tap_strip(kit, "n", width - 2 * edge, "VDD"), edge, tap_bottom)
+    cell.box("nwell", min(0, left - grow, edge - tie), 0, max(width, right + grow, width - edge + tie),
+             height + grow)
+    cell.box("psdm", min(0, left - implant), 0, max(width, right + implant),
+             tap_bottom - rule["implant.space.tap"])
+    cell.place(tap_strip(kit, "n", width - 2 * edge, "VDD", height=tap_height), edge, tap_bottom)
     cell.box("met1", 0, vdd_y - line, width, vdd_y + line, net="VDD")
     cell.pin("VDD", "met1", 0, vdd_y - line, width, vdd_y + line)
 
@@ -166,7 +244,11 @@ def gain_cell(kit, feedback=True, sizes=None):
         cell.box("poly", gx - pw["l"] / 2, upper_row + pw["w"], gx + pw["l"] / 2, wwl_y, net="WWL")
     cell.box("poly", pad_left, wwl_y - half - pad_end, pad_right, wwl_y + half + pad_end, net="WWL")
     _poly_contact(cell, kit, wwl_x, wwl_y, "WWL")
-    _mcon(cell, wwl_x, wwl_y, mcon, "WWL")
+    _mcon(cell, kit, wwl_x, wwl_y, "WWL")
+
+    # the WWL interconnect stands alone, so it widens to the least area
+    island = _up(max(half, via_side, rule["li.area"] / (4 * wwl_reach)), grid)
+    cell.box("li", wwl_x - island, wwl_y - wwl_reach, wwl_x + island, wwl_y + wwl_reach, net="WWL")
     cell.box("met1", 0, wwl_y - line, width, wwl_y + line, net="WWL")
     cell.pin("WWL", "met1", 0, wwl_y - line, width, wwl_y + line)
 
@@ -199,7 +281,7 @@ def gain_cell(kit, feedback=True, sizes=None):
     rwl_y = channel if feedback else rail_y
     rwl_li_top = at(read, x_read, upper_row, "li1_bottom")[1]
     cell.box("li", rwl_x - half, rwl_y - half, rwl_x + half, rwl_li_top, net="RWL")
-    _mcon(cell, rwl_x, rwl_y, mcon, "RWL")
+    _mcon(cell, kit, rwl_x, rwl_y, "RWL")
     low, high = (rwl_y - line, rwl_y + line) if feedback else (0, rail_top)
     cell.box("met1", 0, low, width, high, net="RWL")
     cell.pin("RWL", "met1", 0, low, width, high)
@@ -208,12 +290,11 @@ def gain_cell(kit, feedback=True, sizes=None):
     #  Bit lines on metal 2
     # ------------------------------------------------------------------------
 
-    for stack, x0, net in ((write, x_write, "WBL"), (read, x_read, "RBL")):
+    for stack, x0, via, net in ((write, x_write, wbl_via, "WBL"), (read, x_read, rbl_via, "RBL")):
         x, y = at(stack, x0, upper_row, "node0")
-        cell.place(via_stack(kit, "li", "met2", net, vertical=True), x, y)
-        side = half + rule["met2.enclose.via1"]
-        cell.box("met2", x - side, 0, x + side, height, net=net)
-        cell.pin(net, "met2", x - side, 0, x + side, height)
+        cell.place(via, x, y)
+        cell.box("met2", x - bit_line, 0, x + bit_line, height, net=net)
+        cell.pin(net, "met2", x - bit_line, 0, x + bit_line, height)
 
     # ------------------------------------------------------------------------
     #  BN and GND
@@ -224,7 +305,7 @@ def gain_cell(kit, feedback=True, sizes=None):
                  bn_x + half, at(write, x_write, upper_row, "li1_top")[1], net="BN")
         cell.box("li", gnd_x - half, rail_y - half, gnd_x + half,
                  at(feed, x_feed, low_row, "li1_top")[1], net="GND")
-        _mcon(cell, gnd_x, rail_y, mcon, "GND")
+        _mcon(cell, kit, gnd_x, rail_y, "GND")
         cell.box("met1", 0, 0, width, rail_top, net="GND")
         cell.pin("GND", "met1", 0, 0, width, rail_top)
 
@@ -234,8 +315,14 @@ def gain_cell(kit, feedback=True, sizes=None):
     return cell
 
 
-def _mcon(cell, x, y, half, net):
+def _mcon(cell, kit, x, y, net):
+    """Metal 1 contact on a vertical run of local interconnect, with its landing."""
+    rule = kit.RULES
+    half = rule["mcon.size"] / 2
+    side = max(rule["licon.size"] / 2, half + rule["li.enclose.mcon"])
+    end = max(rule["licon.size"] / 2, half + rule["li.enclose.mcon.end"])
     cell.box("mcon", x - half, y - half, x + half, y + half, net=net)
+    cell.box("li", x - side, y - end, x + side, y + end, net=net)
 
 
 def _poly_contact(cell, kit, x, y, net):

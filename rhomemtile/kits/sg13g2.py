@@ -35,6 +35,126 @@ VNEG_MARGIN = 0.1
 W_MIN = 0.15
 L_MIN = 0.13
 
+# ------------------------------------------------------------------------------
+#  GDS layers
+# ------------------------------------------------------------------------------
+
+# Role names follow the SKY130 stack. SG13G2 has no local interconnect, as
+# Cont lands on Metal1, so every metal moves up one: li is Metal1, met1 is
+# Metal2 and met2 is Metal3. There is no npc, and n+ takes no drawn implant
+# since nSD is the complement of pSD, so those roles draw nothing here.
+# Outlines go on prBoundary 189/4, as in the kit's standard cells.
+LAYERS = {
+    "nwell":    (31, 0),
+    "diff":     (1, 0),
+    "tap":      (1, 0),
+    "poly":     (5, 0),
+    "licon":    (6, 0),
+    "li":       (8, 0),
+    "mcon":     (19, 0),
+    "met1":     (10, 0),
+    "via1":     (29, 0),
+    "met2":     (30, 0),
+    "nsdm":     None,
+    "psdm":     (14, 0),
+    "npc":      None,
+    "boundary": (189, 4),
+}
+
+LABELS = {
+    "li":   (8, 25),
+    "met1": (10, 25),
+    "met2": (30, 25),
+}
+
+PINS = {
+    "li":   (8, 2),
+    "met1": (10, 2),
+    "met2": (30, 2),
+}
+
+# Contact cut layer between a lower and an upper conductor
+CUTS = {
+    ("diff", "li"): "licon",
+    ("tap", "li"):  "licon",
+    ("poly", "li"): "licon",
+    ("li", "met1"): "mcon",
+    ("met1", "met2"): "via1",
+}
+
+METAL_STACK = ["li", "met1", "met2"]
+
+# ------------------------------------------------------------------------------
+#  Design rules used by the primitives, in um
+#  Named as in "SG13G2 Layout Rules", Chapter 5, and its latch-up rules in
+#  Section 7.2.
+# ------------------------------------------------------------------------------
+
+RULES = {
+    # wells and diffusion
+    "nwell.width":           0.62,   # NW.a
+    "nwell.space":           0.62,   # NW.b
+    "nwell.enclose.pdiff":   0.31,   # NW.c
+    "nwell.enclose.ntap":    0.24,   # NW.e
+    "diff.width.mos":        0.15,   # Act.a
+    "diff.space":            0.21,   # Act.b
+    "diff.area":             0.122,  # Act.d
+    "tap.height":            0.30,   # Cnt.c on both sides of one Cont
+    "implant.enclose.diff":  0.18,   # pSD.c
+    "implant.enclose.gate":  0.30,   # pSD.i
+    "implant.space.tap":     0.03,   # pSD.d1, with Cnt.g1 met by the Cont inside the tap
+    "implant.width":         0.31,   # pSD.a
+    "implant.space":         0.31,   # pSD.b
+    # poly
+    "poly.width":            0.13,   # Gat.a
+    "poly.space":            0.18,   # Gat.b
+    "poly.space.diff":       0.07,   # Gat.d
+    "poly.space.tap":        0.07,   # Gat.d
+    "diff.extend.gate":      0.23,   # Act.c
+    "poly.extend.gate":      0.18,   # Gat.c
+    # contact
+    "licon.size":            0.16,   # Cnt.a
+    "licon.space":           0.18,   # Cnt.b
+    "diff.enclose.licon":    0.07,   # Cnt.c
+    "diff.enclose.licon.end": 0.07,  # Cnt.c
+    "tap.enclose.licon.end": 0.07,   # Cnt.c
+    "poly.enclose.licon":    0.07,   # Cnt.d
+    "poly.enclose.licon.end": 0.07,  # Cnt.d
+    "polylicon.space.pdiff": 0.14,   # Cnt.e, as pSD sets no Cont rule on GatPoly
+    "licon.space.gate":      0.11,   # Cnt.f
+    "polylicon.space.diff":  0.14,   # Cnt.e
+    "npc.enclose.polylicon": 0.0,    # no npc layer
+    "npc.width":             0.0,    # no npc layer
+    "npc.space":             0.0,    # no npc layer
+    # Metal1
+    "li.width":              0.16,   # M1.a
+    "li.space":              0.18,   # M1.b
+    "li.enclose.licon.end":  0.05,   # M1.c1
+    "li.area":               0.09,   # M1.d
+    # Via1 and Metal2
+    "mcon.size":             0.19,   # V1.a
+    "mcon.space":            0.22,   # V1.b
+    "li.enclose.mcon":       0.01,   # V1.c
+    "li.enclose.mcon.end":   0.05,   # V1.c1
+    "met1.width":            0.20,   # Mn.a
+    "met1.space":            0.21,   # Mn.b
+    "met1.enclose.mcon":     0.005,  # Mn.c
+    "met1.enclose.mcon.end": 0.05,   # Mn.c1
+    "met1.area":             0.144,  # Mn.d
+    # Via2 and Metal3
+    "via1.size":             0.19,   # Vn.a
+    "via1.space":            0.22,   # Vn.b
+    "met1.enclose.via1":     0.005,  # Vn.c
+    "met1.enclose.via1.end": 0.05,   # Vn.c1
+    "met2.width":            0.20,   # Mn.a
+    "met2.space":            0.21,   # Mn.b
+    "met2.enclose.via1":     0.005,  # Mn.c
+    "met2.enclose.via1.end": 0.05,   # Mn.c1
+    "met2.area":             0.144,  # Mn.d
+    # latch-up
+    "tap.distance":          20.0,   # LU.a
+}
+
 GRID = 0.005
 
 # ------------------------------------------------------------------------------

@@ -88,8 +88,11 @@ RULES = {
     "nwell.enclose.ntap":    0.18,   # difftap.10
     "diff.width.mos":        0.42,   # difftap.2
     "diff.space":            0.27,   # difftap.3
+    "diff.area":             0.0,    # no diffusion area rule
     "tap.height":            0.41,   # licon.7 on both sides of one licon
     "implant.enclose.diff":  0.125,  # psd.5a, nsd.5a
+    "implant.enclose.gate":  0.125,  # psd.5a, round the gate's diffusion
+    "implant.space.tap":     0.125,  # nsd.5a, psdm abutting the tap's nsdm
     "implant.width":         0.38,   # psdm.2, nsdm.2
     "implant.space":         0.38,   # psdm.1, nsdm.1
     # poly
@@ -122,6 +125,7 @@ RULES = {
     "mcon.size":             0.17,   # ct.1
     "mcon.space":            0.19,   # ct.2
     "li.enclose.mcon":       0.0,    # ct.4
+    "li.enclose.mcon.end":   0.0,    # ct.4
     "met1.width":            0.14,   # m1.1
     "met1.space":            0.14,   # m1.2
     "met1.enclose.mcon":     0.03,   # m1.4

@@ -2,6 +2,8 @@
 #  mos.py   MOS stack with shared diffusion
 # ==============================================================================
 
+import math
+
 from rhomemtile.description import Cell, DescriptionError, snap
 
 
@@ -12,7 +14,7 @@ def contact_rows(kit, width):
     pitch = size + rule["licon.space"]
     usable = width - 2 * rule["diff.enclose.licon.end"]
     count = max(1, int((usable - size) / pitch + 1e-9) + 1)
-    if usable < size:
+    if usable < size - 1e-9:
         raise DescriptionError(f"diffusion width {width} is too narrow for a contact")
     span = (count - 1) * pitch
     return [snap(width / 2 - span / 2 + i * pitch, kit.GRID) for i in range(count)]
@@ -41,35 +43,54 @@ def mos_stack(kit, kind, w, l, gates, nodes, names, body, contacted=None,
 
     cell = Cell(name, kit)
     size = rule["licon.size"]
+    enclose = rule["diff.enclose.licon"]
+    enclose_end = rule["diff.enclose.licon.end"]
     to_gate = rule["licon.space.gate"]
-    end = max(rule["diff.extend.gate"], to_gate + size + rule["diff.enclose.licon"])
-    rows = contact_rows(kit, w)
+
+    # A strip too narrow for a contact widens round each one, and the
+    # widening keeps the poly to diffusion space from the gates.
+    flare = w < size + 2 * enclose_end - 1e-9
+    if flare:
+        to_gate = max(to_gate, enclose + rule["poly.space.diff"])
+        rows = [snap(w / 2, kit.GRID)]
+        low, high = rows[0] - size / 2 - enclose_end, rows[0] + size / 2 + enclose_end
+    else:
+        rows = contact_rows(kit, w)
+        low, high = 0.0, w
+    end = max(rule["diff.extend.gate"], to_gate + size + enclose)
 
     # node and gate positions along the strip
-    x = 0.0
-    node_x = []
-    gate_x = []
-    for index, net in enumerate(nodes):
-        if index == 0:
-            node_x.append(x + end - to_gate - size / 2)
-            x += end
-        else:
-            if contacted[index]:
-                node_x.append(x + to_gate + size / 2)
-                x += 2 * to_gate + size if index < len(nodes) - 1 else end
+    def positions(end):
+        x = 0.0
+        node_x = []
+        gate_x = []
+        for index, net in enumerate(nodes):
+            if index == 0:
+                node_x.append(x + end - to_gate - size / 2)
+                x += end
             else:
-                node_x.append(x + rule["poly.space"] / 2)
-                x += rule["poly.space"]
-        if index < len(gates):
-            gate_x.append(x + l / 2)
-            x += l
-    length = snap(x, kit.GRID)
+                if contacted[index]:
+                    node_x.append(x + to_gate + size / 2)
+                    x += 2 * to_gate + size if index < len(nodes) - 1 else end
+                else:
+                    node_x.append(x + rule["poly.space"] / 2)
+                    x += rule["poly.space"]
+            if index < len(gates):
+                gate_x.append(x + l / 2)
+                x += l
+        return node_x, gate_x, snap(x, kit.GRID)
+
+    # a narrow short strip grows at both ends to the least diffusion area
+    node_x, gate_x, length = positions(end)
+    if length * w < rule["diff.area"] - 1e-9:
+        end += math.ceil((rule["diff.area"] / w - length) / 2 / kit.GRID - 1e-6) * kit.GRID
+        node_x, gate_x, length = positions(end)
 
     # diffusion and implant
     cell.box("diff", 0, 0, length, w)
     if implant:
         grow = rule["implant.enclose.diff"]
-        cell.box("psdm" if kind == "pmos" else "nsdm", -grow, -grow, length + grow, w + grow)
+        cell.box("psdm" if kind == "pmos" else "nsdm", -grow, low - grow, length + grow, high + grow)
 
     # gates
     cap = rule["poly.extend.gate"]
@@ -88,6 +109,8 @@ def mos_stack(kit, kind, w, l, gates, nodes, names, body, contacted=None,
             continue
         for cy in rows:
             cell.box("licon", nx - size / 2, cy - size / 2, nx + size / 2, cy + size / 2, net=net)
+        if flare:
+            cell.box("diff", nx - size / 2 - enclose, low, nx + size / 2 + enclose, high)
         bottom = rows[0] - size / 2 - li_end
         top = rows[-1] + size / 2 + li_end
         cell.box("li", nx - size / 2, bottom, nx + size / 2, top, net=net)

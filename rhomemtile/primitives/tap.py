@@ -17,16 +17,17 @@ def _spread(kit, start, stop, size, space, margin):
     return [snap(middle - span / 2 + i * pitch, kit.GRID) for i in range(count)]
 
 
-def tap_strip(kit, kind, length, net, rail=True, name="tap_strip"):
+def tap_strip(kit, kind, length, net, rail=True, height=None, name="tap_strip"):
     """A contacted tap strip along x from 0 to `length`, bottom edge at y = 0.
 
     kind "n" is an n+ tap for an n-well, "p" a p+ tap for the substrate. With
     `rail` the strip carries a metal 1 rail of its own net over its contacts.
+    `height` may raise the strip above the kit's least tap height.
     """
     rule = kit.RULES
     if kind not in ("n", "p"):
         raise DescriptionError(f"{name}: tap kind must be 'n' or 'p', not '{kind}'")
-    height = rule["tap.height"]
+    height = max(rule["tap.height"], height or 0.0)
     size = rule["licon.size"]
     end = rule["tap.enclose.licon.end"]
     if length < size + 2 * end:
@@ -42,16 +43,18 @@ def tap_strip(kit, kind, length, net, rail=True, name="tap_strip"):
     for cx in licons:
         cell.box("licon", cx - size / 2, middle - size / 2, cx + size / 2, middle + size / 2, net=net)
     li_end = rule["li.enclose.licon.end"]
-    cell.box("li", licons[0] - size / 2 - li_end, middle - size / 2,
-             licons[-1] + size / 2 + li_end, middle + size / 2, net=net)
+    mcon = rule["mcon.size"]
+    li_half = max(size, mcon + 2 * rule["li.enclose.mcon"]) / 2 if rail else size / 2
+    cell.box("li", licons[0] - size / 2 - li_end, middle - li_half,
+             licons[-1] + size / 2 + li_end, middle + li_half, net=net)
 
     if rail:
-        mcon = rule["mcon.size"]
+        margin = max(0.0, rule["li.enclose.mcon.end"] - li_end)
         mcons = _spread(kit, licons[0] - size / 2, licons[-1] + size / 2, mcon,
-                        rule["mcon.space"], 0.0)
+                        rule["mcon.space"], margin)
         for cx in mcons:
             cell.box("mcon", cx - mcon / 2, middle - mcon / 2, cx + mcon / 2, middle + mcon / 2, net=net)
-        half = mcon / 2 + rule["met1.enclose.mcon"]
+        half = max(mcon / 2 + rule["met1.enclose.mcon"], rule["met1.width"] / 2)
         cell.box("met1", 0, middle - half, length, middle + half, net=net)
     cell.anchors["middle"] = (length / 2, middle)
     return cell
@@ -78,7 +81,7 @@ def tap_ring(kit, kind, box, net, name="tap_ring"):
             ring.box(shape.layer, x0 + by1, bottom + height + bx1, x0 + by2, bottom + height + bx2, net=shape.net)
 
     # side rails run on into the corners, so the ring carries one metal loop
-    half = rule["mcon.size"] / 2 + rule["met1.enclose.mcon"]
+    half = max(rule["mcon.size"] / 2 + rule["met1.enclose.mcon"], rule["met1.width"] / 2)
     for x0 in (left, right - height):
         middle = x0 + height / 2
         ring.box("met1", middle - half, bottom + height / 2 - half, middle + half, top - height / 2 + half, net=net)

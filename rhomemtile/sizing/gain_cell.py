@@ -57,11 +57,58 @@ SKY130_HOLD = {
 CORNERS = tuple(SKY130_HOLD)
 
 # ------------------------------------------------------------------------------
+#  SG13G2 sizes, in um
+# ------------------------------------------------------------------------------
+
+# PW and PB share one diffusion stack, so they must be drawn at one size.
+SG13G2_SIZES = {
+    "PW": {"w": 0.15, "l": 0.20},
+    "PB": {"w": 0.15, "l": 0.20},
+    "PF": {"w": 0.15, "l": 0.13},
+    "PR": {"w": 0.84, "l": 0.50},
+}
+
+# ------------------------------------------------------------------------------
+#  SG13G2 measured constants
+# ------------------------------------------------------------------------------
+
+# Source and drain extension past the gate, contacted (Cnt.f + Cnt.a + Cnt.c)
+SG13G2_DIFFUSION_EXTENSION = 0.34
+
+# sg13_lv_pmos, W 0.15 um, drain at 0.1 V, gate, source and well at VDD, 85 C.
+# From benches/characterise/pfet_leakage.cir at tt (1.20 V) and ff (1.32 V).
+SG13G2_OFF_CURRENT_TT_PA = {0.13: 38.52, 0.15: 46.06, 0.20: 42.02, 0.30: 26.45, 0.50: 13.92}
+SG13G2_OFF_CURRENT_FF_PA = {0.13: 657.1, 0.15: 596.0, 0.20: 421.6, 0.30: 236.5, 0.50: 120.1}
+
+# One contacted p+ diffusion of W 0.15 um reverse biased to the well, 85 C.
+# The model grows it with W alone, so AD and PD do not change it. From pfet_leakage.cir.
+SG13G2_JUNCTION_LEAKAGE_PA = {"tt": 0.7155, "ff": 0.8589}
+
+# Gate current of PR (0.84 / 0.50) with SN at 1.2 V, RWL and RBL at ground, 85 C.
+# It does not change with L. From pfet_gate.cir.
+SG13G2_GATE_CURRENT_PR_PA = {"tt": 2.170, "ff": 7.640}
+
+# Gate capacitance at the '0' hold bias, 85 C, ff. From gain_cell_hold.cir.
+SG13G2_GATE_CAPACITANCE_PR_FF = 1.421
+SG13G2_GATE_CAPACITANCE_PF_FF = 0.149
+
+# Hold figures of the chosen sizes at 85 C, per corner, in the columns of
+# SKY130_HOLD. The '0' is written by the 2 ns pulse of the benches.
+SG13G2_HOLD = {
+    #        vdd    zero    c_2t    c_4t    i_2t     i_4t
+    "tt": (1.20, 0.2628, 1.487,  1.600,  40.35,  0.4922),
+    "ss": (1.08, 0.2094, 1.479,  1.605,  4.708,  0.5076),
+    "ff": (1.32, 0.3057, 1.495,  1.586,  404.1,  0.1337),
+    "sf": (1.20, 0.2257, 1.500,  1.595,  130.0,  0.4805),
+    "fs": (1.20, 0.2947, 1.475,  1.599,  13.76,  0.4959),
+}
+
+# ------------------------------------------------------------------------------
 #  Tables of each kit
 # ------------------------------------------------------------------------------
 
-SIZES = {"sky130": SKY130_SIZES}
-HOLD  = {"sky130": SKY130_HOLD}
+SIZES = {"sky130": SKY130_SIZES, "sg13g2": SG13G2_SIZES}
+HOLD  = {"sky130": SKY130_HOLD, "sg13g2": SG13G2_HOLD}
 
 # ------------------------------------------------------------------------------
 #  Equations
@@ -112,6 +159,8 @@ def cell_figures(kit_name, corner="ff"):
     above mid-supply and the '0' decides the crossing.
     """
     kit = _check_kit(kit_name)
+    if kit_name not in HOLD:
+        raise ValueError(f"no hold figures for kit '{kit_name}' yet")
     hold = HOLD[kit_name]
     if corner not in hold:
         raise ValueError(f"unknown corner '{corner}': the corners are {', '.join(hold)}")
@@ -139,4 +188,6 @@ def cell_figures(kit_name, corner="ff"):
 
 def corner_figures(kit_name):
     _check_kit(kit_name)
+    if kit_name not in HOLD:
+        raise ValueError(f"no hold figures for kit '{kit_name}' yet")
     return [cell_figures(kit_name, corner) for corner in HOLD[kit_name]]
