@@ -47,15 +47,15 @@ pytest: setup
 	@start=$$(date +%s); $(PY) -m pytest -q; status=$$?; \
 	echo "== pytest $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Every configuration runs at once on its share of the cores. A verdict of
-# FAIL or ERROR fails the target; OPEN lists what is pending. Core-minutes
-# are the CPU time of signoff and every tool it ran.
+# Every configuration runs at once on all the cores, so that the longer run
+# takes the cores that the shorter one leaves. A verdict of FAIL or ERROR
+# fails the target; OPEN lists what is pending. Core-minutes are the CPU time
+# of signoff and every tool it ran.
 signoff: build
-	@share=$$(( ($(NPROC) + $(words $(CONFIGS)) - 1) / $(words $(CONFIGS)) )); \
-	for config in $(CONFIGS); do \
+	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    ( TIMEFORMAT="%R %U %S"; \
-	      { time signoff run -j $$share $$config > build/signoff-$$name.txt 2>&1; } 2> build/signoff-$$name.time ) & \
+	      { time signoff run -j $(NPROC) $$config > build/signoff-$$name.txt 2>&1; } 2> build/signoff-$$name.time ) & \
 	done; \
 	wait; \
 	status=0; \

@@ -71,7 +71,12 @@ def levels(run, cell_type):
 # ------------------------------------------------------------------------------
 
 def fine_run(run, out):
+    # signoff keeps the simulator set-up, the OSDI models among it, beside the runs
+    spiceinit = run.folder.parent.parent.parent / "spice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise RetentionError(f"{spiceinit}: no simulator set-up beside the runs")
     out.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, out / ".spiceinit")
     shutil.copy(run.folder / "cells.spice", out / "cells.spice")
     deck = (run.folder / "run.sp").read_text()
     deck, tran = re.subn(r"^tran (\S+) (\S+) 0 \S+$", rf"tran \1 \2 0 {FINE_TMAX:g}", deck, flags=re.M)
@@ -219,12 +224,26 @@ def report(kit, corners, samples, fine, hand, run_name, plot_name):
         add(f"| {name} | {min(values):.4g} | {statistics.mean(values):.4g} | {max(values):.4g} | "
             f"{statistics.stdev(values):.3g} | {envelope[envelope_name]:.4g} |")
     add("")
+    bound = [number for number, row in enumerate(sample_figures, 1) if row["lower_limit"]]
+    if bound:
+        add(f"The 4T levels of {len(bound)} of the {count} samples (seed "
+            f"{', '.join(str(number) for number in bound)}) never met, so those runs reached the 1 s "
+            "bound and print it as a lower limit. The last column gives how far apart the lowest '1' "
+            "and the highest '0' lie at the end of such a run, and the level between them. A gap of a "
+            "few millivolts cannot be read, so the bound says nothing of how long the data could be "
+            "sensed.")
+        add("")
     add("The per-run figures of every sample are listed in the table below.")
     add("")
-    add("| seed | t_ret 4T (ms) | t_ret 2T (ms) | 4T / 2T |")
-    add("|---|---|---|---|")
-    for number, row in enumerate(sample_figures, 1):
-        add(f"| {number} | {row['t_ret_4t_ms']:.3f} | {row['t_ret_2t_ms']:.4g} | {row['ratio_4t_2t']:.1f} |")
+    add("| seed | t_ret 4T (ms) | t_ret 2T (ms) | 4T / 2T | 4T levels at the end |")
+    add("|---|---|---|---|---|")
+    for number, (run, row) in enumerate(zip(samples, sample_figures), 1):
+        end = "met"
+        if row["lower_limit"]:
+            zero, one = extremes(run, "4t")
+            end = f"{(one[-1] - zero[-1]) * 1e3:.1f} mV apart at {(one[-1] + zero[-1]) / 2:.3f} V"
+        add(f"| {number} | {row['t_ret_4t_ms']:.3f} | {row['t_ret_2t_ms']:.4g} | "
+            f"{row['ratio_4t_2t']:.1f} | {end} |")
     add("")
 
     add("## 4 Checks")

@@ -66,17 +66,32 @@ def test_runs_without_every_corner_fail(tmp_path):
         study.collect(tmp_path)
 
 
-def test_fine_run_needs_the_tran_and_bound_lines(tmp_path):
-    run = tmp_path / "run"
-    run.mkdir()
+def corner_run(tmp_path, deck, spiceinit=True):
+    run = tmp_path / "sim" / "spec" / "retention" / "tt_temp_85"
+    run.mkdir(parents=True)
     (run / "cells.spice").write_text(CELLS)
-    (run / "run.sp").write_text("* deck\n.control\ntran 1e-11 1 0 5e-06\n.endc\n.end\n")
+    (run / "run.sp").write_text(deck)
+    if spiceinit:
+        (tmp_path / "sim" / "spice").mkdir()
+        (tmp_path / "sim" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
 
     class Run:
         folder = run
 
-    with pytest.raises(RetentionError):
-        study.fine_run(Run, tmp_path / "fine")
+    return Run
+
+
+def test_fine_run_needs_the_tran_and_bound_lines(tmp_path):
+    run = corner_run(tmp_path, "* deck\n.control\ntran 1e-11 1 0 5e-06\n.endc\n.end\n")
+    with pytest.raises(RetentionError, match="step bound"):
+        study.fine_run(run, tmp_path / "fine")
+
+
+def test_fine_run_needs_the_simulator_set_up(tmp_path):
+    deck = "* deck\n.control\nstop after 210000\ntran 1e-11 1 0 5e-06\n.endc\n.end\n"
+    run = corner_run(tmp_path, deck, spiceinit=False)
+    with pytest.raises(RetentionError, match="set-up"):
+        study.fine_run(run, tmp_path / "fine")
 
 
 # ------------------------------------------------------------------------------

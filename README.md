@@ -9,11 +9,11 @@ The two commands below are the whole interface for a new checkout.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | creates the virtual environment `.venv`, installs the package and its dependencies, and builds the GDS and netlists of every cell and the rendered testbenches into `build/<kit>/` |
-| `make test` | runs the pytest suites, then `signoff run` on every kit's configuration, and fails on a FAIL or ERROR verdict |
+| `make test` | runs the pytest suites, then `signoff run` on every kit's configuration, both at once, sharing the cores, and fails on a FAIL or ERROR verdict |
 
 CI runs `.ci/run`, which installs what it needs, runs both commands and prints `signoff/pending`.
 
-Two studies are run by hand and not in CI. `make retention-study` runs the retention bench at every corner and over 40 mismatch samples and writes `docs/retention_sky130.md` with its plot. `make pf-sweep` sweeps the length of PF and writes `docs/pf_sweep_sky130.md`. The retention study installs matplotlib, the `study` extra of the package, for its plot.
+Two studies are run by hand and not in CI, each on every kit. `make retention-study` runs the retention bench at every corner and over 40 mismatch samples and writes `docs/retention_<kit>.md` with its plot. `make pf-sweep` sweeps the length of PF and writes `docs/pf_sweep_<kit>.md`. The retention study installs matplotlib, the `study` extra of the package, for its plot.
 
 ## 2 Required tools
 

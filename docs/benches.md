@@ -48,7 +48,16 @@ The template is `benches/retention.cir`, which `make` renders per kit into `buil
 | t_ret_2t_ms  | retention time of the 2T cells in the same run         |
 | ratio_4t_2t  | t_ret_4t_ms over t_ret_2t_ms                           |
 
-A run stops at its crossing after about 930 steps, in about 5 s on one core. A run to the 1 s bound takes 200,000 steps and 69 s, so the bench's `minutes` is 3. With TMAX 5 us the 2T crossing at the fast corners, about 1 us after hold start, lies up to 9% from the crossing found with TMAX 50 ns, while the 4T figures agree within 0.01% ("Retention Study on SKY130", Section 4).
+The cost of one run is given in the table below, for a run that stops at its crossing and for one that reaches the 1 s bound, each on one core. The bench's `minutes` in each configuration is set from the bound run.
+
+| kit    | steps to the crossing | time to the crossing | time to the bound | minutes |
+|--------|-----------------------|----------------------|-------------------|---------|
+| SKY130 | about 930             | 5 s                  | 69 s              | 3       |
+| SG13G2 | about 1,400           | 7 s                  | 4.2 min           | 10      |
+
+With TMAX 5 us the 2T crossing at the fast corners of SKY130, about 1 us after hold start, lies up to 9% from the crossing found with TMAX 50 ns, while the 4T figures agree within 0.01% ("Retention Study on SKY130", Section 4).
+
+On SG13G2 gate tunnelling discharges a held '1' while junction leakage charges a held '0', and both settle near 0.62 V at 85 °C. In a mismatch sample whose '1' cells settle a few millivolts above its '0' cells the levels never meet, and the run reaches the 1 s bound and prints it as a lower limit, as the definition asks. That figure says nothing of how long the levels stay apart by more than the sense path can resolve ("Retention Study on SG13G2", Section 3).
 
 ## 4 Write bench
 

@@ -2,20 +2,20 @@
 
 ## 1 Design
 
-The 4T cell (gc4t_bitcell) holds its bit on SN, the gate of the read device PR. A write passes from WBL through PW to the buffer node BN and through PB to SN, with both gates on WWL. The feedback device PF ties BN towards ground while SN holds a '0' and is cut off while SN holds a '1'. The 2T reference cell (gc2t_bitcell) is PW and PR alone, with PW between WBL and SN. All devices are sky130_fd_pr__pfet_01v8 in one n-well tied to VDD.
+The 4T cell (gc4t_bitcell) holds its bit on SN, the gate of the read device PR. A write passes from WBL through PW to the buffer node BN and through PB to SN, with both gates on WWL. The feedback device PF ties BN towards ground while SN holds a '0' and is cut off while SN holds a '1'. The 2T reference cell (gc2t_bitcell) is PW and PR alone, with PW between WBL and SN. All devices are PMOS in one n-well tied to VDD, sky130_fd_pr__pfet_01v8 on SKY130 and sg13_lv_pmos on SG13G2.
 
-The devices of both cells are listed in the table below. The sizes come from the hand sizing in "Gain-Cell Sizing on SKY130".
+The devices of both cells are listed in the table below. The sizes come from the hand sizing in "Gain-Cell Sizing on SKY130" and "Gain-Cell Sizing on SG13G2".
 
-| device | drain | gate | source | W (um) | L (um) | cells   |
-|--------|-------|------|--------|--------|--------|---------|
-| PW     | BN    | WWL  | WBL    | 0.42   | 0.15   | 4T, 2T (drain on SN) |
-| PB     | SN    | WWL  | BN     | 0.42   | 0.15   | 4T      |
-| PF     | GND   | SN   | BN     | 0.42   | 0.15   | 4T      |
-| PR     | RWL   | SN   | RBL    | 0.84   | 0.15   | 4T, 2T  |
+| device | drain | gate | source | SKY130 W / L (um) | SG13G2 W / L (um) | cells   |
+|--------|-------|------|--------|-------------------|-------------------|---------|
+| PW     | BN    | WWL  | WBL    | 0.42 / 0.15       | 0.15 / 0.20       | 4T, 2T (drain on SN) |
+| PB     | SN    | WWL  | BN     | 0.42 / 0.15       | 0.15 / 0.20       | 4T      |
+| PF     | GND   | SN   | BN     | 0.42 / 0.15       | 0.15 / 0.13       | 4T      |
+| PR     | RWL   | SN   | RBL    | 0.84 / 0.15       | 0.84 / 0.50       | 4T, 2T  |
 
 ## 2 Ports
 
-Every port is labelled on metal in the top cell. The ports are listed in the table below.
+Every port is labelled on metal in the top cell. The drawing code names its layers after the SKY130 stack. SG13G2 has no local interconnect, so its Metal1 takes the place of li and every metal moves up one. met1 below is Metal2 on SG13G2 and met2 is Metal3. The ports are listed in the table below.
 
 | port | layer  | direction  | function |
 |------|--------|------------|----------|
@@ -36,11 +36,19 @@ Word lines and rails cross the cell on metal 1 from edge to edge, and the bit li
 
 ## 4 Figures
 
-The figures below come from `signoff run signoff/gc_sky130.toml` on the cells built by `make`. The area is signoff's bounding box of the drawn layout, the n-well overhang included, and the pitch is the tiling step.
+The figures below come from `signoff run signoff/gc_sky130.toml` and `signoff run signoff/gc_sg13g2.toml` on the cells built by `make` at commit 27759d6. The area is signoff's bounding box of the drawn layout, the n-well overhang included, and the pitch is the tiling step.
 
-| cell         | pitch (um)      | area (um²) | wiring capacitance (fF) |
-|--------------|-----------------|------------|-------------------------|
-| gc4t_bitcell | 2.330 x 3.065   | 7.85       | 3.99                    |
-| gc2t_bitcell | 1.900 x 2.485   | 5.30       | 2.71                    |
+| kit    | cell         | pitch (um)      | area (um²) | wiring capacitance (fF) |
+|--------|--------------|-----------------|------------|-------------------------|
+| SKY130 | gc4t_bitcell | 2.330 x 3.065   | 7.85       | 3.99                    |
+| SKY130 | gc2t_bitcell | 1.900 x 2.485   | 5.30       | 2.71                    |
+| SG13G2 | gc4t_bitcell | 3.280 x 3.040   | 12.13      | 3.81                    |
+| SG13G2 | gc2t_bitcell | 2.640 x 2.355   | 7.94       | 2.64                    |
 
-Both cells pass signoff's drc, lvs and pex checks on their own. A 2 x 3 tile of each cell, with rows mirrored about both rails, was also run through Magic's full DRC while the cells were drawn and showed no errors. That tile run is not part of CI. A later run of the kit's KLayout deck on a 2 x 2 and a 2 x 3 tile of the 4T cell reported nsdm.1 at every column seam, because the n+ implant of the tap stops 0.01 um short of each side edge and leaves a 0.02 um gap between neighbours. Magic reports nothing there. The gap is left for the tiler to close, and the array rows of `signoff/pending` say so.
+The SG13G2 cells are larger than the SKY130 ones although the kit is finer, because PR is drawn 0.50 um long for SN capacitance, and the n-well must enclose p+ diffusion by 0.31 um (NW.c) against 0.18 um on SKY130.
+
+Both cells pass signoff's drc, lvs and pex checks on their own on both kits. Tiles were checked by hand and are not part of CI.
+
+On SKY130 a 2 x 3 tile of each cell, with rows mirrored about both rails, was run through Magic's full DRC while the cells were drawn and showed no errors. A later run of the kit's KLayout deck on a 2 x 2 and a 2 x 3 tile of the 4T cell reported nsdm.1 at every column seam, because the n+ implant of the tap stops 0.01 um short of each side edge and leaves a 0.02 um gap between neighbours. Magic reports nothing there. The gap is left for the tiler to close, and the array rows of `signoff/pending` say so.
+
+On SG13G2 a 2 x 2 tile of each cell at the final sizes, with columns abutted and rows mirrored about the top rail and, in a second tile, about the bottom rail, was run through the kit's `run_drc.py` with `--no_density` and showed no violations. The density rules were left out, because no tile this small can meet them.

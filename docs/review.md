@@ -6,16 +6,16 @@ Each finding of the design review of the architecture is answered by a test, a b
 
 | id  | finding | answered by | state |
 |-----|---------|-------------|-------|
-| R1  | A fixed VNEG leaves the '0' too weak at the low-supply corner. | `vneg()` in each kit module and `tests/test_kits.py` (the rule at 1.08 V, 1.20 V and 1.32 V, and the swing inside the oxide limit). The retention bench computes VNEG from `{vdd}` with the kit's oxide limit and margin (`tests/test_retention_bench.py`). The oxide_stress_write and oxide_stress_read rows need the write and read benches. | rule, pytest and retention bench exist. Oxide rows not yet |
+| R1  | A fixed VNEG leaves the '0' too weak at the low-supply corner. | `vneg()` in each kit module and `tests/test_kits.py` (the rule at 1.08 V, 1.20 V and 1.32 V on both kits, and the swing inside the oxide limit). The retention bench computes VNEG from `{vdd}` with the kit's oxide limit and margin (`tests/test_retention_bench.py`). The oxide_stress_write and oxide_stress_read rows need the write and read benches. | rule, pytest and retention bench exist on both kits. Oxide rows not yet |
 | R2  | A write delay measured at the end of a short pulse cannot see a write that never finishes. | the write bench, with a pytest on a synthetic slow-settling waveform | not yet |
 | R3  | The read delay was defined on a freshly written '0'. | the read bench, reading a '0' held 0.5 ms | not yet |
 | R4  | Reversed trim weights need not fail calibration_gain. | the one-hot trim check of the calibration routine, the trim_weights_reversed fault and pytests with reversed and swapped weights | not yet |
-| R5  | A long PF may not break retention_85c, because PF also adds SN capacitance. | the PF length sweep on the extracted cell ("PF Length Sweep on SKY130", `make pf-sweep`) and the pf_long_length_retention and pf_long_length_ratio faults. On SKY130 the 4T retention at ff falls without levelling off from 4.08 ms at L 0.15 um to 0.094 ms at 4 um, so the patch draws PF at 4 um. pf_long_length_retention catches. pf_long_length_ratio misses, because the least ratio over the corners is never below 19.9 in the sweep, and it stands on `signoff/pending` with its figures. | SKY130 done, the ratio fault misses. SG13G2 not yet |
+| R5  | A long PF may not break retention_85c, because PF also adds SN capacitance. | the PF length sweep on the extracted cell of each kit ("PF Length Sweep on SKY130" and "PF Length Sweep on SG13G2", `make pf-sweep`) and the pf_long_length_retention and pf_long_length_ratio faults. On SKY130 the 4T retention at ff falls without levelling off from 4.08 ms at L 0.15 um to 0.094 ms at 4 um, so the patch draws PF at 4 um, pf_long_length_retention catches, and pf_long_length_ratio misses because the least ratio over the corners is never below 19.9. On SG13G2 every longer PF keeps more retention (2.31 ms at 0.15 um to 4.18 ms at 4 um at ff), so the patch draws the least of them, 0.15 um, and both entries miss. The misses stand on `signoff/pending` with their figures. | done on both kits. Three entries miss |
 | R6  | A single WWL per row corrupts the unselected half of the row. | half-row WWLs in the array and the pattern bench that writes both halves of one row back to back | not yet |
 | R7  | The SKY130 read device has almost no gate drive at ss and -40 °C. | the SKY130 read-path study, then read_delay | not yet |
 | R8  | A deck rendered once per kit cannot know its corner. | command benches for read, pattern and calibration, and a pytest of the code hand-off | not yet |
-| R9  | The CI budget assumed 8 cores. | stage times and the signoff core-minutes printed by `.ci/run`, and each bench timed under `taskset -c 0,1` when it lands. The SKY130 signoff run with its 45 retention runs and three fault copies took 85 s and 2.2 core-minutes under `taskset -c 0,1`. | stage times, core-minutes and the retention bench timing exist. Other benches not yet |
-| R10 | Transient runs on the extracted 16x16 array can exceed the budget and memory. | a stand-in netlist with the array's device count timed on 2 cores before the array benches, and per-bench timing. The retention bench takes about 930 steps and 5 s a run. A run to its 1 s bound takes 200,000 steps and 69 s on one core, which sets its `minutes` to 3. | retention bench timed. Array stand-in not yet |
-| R11 | The retention transient cannot reach a 1 s bound when the write pulse sets the step. | the retention bench (TMAX 5 us, a stop at the crossing, and a step bound of 210,000, which is 1 s over TMAX plus 10,000 steps for the writes), the pytest that runs the deck on stand-in cells against a hand C dV / I (within 1%), and the study's comparison of the extracted 4T crossing at ff with a hand C ΔV / I (ratio 1.02, "Retention Study on SKY130", Section 4) | exists |
+| R9  | The CI budget assumed 8 cores. | stage times and the signoff core-minutes of each kit printed by `.ci/run`, and each bench timed under `taskset -c 0,1` when it lands. The two signoff runs share the cores, and their times are given in the closing note of the SG13G2 port and in "Bench Definitions", Section 3. | stage times, core-minutes and the retention bench timing exist. Other benches not yet |
+| R10 | Transient runs on the extracted 16x16 array can exceed the budget and memory. | a stand-in netlist with the array's device count timed on 2 cores before the array benches, and per-bench timing. A retention run takes about 930 steps and 5 s on SKY130 and about 1,400 steps and 7 s on SG13G2. A run to the 1 s bound takes 200,000 steps, 69 s on SKY130 and 4.2 minutes on SG13G2, which set the bench's `minutes` to 3 and 10. | retention bench timed. Array stand-in not yet |
+| R11 | The retention transient cannot reach a 1 s bound when the write pulse sets the step. | the retention bench (TMAX 5 us, a stop at the crossing, and a step bound of 210,000, which is 1 s over TMAX plus 10,000 steps for the writes), the pytest that runs the deck on stand-in cells against a hand C dV / I (within 1%), and each study's comparison of the extracted 4T crossing at ff with a hand C ΔV / I ("Retention Study on SKY130" and "Retention Study on SG13G2", Section 4) | exists |
 | R12 | The first work items were too large to end at a checkable state. | work filed in items of about three hours, each ending at a `signoff run` state. The bitcell item ends with drc, lvs and pex passing for gc4t_bitcell and gc2t_bitcell on SKY130. | in use |
 | R13 | The pending list holds the next release and later work. | `signoff/pending`, which keeps the next-release and later rows, so no release is cut while they stand | in use |
