@@ -211,20 +211,26 @@ def report(kit, corners, samples, fine, hand, run_name, plot_name):
     add("## 3 Mismatch")
     add("")
     count = len(samples)
+    bound = [number for number, row in enumerate(sample_figures, 1) if row["lower_limit"]]
+    met = [row for row in sample_figures if not row["lower_limit"]]
     add(f"Mismatch is run as {count} fixed-seed samples at tt, 1.20 V and 85 °C (seeds 1 to {count}). "
         "The spread of the per-run figures and the envelope estimate are given in the table below. "
         "The envelope is the earliest meeting of the highest '0' of any sample and the lowest '1' of "
         "any sample, which is never later than the shortest single run.")
+    if bound:
+        add("")
+        add(f"The mean and sigma of the 4T figures and of the ratio leave out the {len(bound)} samples "
+            "whose 4T levels never met, because their figure is a lower limit.")
     add("")
     add("| figure | least | mean | greatest | sigma | envelope |")
     add("|---|---|---|---|---|---|")
     for name, envelope_name in (("t_ret_4t_ms", "envelope_4t_ms"), ("t_ret_2t_ms", "envelope_2t_ms"),
                                 ("ratio_4t_2t", "envelope_ratio_4t_2t")):
         values = [row[name] for row in sample_figures]
-        add(f"| {name} | {min(values):.4g} | {statistics.mean(values):.4g} | {max(values):.4g} | "
-            f"{statistics.stdev(values):.3g} | {envelope[envelope_name]:.4g} |")
+        spread = [row[name] for row in (sample_figures if name == "t_ret_2t_ms" else met)]
+        add(f"| {name} | {min(values):.4g} | {statistics.mean(spread):.4g} | {max(values):.4g} | "
+            f"{statistics.stdev(spread):.3g} | {envelope[envelope_name]:.4g} |")
     add("")
-    bound = [number for number, row in enumerate(sample_figures, 1) if row["lower_limit"]]
     if bound:
         add(f"The 4T levels of {len(bound)} of the {count} samples (seed "
             f"{', '.join(str(number) for number in bound)}) never met, so those runs reached the 1 s "
