@@ -86,12 +86,12 @@ $(addprefix retention-study-,$(KITS)): retention-study-%: build study-setup
 	rm -rf $(STUDY)/retention_$*
 	signoff sim signoff/gc_$*.toml retention --out $(STUDY)/retention_$* -j $(NPROC)
 	$(PY) benches/retention_study.py --kit $* --runs $(STUDY)/retention_$*/spec/retention \
-	    --fine $(STUDY)/retention_$*/fine --report docs/retention_$*.md \
-	    --plot docs/retention_$*.png --jobs $(NPROC) \
+	    --fine $(STUDY)/retention_$*/fine --report doc/retention_$*.md \
+	    --plot doc/retention_$*.png --jobs $(NPROC) \
 	    --run-name "make retention-study at $(COMMIT)"
 
 $(addprefix pf-sweep-,$(KITS)): pf-sweep-%: build
-	$(PY) benches/pf_sweep.py --kit $* --out $(STUDY)/pf_sweep_$* --report docs/pf_sweep_$*.md \
+	$(PY) benches/pf_sweep.py --kit $* --out $(STUDY)/pf_sweep_$* --report doc/pf_sweep_$*.md \
 	    --jobs $(NPROC) --run-name "make pf-sweep at $(COMMIT)"
 
 clean:

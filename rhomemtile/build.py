@@ -18,18 +18,16 @@ CELLS = {
 def build(kit_name, out="build", cells=None, sizes=None):
     kit = get_kit(kit_name)
     root = Path(out) / kit.NAME
-    (root / "gds").mkdir(parents=True, exist_ok=True)
-    (root / "spice").mkdir(parents=True, exist_ok=True)
-    written = []
-    for name in cells or CELLS:
-        cell = CELLS[name](kit, sizes=sizes)
-        write_gds(cell, root / "gds" / f"{name}.gds")
-        text = f"* {name}, written by rhomemtile from its cell description\n" + netlist(cell)
-        (root / "spice" / f"{name}.spice").write_text(text)
-        written.append(cell)
 
-    # benches
-    (root / "benches").mkdir(exist_ok=True)
+    # describe everything before the first file is written
+    described = [CELLS[name](kit, sizes=sizes) for name in cells or CELLS]
     deck = retention_deck(kit, {"4t": gc4t_bitcell(kit, sizes), "2t": gc2t_bitcell(kit, sizes)})
+
+    for folder in ("gds", "spice", "benches"):
+        (root / folder).mkdir(parents=True, exist_ok=True)
+    for cell in described:
+        write_gds(cell, root / "gds" / f"{cell.name}.gds")
+        text = f"* {cell.name}, written by rhomemtile from its cell description\n" + netlist(cell)
+        (root / "spice" / f"{cell.name}.spice").write_text(text)
     (root / "benches" / "retention.cir").write_text(deck)
-    return written
+    return described

@@ -14,7 +14,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
-from rhomemtile.kits import get_kit
+from rhomemtile.kits import KitError, get_kit, model_library
 from rhomemtile.sizing.gain_cell import SIZES, retention_estimate_ms
 
 # corners as the retention rows run them, every one at 85 C
@@ -90,10 +90,9 @@ def ngspice(text, kit):
         deck = Path(folder) / "deck.cir"
         deck.write_text(text)
 
-        # The SG13G2 devices are PSP models compiled to OSDI, which only the kit's
-        # .spiceinit loads, and it finds them through PDK_ROOT and PDK.
-        if kit.NAME == "sg13g2":
-            shutil.copy(Path(kit.KIT_ROOT) / "libs.tech/ngspice/.spiceinit", folder)
+        # A kit's own .spiceinit finds its OSDI models through PDK_ROOT and PDK.
+        if kit.SPICEINIT:
+            shutil.copy(kit.SPICEINIT, folder)
             environment.update(PDK_ROOT=kit.PDK_ROOT, PDK=Path(kit.KIT_ROOT).name)
 
         result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
@@ -202,6 +201,11 @@ def main(argv):
                         help="device size in um, such as wpr=0.84")
     arguments = parser.parse_args(argv)
     kit = get_kit(arguments.kit)
+    try:
+        model_library(kit)
+    except KitError as error:
+        print(f"run.py: {error}", file=sys.stderr)
+        return 1
 
     sizes = deck_sizes(arguments.kit)
     for argument in arguments.sizes:

@@ -10,6 +10,20 @@ SCHEMATIC=build/sky130/spice/gc4t_bitcell.spice
 EXTRACTED=build/signoff/gc_sky130/netlists/gc4t_bitcell.spice
 
 # ------------------------------------------------------------------------------
+#  Model library from the kit
+# ------------------------------------------------------------------------------
+
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "run.sh: PDK_ROOT is not set, and the model libraries are read from \$PDK_ROOT" >&2
+    exit 1
+fi
+LIBRARY=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+if [ ! -f "$LIBRARY" ]; then
+    echo "run.sh: the SKY130 model library $LIBRARY is missing" >&2
+    exit 1
+fi
+
+# ------------------------------------------------------------------------------
 #  Deck copies per netlist
 # ------------------------------------------------------------------------------
 
@@ -20,7 +34,8 @@ prepare() {
     out=$2
     mkdir -p "$out"
     for deck in write_pulse_ss hold_aged_ff read_column_ff; do
-        sed -e "s|^\.include $SCHEMATIC|.include $netlist|" \
+        sed -e "s|^\.lib [^ ]* |.lib $LIBRARY |" \
+            -e "s|^\.include $SCHEMATIC|.include $netlist|" \
             -e "s|^\.include build/review/schematic/levels_ff.spice|.include $out/levels_ff.spice|" \
             benches/review/$deck.cir > "$out/$deck.cir"
     done

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib
+import os
 
 KITS = {
     "sky130": "rhomemtile.kits.sky130",
@@ -19,3 +20,12 @@ def get_kit(name):
         return importlib.import_module(KITS[name])
     known = ", ".join(sorted(KITS))
     raise KitError(f"unknown kit '{name}': the kits are {known}")
+
+
+def model_library(kit):
+    """The kit's model library under $PDK_ROOT, or a KitError that says what is missing."""
+    if not os.environ.get("PDK_ROOT"):
+        raise KitError("PDK_ROOT is not set, and the model libraries are read from $PDK_ROOT")
+    if not os.path.isfile(kit.MODEL_LIB):
+        raise KitError(f"the {kit.TITLE} model library {kit.MODEL_LIB} is missing")
+    return kit.MODEL_LIB

@@ -14,6 +14,9 @@ MODEL_LIB  = os.path.join(MODEL_DIR, "cornerMOSlv.lib")
 OSDI_DIR   = os.path.join(KIT_ROOT, "libs.tech/ngspice/osdi")
 OSDI       = [os.path.join(OSDI_DIR, "psp103.osdi")]
 
+# The PSP devices are compiled to OSDI, which only this set-up file loads.
+SPICEINIT  = os.path.join(KIT_ROOT, "libs.tech/ngspice/.spiceinit")
+
 # ------------------------------------------------------------------------------
 #  Devices
 # ------------------------------------------------------------------------------

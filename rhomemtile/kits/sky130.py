@@ -9,6 +9,7 @@ TITLE = "SKY130"
 
 PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODEL_LIB = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
+SPICEINIT = None
 
 # ------------------------------------------------------------------------------
 #  Devices

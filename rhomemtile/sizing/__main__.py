@@ -4,19 +4,20 @@
 
 import sys
 
+from rhomemtile.cli import Parser
+from rhomemtile.kits import KITS
 from rhomemtile.sizing import corner_figures, size_cells
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python -m rhomemtile.sizing KIT", file=sys.stderr)
-        return 2
-    kit_name = argv[0]
+    parser = Parser(prog="python -m rhomemtile.sizing", description="hand sizing of the gain cells")
+    parser.add_argument("kit", help=f"one of {', '.join(sorted(KITS))}")
+    kit_name = parser.parse_args(argv).kit
     try:
         sizes = size_cells(kit_name)
     except ValueError as error:
-        print(error, file=sys.stderr)
-        return 1
+        print(f"{parser.prog}: {error}", file=sys.stderr)
+        return 2
 
     print("device     W um    L um")
     for name, size in sizes.items():

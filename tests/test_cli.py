@@ -1,0 +1,117 @@
+# ==============================================================================
+#  test_cli.py   command-line errors of the build and sizing commands
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+
+def run(*words, cwd=None):
+    return subprocess.run([sys.executable, "-m", *words], capture_output=True, text=True, cwd=cwd)
+
+
+def one_line(result):
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode != 0
+    assert len(lines) == 1, result.stderr
+    assert "Traceback" not in result.stderr
+    return lines[0]
+
+
+# ------------------------------------------------------------------------------
+#  Build
+# ------------------------------------------------------------------------------
+
+def test_unknown_kit_names_the_kits(tmp_path):
+    out = tmp_path / "out"
+    line = one_line(run("rhomemtile", "build", "--kit", "nokit", "--out", str(out)))
+    assert "'nokit'" in line and "sky130" in line and "sg13g2" in line
+    assert not out.exists()
+
+
+def test_unwritable_output_folder_fails_cleanly(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    line = one_line(run("rhomemtile", "build", "--kit", "sky130", "--out", str(blocker / "out")))
+    assert str(blocker / "out") in line
+    assert blocker.read_text() == "not a folder\n"
+
+
+def test_unknown_build_option_is_named(tmp_path):
+    line = one_line(run("rhomemtile", "build", "--kat", "sky130", "--out", str(tmp_path)))
+    assert "'--kat'" in line and "--kit" in line
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_build_writes_every_view(tmp_path):
+    result = run("rhomemtile", "build", "--kit", "sky130", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    root = tmp_path / "sky130"
+    assert sorted(path.name for path in (root / "gds").iterdir()) == ["gc2t_bitcell.gds", "gc4t_bitcell.gds"]
+    assert (root / "benches" / "retention.cir").is_file()
+
+
+# ------------------------------------------------------------------------------
+#  Sizing
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("option", ["--bogus", "--kit=sky130"])
+def test_unknown_sizing_option_is_named(option):
+    line = one_line(run("rhomemtile.sizing", option))
+    assert f"'{option}'" in line
+
+
+def test_sizing_help_is_not_a_kit():
+    result = run("rhomemtile.sizing", "--help")
+    assert result.returncode == 0
+    assert result.stdout.startswith("usage:")
+
+
+def test_sizing_of_an_unknown_kit_fails():
+    line = one_line(run("rhomemtile.sizing", "nokit"))
+    assert "'nokit'" in line and "sky130" in line
+
+
+def test_sizing_prints_both_kits():
+    for kit in ("sky130", "sg13g2"):
+        result = run("rhomemtile.sizing", kit)
+        assert result.returncode == 0, result.stderr
+        assert result.stdout.count("\n") > 8
+
+
+# ------------------------------------------------------------------------------
+#  Characterisation and review runs without a kit
+# ------------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parent.parent
+
+RUNNERS = [
+    [sys.executable, str(ROOT / "benches/characterise/run.py"), "--kit", "sky130"],
+    [sys.executable, str(ROOT / "benches/characterise/run.py"), "--kit", "sg13g2"],
+    ["sh", str(ROOT / "benches/review/run.sh")],
+]
+
+
+def environment(**changes):
+    values = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("command", RUNNERS, ids=["characterise-sky130", "characterise-sg13g2", "review"])
+def test_runner_without_pdk_root_fails(command, tmp_path):
+    result = subprocess.run(command, capture_output=True, text=True, cwd=tmp_path, env=environment())
+    line = one_line(result)
+    assert "PDK_ROOT is not set" in line
+
+
+@pytest.mark.parametrize("command", RUNNERS, ids=["characterise-sky130", "characterise-sg13g2", "review"])
+def test_runner_without_model_library_fails(command, tmp_path):
+    result = subprocess.run(command, capture_output=True, text=True, cwd=tmp_path,
+                            env=environment(PDK_ROOT=str(tmp_path)))
+    line = one_line(result)
+    assert "model library" in line and str(tmp_path) in line

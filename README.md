@@ -13,7 +13,7 @@ The two commands below are the whole interface for a new checkout.
 
 CI runs `.ci/run`, which installs what it needs, runs both commands and prints `signoff/pending`.
 
-Two studies are run by hand and not in CI, each on every kit. `make retention-study` runs the retention bench at every corner and over 40 mismatch samples and writes `docs/retention_<kit>.md` with its plot. `make pf-sweep` sweeps the length of PF and writes `docs/pf_sweep_<kit>.md`. The retention study installs matplotlib, the `study` extra of the package, for its plot.
+Two studies are run by hand and not in CI, each on every kit. `make retention-study` runs the retention bench at every corner and over 40 mismatch samples and writes `doc/retention_<kit>.md` with its plot. `make pf-sweep` sweeps the length of PF and writes `doc/pf_sweep_<kit>.md`. The retention study installs matplotlib, the `study` extra of the package, for its plot.
 
 ## 2 Required tools
 
@@ -48,5 +48,4 @@ The repository is arranged as shown in the table below.
 | `benches/` | testbench templates, study scripts, characterisation runs and review runs |
 | `signoff/` | configurations, the copied limits and the pending list |
 | `tests/` | pytest suites, and the deliberate test bugs of the fault entries in `tests/faults/` |
-| `docs/` | design notes, the bench definitions and the review table |
-| `doc/` | the design review of the bench definitions |
+| `doc/` | design notes, sizing notes, studies, the bench definitions, their design review and the review table |
