@@ -28,7 +28,7 @@ write_delay refers to the level after a 1 us pulse, and the retention and read b
 2.4 Trim code found at every condition
 --------------------------------------
 
-Each read and pattern run calibrated at its own temperature and supply, while a part keeps its code. The code is now found once per process corner and mismatch sample at 27 °C and 1.20 V and reused in every read and pattern run of that part. Not simulated.
+Each read and pattern run calibrated at its own temperature and supply, while a part keeps its code. The code is now found once per process corner and mismatch sample at 27 °C and 1.20 V and reused in every read and pattern run of that part. Not simulated. The condition was later moved to 85 °C and the corner supply by finding R16 of "Design Review of the Architecture", Section 3, because a trip raised at 27 °C moves further than the decayed levels by 85 °C.
 
 2.5 Read of a word being written
 --------------------------------

@@ -61,12 +61,12 @@ On SG13G2 gate tunnelling discharges a held '1' while junction leakage charges a
 
 ## 4 Write bench
 
-The write bench drives the wwl_driver of one half row and watches the cell farthest from it. The delay runs from the driver input crossing VDD/2 to SN completing 90% of its swing towards the level that a 1 us pulse reaches. Both '0' over '1' and '1' over '0' are written, and the worse is printed. The bench also prints the largest gate voltage against any other terminal of any device over the transient.
+The write bench drives the wwl_driver of one half row and writes the cell farthest from it. A write is judged complete by what the read needs, not by settling, because the '0' write ends in a subthreshold tail of roughly constant step per decade of time. t_write_ns is the shortest write pulse, measured at the driver input between its VDD/2 crossings, after which the data reads back correctly within the read window after the 0.5 ms hold at the same corner. Both '0' over '1' and '1' over '0' are written, and the worse is printed. The bench finds the width by bisection over a fixed number of steps between 0.1 ns and 8 ns. A write that no pulse up to 8 ns completes prints the 8 ns bound, so a stalled write fails. The SN level reached after a 1 us pulse is printed for information only.
 
-| figure      | definition                                                        |
-|-------------|-------------------------------------------------------------------|
-| t_write_ns  | worse of the two write delays                                     |
-| oxide_v     | largest gate-to-terminal voltage of any MOS device in the bench   |
+| figure      | definition                                                                     |
+|-------------|--------------------------------------------------------------------------------|
+| t_write_ns  | shortest pulse that reads back after the hold, worse of the two directions     |
+| oxide_v     | largest gate-to-terminal voltage of any MOS device in the bench                |
 
 ## 5 Read bench
 
@@ -77,18 +77,20 @@ The bench makes two reads in one run:
 1. Aged '0'. Every cell of the column is written '0' and held 0.5 ms with WBL at VDD. The other 15 cells of the column are then written '0' again, and the aged cell is read. The delay runs from RWL crossing VDD/2 to the sense output crossing VDD/2.
 2. Aged '1'. Every cell of the column is written '1' and held 0.5 ms with WBL at ground, and the cell is read with the same code. The sense output must not cross VDD/2 inside the read window.
 
-The rewrite in the first read is made because unselected cells holding a fresh '0' clamp RBL lower than aged ones, and that is the state met by the last row of a refresh pass. If the aged '1' flips inside the window, t_read_ns is printed as the bound of the read transient (1 us), so read_delay fails. The bench prints oxide_v as the write bench does, together with the largest forward bias of any junction on RWL.
+The rewrite in the first read is made because unselected cells holding a fresh '0' clamp RBL lower than aged ones, and that is the state met by the last row of a refresh pass. If the aged '1' flips inside the window, t_read_ns is printed as the bound of the read transient (1 us), so read_delay fails. The bench prints oxide_v as the write bench does, together with the largest forward bias of the PR source junctions on RWL and of the PR drain junctions on RBL, both against the n-well at VDD. A VRWL above VDD lifts RBL above VDD as well, and forward-biases the drains of every PR on that RBL.
 
-| figure     | definition                                                                |
-|------------|---------------------------------------------------------------------------|
-| t_read_ns  | delay of the aged '0' read, or the 1 us bound if the aged '1' flips       |
-| oxide_v    | largest gate-to-terminal voltage of any MOS device in the bench           |
+| figure        | definition                                                                |
+|---------------|---------------------------------------------------------------------------|
+| t_read_ns     | delay of the aged '0' read, or the 1 us bound if the aged '1' flips       |
+| oxide_v       | largest gate-to-terminal voltage of any MOS device in the bench           |
+| forward_rwl_v | largest V(RWL) - VDD over the transient                                    |
+| forward_rbl_v | largest V(RBL) - VDD over the transient                                    |
 
 ## 6 Calibration
 
-The trim code of a part is found once for each process corner and mismatch sample, at 27 °C and 1.20 V, and that code is used in every read and pattern run of the part at either temperature and any supply. The array has no means of finding its code again in use, so the benches model a part that was trimmed once.
+The trim code of a part is found once for each process corner and mismatch sample, at 85 °C and the corner supply, and that code is used in every read and pattern run of the part at any temperature and supply. The array has no means of finding its code again in use, so the benches model a part that was trimmed once. A code found at 27 °C would be unsafe at 85 °C, where the trip moves further than the decayed levels do.
 
-The routine searches the 3-bit code from the most significant bit down, as an on-chip successive-approximation loop would. At each step it compares the read path's trip point, referred to SN, with the SN level at which the decayed '0' and '1' meet, and keeps or clears the bit. Before the search it measures the trip at codes 001, 010 and 100. If these steps are not in binary order within the stated tolerance, it reports a faulty trim and keeps the mid code (100), so the gain is exactly 1.00. Trip points come from short runs on the extracted read path.
+The level at which the decayed '0' and '1' meet lies near the settled '1', beyond the reach of an inverter trip, so the routine does not aim at it. It searches the 3-bit code from the most significant bit down, as an on-chip successive-approximation loop would, and at each step runs the read path at the candidate code on the decayed '0' and '1'. If the '0' reaches the trip first the trip is raised, otherwise it is lowered, so the search ends at the code with the longest sensed retention within the trim range. Before the search it measures the trip at codes 001, 010 and 100. If these steps are not in binary order within the stated tolerance, it reports a faulty trim and keeps the mid code (100), so the gain is exactly 1.00. Trip points come from short runs on the extracted read path.
 
 Sensed retention at a code is the earliest time at which the worst decayed '0' or '1' crosses the SN trip at that code.
 
