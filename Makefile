@@ -14,7 +14,8 @@ COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --qui
 STUDY   := build/study
 
 .PHONY: all setup study-setup build test pytest signoff retention-study pf-sweep clean
-.PHONY: $(addprefix retention-study-,$(KITS)) $(addprefix pf-sweep-,$(KITS))
+.PHONY: $(addprefix retention-study-,$(KITS)) $(addprefix pf-sweep-,$(KITS)) write-read-study
+.PHONY: $(addprefix write-read-study-,$(KITS))
 
 all: build
 
@@ -89,6 +90,13 @@ $(addprefix retention-study-,$(KITS)): retention-study-%: build study-setup
 	    --fine $(STUDY)/retention_$*/fine --report doc/retention_$*.md \
 	    --plot doc/retention_$*.png --jobs $(NPROC) \
 	    --run-name "make retention-study at $(COMMIT)"
+
+# The write and read path study runs on the extracted cells of the last signoff run.
+write-read-study: $(addprefix write-read-study-,$(KITS))
+
+$(addprefix write-read-study-,$(KITS)): write-read-study-%: build
+	$(PY) benches/write_read_study.py --kit $* --jobs $(NPROC)
+	$(PY) benches/write_read_study.py --kit $* --hand tt:85
 
 $(addprefix pf-sweep-,$(KITS)): pf-sweep-%: build
 	$(PY) benches/pf_sweep.py --kit $* --out $(STUDY)/pf_sweep_$* --report doc/pf_sweep_$*.md \

@@ -57,14 +57,17 @@ def seconds(value):
 
 
 def retention_timing(pulse=WRITE_PULSE, edge=WRITE_EDGE):
-    """Event times of the two writes and the hold start, in seconds."""
+    """Event times of the two writes and the hold start, in seconds.
+
+    Each pulse is `pulse` wide between the VDD/2 crossings of its edges.
+    """
     times = {}
     start = FIRST_PULSE
     for name in ("first", "second"):
         times[f"{name}_fall"] = start
         times[f"{name}_low"] = start + edge
-        times[f"{name}_rise"] = start + edge + pulse
-        times[f"{name}_high"] = start + 2 * edge + pulse
+        times[f"{name}_rise"] = start + pulse
+        times[f"{name}_high"] = start + pulse + edge
         if name == "first":
             times["swap"] = times["first_high"] + GAP
             times["swap_end"] = times["swap"] + WBL_EDGE

@@ -79,7 +79,11 @@ def test_hold_starts_after_both_writes():
              "second_fall", "second_low", "second_rise", "second_high", "hold", "hold_end"]
     times = [timing[name] for name in order]
     assert times == sorted(times) and len(set(times)) == len(times)
-    assert timing["second_rise"] - timing["second_low"] == pytest.approx(2e-9)
+    # the write pulse is measured between the VDD/2 crossings of its edges
+    for name in ("first", "second"):
+        falling = (timing[f"{name}_fall"] + timing[f"{name}_low"]) / 2
+        rising = (timing[f"{name}_rise"] + timing[f"{name}_high"]) / 2
+        assert rising - falling == pytest.approx(2e-9, abs=1e-15)
 
 
 def test_template_field_without_value_fails():

@@ -1,0 +1,125 @@
+* Write and read of one 16-row column at {{kit_title}}, {{corner}}, {{temp}} C, {{vdd}} V, aged '{{bit}}'
+* ==============================================================================
+*  write_read.cir   write, hold and read of one RBL column
+* ==============================================================================
+* Template: benches/write_read_study.py renders it per kit and point.
+
+{{models}}
+.option seed=1
+.temp {{temp}}
+.include cells.spice
+
+* Lower gmin from its 1 pS default, because ngspice places gmin across every
+* junction diode and the default adds about 1 pA per junction at hold levels.
+.options gmin=1e-15
+
+.param vdd={{vdd}}
+.param vneg={vdd-({{oxide_limit}}-{{vneg_margin}})}
+.param vrwl={vdd+{{vrwl_boost}}}
+
+* ------------------------------------------------------------------------------
+*  Supply and trim code
+* ------------------------------------------------------------------------------
+
+vdd    vdd   0 {vdd}
+vtrim0 trim0 0 {{trim0}}
+vtrim1 trim1 0 {{trim1}}
+vtrim2 trim2 0 {{trim2}}
+
+* ------------------------------------------------------------------------------
+*  Word and bit line drivers, not drawn
+* ------------------------------------------------------------------------------
+
+* Row under test: the opposite data, then the data with the pulse under test
+vwwl_cell wwl_cell 0 pwl({{wwl_cell}})
+
+* Rows 1 to 15: the same two writes, then the rewrite of '0' before an aged '0' is read
+vwwl_rest wwl_rest 0 pwl({{wwl_rest}})
+
+vwbl wbl 0 pwl({{wbl}})
+vpc  pc  0 pwl({{pc}})
+vrwl rwl 0 pwl({{rwl}})
+
+* ------------------------------------------------------------------------------
+*  Column of 16 extracted cells on one RBL
+* ------------------------------------------------------------------------------
+
+{{instances}}
+
+* The route from the array edge through the column mux to the sense inverter,
+* which is not drawn yet, taken as the RBL wiring of one extracted cell
+* ({{rbl_cell_ff}} fF) times 16, plus {{rbl_margin_percent}}%.
+crbl_route rbl 0 {{rbl_route_ff}}f
+
+* ------------------------------------------------------------------------------
+*  Pre-discharge and sense inverter with 3-bit trim
+* ------------------------------------------------------------------------------
+
+{{predischarge}}
+
+{{sense}}
+
+* ------------------------------------------------------------------------------
+*  Step pacing
+* ------------------------------------------------------------------------------
+
+* TMAX is set for the hold, and one transient takes one TMAX. The edges of
+* these two idle sources are breakpoints, which hold the step within
+* {{pace_step_ps}} ps through the writes and the read window.
+vpace_write pace_write 0 pulse(0 1 {{pace_write_start}} {{pace_edge}} {{pace_edge}} {{pace_width}} {{pace_period}} {{pace_write_count}})
+vpace_read  pace_read  0 pulse(0 1 {{pace_read_start}} {{pace_edge}} {{pace_edge}} {{pace_width}} {{pace_period}} {{pace_read_count}})
+rpace_write pace_write 0 1meg
+rpace_read  pace_read  0 1meg
+
+.control
+set num_threads=1
+set numdgt=12
+save {{saved}}
+
+stop after {{step_bound}}
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+
+* ------------------------------------------------------------------------------
+*  Completion of the transient
+* ------------------------------------------------------------------------------
+
+let end_s = time[length(time) - 1]
+let steps = length(time)
+print end_s steps
+
+* ------------------------------------------------------------------------------
+*  Read window from RWL at VDD/2
+* ------------------------------------------------------------------------------
+
+meas tran out_window_min_v min v(out) from={{rwl_half}} to={{window_end}}
+meas tran rbl_window_max_v max v(rbl) from={{rwl_half}} to={{window_end}}
+meas tran out_read_min_v min v(out) from={{rwl_half}} to={{tstop}}
+meas tran sn_read_v find v(xcell.sn) at={{rwl_half}}
+meas tran sn_before_read_v find v(xcell.sn) at={{pc_fall}}
+meas tran sn_neighbour_v find v(xrow1.sn) at={{rwl_half}}
+print out_window_min_v rbl_window_max_v out_read_min_v sn_read_v sn_before_read_v sn_neighbour_v
+
+* The output may never fall inside the read transient, and then the crossing
+* is not measured at all, which the runner tells from a missing crossing.
+if out_read_min_v < {{half}}
+  meas tran out_fall_s when v(out)={{half}} fall=1 from={{rwl_half}}
+  meas tran sn_cross_v find v(xcell.sn) at=out_fall_s
+  meas tran rbl_cross_v find v(rbl) at=out_fall_s
+  let t_read_ns = (out_fall_s - {{rwl_half}}) * 1e9
+  print t_read_ns sn_cross_v rbl_cross_v
+end
+
+* ------------------------------------------------------------------------------
+*  Junction bias and gate oxide
+* ------------------------------------------------------------------------------
+
+let rwl_forward_v = vecmax(v(rwl) - v(vdd))
+let rbl_forward_v = vecmax(v(rbl) - v(vdd))
+print rwl_forward_v rbl_forward_v
+
+let oxide_v = 0
+{{oxide}}
+print oxide_v
+.endc
+
+.end

@@ -1,0 +1,223 @@
+# ==============================================================================
+#  test_write_read_study.py   write and read study runner
+# ==============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import write_read_study as study
+from rhomemtile.kits import model_library
+
+# ------------------------------------------------------------------------------
+#  Stand-in extracted cell
+# ------------------------------------------------------------------------------
+
+CELL = """* gc4t_bitcell, stand-in
+.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND
+X0 RWL sn RBL VDD {pmos} w=0.84 l=0.15
+X1 GND sn bn VDD {pmos} w=0.42 l=0.15
+X2 sn WWL bn VDD {pmos} w=0.42 l=0.15
+X3 bn WWL WBL VDD {pmos} w=0.42 l=0.15
+Cw0 GND RBL 5e-17
+Cw1 RBL RWL 1.5e-16
+Cw2 RWL sn 7e-17
+.ends gc4t_bitcell
+"""
+
+RESOLUTION = (study.PULSE_BOUND - study.PULSE_LEAST) / 2 ** study.BISECTION_STEPS
+
+
+def cell_text(kit):
+    return CELL.format(pmos=kit.PMOS)
+
+
+# ------------------------------------------------------------------------------
+#  Bisection
+# ------------------------------------------------------------------------------
+
+class Threshold:
+    def __init__(self, threshold):
+        self.threshold = threshold
+        self.calls = 0
+
+    def __call__(self, pulse):
+        self.calls += 1
+        return pulse >= self.threshold
+
+
+@pytest.mark.parametrize("threshold", [1.5e-9, 2e-9 - 1e-12, 2e-9 + 1e-12, 5.3e-9])
+def test_bisection_lands_just_past_threshold(threshold):
+    passes = Threshold(threshold)
+    found = study.bisect(passes)
+    assert threshold <= found <= threshold + RESOLUTION
+    assert passes.calls == study.BISECTION_STEPS + 1
+
+
+def test_bisection_either_side_of_limit():
+    below = study.bisect(Threshold(study.WRITE_LIMIT - RESOLUTION))
+    above = study.bisect(Threshold(study.WRITE_LIMIT + RESOLUTION / 2))
+    assert below <= study.WRITE_LIMIT < above
+
+
+def test_bisection_prints_bound_when_nothing_passes():
+    passes = Threshold(study.PULSE_BOUND + 1e-12)
+    assert study.bisect(passes) == study.PULSE_BOUND
+    assert passes.calls == 1
+
+
+def test_bisection_when_every_pulse_passes():
+    assert study.bisect(Threshold(0)) == pytest.approx(study.PULSE_LEAST + RESOLUTION)
+
+
+# ------------------------------------------------------------------------------
+#  Worse write direction
+# ------------------------------------------------------------------------------
+
+def test_worse_write_in_both_orders():
+    assert study.worse_write(1.2e-9, 3.4e-9) == (3.4e-9, "'1' over '0'")
+    assert study.worse_write(3.4e-9, 1.2e-9) == (3.4e-9, "'0' over '1'")
+
+
+# ------------------------------------------------------------------------------
+#  Printed figures
+# ------------------------------------------------------------------------------
+
+STOP = 5.0101108e-4
+
+GOOD = """
+end_s = 5.010110800000e-04
+steps = 7.409000000000e+03
+out_window_min_v = 2.791389000000e-01
+rbl_window_max_v = 6.565099000000e-01
+out_read_min_v = 2.802146000000e-05
+sn_read_v = 3.980374000000e-01
+sn_before_read_v = 3.765836000000e-01
+sn_neighbour_v = 2.61e-01
+t_read_ns = 9.270000000000e+00
+rbl_cross_v = 6.33e-01
+sn_cross_v = 5.918967000000e-01
+rwl_forward_v = 0.000000000000e+00
+rbl_forward_v = -4.178438647380e-01
+oxide_v = 1.700000000000e+00
+"""
+
+
+def test_parse_reads_every_figure():
+    figures = study.read_figures(GOOD, 1.2, STOP)
+    assert figures["t_read_ns"] == pytest.approx(9.27)
+    assert figures["one_margin_v"] == pytest.approx(0.2791389 - 0.6)
+    assert study.read_correct(figures, 0)
+    assert not study.read_correct(figures, 1)
+
+
+@pytest.mark.parametrize("name", study.FIGURES)
+def test_missing_figure_fails(name):
+    stdout = "\n".join(line for line in GOOD.splitlines() if not line.startswith(f"{name} ="))
+    with pytest.raises(study.StudyError, match=name):
+        study.read_figures(stdout, 1.2, STOP)
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "nan", "failed"])
+def test_garbled_figure_fails(value):
+    stdout = GOOD.replace("oxide_v = 1.700000000000e+00", f"oxide_v = {value}")
+    with pytest.raises(study.StudyError, match="oxide_v"):
+        study.read_figures(stdout, 1.2, STOP)
+
+
+def test_output_that_fell_without_crossing_fails():
+    stdout = "\n".join(line for line in GOOD.splitlines() if not line.startswith("t_read_ns"))
+    with pytest.raises(study.StudyError, match="no crossing"):
+        study.read_figures(stdout, 1.2, STOP)
+
+
+def test_output_that_never_fell_has_no_delay():
+    stdout = "\n".join(line for line in GOOD.splitlines() if not line.startswith("t_read_ns"))
+    stdout = stdout.replace("out_read_min_v = 2.802146000000e-05", "out_read_min_v = 1.19")
+    figures = study.read_figures(stdout, 1.2, STOP)
+    assert figures["t_read_ns"] is None
+    assert not study.read_correct(figures, 0)
+
+
+def test_transient_cut_short_fails():
+    with pytest.raises(study.StudyError, match="ended"):
+        study.read_figures(GOOD, 1.2, STOP * 2)
+
+
+def test_missing_extracted_cell_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="no extracted gc4t_bitcell"):
+        study.cell_netlist("sky130", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+#  Timing
+# ------------------------------------------------------------------------------
+
+def test_pulse_width_and_hold():
+    times = study.timing(1.3e-9)
+    edge = study.WRITE_EDGE
+    middle_fall = (times["second_fall"] + times["second_low"]) / 2
+    middle_rise = (times["second_rise"] + times["second_high"]) / 2
+    assert middle_rise - middle_fall == pytest.approx(1.3e-9)
+    assert times["second_low"] - times["second_fall"] == pytest.approx(edge)
+    assert times["rwl_rise"] - times["hold_end"] == pytest.approx(study.HOLD)
+    events = [times[name] for name in ("hold_end", "refresh_wbl", "refresh_fall", "refresh_high",
+                                       "restore_end", "pc_fall", "pc_low", "rwl_rise")]
+    assert events == sorted(events)
+
+
+# ------------------------------------------------------------------------------
+#  Rendered deck
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_deck_fields_filled(kit, bit):
+    text = study.deck(kit, cell_text(kit), "ss", 1.08, -40, bit, 2e-9)
+    assert "{{" not in text and "}}" not in text
+    assert text.startswith("* Write and read")
+    assert len(re.findall(r"^x(cell|row\d+) ", text, re.M)) == study.ROWS
+    assert "set num_threads=1" in text
+    assert "tran 0.0100n" in text and " 5000.0000n" in text
+    cell = text[text.index("vwwl_cell "):text.index("vwwl_rest ")]
+    rest = text[text.index("vwwl_rest "):text.index("vwbl ")]
+    assert cell.count("{vneg}") == 4
+    assert rest.count("{vneg}") == (6 if bit == 0 else 4)
+
+
+def test_trim_legs_binary(kit):
+    text = study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9)
+    for bit, weight in enumerate(study.TRIM_WEIGHTS):
+        legs = re.findall(rf"^{kit.DEVICE_PREFIX}trim{bit}_leg\d+ .*$", text, re.M)
+        switches = re.findall(rf"^{kit.DEVICE_PREFIX}trim{bit}_switch\d+ .*$", text, re.M)
+        assert len(legs) == len(switches) == 2 ** bit == weight
+        assert len({line.split(" ", 1)[1] for line in legs}) == 1
+    assert study.TRIM_WEIGHTS == (1, 2, 4)
+
+
+def test_trim_code_levels():
+    levels = study.trim_levels(0b100, "1.20")
+    assert levels == {"trim0": "0", "trim1": "0", "trim2": "1.20"}
+
+
+def test_oxide_probe_covers_every_device(kit):
+    text = study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9)
+    assert "let gate_v = vecmax(abs(v(xcell.sn) - v(rwl)))" in text
+    assert "let gate_v = vecmax(abs(v(rbl) - v(vdd)))" in text
+    assert "let gate_v = vecmax(abs(v(trim2) - 0))" in text
+
+
+# ------------------------------------------------------------------------------
+#  Trip point on the kit models
+# ------------------------------------------------------------------------------
+
+def test_trip_falls_with_code(kit, tmp_path):
+    model_library(kit)
+    trips = {code: study.trip(kit, tmp_path / f"{code:03b}", "tt", 1.2, 27, code)
+             for code in (0b000, 0b001, 0b010, 0b100, 0b111)}
+    steps = [trips[0] - trips[code] for code in (0b001, 0b010, 0b100)]
+    assert trips[0b000] > trips[0b100] > trips[0b111]
+    assert 0 < steps[0] < steps[1] < steps[2]

@@ -1,0 +1,153 @@
+# Write and Read Path on SG13G2
+
+The write and read path of the 4T cell is settled on one column of 16 extracted gc4t_bitcell cells on a single RBL, before the word-line drivers are drawn ("rhomemtile Architecture", Section 3.8). Each run writes the column through the write path, holds it for 0.5 ms and reads the cell of row 0 through a trimmed sense inverter. The figures are those of the write and read benches ("Bench Definitions", Sections 4 and 5), at every process corner at -40 °C and at 85 °C with the corner supply.
+
+## 1 Bench
+
+### 1.1 Column and drivers
+
+The bench is the one described for SKY130 ("Write and Read Path on SKY130", Section 1), rendered with the SG13G2 models for the process corner, the kit's simulator set-up for its OSDI devices and the extracted cell of the last signoff run (`build/signoff/gc_sg13g2/netlists/gc4t_bitcell.spice`). The cell under test is row 0 with its own WWL and RWL. Rows 1 to 15 share one WWL, and their RWLs are at ground. All 16 cells share WBL and RBL.
+
+The drivers that are not drawn yet are ideal PWL sources, listed in the table below. Write pulse widths are measured between the middles of the two WWL edges.
+
+| source    | net                          | levels                                  | edge   |
+|-----------|------------------------------|-----------------------------------------|--------|
+| vwwl_cell | WWL of row 0                 | VDD, VNEG = VDD - (1.65 V - 0.1 V)      | 20 ps  |
+| vwwl_rest | WWL of rows 1 to 15          | VDD, VNEG                               | 20 ps  |
+| vwbl      | WBL                          | 0, VDD                                  | 20 ps  |
+| vpc       | gate of the pre-discharge    | VDD through write and hold, 0 for read  | 20 ps  |
+| vrwl      | RWL of row 0                 | 0, VRWL = VDD                           | 100 ps |
+| vtrim0-2  | trim code bits               | 0 or VDD, code 100                      | DC     |
+
+The sequence, the measures and the step control are those of the SKY130 bench ("Write and Read Path on SKY130", Sections 1.2 and 1.5). Each run took about 7,400 steps.
+
+### 1.2 RBL load
+
+The extracted cells carry their own RBL wiring. The lumped capacitor crbl_route stands for the route from the array edge through the column mux to the sense inverter, which is not drawn. It is taken as the RBL wiring of one extracted cell times 16, plus 25%. The parts of the RBL load are given in the table below, with the device part from a small-signal point at tt, 85 °C and RBL at 0.24 V (Section 2.5).
+
+| part                                                  | capacitance |
+|-------------------------------------------------------|-------------|
+| RBL wiring of one extracted cell                      | 0.525 fF    |
+| RBL wiring of the 16 cells                            | 8.40 fF     |
+| crbl_route                                            | 10.50 fF    |
+| devices on RBL (16 PR, pre-discharge, sense input)    | 13.54 fF    |
+| total                                                 | 32.43 fF    |
+
+### 1.3 Sense inverter and trim
+
+The sense inverter has the structure of the SKY130 one. Each trim bit switches 1, 2 or 4 NMOS unit pairs, a leg with its gate on RBL in series with a switch on the code bit, in parallel with the pull-down, so a higher code lowers the trip. The output drives a 2 fF load. The sizes are given in the table below.
+
+| device              | type | W (um) | L (um) | count per bit 0, 1, 2 |
+|---------------------|------|--------|--------|-----------------------|
+| sense_up            | PMOS | 0.30   | 0.26   | 1                     |
+| sense_down          | NMOS | 0.30   | 0.13   | 1                     |
+| trim leg            | NMOS | 0.30   | 0.13   | 1, 2, 4               |
+| trim switch         | NMOS | 0.30   | 0.13   | 1, 2, 4               |
+| predischarge        | NMOS | 0.60   | 0.13   | 1                     |
+
+The DC trip at every code, where the output crosses VDD/2, is given in the table below. It falls monotonically with the code at all three points, and the whole code range moves it by 42 mV to 110 mV.
+
+| point        | 000    | 001    | 010    | 011    | 100    | 101    | 110    | 111    |
+|--------------|--------|--------|--------|--------|--------|--------|--------|--------|
+| tt, 85 °C    | 0.5499 | 0.5118 | 0.4900 | 0.4749 | 0.4634 | 0.4542 | 0.4466 | 0.4401 |
+| ss, -40 °C   | 0.5485 | 0.5347 | 0.5264 | 0.5205 | 0.5158 | 0.5121 | 0.5089 | 0.5061 |
+| fs, -40 °C   | 0.5487 | 0.5209 | 0.5049 | 0.4938 | 0.4854 | 0.4786 | 0.4730 | 0.4683 |
+
+These trips come from the run `python3 benches/write_read_study.py --kit sg13g2 --jobs 2 --trip tt:85 --trip ss:-40 --trip fs:-40 at fe0aa34-dirty`.
+
+## 2 Attempt 1
+
+### 2.1 Settings
+
+Attempt 1 uses the cells as signed off, VNEG margin 0.1 V, VRWL equal to VDD, PR at W 0.84 um and L 0.50 um, the sense inverter of Section 1.3 and the mid trim code 100. The code is fixed for this attempt, and the calibration search is not part of it.
+
+### 2.2 Figures
+
+The figures at the ten points are given in the table below. They come from the run `python3 benches/write_read_study.py --kit sg13g2 --jobs 3 at fe0aa34-dirty`, in which the bench, its runner and its tests were not yet committed.
+
+| corner | temp (°C) | VDD (V) | t_write_ns | t_read_ns | '1' margin (V) | write_delay | read_delay |
+|--------|-----------|---------|------------|-----------|----------------|-------------|------------|
+| tt     | -40       | 1.20    | 2.08       | 9.97      | +0.600         | not met     | met        |
+| tt     | 85        | 1.20    | 2.32       | 10.37     | +0.600         | not met     | not met    |
+| ss     | -40       | 1.08    | 8 (bound)  | 23.07     | +0.540         | not met     | not met    |
+| ss     | 85        | 1.08    | 8 (bound)  | 20.77     | +0.540         | not met     | not met    |
+| ff     | -40       | 1.32    | 0.35       | 4.67      | +0.660         | met         | met        |
+| ff     | 85        | 1.32    | 0.22       | 4.57      | +0.639         | met         | met        |
+| sf     | -40       | 1.20    | 0.84       | 7.37      | +0.600         | met         | met        |
+| sf     | 85        | 1.20    | 0.96       | 7.87      | +0.600         | met         | met        |
+| fs     | -40       | 1.20    | 6.27       | 13.77     | +0.600         | not met     | not met    |
+| fs     | 85        | 1.20    | 5.78       | 13.57     | +0.600         | not met     | not met    |
+
+The '0' over '1' direction sets t_write_ns at every point. A '1' over '0' reads back after the shortest pulse that the bisection tries, so that direction prints 0.22 ns everywhere.
+
+The storage-node levels of the aged '0' runs, from the same run, are given in the table below. SN is read before the pre-discharge is released, at RWL crossing VDD/2 and at the output crossing.
+
+| corner | temp (°C) | '0' SN before read (V) | at RWL VDD/2 (V) | at output crossing (V) | RBL at output crossing (V) | neighbour '0' (V) | '1' SN before read (V) |
+|--------|-----------|------------------------|------------------|------------------------|----------------------------|-------------------|------------------------|
+| tt     | -40       | 0.312                  | 0.354            | 0.697                  | 0.548                      | 0.285             | 1.152                  |
+| tt     | 85        | 0.380                  | 0.420            | 0.754                  | 0.488                      | 0.254             | 0.886                  |
+| ss     | -40       | 0.263                  | 0.300            | 0.582                  | 0.563                      | 0.234             | 1.165                  |
+| ss     | 85        | 0.329                  | 0.365            | 0.640                  | 0.493                      | 0.199             | 0.958                  |
+| ff     | -40       | 0.326                  | 0.372            | 0.801                  | 0.542                      | 0.313             | 0.935                  |
+| ff     | 85        | 0.365                  | 0.411            | 0.841                  | 0.479                      | 0.284             | 0.623                  |
+| sf     | -40       | 0.271                  | 0.313            | 0.693                  | 0.592                      | 0.246             | 1.035                  |
+| sf     | 85        | 0.337                  | 0.378            | 0.747                  | 0.530                      | 0.217             | 0.749                  |
+| fs     | -40       | 0.347                  | 0.388            | 0.700                  | 0.508                      | 0.319             | 1.229                  |
+| fs     | 85        | 0.413                  | 0.453            | 0.758                  | 0.448                      | 0.285             | 0.987                  |
+
+The stress figures, the larger of the two runs at each point, are given in the table below. The last column is the time at which the output of the aged '1' fell after the read window, if it did within the 1 us read transient.
+
+| corner | temp (°C) | oxide_v (V) | V(RWL) - VDD (V) | V(RBL) - VDD (V) | aged '1' output fall (ns) |
+|--------|-----------|-------------|------------------|------------------|---------------------------|
+| tt     | -40       | 1.550       | 0.000            | -0.342           | none                      |
+| tt     | 85        | 1.550       | 0.000            | -0.463           | none                      |
+| ss     | -40       | 1.550       | 0.000            | -0.278           | none                      |
+| ss     | 85        | 1.550       | 0.000            | -0.405           | none                      |
+| ff     | -40       | 1.550       | 0.000            | -0.426           | none                      |
+| ff     | 85        | 1.550       | 0.000            | -0.299           | 17.2                      |
+| sf     | -40       | 1.550       | 0.000            | -0.385           | none                      |
+| sf     | 85        | 1.550       | 0.000            | -0.501           | 605.8                     |
+| fs     | -40       | 1.550       | 0.000            | -0.308           | none                      |
+| fs     | 85        | 1.550       | 0.000            | -0.424           | none                      |
+
+### 2.3 Limits
+
+Four of the ten points meet both write_delay and read_delay: ff and sf at both temperatures. tt at -40 °C meets read_delay at 9.97 ns but misses write_delay by less than one bisection step (2.08 ns), and tt at 85 °C misses both (2.32 ns and 10.37 ns). ss and fs miss both at both temperatures. Every point reads its aged '1' correctly inside the window. oxide_v is 1.550 V at every point against the 1.65 V limit, and neither junction is forward biased. RBL stays below VDD, so it is within the oxide limit at the sense input.
+
+### 2.4 Analysis
+
+The read is limited by the gate drive of PR at the slow-PMOS corners, ss and fs, with tt at the limit. Unlike SKY130, temperature moves the figures little, and the written '0' is low everywhere, 0.26 V to 0.41 V after the hold.
+
+The gate drive is lost in the read itself. RWL is the source of PR, so its rising edge couples through the gate capacitance of PR into the floating SN, and the rising RBL adds to it. PR is long (L 0.50 um), so its gate is a large part of the SN capacitance, and SN rises by 0.31 V to 0.48 V between the hold and the output crossing. At tt and 85 °C SN moves from 0.380 V to 0.754 V, so PR reads with a source-gate voltage of about 0.45 V. The fast-PMOS corners ff and sf still read in 4.6 ns to 7.9 ns, while ss and fs take 13.6 ns to 23.1 ns.
+
+t_write_ns follows the read. A longer pulse writes a lower '0', which the read needs at tt and fs, so fs passes at 6.27 ns and 5.78 ns. At ss no pulse up to 8 ns brings the read inside the window, and the bound is printed.
+
+The sense inverter adds little. RBL is 23 mV to 47 mV past the DC trip at the output crossing at the three points whose trip was run (0.488 V against 0.463 V at tt and 85 °C, 0.563 V against 0.516 V at ss and -40 °C, 0.508 V against 0.485 V at fs and -40 °C).
+
+The '1' side has almost no margin at ff and 85 °C. The aged '1' there is at 0.623 V, near the level at which gate tunnelling and junction leakage settle on this kit ("Bench Definitions", Section 3). Its output dips 21 mV inside the window and falls 7 ns after the window closes. sf at 85 °C, with a '1' at 0.749 V, falls at about 606 ns. Any boost of VRWL or lowering of the trip at ff and 85 °C would turn this into a read error.
+
+oxide_v is VDD - VNEG, 1.550 V, set by the gates of PW and PB at VNEG over the n-well at VDD. WWL is an ideal source here, so no driver undershoot is included, and the cell adds no measurable bootstrap.
+
+### 2.5 Hand check
+
+The read at tt and 85 °C was compared with a hand estimate t = C ΔV / I for RBL to rise from ground to 0.488 V, its level at the output crossing, so that the sense delay is included in ΔV. C is the RBL load of Section 1.2, with the device part found by a small-signal point at 1 MHz with RBL at half that level. I is the DC current of one PR with RWL at VDD and RBL at the same half level. The two estimates are given in the table below.
+
+| SN level used                              | SN (V) | I (uA) | C (fF) | estimate (ns) | simulated (ns) | simulated / estimate |
+|--------------------------------------------|--------|--------|--------|---------------|----------------|----------------------|
+| held level, before the read                | 0.380  | 15.25  | 32.70  | 1.05          | 10.37          | 9.92                 |
+| level at the output crossing               | 0.754  | 1.299  | 32.43  | 12.18         | 10.37          | 0.85                 |
+
+With SN at its held level the estimate is short by a factor of about 10, which is the coupling of Section 2.4. With SN at its level at the crossing the estimate is 17% long, because SN is lower than that for most of the read. The estimate comes from the run `python3 benches/write_read_study.py --kit sg13g2 --hand tt:85 at fe0aa34-dirty`.
+
+## 3 Levers for the next attempts
+
+The rails and sizes are not chosen by this attempt. The levers that the next attempts will move are listed in the table below, with what Attempt 1 shows about each.
+
+| lever                         | what Attempt 1 shows                                                                                                   |
+|-------------------------------|------------------------------------------------------------------------------------------------------------------------|
+| PR size                       | The long PR couples 0.31 V to 0.48 V of RWL and RBL into SN. A shorter PR lowers that share and raises the current, but it also takes capacitance off SN, which the retention rows must still meet. |
+| VRWL rule                     | ss and fs need more drive, while the aged '1' at ff and 85 °C falls 7 ns after the window at VRWL = VDD. A rule that follows a replica PMOS threshold would boost the slow-PMOS corners and leave ff at about VDD. VRWL and RBL must stay within 1.65 V. |
+| VNEG margin                   | The bench measures no excess over VDD - VNEG with ideal WWL edges. The margin can be set once the wwl_driver undershoot is measured, and a lower '0' helps the read at tt and fs. |
+| sense sizes                   | The output falls 23 mV to 47 mV past the DC trip, so the inverter is not the main delay on this kit. |
+| trim span                     | The span is 42 mV at ss and -40 °C and 110 mV at tt and 85 °C, and a lower trip costs margin at ff and 85 °C. |
+| RBL route estimate            | crbl_route counts the column wiring a second time. The drawn column_mux will replace the estimate. |

@@ -1,0 +1,189 @@
+# Write and Read Path on SKY130
+
+The write and read path of the 4T cell is settled on one column of 16 extracted gc4t_bitcell cells on a single RBL, before the word-line drivers are drawn ("rhomemtile Architecture", Section 3.8). Each run writes the column through the write path, holds it for 0.5 ms and reads the cell of row 0 through a trimmed sense inverter. The figures are those of the write and read benches ("Bench Definitions", Sections 4 and 5), at every process corner at -40 °C and at 85 °C with the corner supply.
+
+## 1 Bench
+
+### 1.1 Column and drivers
+
+The template `benches/write_read.cir` is rendered per kit and point by `benches/write_read_study.py`, with the kit's models for the process corner and the extracted cell of the last signoff run (`build/signoff/gc_sky130/netlists/gc4t_bitcell.spice`). The runner stops with an error if that netlist is missing. The cell under test is row 0 with its own WWL and RWL. Rows 1 to 15 share one WWL, and their RWLs are at ground. All 16 cells share WBL and RBL.
+
+The drivers that are not drawn yet are ideal PWL sources, listed in the table below. Write pulse widths are measured between the middles of the two WWL edges.
+
+| source    | net                          | levels                                  | edge   |
+|-----------|------------------------------|-----------------------------------------|--------|
+| vwwl_cell | WWL of row 0                 | VDD, VNEG = VDD - (1.8 V - 0.1 V)       | 20 ps  |
+| vwwl_rest | WWL of rows 1 to 15          | VDD, VNEG                               | 20 ps  |
+| vwbl      | WBL                          | 0, VDD                                  | 20 ps  |
+| vpc       | gate of the pre-discharge    | VDD through write and hold, 0 for read  | 20 ps  |
+| vrwl      | RWL of row 0                 | 0, VRWL = VDD                           | 100 ps |
+| vtrim0-2  | trim code bits               | 0 or VDD, code 100                      | DC     |
+
+### 1.2 Sequence
+
+One run reads an aged '0' and a second run reads an aged '1' with the same trim code. In both runs all 16 cells are first written with the opposite data by a 2 ns pulse, and then with the data by the pulse under test. WBL then moves to the level opposite the data for the hold. The events are given in the table below, with the times of the read phase taken from the rise of RWL, which is 0.5 ms after the hold starts.
+
+| event                                         | time                         | run         |
+|-----------------------------------------------|------------------------------|-------------|
+| first WWL pulse, opposite data, all rows      | falls at 1.00 ns, 2 ns wide  | both        |
+| WBL to the data                               | 5.02 ns                      | both        |
+| second WWL pulse, data, all rows              | falls at 7.04 ns, under test | both        |
+| WBL to the opposite level, hold starts        | 2 ns after the second pulse  | both        |
+| WBL to 0                                      | RWL - 8.58 ns                | aged '0'    |
+| rows 1 to 15 rewritten '0', 2 ns pulse        | falls at RWL - 6.56 ns       | aged '0'    |
+| WBL back to VDD                               | RWL - 2.54 ns                | aged '0'    |
+| pre-discharge released                        | RWL - 0.52 ns                | both        |
+| RWL rises to VRWL                             | hold start + 0.5 ms          | both        |
+| end of the read transient                     | RWL + 1 us                   | both        |
+
+The rewrite leaves the neighbours with fresh '0' levels, which clamp RBL lowest ("Bench Definitions", Section 5). In the aged '1' run no row is rewritten and WBL stays at ground.
+
+### 1.3 RBL load
+
+The extracted cells carry their own RBL wiring. The lumped capacitor crbl_route stands for the route from the array edge through the column mux to the sense inverter, which is not drawn. It is taken as the RBL wiring of one extracted cell times 16, plus 25%. The wiring is therefore counted about 2.25 times, which is a conservative first load. The parts of the RBL load are given in the table below, with the device part from a small-signal point at tt, 85 °C and RBL at 0.32 V (Section 2.5).
+
+| part                                                  | capacitance |
+|-------------------------------------------------------|-------------|
+| RBL wiring of one extracted cell                      | 0.656 fF    |
+| RBL wiring of the 16 cells                            | 10.49 fF    |
+| crbl_route                                            | 13.11 fF    |
+| devices on RBL (16 PR, pre-discharge, sense input)    | 11.29 fF    |
+| total                                                 | 34.90 fF    |
+
+### 1.4 Sense inverter and trim
+
+The sense inverter is drawn at transistor level from the kit's devices. Its trim legs are NMOS pairs in parallel with the pull-down, each a leg device with its gate on RBL in series with a switch whose gate is one code bit. Bit 0 switches one unit pair, bit 1 two and bit 2 four, so a higher code lowers the trip. The output drives a 2 fF load. The sizes are given in the table below.
+
+| device              | type | W (um) | L (um) | count per bit 0, 1, 2 |
+|---------------------|------|--------|--------|-----------------------|
+| sense_up            | PMOS | 0.42   | 0.30   | 1                     |
+| sense_down          | NMOS | 0.42   | 0.15   | 1                     |
+| trim leg            | NMOS | 0.42   | 0.15   | 1, 2, 4               |
+| trim switch         | NMOS | 0.42   | 0.15   | 1, 2, 4               |
+| predischarge        | NMOS | 0.84   | 0.15   | 1                     |
+
+The DC trip at every code, where the output crosses VDD/2, is given in the table below. It falls monotonically with the code at all three points, and the whole code range moves it by 34 mV to 60 mV.
+
+| point        | 000    | 001    | 010    | 011    | 100    | 101    | 110    | 111    |
+|--------------|--------|--------|--------|--------|--------|--------|--------|--------|
+| tt, 85 °C    | 0.5458 | 0.5264 | 0.5147 | 0.5063 | 0.4997 | 0.4944 | 0.4899 | 0.4859 |
+| ss, -40 °C   | 0.5119 | 0.5014 | 0.4949 | 0.4901 | 0.4863 | 0.4832 | 0.4805 | 0.4781 |
+| fs, -40 °C   | 0.6204 | 0.6090 | 0.6019 | 0.5967 | 0.5927 | 0.5893 | 0.5865 | 0.5840 |
+
+These trips come from the run `python3 benches/write_read_study.py --kit sky130 --jobs 2 --trip tt:85 --trip ss:-40 --trip fs:-40 at fe0aa34-dirty`.
+
+### 1.5 Figures
+
+The figures that each run prints are defined in the table below. The read window is 10 ns from RWL crossing VDD/2.
+
+| figure          | definition                                                                                   |
+|-----------------|----------------------------------------------------------------------------------------------|
+| t_read_ns       | RWL crossing VDD/2 to the sense output falling through VDD/2, aged '0'                       |
+| one_margin_v    | least sense output inside the read window, aged '1', less VDD/2                              |
+| oxide_v         | largest gate-to-terminal voltage of any MOS in the bench over the transient, cells included  |
+| rwl_forward_v   | largest V(RWL) - VDD, forward bias of the PR source junction                                  |
+| rbl_forward_v   | largest V(RBL) - VDD, forward bias of the PR drain junctions on RBL                           |
+| t_write_ns      | shortest data pulse after which the aged data reads back inside the window, worse direction  |
+
+t_write_ns is found for '0' over '1' and for '1' over '0' by bisection between 0.1 ns and 8 ns in 6 steps, which resolves 0.123 ns, after one run at 8 ns. A direction that fails at 8 ns prints the 8 ns bound. A '0' reads back when its output falls inside the window, and a '1' when its output stays above VDD/2 through the window. If the output of an aged '0' never falls within the 1 us read transient, no crossing is printed and the delay is reported as above 1000 ns. A run whose transient ends early, whose figure is missing or not a number, or whose simulator reports an error fails the study.
+
+Every run uses one thread and seed 1, TSTEP 10 ps and TMAX 5 us. Two idle pulse sources with a 100 ps period add breakpoints through the writes and from the rewrite to 15 ns after RWL rises, so the step stays short where the edges and the read are. The transient is bounded at its length over TMAX in steps, plus 20 steps per pacing pulse, plus 20,000. Each run took about 7,400 steps. The nodes saved are those that the measures and the oxide probe read.
+
+## 2 Attempt 1
+
+### 2.1 Settings
+
+Attempt 1 uses the cells as signed off, VNEG margin 0.1 V, VRWL equal to VDD, PR at W 0.84 um and L 0.15 um, the sense inverter of Section 1.4 and the mid trim code 100. The code is fixed for this attempt, and the calibration search is not part of it.
+
+### 2.2 Figures
+
+The figures at the ten points are given in the table below. They come from the run `python3 benches/write_read_study.py --kit sky130 --jobs 3 at fe0aa34-dirty`, in which the bench, its runner and its tests were not yet committed. A delay of "> 1000" is an aged '0' whose output did not fall within the 1 us read transient.
+
+| corner | temp (°C) | VDD (V) | t_write_ns | t_read_ns | '1' margin (V) | write_delay | read_delay |
+|--------|-----------|---------|------------|-----------|----------------|-------------|------------|
+| tt     | -40       | 1.20    | 8 (bound)  | > 1000    | +0.600         | not met     | not met    |
+| tt     | 85        | 1.20    | 1.83       | 9.27      | +0.600         | met         | met        |
+| ss     | -40       | 1.08    | 8 (bound)  | > 1000    | +0.540         | not met     | not met    |
+| ss     | 85        | 1.08    | 8 (bound)  | 50.27     | +0.540         | not met     | not met    |
+| ff     | -40       | 1.32    | 8 (bound)  | 102.67    | +0.660         | not met     | not met    |
+| ff     | 85        | 1.32    | 0.35       | 2.77      | +0.660         | met         | met        |
+| sf     | -40       | 1.20    | 8 (bound)  | > 1000    | +0.600         | not met     | not met    |
+| sf     | 85        | 1.20    | 8 (bound)  | 52.47     | +0.600         | not met     | not met    |
+| fs     | -40       | 1.20    | 8 (bound)  | 89.57     | +0.600         | not met     | not met    |
+| fs     | 85        | 1.20    | 0.72       | 5.57      | +0.600         | met         | met        |
+
+The '0' over '1' direction sets t_write_ns at every point. A '1' over '0' reads back after the shortest pulse that the bisection tries, so that direction prints 0.22 ns everywhere.
+
+The storage-node levels of the aged '0' runs, from the same run, are given in the table below. SN is read before the pre-discharge is released, at RWL crossing VDD/2 and at the output crossing.
+
+| corner | temp (°C) | '0' SN before read (V) | at RWL VDD/2 (V) | at output crossing (V) | RBL at output crossing (V) | neighbour '0' (V) | '1' SN before read (V) |
+|--------|-----------|------------------------|------------------|------------------------|----------------------------|-------------------|------------------------|
+| tt     | -40       | 0.500                  | 0.520            | -                      | -                          | 0.459             | 1.304                  |
+| tt     | 85        | 0.377                  | 0.398            | 0.592                  | 0.633                      | 0.261             | 0.976                  |
+| ss     | -40       | 0.456                  | 0.474            | -                      | -                          | 0.416             | 1.252                  |
+| ss     | 85        | 0.343                  | 0.362            | 0.522                  | 0.628                      | 0.227             | 0.935                  |
+| ff     | -40       | 0.530                  | 0.553            | 0.705                  | 0.545                      | 0.488             | 1.355                  |
+| ff     | 85        | 0.404                  | 0.428            | 0.663                  | 0.646                      | 0.289             | 1.016                  |
+| sf     | -40       | 0.644                  | 0.663            | -                      | -                          | 0.604             | 1.392                  |
+| sf     | 85        | 0.507                  | 0.527            | 0.672                  | 0.457                      | 0.394             | 1.106                  |
+| fs     | -40       | 0.356                  | 0.378            | 0.549                  | 0.777                      | 0.313             | 1.172                  |
+| fs     | 85        | 0.258                  | 0.281            | 0.529                  | 0.717                      | 0.148             | 0.842                  |
+
+The stress figures, the larger of the two runs at each point, are given in the table below. The last column is the time at which the output of the aged '1' fell after the read window, if it did within the 1 us read transient.
+
+| corner | temp (°C) | oxide_v (V) | V(RWL) - VDD (V) | V(RBL) - VDD (V) | aged '1' output fall (ns) |
+|--------|-----------|-------------|------------------|------------------|---------------------------|
+| tt     | -40       | 1.700       | 0.000            | -0.830           | none                      |
+| tt     | 85        | 1.700       | 0.000            | -0.418           | none                      |
+| ss     | -40       | 1.707       | 0.000            | -1.017           | none                      |
+| ss     | 85        | 1.702       | 0.000            | -0.381           | none                      |
+| ff     | -40       | 1.700       | 0.000            | -0.339           | none                      |
+| ff     | 85        | 1.700       | 0.000            | -0.480           | 339.9                     |
+| sf     | -40       | 1.705       | 0.000            | -1.144           | none                      |
+| sf     | 85        | 1.703       | 0.000            | -0.390           | none                      |
+| fs     | -40       | 1.700       | 0.000            | -0.314           | none                      |
+| fs     | 85        | 1.700       | 0.000            | -0.296           | 329.7                     |
+
+### 2.3 Limits
+
+Three of the ten points meet both write_delay and read_delay: tt, ff and fs at 85 °C. The other seven meet neither. At those seven points the aged '0' does not read inside the window after any pulse up to 8 ns, so t_write_ns prints the bound because of the read, not because the write stalls. The aged '1' reads correctly at every point, with the output at VDD through the whole window. oxide_v stays at or below 1.707 V against the 1.8 V limit, and neither junction is forward biased.
+
+### 2.4 Analysis
+
+The read is limited by the gate drive of PR from the written '0'. Three effects add up.
+
+1. The '0' is written high at the cold points. The written level follows the subthreshold tail of PW and PB, which is slower cold, so after the 0.5 ms hold SN is about 0.1 V higher at -40 °C than at 85 °C at every corner, 0.36 V to 0.64 V against 0.26 V to 0.51 V. sf at -40 °C is the worst, at 0.644 V ("rhomemtile Architecture", Section 1.2).
+2. The read lifts SN. RWL is the source of PR, so its rising edge couples through the gate capacitance of PR into the floating SN, and the rising RBL adds to it. At tt and 85 °C SN moves from 0.377 V before the read to 0.592 V at the output crossing, and by 0.17 V to 0.27 V at the other points that read. PR therefore reads with a source-gate voltage of about VDD - 0.6 V, not VDD minus the held level.
+3. The threshold of pfet_01v8 is about 0.9 V at ss and -40 °C (finding R7), so with VRWL = VDD the lifted '0' leaves PR below threshold at tt, ss and sf at -40 °C, where RBL stays within a few millivolts of ground for the whole microsecond.
+
+At ss and sf at 85 °C RBL charges, but slowly (50 ns), because of the low supply at ss and the high '0' at sf. The fresh '0' neighbours also clamp RBL as it rises. Their PRs conduct from RBL to their grounded RWLs once RBL is above their SN by a threshold, which is why RBL settles at least 0.30 V below VDD within the 1 us transient.
+
+The sense inverter adds delay of its own. Its trip is close to the NMOS threshold and its currents near the trip are small, so the output falls only when RBL is well past the DC trip. At tt and 85 °C RBL is at 0.633 V at the output crossing against a DC trip of 0.500 V, and at fs and -40 °C it is at 0.777 V against 0.593 V. RBL must therefore charge 0.13 V to 0.18 V further than the DC trip alone would ask.
+
+The '1' side has margin to trade. No aged '1' moves the output inside the window. Only ff and fs at 85 °C, whose aged '1' lies furthest below VDD (0.30 V and 0.36 V), fall within 1 us, at about 330 ns. The trim span of 34 mV to 60 mV is too narrow to move the read much, and the mid code leaves the trip at 0.49 V to 0.59 V.
+
+oxide_v is VDD - VNEG, 1.700 V, set by the gates of PW and PB at VNEG over the n-well at VDD, plus at most 7 mV at ss and sf at -40 °C from the cell's internal nodes. WWL is an ideal source here, so no driver undershoot is included.
+
+### 2.5 Hand check
+
+The read at tt and 85 °C was compared with a hand estimate t = C ΔV / I for RBL to rise from ground to 0.633 V, its level at the output crossing, so that the sense delay is included in ΔV. C is the RBL load of Section 1.3, with the device part found by a small-signal point at 1 MHz with RBL at half that level. I is the DC current of one PR with RWL at VDD and RBL at the same half level. The two estimates are given in the table below.
+
+| SN level used                              | SN (V) | I (uA) | C (fF) | estimate (ns) | simulated (ns) | simulated / estimate |
+|--------------------------------------------|--------|--------|--------|---------------|----------------|----------------------|
+| held level, before the read                | 0.377  | 11.58  | 34.99  | 1.91          | 9.27           | 4.85                 |
+| level at the output crossing               | 0.592  | 2.347  | 34.90  | 9.41          | 9.27           | 0.99                 |
+
+With SN at its held level the estimate is short by a factor of almost 5, which is the coupling of Section 2.4. With SN at its level during the read the estimate agrees within 2%. The estimate comes from the run `python3 benches/write_read_study.py --kit sky130 --hand tt:85 at fe0aa34-dirty`.
+
+## 3 Levers for the next attempts
+
+The rails and sizes are not chosen by this attempt. The levers that the next attempts will move are listed in the table below, with what Attempt 1 shows about each.
+
+| lever                         | what Attempt 1 shows                                                                                                   |
+|-------------------------------|------------------------------------------------------------------------------------------------------------------------|
+| VNEG margin                   | The bench measures at most 7 mV over VDD - VNEG with ideal WWL edges. The margin can be set once the wwl_driver undershoot is measured, and each 0.1 V taken off lowers the written '0' by about 0.1 V. |
+| VRWL rule                     | Every aged '1' holds its output at VDD through the window, and RBL stays at least 0.30 V below VDD, so a VRWL above VDD has room on the '1' side. A rule that follows a replica PMOS threshold would boost the cold points more than ff and fs at 85 °C, whose aged '1' is the lowest. |
+| PR size                       | The read current and the coupling of RWL into SN both scale with PR. A wider PR raises the current per volt of drive, and the ratio of the PR gate to the rest of SN sets the lift. |
+| sense sizes                   | The output falls only once RBL is 0.13 V to 0.18 V past the DC trip. Stronger devices at the same trip shorten this, at the cost of RBL load. |
+| trim span                     | The span of 34 mV to 60 mV cannot centre the trip between the aged '0' and '1'. Larger legs or a weaker main pull-down would widen it. |
+| RBL route estimate            | crbl_route counts the column wiring a second time. The drawn column_mux will replace the estimate. |
