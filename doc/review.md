@@ -10,7 +10,7 @@ Each finding of the design review of the architecture is answered by a test, a b
 | R2  | A write delay measured at the end of a short pulse cannot see a write that never finishes. | the write bench, with a pytest on a synthetic slow-settling waveform | not yet |
 | R3  | The read delay was defined on a freshly written '0'. | the read bench, reading a '0' held 0.5 ms | not yet |
 | R4  | Reversed trim weights need not fail calibration_gain. | the one-hot trim check of the calibration routine, the trim_weights_reversed fault and pytests with reversed and swapped weights | not yet |
-| R5  | A long PF may not break retention_85c, because PF also adds SN capacitance. | the PF length sweep on the extracted cell of each kit ("PF Length Sweep on SKY130" and "PF Length Sweep on SG13G2", `make pf-sweep`) and the pf_long_length_retention and pf_long_length_ratio faults. On SKY130 the 4T retention at ff falls without levelling off from 4.07 ms at L 0.15 um to 0.093 ms at 4 um, so the patch draws PF at 4 um, pf_long_length_retention catches, and pf_long_length_ratio misses because the least ratio over the corners is never below 19.9. On SG13G2 every longer PF keeps more retention (2.31 ms at 0.15 um to 4.18 ms at 4 um at ff), so the patch draws the least of them, 0.15 um, and both entries miss. The misses stand on `signoff/pending` with their figures. | done on both kits. Three entries miss |
+| R5  | A long PF may not break retention_85c, because PF also adds SN capacitance. | the PF length sweep on the extracted cell of each kit ("PF Length Sweep on SKY130" and "PF Length Sweep on SG13G2", `make pf-sweep`) and the pf_long_length_retention and pf_long_length_ratio faults. On SKY130 the 4T retention at ff falls without levelling off from 4.07 ms at L 0.15 um to 0.093 ms at 4 um, so the patch draws PF at 4 um, pf_long_length_retention catches, and pf_long_length_ratio misses because the least ratio over the corners is never below 19.8. On SG13G2 every longer PF keeps more retention (2.31 ms at 0.15 um to 4.18 ms at 4 um at ff), so the patch draws the least of them, 0.15 um, and both entries miss. The misses stand on `signoff/pending` with their figures. | done on both kits. Three entries miss |
 | R6  | A single WWL per row corrupts the unselected half of the row. | half-row WWLs in the array and the pattern bench that writes both halves of one row back to back | not yet |
 | R7  | The SKY130 read device has almost no gate drive at ss and -40 °C. | the write and read path study ("Write and Read Path on SKY130" and "Write and Read Path on SG13G2", `make write-read-study`), then read_delay. Attempt 1, with VRWL at VDD and the first sense inverter, reads no aged '0' within 1 us at tt, ss and sf at -40 °C on SKY130. The RWL edge lifts the floating SN of the '0' by 0.17 V to 0.27 V during the read, which the held-level estimates of the review left out. | Attempt 1 recorded on both kits. Attempts 2 and 3 not yet |
 | R8  | A deck rendered once per kit cannot know its corner. | command benches for read, pattern and calibration, and a pytest of the code hand-off | not yet |
