@@ -12,6 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from rhomemtile.benches import BenchError, wiring_capacitance_ff
 from rhomemtile.kits import get_kit
 from rhomemtile.retention import (
     RetentionError,
@@ -96,27 +97,10 @@ def fine_run(run, out):
 #  Hand estimate
 # ------------------------------------------------------------------------------
 
-def wiring_capacitance_ff(cells_spice, cell, net="sn"):
-    """Extracted wiring capacitance from `net` to every other net of one cell."""
-    total = 0.0
-    inside = False
-    for line in Path(cells_spice).read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == [".subckt", cell]:
-            inside = True
-        elif fields[:1] == [".ends"]:
-            inside = False
-        elif inside and fields and fields[0].lower().startswith("c") and net in (f.lower() for f in fields[1:3]):
-            total += float(fields[3]) * 1e15
-    if total == 0:
-        raise RetentionError(f"{cells_spice}: no wiring capacitance on {net} of {cell}")
-    return total
-
-
 def hand_estimate(kit, run):
     _, _, _, device, _, leakage = HOLD[kit.NAME][HAND_CORNER]
     zero, one, meet = levels(run, "4t")
-    wiring = wiring_capacitance_ff(run.folder / "cells.spice", "gc4t_bitcell")
+    wiring = wiring_capacitance_ff((run.folder / "cells.spice").read_text(), "gc4t_bitcell", "sn")
     capacitance = device + wiring
     hand_ms = capacitance * 1e-15 * (meet - zero) / (leakage * 1e-12) * 1e3
     return {"zero": zero, "meet": meet, "device": device, "wiring": wiring,
@@ -299,7 +283,7 @@ def main(argv):
             fine = dict(zip(CORNERS, results))
         hand = hand_estimate(kit, corners[HAND_CORNER])
         text = report(kit, corners, samples, fine, hand, args.run_name, Path(args.plot).name)
-    except RetentionError as error:
+    except (RetentionError, BenchError) as error:
         print(f"retention_study: {error}", file=sys.stderr)
         return 1
 

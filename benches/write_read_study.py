@@ -5,7 +5,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -16,7 +15,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rhomemtile.benches import WRITE_EDGE, WRITE_PULSE, BenchError, render
+from rhomemtile.benches import (
+    GAP,
+    WBL_EDGE,
+    WRITE_EDGE,
+    WRITE_PULSE,
+    BenchError,
+    render,
+    simulator_environment,
+    wiring_capacitance_ff,
+    write_pulse_times,
+    write_timing,
+)
 from rhomemtile.kits import get_kit
 
 TEMPLATE = ROOT / "benches" / "write_read.cir"
@@ -53,9 +63,6 @@ BISECTION_STEPS = 6
 
 ROWS        = 16
 TRIM_CODE   = 0b100
-FIRST_PULSE = 1e-9
-GAP         = 2e-9
-WBL_EDGE    = 20e-12
 PC_EDGE     = 20e-12
 RWL_EDGE    = 100e-12
 PC_TO_RWL   = 0.5e-9
@@ -133,35 +140,12 @@ def cell_devices(text):
     return ports, devices
 
 
-def wiring_ff(text, net):
-    """Extracted wiring capacitance from `net` to every other net of one cell."""
-    total = 0.0
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("c") and net in fields[1:3]:
-            total += float(fields[3]) * 1e15
-    if total == 0:
-        raise StudyError(f"no wiring capacitance on {net} of {CELL}")
-    return total
-
-
 # ------------------------------------------------------------------------------
 #  Timing
 # ------------------------------------------------------------------------------
 
-def write_pulse_times(name, fall, pulse, edge=WRITE_EDGE):
-    """One WWL pulse whose width runs between the middles of its two edges."""
-    return {f"{name}_fall": fall, f"{name}_low": fall + edge,
-            f"{name}_rise": fall + pulse, f"{name}_high": fall + pulse + edge}
-
-
 def timing(pulse):
-    times = write_pulse_times("first", FIRST_PULSE, WRITE_PULSE)
-    times["swap"] = times["first_high"] + GAP
-    times["swap_end"] = times["swap"] + WBL_EDGE
-    times.update(write_pulse_times("second", times["swap_end"] + GAP, pulse))
-    times["hold"] = times["second_high"] + GAP
-    times["hold_end"] = times["hold"] + WBL_EDGE
+    times = write_timing(pulse)
 
     times["rwl_rise"] = times["hold_end"] + HOLD
     times["rwl_high"] = times["rwl_rise"] + RWL_EDGE
@@ -311,7 +295,7 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, code=TRIM_CODE, vneg_mar
     probed = {n for pair in pairs for n in pair if n != "0"}
     saved = sorted(probed | {"rwl", "rbl", "out", "vdd", "xcell.sn"})
 
-    rbl_cell = wiring_ff(cell_text, "RBL")
+    rbl_cell = wiring_capacitance_ff(cell_text, CELL, "RBL")
     rwl_half = times["rwl_rise"] + RWL_EDGE * (vdd / 2) / (vdd + vrwl_boost)
     write_start = times["first_fall"] - 0.1e-9
     read_start = times["refresh_wbl"] - 0.1e-9
@@ -364,14 +348,6 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, code=TRIM_CODE, vneg_mar
 #  Simulator
 # ------------------------------------------------------------------------------
 
-def environment(kit, folder):
-    variables = dict(os.environ)
-    if kit.SPICEINIT:
-        shutil.copy(kit.SPICEINIT, Path(folder) / ".spiceinit")
-        variables.update(PDK_ROOT=kit.PDK_ROOT, PDK=Path(kit.KIT_ROOT).name)
-    return variables
-
-
 def ngspice(kit, text, folder, cells=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -379,7 +355,7 @@ def ngspice(kit, text, folder, cells=None):
     if cells:
         shutil.copy(cells, folder / "cells.spice")
     result = subprocess.run(["ngspice", "-b", "run.cir"], cwd=folder, capture_output=True,
-                            text=True, env=environment(kit, folder))
+                            text=True, env=simulator_environment(kit, folder))
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     errors = [line for line in output.splitlines()
@@ -532,7 +508,7 @@ def hand_read(kit, cells, folder, corner, vdd, temp, figures, vrwl_boost=0.0):
     """
     text = Path(cells).read_text()
     level = figures["rbl_cross_v"]
-    wiring = wiring_ff(text, "RBL") * ROWS
+    wiring = wiring_capacitance_ff(text, CELL, "RBL") * ROWS
     route = wiring * (1 + RBL_MARGIN)
     estimate = {"trip_v": trip(kit, Path(folder) / "trip", corner, vdd, temp), "rbl_cross_v": level,
                 "c_wiring_ff": wiring, "c_route_ff": route, "t_read_ns": figures["t_read_ns"]}

@@ -3,7 +3,9 @@
 # ==============================================================================
 
 import math
+import os
 import re
+import shutil
 from pathlib import Path
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "benches"
@@ -56,25 +58,54 @@ def seconds(value):
     return f"{value:.6g}"
 
 
-def retention_timing(pulse=WRITE_PULSE, edge=WRITE_EDGE):
-    """Event times of the two writes and the hold start, in seconds.
+def write_pulse_times(name, fall, pulse, edge=WRITE_EDGE):
+    """One WWL pulse that is `pulse` wide between the VDD/2 crossings of its edges."""
+    return {f"{name}_fall": fall, f"{name}_low": fall + edge,
+            f"{name}_rise": fall + pulse, f"{name}_high": fall + pulse + edge}
 
-    Each pulse is `pulse` wide between the VDD/2 crossings of its edges.
+
+def write_timing(pulse=WRITE_PULSE, edge=WRITE_EDGE):
+    """Event times of a write of the opposite data, then of the data, and the hold start.
+
+    The first pulse has the one write pulse width and the second `pulse`.
     """
-    times = {}
-    start = FIRST_PULSE
-    for name in ("first", "second"):
-        times[f"{name}_fall"] = start
-        times[f"{name}_low"] = start + edge
-        times[f"{name}_rise"] = start + pulse
-        times[f"{name}_high"] = start + pulse + edge
-        if name == "first":
-            times["swap"] = times["first_high"] + GAP
-            times["swap_end"] = times["swap"] + WBL_EDGE
-            start = times["swap_end"] + GAP
+    times = write_pulse_times("first", FIRST_PULSE, WRITE_PULSE, edge)
+    times["swap"] = times["first_high"] + GAP
+    times["swap_end"] = times["swap"] + WBL_EDGE
+    times.update(write_pulse_times("second", times["swap_end"] + GAP, pulse, edge))
     times["hold"] = times["second_high"] + GAP
     times["hold_end"] = times["hold"] + WBL_EDGE
     return times
+
+
+def wiring_capacitance_ff(netlist_text, cell, net):
+    """Extracted wiring capacitance in fF from `net` to every other net of one cell."""
+    total = 0.0
+    inside = False
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", cell]:
+            inside = True
+        elif fields[:1] == [".ends"]:
+            inside = False
+        elif inside and fields and fields[0].lower().startswith("c") \
+                and net.lower() in (field.lower() for field in fields[1:3]):
+            total += float(fields[3]) * 1e15
+    if total == 0:
+        raise BenchError(f"no wiring capacitance on {net} of {cell}")
+    return total
+
+
+def simulator_environment(kit, folder):
+    """Environment for ngspice in `folder`, with the kit's own set-up file beside the deck.
+
+    A kit's set-up file finds its OSDI models through PDK_ROOT and PDK.
+    """
+    variables = dict(os.environ)
+    if kit.SPICEINIT:
+        shutil.copy(kit.SPICEINIT, Path(folder) / ".spiceinit")
+        variables.update(PDK_ROOT=kit.PDK_ROOT, PDK=Path(kit.KIT_ROOT).name)
+    return variables
 
 
 def _instance(name, cell, nets):
@@ -96,7 +127,7 @@ def _fold(function, nodes):
 def retention_deck(kit, cells):
     """The retention deck of one kit; `cells` maps '4t' and '2t' to cell descriptions."""
     template = (TEMPLATES / "retention.cir").read_text()
-    timing = retention_timing()
+    timing = write_timing()
 
     instances = []
     groups = {}

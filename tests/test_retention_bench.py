@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from rhomemtile.benches import BenchError, render, retention_deck, retention_timing
+from rhomemtile.benches import BenchError, render, retention_deck, write_timing
 from rhomemtile.cells.bitcells import gc2t_bitcell, gc4t_bitcell
 from rhomemtile.retention import read_run, run_figures
 
@@ -74,7 +74,7 @@ def test_deck_tracks_the_supply_and_bounds_the_steps(deck):
 
 
 def test_hold_starts_after_both_writes():
-    timing = retention_timing()
+    timing = write_timing()
     order = ["first_fall", "first_low", "first_rise", "first_high", "swap", "swap_end",
              "second_fall", "second_low", "second_rise", "second_high", "hold", "hold_end"]
     times = [timing[name] for name in order]

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from rhomemtile.benches import BenchError, wiring_capacitance_ff
 from rhomemtile.kits import get_kit
 from rhomemtile.retention import RetentionError
 
@@ -41,20 +42,16 @@ Cw2 sn VDD 2.5e-16
 #  Wiring capacitance of SN
 # ------------------------------------------------------------------------------
 
-def test_wiring_capacitance_counts_sn_in_either_terminal(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(CELLS)
-    assert study.wiring_capacitance_ff(path, "gc4t_bitcell") == pytest.approx(0.35)
-    assert study.wiring_capacitance_ff(path, "gc2t_bitcell") == pytest.approx(0.5)
+def test_wiring_capacitance_counts_sn_in_either_terminal():
+    assert wiring_capacitance_ff(CELLS, "gc4t_bitcell", "sn") == pytest.approx(0.35)
+    assert wiring_capacitance_ff(CELLS, "gc2t_bitcell", "SN") == pytest.approx(0.5)
 
 
-def test_wiring_capacitance_of_a_missing_net_fails(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(CELLS)
-    with pytest.raises(RetentionError):
-        study.wiring_capacitance_ff(path, "gc4t_bitcell", net="bn")
-    with pytest.raises(RetentionError):
-        study.wiring_capacitance_ff(path, "gc6t_bitcell")
+def test_wiring_capacitance_of_a_missing_net_fails():
+    with pytest.raises(BenchError):
+        wiring_capacitance_ff(CELLS, "gc4t_bitcell", "bn")
+    with pytest.raises(BenchError):
+        wiring_capacitance_ff(CELLS, "gc6t_bitcell", "sn")
 
 
 # ------------------------------------------------------------------------------

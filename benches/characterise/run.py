@@ -3,9 +3,7 @@
 # ==============================================================================
 
 import argparse
-import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -14,6 +12,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
+from rhomemtile.benches import simulator_environment
 from rhomemtile.kits import KitError, get_kit, model_library
 from rhomemtile.sizing.gain_cell import SIZES, retention_estimate_ms
 
@@ -83,17 +82,11 @@ def render(deck, kit, process, params, temp=None, sweep=None):
 
 
 def ngspice(text, kit):
-    environment = dict(os.environ)
-
     # run in a scratch folder, because ngspice leaves a BSIM4 log in its cwd
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "deck.cir"
         deck.write_text(text)
-
-        # A kit's own .spiceinit finds its OSDI models through PDK_ROOT and PDK.
-        if kit.SPICEINIT:
-            shutil.copy(kit.SPICEINIT, folder)
-            environment.update(PDK_ROOT=kit.PDK_ROOT, PDK=Path(kit.KIT_ROOT).name)
+        environment = simulator_environment(kit, folder)
 
         result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                                 cwd=folder, env=environment)
