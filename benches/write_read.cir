@@ -15,7 +15,7 @@
 
 .param vdd={{vdd}}
 .param vneg={vdd-({{oxide_limit}}-{{vneg_margin}})}
-.param vrwl={vdd+{{vrwl_boost}}}
+.param vrwl={{vrwl}}
 
 * ------------------------------------------------------------------------------
 *  Supply and trim code

@@ -6,10 +6,10 @@ import argparse
 import json
 import math
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -112,6 +112,61 @@ class StudyError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
+#  Design under study
+# ------------------------------------------------------------------------------
+
+# The read word-line rail that follows the PMOS threshold, as a rail regulated
+# against a replica read device would: VRWL is the source level at which a copy
+# of the extracted PR, its gate at gate_v, its drain at drain_v and its n-well at
+# VDD, carries current_ua. The bench computes it at its own corner and
+# temperature, and the rail never rises above the oxide limit less the margin.
+REPLICA = {
+    "sky130": (0.70, 0.40, 4.0),
+    "sg13g2": (0.70, 0.40, 4.0),
+}
+
+
+@dataclass(frozen=True)
+class Design:
+    """The rails and sizes of one attempt; sizes are (W, L) in um."""
+    vneg_margin: float
+    vrwl: str = "vdd"
+    boost: float = 0.0
+    replica: tuple = None
+    pr: tuple = None
+    sense: tuple = ()
+    code: int = 0b100
+
+    def sense_sizes(self, kit):
+        sizes = dict(SENSE[kit.NAME])
+        for name, size in self.sense:
+            if name not in sizes:
+                raise StudyError(f"no sense device {name}")
+            sizes[name] = size
+        return sizes
+
+    def ceiling(self, kit):
+        return kit.OXIDE_LIMIT - self.vneg_margin
+
+    def describe(self, kit):
+        if self.vrwl == "replica":
+            rail = ("VRWL from the replica PR (gate {0:g} V, drain {1:g} V, {2:g} uA), "
+                    "at most {3:.2f} V").format(*self.replica, self.ceiling(kit))
+        elif self.vrwl == "boost":
+            rail = f"VRWL = VDD + {self.boost:g} V"
+        else:
+            rail = "VRWL = VDD"
+        pr = "PR as drawn" if self.pr is None else f"PR W {self.pr[0]:g} um L {self.pr[1]:g} um"
+        sense = ", ".join(f"{name} {w:g}/{l:g}" for name, (w, l) in self.sense_sizes(kit).items())
+        return (f"VNEG margin {self.vneg_margin:g} V, {rail}, {pr}, trim code {self.code:03b}, "
+                f"sense W/L (um) {sense}")
+
+
+def default_design(kit, **changes):
+    return replace(Design(vneg_margin=kit.VNEG_MARGIN, code=TRIM_CODE), **changes)
+
+
+# ------------------------------------------------------------------------------
 #  Extracted cell
 # ------------------------------------------------------------------------------
 
@@ -205,9 +260,9 @@ def sources(times, bit):
 #  Sense inverter
 # ------------------------------------------------------------------------------
 
-def sense_devices(kit):
+def sense_devices(kit, sizes=None):
     """Devices of the pre-discharge and the trimmed sense inverter, as (name, nets, model, W, L)."""
-    sizes = SENSE[kit.NAME]
+    sizes = sizes or SENSE[kit.NAME]
     devices = [
         ("predischarge", ("rbl", "pc", "0", "0"), kit.NMOS, *sizes["predischarge"]),
         ("sense_up", ("out", "rbl", "vdd", "vdd"), kit.PMOS, *sizes["pull_up"]),
@@ -226,12 +281,12 @@ def device_line(kit, name, nets, model, w, l):
     return f"{kit.DEVICE_PREFIX}{name} {' '.join(nets)} {model} {kit.device_sizes(w, l)}"
 
 
-def predischarge_line(kit):
-    return device_line(kit, *sense_devices(kit)[0])
+def predischarge_line(kit, sizes=None):
+    return device_line(kit, *sense_devices(kit, sizes)[0])
 
 
-def sense_lines(kit):
-    devices = sense_devices(kit)[1:]
+def sense_lines(kit, sizes=None):
+    devices = sense_devices(kit, sizes)[1:]
     lines = ["* Main inverter", *(device_line(kit, *device) for device in devices[:2])]
     for bit, weight in enumerate(TRIM_WEIGHTS):
         lines += ["", f"* Trim bit {bit}, {weight} unit legs"]
@@ -252,7 +307,7 @@ def node(net):
     return "0" if net in ("0", "gnd", "GND") else net.lower()
 
 
-def oxide_pairs(kit, cell_text, instances):
+def oxide_pairs(kit, cell_text, instances, sizes=None):
     """Gate and other terminal of every MOS in the bench, as node pairs."""
     ports, devices = cell_devices(cell_text)
     pairs = set()
@@ -262,7 +317,7 @@ def oxide_pairs(kit, cell_text, instances):
             drain, gate, source, body = (mapping.get(net, f"{instance}.{net}") for net in terminals)
             for other in (drain, source, body):
                 pairs.add((node(gate), node(other)))
-    for _, (drain, gate, source, body), _, _, _ in sense_devices(kit):
+    for _, (drain, gate, source, body), _, _, _ in sense_devices(kit, sizes):
         for other in (drain, source, body):
             pairs.add((node(gate), node(other)))
     return sorted((gate, other) for gate, other in pairs if gate != other)
@@ -283,20 +338,23 @@ def oxide_lines(pairs):
 #  Deck
 # ------------------------------------------------------------------------------
 
-def deck(kit, cell_text, corner, vdd, temp, bit, pulse, code=TRIM_CODE, vneg_margin=None,
-         vrwl_boost=0.0):
+def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None):
+    """One run's deck; vrwl is the rail in V, VDD when not given."""
+    design = design or default_design(kit)
+    vrwl = vdd if vrwl is None else vrwl
+    sizes = design.sense_sizes(kit)
     times = timing(pulse)
     instances = [("xcell", ("wbl", "wwl_cell", "rbl", "rwl", "vdd", "0"))]
     instances += [(f"xrow{row}", ("wbl", "wwl_rest", "rbl", "0", "vdd", "0")) for row in range(1, ROWS)]
     ports, _ = cell_devices(cell_text)
     if ports != ["WBL", "WWL", "RBL", "RWL", "VDD", "GND"]:
         raise StudyError(f"{CELL} has ports {' '.join(ports)}")
-    pairs = oxide_pairs(kit, cell_text, instances)
+    pairs = oxide_pairs(kit, cell_text, instances, sizes)
     probed = {n for pair in pairs for n in pair if n != "0"}
     saved = sorted(probed | {"rwl", "rbl", "out", "vdd", "xcell.sn"})
 
     rbl_cell = wiring_capacitance_ff(cell_text, CELL, "RBL")
-    rwl_half = times["rwl_rise"] + RWL_EDGE * (vdd / 2) / (vdd + vrwl_boost)
+    rwl_half = times["rwl_rise"] + RWL_EDGE * (vdd / 2) / vrwl
     write_start = times["first_fall"] - 0.1e-9
     read_start = times["refresh_wbl"] - 0.1e-9
     period = PACE_PERIOD
@@ -311,14 +369,14 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, code=TRIM_CODE, vneg_mar
         "bit":                bit,
         "models":             "\n".join(kit.model_lines(corner)),
         "oxide_limit":        kit.OXIDE_LIMIT,
-        "vneg_margin":        kit.VNEG_MARGIN if vneg_margin is None else vneg_margin,
-        "vrwl_boost":         f"{vrwl_boost:g}",
+        "vneg_margin":        f"{design.vneg_margin:g}",
+        "vrwl":               f"{vrwl:.4f}",
         "instances":          "\n".join(f"{name} {' '.join(nets)} {CELL}" for name, nets in instances),
         "rbl_cell_ff":        f"{rbl_cell:.3f}",
         "rbl_margin_percent": f"{RBL_MARGIN * 100:.0f}",
         "rbl_route_ff":       f"{rbl_cell * ROWS * (1 + RBL_MARGIN):.2f}",
-        "predischarge":       predischarge_line(kit),
-        "sense":              sense_lines(kit),
+        "predischarge":       predischarge_line(kit, sizes),
+        "sense":              sense_lines(kit, sizes),
         "pace_step_ps":       f"{PACE_EDGE * 1e12:.0f}",
         "pace_edge":          instant(PACE_EDGE),
         "pace_width":         instant(PACE_PERIOD - 2 * PACE_EDGE - 10e-12),
@@ -339,7 +397,7 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, code=TRIM_CODE, vneg_mar
         "pc_fall":            exact(times["pc_fall"]),
         "oxide":              oxide_lines(pairs),
     }
-    values.update(trim_levels(code, f"{vdd:.2f}"))
+    values.update(trim_levels(design.code, f"{vdd:.2f}"))
     values.update(sources(times, bit))
     return render(TEMPLATE.read_text(), values)
 
@@ -349,11 +407,12 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, code=TRIM_CODE, vneg_mar
 # ------------------------------------------------------------------------------
 
 def ngspice(kit, text, folder, cells=None):
+    """Run one deck in its own folder; cells is the text of the netlist it includes."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.cir").write_text(text)
     if cells:
-        shutil.copy(cells, folder / "cells.spice")
+        (folder / "cells.spice").write_text(cells)
     result = subprocess.run(["ngspice", "-b", "run.cir"], cwd=folder, capture_output=True,
                             text=True, env=simulator_environment(kit, folder))
     output = result.stdout + result.stderr
@@ -405,9 +464,9 @@ def read_figures(stdout, vdd, stop):
     return figures
 
 
-def run(kit, cells, folder, corner, vdd, temp, bit, pulse, **levers):
-    text = deck(kit, Path(cells).read_text(), corner, vdd, temp, bit, pulse, **levers)
-    stdout = ngspice(kit, text, folder, cells)
+def run(kit, cell_text, folder, corner, vdd, temp, bit, pulse, design=None, vrwl=None):
+    text = deck(kit, cell_text, corner, vdd, temp, bit, pulse, design, vrwl)
+    stdout = ngspice(kit, text, folder, cell_text)
     return read_figures(stdout, vdd, timing(pulse)["stop"])
 
 
@@ -447,18 +506,18 @@ def worse_write(zero_over_one, one_over_zero):
 #  Trip point
 # ------------------------------------------------------------------------------
 
-def trip_deck(kit, corner, vdd, temp, code):
+def trip_deck(kit, corner, vdd, temp, code, sizes=None):
     lines = [f"* Sense inverter trip at {kit.TITLE}, {corner}, {temp} C, code {code:03b}",
              *kit.model_lines(corner), f".temp {temp}", f"vdd vdd 0 {vdd:.2f}", "vrbl rbl 0 0"]
     lines += [f"v{name} {name} 0 {level}" for name, level in trim_levels(code, f"{vdd:.2f}").items()]
-    lines += [sense_lines(kit), ".control", "set num_threads=1",
+    lines += [sense_lines(kit, sizes), ".control", "set num_threads=1",
               f"dc vrbl 0 {vdd:.2f} 1m", f"meas dc trip_v when v(out)={vdd / 2:.4f} fall=1",
               'echo "trip_v = $&trip_v"', ".endc", ".end"]
     return "\n".join(lines)
 
 
-def trip(kit, folder, corner, vdd, temp, code=TRIM_CODE):
-    stdout = ngspice(kit, trip_deck(kit, corner, vdd, temp, code), folder)
+def trip(kit, folder, corner, vdd, temp, code=TRIM_CODE, sizes=None):
+    stdout = ngspice(kit, trip_deck(kit, corner, vdd, temp, code, sizes), folder)
     return parse(stdout, ("trip_v",))["trip_v"]
 
 
@@ -474,23 +533,114 @@ def pr_device(cell_text):
     raise StudyError(f"no read device between RWL and RBL in {CELL}")
 
 
-def hand_deck(kit, cell_text, corner, vdd, temp, sn, rbl, vrwl):
-    """PR current into RBL at one bias, and the device capacitance of the column on RBL."""
+def pr_line(cell_text):
+    """Terminals, model and instance parameters of PR."""
     terminals, model, name = pr_device(cell_text)
     line = next(l for l in cell_text.splitlines() if l.split()[:1] == [name])
-    parameters = " ".join(line.split()[6:])
+    return terminals, model, " ".join(line.split()[6:])
+
+
+SCALE = {"": 1.0, "u": 1.0, "p": 1.0, "f": 1e-3}
+
+
+def resize_pr(cell_text, w, l):
+    """The cell with PR at W and L (um), its diffusion areas and perimeters scaled with W.
+
+    Only the device changes; the extracted wiring stays as drawn. sky130 writes
+    sizes in um and areas in um^2, sg13g2 writes u, p and f suffixes.
+    """
+    _, _, name = pr_device(cell_text)
+    lines = cell_text.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.split()[:1] == [name])
+    fields = lines[index].split()
+    values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+
+    def number(text):
+        match = re.fullmatch(r"([0-9.eE+-]+)([a-z]?)", text)
+        if not match or match.group(2) not in SCALE:
+            raise StudyError(f"{name}: size {text} not understood")
+        return float(match.group(1)) * SCALE[match.group(2)], match.group(2)
+
+    old_w, unit = number(values["w"])
+    changed = {"w": w, "l": l}
+    for key in ("ad", "as"):
+        area, _ = number(values[key])
+        changed[key] = area * w / old_w
+    for key in ("pd", "ps"):
+        perimeter, _ = number(values[key])
+        changed[key] = perimeter + 2 * (w - old_w)
+    area_unit = "p" if unit == "u" else ""
+    units = {"w": unit, "l": unit, "pd": unit, "ps": unit, "ad": area_unit, "as": area_unit}
+    out = fields[:6]
+    for field in fields[6:]:
+        key = field.split("=", 1)[0]
+        out.append(f"{key}={changed[key]:.4g}{units[key]}" if key in changed else field)
+    lines[index] = " ".join(out)
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+#  Read word-line rail
+# ------------------------------------------------------------------------------
+
+def replica_deck(kit, cell_text, corner, vdd, temp, replica, ceiling):
+    """Source level at which a replica of PR carries the reference current."""
+    gate_v, drain_v, current_ua = replica
+    terminals, model, parameters = pr_line(cell_text)
+    nets = {"RWL": "rwl", "RBL": "rbl", "sn": "sn", "VDD": "vdd"}
+    lines = [f"* Replica read device at {kit.TITLE}, {corner}, {temp} C",
+             *kit.model_lines(corner), f".temp {temp}",
+             f"vdd vdd 0 {vdd:.2f}", f"vsn sn 0 {gate_v:.4f}", f"vrbl rbl 0 {drain_v:.4f}",
+             "vrwl rwl 0 0", f"xreplica {' '.join(nets[t] for t in terminals)} {model} {parameters}",
+             ".control", "set num_threads=1", f"dc vrwl {drain_v:.4f} {ceiling:.4f} 1m",
+             "let i_ua = i(vrbl) * 1e6",
+             f"if vecmax(i_ua) < {current_ua:g}",
+             f"  let vrwl_v = {ceiling:.4f}", "  let clamped = 1",
+             "else",
+             f"  meas dc vrwl_v when i_ua={current_ua:g} rise=1", "  let clamped = 0",
+             "end",
+             'echo "vrwl_v = $&vrwl_v"', 'echo "clamped = $&clamped"', ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def rail(kit, cell_text, folder, corner, vdd, temp, design):
+    """VRWL in V at one point, and whether the replica rule met its ceiling."""
+    if design.vrwl == "vdd":
+        return vdd, False
+    if design.vrwl == "boost":
+        return vdd + design.boost, False
+    if design.vrwl != "replica":
+        raise StudyError(f"no VRWL rule {design.vrwl}")
+    ceiling = design.ceiling(kit)
+    stdout = ngspice(kit, replica_deck(kit, cell_text, corner, vdd, temp, design.replica, ceiling),
+                     folder)
+    figures = parse(stdout, ("vrwl_v", "clamped"))
+    if not figures["vrwl_v"] <= ceiling + 1e-6:
+        raise StudyError(f"replica rail {figures['vrwl_v']:g} V above its ceiling {ceiling:g} V")
+    return figures["vrwl_v"], figures["clamped"] == 1
+
+
+# ------------------------------------------------------------------------------
+#  Hand estimate of one read
+# ------------------------------------------------------------------------------
+
+def hand_deck(kit, cell_text, corner, vdd, temp, sn, rbl, vrwl, design=None):
+    """PR current into RBL at one bias, and the device capacitance of the column on RBL."""
+    design = design or default_design(kit)
+    sizes = design.sense_sizes(kit)
+    terminals, model, parameters = pr_line(cell_text)
     lines = [f"* Read current and RBL device capacitance at {kit.TITLE}, {corner}, {temp} C",
              *kit.model_lines(corner), f".temp {temp}",
              f"vdd vdd 0 {vdd:.2f}", f"vrwl rwl 0 {vrwl:.4f}", f"vsn sn 0 {sn:.4f}",
              f"vread rbl_read 0 {rbl:.4f}", f"vrbl rbl 0 dc {rbl:.4f} ac 1", "vpc pc 0 0"]
-    lines += [f"v{name} {name} 0 {level}" for name, level in trim_levels(TRIM_CODE, f"{vdd:.2f}").items()]
+    lines += [f"v{name} {name} 0 {level}" for name, level in trim_levels(design.code, f"{vdd:.2f}").items()]
 
     nets = {"RWL": "rwl", "RBL": "rbl_read", "sn": "sn", "VDD": "vdd"}
     lines.append(f"xread {' '.join(nets[t] for t in terminals)} {model} {parameters}")
     for row in range(ROWS):
         nets = {"RWL": "rwl" if row == 0 else "0", "RBL": "rbl", "sn": "sn", "VDD": "vdd"}
         lines.append(f"xpr{row} {' '.join(nets[t] for t in terminals)} {model} {parameters}")
-    lines += [predischarge_line(kit), sense_lines(kit)]
+    lines += [predischarge_line(kit, sizes), sense_lines(kit, sizes)]
 
     lines += [".control", "set num_threads=1", "op", "let i_read_ua = i(vread) * 1e6",
               "print i_read_ua", "ac lin 1 1meg 1meg",
@@ -499,22 +649,23 @@ def hand_deck(kit, cell_text, corner, vdd, temp, sn, rbl, vrwl):
     return "\n".join(lines)
 
 
-def hand_read(kit, cells, folder, corner, vdd, temp, figures, vrwl_boost=0.0):
+def hand_read(kit, text, folder, corner, vdd, temp, figures, design, vrwl):
     """t = C V / I for RBL to reach the level at which the output crossed.
 
     I is taken at half that level, once with SN at its held level before the
     read and once with SN at its level at the crossing, after RWL and RBL have
     lifted it.
     """
-    text = Path(cells).read_text()
     level = figures["rbl_cross_v"]
     wiring = wiring_capacitance_ff(text, CELL, "RBL") * ROWS
     route = wiring * (1 + RBL_MARGIN)
-    estimate = {"trip_v": trip(kit, Path(folder) / "trip", corner, vdd, temp), "rbl_cross_v": level,
+    estimate = {"trip_v": trip(kit, Path(folder) / "trip", corner, vdd, temp, design.code,
+                               design.sense_sizes(kit)),
+                "rbl_cross_v": level, "vrwl_v": vrwl,
                 "c_wiring_ff": wiring, "c_route_ff": route, "t_read_ns": figures["t_read_ns"]}
     for name in ("sn_before_read_v", "sn_cross_v"):
         sn = figures[name]
-        stdout = ngspice(kit, hand_deck(kit, text, corner, vdd, temp, sn, level / 2, vdd + vrwl_boost),
+        stdout = ngspice(kit, hand_deck(kit, text, corner, vdd, temp, sn, level / 2, vrwl, design),
                          Path(folder) / name)
         values = parse(stdout, ("i_read_ua", "c_devices_ff"))
         capacitance = wiring + route + values["c_devices_ff"]
@@ -533,33 +684,49 @@ def point_name(corner, temp):
     return f"{corner}_{'m' if temp < 0 else ''}{abs(temp)}"
 
 
-def study(kit, cells, out, jobs, points, levers):
+def study(kit, cell_text, out, jobs, points, design, writes=True):
+    """Rows of figures at the points; without writes, only the reads after the one pulse."""
+    rails = {}
+    with ThreadPoolExecutor(jobs) as pool:
+        found = pool.map(lambda point: rail(kit, cell_text, out / point_name(point[0], point[2]) / "rail",
+                                            *point, design), points)
+        for (corner, _, temp), value in zip(points, found):
+            rails[corner, temp] = value
+
     def fixed(job):
         corner, vdd, temp, bit = job
         folder = out / point_name(corner, temp) / f"read_{bit}"
-        return run(kit, cells, folder, corner, vdd, temp, bit, WRITE_PULSE, **levers)
+        return run(kit, cell_text, folder, corner, vdd, temp, bit, WRITE_PULSE, design,
+                   rails[corner, temp][0])
 
     def chain(job):
         corner, vdd, temp, bit = job
         def passes(pulse):
             folder = out / point_name(corner, temp) / f"write_{bit}_{pulse * 1e12:.0f}ps"
-            return read_correct(run(kit, cells, folder, corner, vdd, temp, bit, pulse, **levers), bit)
+            figures = run(kit, cell_text, folder, corner, vdd, temp, bit, pulse, design,
+                          rails[corner, temp][0])
+            return read_correct(figures, bit)
         return bisect(passes)
 
     reads = [(corner, vdd, temp, bit) for corner, vdd, temp in points for bit in (0, 1)]
     with ThreadPoolExecutor(jobs) as pool:
-        writes = pool.map(chain, reads)
+        write_times = pool.map(chain, reads) if writes else [None] * len(reads)
         fixed_runs = pool.map(fixed, reads)
-        writes, fixed_runs = list(writes), list(fixed_runs)
+        write_times, fixed_runs = list(write_times), list(fixed_runs)
 
     rows = []
     for index, (corner, vdd, temp) in enumerate(points):
         zero, one = fixed_runs[2 * index], fixed_runs[2 * index + 1]
-        t_write, direction = worse_write(writes[2 * index], writes[2 * index + 1])
-        rows.append({
-            "corner": corner, "temp": temp, "vdd": vdd,
-            "t_write_ns": t_write * 1e9, "t_write_zero_ns": writes[2 * index] * 1e9,
-            "t_write_one_ns": writes[2 * index + 1] * 1e9, "write_direction": direction,
+        row = {"corner": corner, "temp": temp, "vdd": vdd,
+               "vrwl_v": rails[corner, temp][0], "vrwl_clamped": rails[corner, temp][1],
+               "t_write_ns": None, "t_write_zero_ns": None, "t_write_one_ns": None,
+               "write_direction": None}
+        if writes:
+            t_write, direction = worse_write(write_times[2 * index], write_times[2 * index + 1])
+            row.update({"t_write_ns": t_write * 1e9, "t_write_zero_ns": write_times[2 * index] * 1e9,
+                        "t_write_one_ns": write_times[2 * index + 1] * 1e9,
+                        "write_direction": direction})
+        row.update({
             "t_read_ns": zero["t_read_ns"], "one_margin_v": one["one_margin_v"],
             "one_rbl_max_v": one["rbl_window_max_v"],
             "sn_zero_v": zero["sn_before_read_v"], "sn_zero_read_v": zero["sn_read_v"],
@@ -570,6 +737,7 @@ def study(kit, cells, out, jobs, points, levers):
             "rbl_forward_v": max(zero["rbl_forward_v"], one["rbl_forward_v"]),
             "zero": zero, "one": one,
         })
+        rows.append(row)
     return rows
 
 
@@ -582,16 +750,20 @@ def commit():
 
 
 def table(rows):
-    lines = ["| corner | temp (°C) | VDD (V) | t_write_ns | set by | t_read_ns | '1' margin (V) | "
-             "'0' SN (V) | '1' SN (V) | oxide_v | RWL fwd (V) | RBL fwd (V) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| corner | temp (°C) | VDD (V) | VRWL (V) | t_write_ns | set by | t_read_ns | "
+             "'1' margin (V) | '0' SN (V) | '1' SN (V) | oxide_v | RWL fwd (V) | RBL fwd (V) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        t_write = f"{row['t_write_ns']:.2f}"
-        if row["t_write_ns"] >= PULSE_BOUND * 1e9:
-            t_write = f"{PULSE_BOUND * 1e9:.0f} (bound)"
+        if row["t_write_ns"] is None:
+            t_write, direction = "not run", "-"
+        elif row["t_write_ns"] >= PULSE_BOUND * 1e9:
+            t_write, direction = f"{PULSE_BOUND * 1e9:.0f} (bound)", row["write_direction"]
+        else:
+            t_write, direction = f"{row['t_write_ns']:.2f}", row["write_direction"]
         t_read = "no fall in 1 us" if row["t_read_ns"] is None else f"{row['t_read_ns']:.2f}"
-        lines.append(f"| {row['corner']} | {row['temp']} | {row['vdd']:.2f} | {t_write} | "
-                     f"{row['write_direction']} | {t_read} | {row['one_margin_v']:+.3f} | "
+        vrwl = f"{row['vrwl_v']:.3f}" + (" (ceiling)" if row["vrwl_clamped"] else "")
+        lines.append(f"| {row['corner']} | {row['temp']} | {row['vdd']:.2f} | {vrwl} | {t_write} | "
+                     f"{direction} | {t_read} | {row['one_margin_v']:+.3f} | "
                      f"{row['sn_zero_v']:.3f} | {row['sn_one_v']:.3f} | {row['oxide_v']:.3f} | "
                      f"{row['rwl_forward_v']:+.3f} | {row['rbl_forward_v']:+.3f} |")
     return "\n".join(lines)
@@ -601,34 +773,100 @@ def table(rows):
 #  Command line
 # ------------------------------------------------------------------------------
 
+def size(text):
+    try:
+        w, l = (float(value) for value in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text}: expected W:L in um")
+    if not (w > 0 and l > 0):
+        raise argparse.ArgumentTypeError(f"{text}: W and L must be positive")
+    return w, l
+
+
+def sense_size(text):
+    name, _, value = text.partition("=")
+    if not name or not value:
+        raise argparse.ArgumentTypeError(f"{text}: expected NAME=W:L")
+    return name, size(value)
+
+
+def replica_rule(text):
+    try:
+        gate_v, drain_v, current_ua = (float(value) for value in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text}: expected GATE_V:DRAIN_V:CURRENT_UA")
+    if current_ua <= 0:
+        raise argparse.ArgumentTypeError(f"{text}: the reference current must be positive")
+    return gate_v, drain_v, current_ua
+
+
+def design_from(kit, args):
+    changes = {}
+    if args.vneg_margin is not None:
+        changes["vneg_margin"] = args.vneg_margin
+    if args.vrwl_boost is not None and args.vrwl_replica is not None:
+        raise StudyError("--vrwl-boost and --vrwl-replica are two rules; give one")
+    if args.vrwl_boost is not None:
+        changes.update(vrwl="boost", boost=args.vrwl_boost)
+    if args.vrwl_replica is not None:
+        changes.update(vrwl="replica", replica=args.vrwl_replica)
+    if args.pr is not None:
+        changes["pr"] = args.pr
+    if args.sense:
+        changes["sense"] = tuple(args.sense)
+    if args.code is not None:
+        if not re.fullmatch(r"[01]{3}", args.code):
+            raise StudyError(f"--code {args.code}: expected three bits")
+        changes["code"] = int(args.code, 2)
+    design = default_design(kit, **changes)
+    design.sense_sizes(kit)
+    return design
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="write_read_study")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--out", default=str(ROOT / "build" / "study" / "write_read"))
+    parser.add_argument("--tag", default="study", help="folder of this design under the kit's")
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"))
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--point", action="append", metavar="CORNER:TEMP",
                         help="run only these points, for example ss:-40")
+    parser.add_argument("--reads", action="store_true",
+                        help="only the reads after the one write pulse, no write-time bisection")
     parser.add_argument("--hand", metavar="CORNER:TEMP", help="hand estimate of the aged '0' read")
     parser.add_argument("--trip", action="append", metavar="CORNER:TEMP",
                         help="sense trip at every trim code")
     parser.add_argument("--vneg-margin", type=float, help="VNEG margin in V, the kit's by default")
-    parser.add_argument("--vrwl-boost", type=float, default=0.0, help="VRWL - VDD in V")
+    parser.add_argument("--vrwl-boost", type=float, help="VRWL = VDD + this, in V")
+    parser.add_argument("--vrwl-replica", type=replica_rule, metavar="GATE_V:DRAIN_V:CURRENT_UA",
+                        help="VRWL from the replica PR")
+    parser.add_argument("--pr", type=size, metavar="W:L", help="PR size in um, as drawn by default")
+    parser.add_argument("--sense", type=sense_size, action="append", metavar="NAME=W:L",
+                        help="size of one sense device in um")
+    parser.add_argument("--code", help="trim code as three bits, 100 by default")
     args = parser.parse_args(argv)
 
     kit = get_kit(args.kit)
-    out = Path(args.out) / kit.NAME
+    out = Path(args.out) / kit.NAME / args.tag
     run_name = f"python3 benches/write_read_study.py {' '.join(argv)} at {commit()}"
     supplies = dict(CORNERS)
     points = [(corner, vdd, temp) for corner, vdd in CORNERS for temp in TEMPERATURES]
     if args.point:
         chosen = [tuple(point.split(":")) for point in args.point]
+        unknown = [corner for corner, _ in chosen if corner not in supplies]
+        if unknown:
+            parser.error(f"no corner {', '.join(unknown)}")
         points = [(corner, supplies[corner], int(temp)) for corner, temp in chosen]
 
     try:
-        cells = cell_netlist(kit.NAME, args.signoff)
+        design = design_from(kit, args)
+        cell_text = cell_netlist(kit.NAME, args.signoff).read_text()
+        if design.pr is not None:
+            cell_text = resize_pr(cell_text, *design.pr)
         if args.trip:
             print(f"run: {run_name}")
+            sizes = design.sense_sizes(kit)
             for point in args.trip:
                 corner, temp = point.split(":")
                 vdd, temp = supplies[corner], int(temp)
@@ -636,7 +874,7 @@ def main(argv):
                 codes = range(2 ** len(TRIM_WEIGHTS))
                 with ThreadPoolExecutor(args.jobs) as pool:
                     trips = list(pool.map(lambda code: trip(kit, folder / f"{code:03b}", corner, vdd,
-                                                            temp, code), codes))
+                                                            temp, code, sizes), codes))
                 print(f"{corner} {temp} C trip_v " + " ".join(f"{code:03b}={value:.4f}"
                                                               for code, value in zip(codes, trips)))
             return 0
@@ -644,26 +882,26 @@ def main(argv):
             corner, temp = args.hand.split(":")
             vdd, temp = supplies[corner], int(temp)
             folder = out / point_name(corner, temp)
-            figures = run(kit, cells, folder / "read_0", corner, vdd, temp, 0, WRITE_PULSE,
-                          vneg_margin=args.vneg_margin, vrwl_boost=args.vrwl_boost)
+            vrwl, _ = rail(kit, cell_text, folder / "rail", corner, vdd, temp, design)
+            figures = run(kit, cell_text, folder / "read_0", corner, vdd, temp, 0, WRITE_PULSE,
+                          design, vrwl)
             if figures["t_read_ns"] is None:
                 raise StudyError(f"{corner} at {temp} C: the aged '0' never read")
-            hand = hand_read(kit, cells, folder / "hand", corner, vdd, temp, figures, args.vrwl_boost)
+            hand = hand_read(kit, cell_text, folder / "hand", corner, vdd, temp, figures, design, vrwl)
             print(f"run: {run_name}")
             print(json.dumps(hand, indent=1))
             (folder / "hand.json").write_text(json.dumps(hand, indent=1))
             return 0
-        levers = {"vneg_margin": args.vneg_margin, "vrwl_boost": args.vrwl_boost}
-        rows = study(kit, cells, out, args.jobs, points, levers)
+        rows = study(kit, cell_text, out, args.jobs, points, design, writes=not args.reads)
     except (StudyError, BenchError) as error:
         print(f"write_read_study: {error}", file=sys.stderr)
         return 1
 
     out.mkdir(parents=True, exist_ok=True)
-    (out / "figures.json").write_text(json.dumps({"run": run_name, "rows": rows}, indent=1))
+    (out / "figures.json").write_text(json.dumps({"run": run_name, "design": design.describe(kit),
+                                                  "rows": rows}, indent=1))
     print(f"run: {run_name}")
-    margin = kit.VNEG_MARGIN if args.vneg_margin is None else args.vneg_margin
-    print(f"trim code {TRIM_CODE:03b}, VNEG margin {margin} V, VRWL = VDD + {args.vrwl_boost} V")
+    print(design.describe(kit))
     print(table(rows))
     return 0
 
