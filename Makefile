@@ -15,7 +15,8 @@ STUDY   := build/study
 
 .PHONY: all setup study-setup build test pytest signoff retention-study pf-sweep clean
 .PHONY: $(addprefix retention-study-,$(KITS)) $(addprefix pf-sweep-,$(KITS)) write-read-study
-.PHONY: $(addprefix write-read-study-,$(KITS))
+.PHONY: $(addprefix write-read-study-,$(KITS)) write-read-levers write-read-crossings
+.PHONY: $(addprefix write-read-levers-,$(KITS)) $(addprefix write-read-crossings-,$(KITS))
 
 all: build
 
@@ -94,9 +95,27 @@ $(addprefix retention-study-,$(KITS)): retention-study-%: build study-setup
 # The write and read path study runs on the extracted cells of the last signoff run.
 write-read-study: $(addprefix write-read-study-,$(KITS))
 
+write-read-levers: $(addprefix write-read-levers-,$(KITS))
+
+write-read-crossings: $(addprefix write-read-crossings-,$(KITS))
+
 $(addprefix write-read-study-,$(KITS)): write-read-study-%: build
 	$(PY) benches/write_read_study.py --kit $* --jobs $(NPROC)
 	$(PY) benches/write_read_study.py --kit $* --hand tt:85
+
+$(addprefix write-read-levers-,$(KITS)): write-read-levers-%: build
+	$(PY) benches/write_read_levers.py --kit $* --jobs $(NPROC) --report doc/write_read_levers_$*.md \
+	    --run-name "make write-read-levers at $(COMMIT)"
+
+# The slow PMOS at -40 C and ff at 85 C, each at the other end of the supply
+# range, with the RBL route estimate 20% under and over.
+CROSSING_POINTS := --point ss:-40:1.32 --point sf:-40:1.32 --point ff:85:1.08
+
+$(addprefix write-read-crossings-,$(KITS)): write-read-crossings-%: build
+	$(PY) benches/write_read_study.py --kit $* --jobs $(NPROC) --tag crossings_route_low \
+	    --route-scale 0.8 $(CROSSING_POINTS)
+	$(PY) benches/write_read_study.py --kit $* --jobs $(NPROC) --tag crossings_route_high \
+	    --route-scale 1.2 $(CROSSING_POINTS)
 
 $(addprefix pf-sweep-,$(KITS)): pf-sweep-%: build
 	$(PY) benches/pf_sweep.py --kit $* --out $(STUDY)/pf_sweep_$* --report doc/pf_sweep_$*.md \

@@ -28,6 +28,7 @@ from rhomemtile.benches import (
     write_timing,
 )
 from rhomemtile.kits import get_kit
+from rhomemtile.sizing.read_path import LOAD_FF, MID_CODE, REPLICA, SENSE, TRIM_WEIGHTS
 
 TEMPLATE = ROOT / "benches" / "write_read.cir"
 CELL = "gc4t_bitcell"
@@ -62,7 +63,7 @@ BISECTION_STEPS = 6
 # ------------------------------------------------------------------------------
 
 ROWS        = 16
-TRIM_CODE   = 0b100
+TRIM_CODE   = MID_CODE
 PC_EDGE     = 20e-12
 RWL_EDGE    = 100e-12
 PC_TO_RWL   = 0.5e-9
@@ -79,29 +80,6 @@ SPARE_STEPS    = 20000
 
 RBL_MARGIN = 0.25
 
-# ------------------------------------------------------------------------------
-#  Sense inverter, pre-discharge and output load, W and L in um
-# ------------------------------------------------------------------------------
-
-SENSE = {
-    "sky130": {
-        "pull_up":      (0.42, 0.30),
-        "pull_down":    (0.42, 0.15),
-        "leg":          (0.42, 0.15),
-        "switch":       (0.42, 0.15),
-        "predischarge": (0.84, 0.15),
-    },
-    "sg13g2": {
-        "pull_up":      (0.30, 0.26),
-        "pull_down":    (0.30, 0.13),
-        "leg":          (0.30, 0.13),
-        "switch":       (0.30, 0.13),
-        "predischarge": (0.60, 0.13),
-    },
-}
-TRIM_WEIGHTS = (1, 2, 4)
-LOAD_FF      = 2.0
-
 FIGURES = ("end_s", "steps", "out_window_min_v", "rbl_window_max_v",
            "out_read_min_v", "sn_read_v", "sn_before_read_v", "sn_neighbour_v", "rwl_forward_v",
            "rbl_forward_v", "oxide_v")
@@ -115,17 +93,6 @@ class StudyError(RuntimeError):
 #  Design under study
 # ------------------------------------------------------------------------------
 
-# The read word-line rail that follows the PMOS threshold, as a rail regulated
-# against a replica read device would: VRWL is the source level at which a copy
-# of the extracted PR, its gate at gate_v, its drain at drain_v and its n-well at
-# VDD, carries current_ua. The bench computes it at its own corner and
-# temperature, and the rail never rises above the oxide limit less the margin.
-REPLICA = {
-    "sky130": (0.70, 0.40, 4.0),
-    "sg13g2": (0.70, 0.40, 4.0),
-}
-
-
 @dataclass(frozen=True)
 class Design:
     """The rails and sizes of one attempt; sizes are (W, L) in um."""
@@ -136,6 +103,7 @@ class Design:
     pr: tuple = None
     sense: tuple = ()
     code: int = 0b100
+    route_scale: float = 1.0
 
     def sense_sizes(self, kit):
         sizes = dict(SENSE[kit.NAME])
@@ -158,12 +126,16 @@ class Design:
             rail = "VRWL = VDD"
         pr = "PR as drawn" if self.pr is None else f"PR W {self.pr[0]:g} um L {self.pr[1]:g} um"
         sense = ", ".join(f"{name} {w:g}/{l:g}" for name, (w, l) in self.sense_sizes(kit).items())
+        route = "" if self.route_scale == 1 else f", crbl_route times {self.route_scale:g}"
         return (f"VNEG margin {self.vneg_margin:g} V, {rail}, {pr}, trim code {self.code:03b}, "
-                f"sense W/L (um) {sense}")
+                f"sense W/L (um) {sense}{route}")
 
 
 def default_design(kit, **changes):
-    return replace(Design(vneg_margin=kit.VNEG_MARGIN, code=TRIM_CODE), **changes)
+    """The chosen design of the kit (rhomemtile.sizing.read_path), with any lever changed."""
+    chosen = Design(vneg_margin=kit.VNEG_MARGIN, vrwl="replica", replica=REPLICA[kit.NAME],
+                    code=TRIM_CODE)
+    return replace(chosen, **changes)
 
 
 # ------------------------------------------------------------------------------
@@ -341,7 +313,10 @@ def oxide_lines(pairs):
 def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None):
     """One run's deck; vrwl is the rail in V, VDD when not given."""
     design = design or default_design(kit)
-    vrwl = vdd if vrwl is None else vrwl
+    if vrwl is None:
+        if design.vrwl == "replica":
+            raise StudyError("the replica rail is found by rail() before the deck")
+        vrwl = vdd + (design.boost if design.vrwl == "boost" else 0.0)
     sizes = design.sense_sizes(kit)
     times = timing(pulse)
     instances = [("xcell", ("wbl", "wwl_cell", "rbl", "rwl", "vdd", "0"))]
@@ -374,7 +349,7 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None):
         "instances":          "\n".join(f"{name} {' '.join(nets)} {CELL}" for name, nets in instances),
         "rbl_cell_ff":        f"{rbl_cell:.3f}",
         "rbl_margin_percent": f"{RBL_MARGIN * 100:.0f}",
-        "rbl_route_ff":       f"{rbl_cell * ROWS * (1 + RBL_MARGIN):.2f}",
+        "rbl_route_ff":       f"{rbl_cell * ROWS * (1 + RBL_MARGIN) * design.route_scale:.2f}",
         "predischarge":       predischarge_line(kit, sizes),
         "sense":              sense_lines(kit, sizes),
         "pace_step_ps":       f"{PACE_EDGE * 1e12:.0f}",
@@ -658,7 +633,7 @@ def hand_read(kit, text, folder, corner, vdd, temp, figures, design, vrwl):
     """
     level = figures["rbl_cross_v"]
     wiring = wiring_capacitance_ff(text, CELL, "RBL") * ROWS
-    route = wiring * (1 + RBL_MARGIN)
+    route = wiring * (1 + RBL_MARGIN) * design.route_scale
     estimate = {"trip_v": trip(kit, Path(folder) / "trip", corner, vdd, temp, design.code,
                                design.sense_sizes(kit)),
                 "rbl_cross_v": level, "vrwl_v": vrwl,
@@ -680,31 +655,33 @@ def hand_read(kit, text, folder, corner, vdd, temp, figures, design, vrwl):
 #  Study
 # ------------------------------------------------------------------------------
 
-def point_name(corner, temp):
-    return f"{corner}_{'m' if temp < 0 else ''}{abs(temp)}"
+def point_name(corner, temp, vdd=None):
+    name = f"{corner}_{'m' if temp < 0 else ''}{abs(temp)}"
+    return name if vdd is None or vdd == dict(CORNERS)[corner] else f"{name}_{vdd:.2f}v"
 
 
 def study(kit, cell_text, out, jobs, points, design, writes=True):
     """Rows of figures at the points; without writes, only the reads after the one pulse."""
     rails = {}
     with ThreadPoolExecutor(jobs) as pool:
-        found = pool.map(lambda point: rail(kit, cell_text, out / point_name(point[0], point[2]) / "rail",
+        found = pool.map(lambda point: rail(kit, cell_text,
+                                            out / point_name(point[0], point[2], point[1]) / "rail",
                                             *point, design), points)
-        for (corner, _, temp), value in zip(points, found):
-            rails[corner, temp] = value
+        for point, value in zip(points, found):
+            rails[point] = value
 
     def fixed(job):
         corner, vdd, temp, bit = job
-        folder = out / point_name(corner, temp) / f"read_{bit}"
+        folder = out / point_name(corner, temp, vdd) / f"read_{bit}"
         return run(kit, cell_text, folder, corner, vdd, temp, bit, WRITE_PULSE, design,
-                   rails[corner, temp][0])
+                   rails[corner, vdd, temp][0])
 
     def chain(job):
         corner, vdd, temp, bit = job
         def passes(pulse):
-            folder = out / point_name(corner, temp) / f"write_{bit}_{pulse * 1e12:.0f}ps"
+            folder = out / point_name(corner, temp, vdd) / f"write_{bit}_{pulse * 1e12:.0f}ps"
             figures = run(kit, cell_text, folder, corner, vdd, temp, bit, pulse, design,
-                          rails[corner, temp][0])
+                          rails[corner, vdd, temp][0])
             return read_correct(figures, bit)
         return bisect(passes)
 
@@ -718,7 +695,7 @@ def study(kit, cell_text, out, jobs, points, design, writes=True):
     for index, (corner, vdd, temp) in enumerate(points):
         zero, one = fixed_runs[2 * index], fixed_runs[2 * index + 1]
         row = {"corner": corner, "temp": temp, "vdd": vdd,
-               "vrwl_v": rails[corner, temp][0], "vrwl_clamped": rails[corner, temp][1],
+               "vrwl_v": rails[corner, vdd, temp][0], "vrwl_clamped": rails[corner, vdd, temp][1],
                "t_write_ns": None, "t_write_zero_ns": None, "t_write_one_ns": None,
                "write_direction": None}
         if writes:
@@ -773,6 +750,21 @@ def table(rows):
 #  Command line
 # ------------------------------------------------------------------------------
 
+def parse_point(text):
+    """(corner, VDD, temperature) from CORNER:TEMP, or CORNER:TEMP:VDD for a crossing."""
+    supplies = dict(CORNERS)
+    fields = text.split(":")
+    if len(fields) not in (2, 3) or fields[0] not in supplies:
+        raise StudyError(f"point {text}: expected CORNER:TEMP[:VDD] with a corner of "
+                         f"{', '.join(supplies)}")
+    try:
+        temp = int(fields[1])
+        vdd = float(fields[2]) if len(fields) == 3 else supplies[fields[0]]
+    except ValueError:
+        raise StudyError(f"point {text}: temperature and supply must be numbers")
+    return fields[0], vdd, temp
+
+
 def size(text):
     try:
         w, l = (float(value) for value in text.split(":"))
@@ -814,6 +806,10 @@ def design_from(kit, args):
         changes["pr"] = args.pr
     if args.sense:
         changes["sense"] = tuple(args.sense)
+    if args.route_scale is not None:
+        if not args.route_scale > 0:
+            raise StudyError(f"--route-scale {args.route_scale}: must be positive")
+        changes["route_scale"] = args.route_scale
     if args.code is not None:
         if not re.fullmatch(r"[01]{3}", args.code):
             raise StudyError(f"--code {args.code}: expected three bits")
@@ -830,8 +826,8 @@ def main(argv):
     parser.add_argument("--tag", default="study", help="folder of this design under the kit's")
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"))
     parser.add_argument("--jobs", type=int, default=6)
-    parser.add_argument("--point", action="append", metavar="CORNER:TEMP",
-                        help="run only these points, for example ss:-40")
+    parser.add_argument("--point", action="append", metavar="CORNER:TEMP[:VDD]",
+                        help="run only these points, for example ss:-40, or ff:85:1.08 for a crossing")
     parser.add_argument("--reads", action="store_true",
                         help="only the reads after the one write pulse, no write-time bisection")
     parser.add_argument("--hand", metavar="CORNER:TEMP", help="hand estimate of the aged '0' read")
@@ -845,19 +841,20 @@ def main(argv):
     parser.add_argument("--sense", type=sense_size, action="append", metavar="NAME=W:L",
                         help="size of one sense device in um")
     parser.add_argument("--code", help="trim code as three bits, 100 by default")
+    parser.add_argument("--route-scale", type=float, help="crbl_route times this, 1 by default")
     args = parser.parse_args(argv)
 
     kit = get_kit(args.kit)
     out = Path(args.out) / kit.NAME / args.tag
     run_name = f"python3 benches/write_read_study.py {' '.join(argv)} at {commit()}"
-    supplies = dict(CORNERS)
     points = [(corner, vdd, temp) for corner, vdd in CORNERS for temp in TEMPERATURES]
-    if args.point:
-        chosen = [tuple(point.split(":")) for point in args.point]
-        unknown = [corner for corner, _ in chosen if corner not in supplies]
-        if unknown:
-            parser.error(f"no corner {', '.join(unknown)}")
-        points = [(corner, supplies[corner], int(temp)) for corner, temp in chosen]
+    try:
+        if args.point:
+            points = [parse_point(point) for point in args.point]
+        trips = [parse_point(point) for point in args.trip or ()]
+        hand = parse_point(args.hand) if args.hand else None
+    except StudyError as error:
+        parser.error(str(error))
 
     try:
         design = design_from(kit, args)
@@ -867,21 +864,18 @@ def main(argv):
         if args.trip:
             print(f"run: {run_name}")
             sizes = design.sense_sizes(kit)
-            for point in args.trip:
-                corner, temp = point.split(":")
-                vdd, temp = supplies[corner], int(temp)
-                folder = out / point_name(corner, temp) / "trip"
+            for corner, vdd, temp in trips:
+                folder = out / point_name(corner, temp, vdd) / "trip"
                 codes = range(2 ** len(TRIM_WEIGHTS))
                 with ThreadPoolExecutor(args.jobs) as pool:
-                    trips = list(pool.map(lambda code: trip(kit, folder / f"{code:03b}", corner, vdd,
-                                                            temp, code, sizes), codes))
+                    levels = list(pool.map(lambda code: trip(kit, folder / f"{code:03b}", corner, vdd,
+                                                             temp, code, sizes), codes))
                 print(f"{corner} {temp} C trip_v " + " ".join(f"{code:03b}={value:.4f}"
-                                                              for code, value in zip(codes, trips)))
+                                                              for code, value in zip(codes, levels)))
             return 0
-        if args.hand:
-            corner, temp = args.hand.split(":")
-            vdd, temp = supplies[corner], int(temp)
-            folder = out / point_name(corner, temp)
+        if hand:
+            corner, vdd, temp = hand
+            folder = out / point_name(corner, temp, vdd)
             vrwl, _ = rail(kit, cell_text, folder / "rail", corner, vdd, temp, design)
             figures = run(kit, cell_text, folder / "read_0", corner, vdd, temp, 0, WRITE_PULSE,
                           design, vrwl)

@@ -176,7 +176,7 @@ def test_pulse_width_and_hold():
 
 @pytest.mark.parametrize("bit", [0, 1])
 def test_deck_fields_filled(kit, bit):
-    text = study.deck(kit, cell_text(kit), "ss", 1.08, -40, bit, 2e-9)
+    text = study.deck(kit, cell_text(kit), "ss", 1.08, -40, bit, 2e-9, vrwl=1.5)
     assert "{{" not in text and "}}" not in text
     assert text.startswith("* Write and read")
     assert len(re.findall(r"^x(cell|row\d+) ", text, re.M)) == study.ROWS
@@ -189,7 +189,7 @@ def test_deck_fields_filled(kit, bit):
 
 
 def test_trim_legs_binary(kit):
-    text = study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9)
+    text = study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9, vrwl=1.4)
     for bit, weight in enumerate(study.TRIM_WEIGHTS):
         legs = re.findall(rf"^{kit.DEVICE_PREFIX}trim{bit}_leg\d+ .*$", text, re.M)
         switches = re.findall(rf"^{kit.DEVICE_PREFIX}trim{bit}_switch\d+ .*$", text, re.M)
@@ -204,7 +204,7 @@ def test_trim_code_levels():
 
 
 def test_oxide_probe_covers_every_device(kit):
-    text = study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9)
+    text = study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9, vrwl=1.4)
     assert "let gate_v = vecmax(abs(v(xcell.sn) - v(rwl)))" in text
     assert "let gate_v = vecmax(abs(v(rbl) - v(vdd)))" in text
     assert "let gate_v = vecmax(abs(v(trim2) - 0))" in text
@@ -221,3 +221,164 @@ def test_trip_falls_with_code(kit, tmp_path):
     steps = [trips[0] - trips[code] for code in (0b001, 0b010, 0b100)]
     assert trips[0b000] > trips[0b100] > trips[0b111]
     assert 0 < steps[0] < steps[1] < steps[2]
+
+
+# ------------------------------------------------------------------------------
+#  Design levers
+# ------------------------------------------------------------------------------
+
+def test_chosen_design_needs_its_replica_rail(kit):
+    with pytest.raises(study.StudyError, match="replica"):
+        study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9)
+
+
+@pytest.mark.parametrize("rule, vrwl", [("vdd", 1.2), ("boost", 1.45)])
+def test_rail_on_vdd_rules(kit, rule, vrwl):
+    design = study.default_design(kit, vrwl=rule, boost=0.25)
+    assert study.rail(kit, cell_text(kit), None, "tt", 1.2, 85, design) == (pytest.approx(vrwl), False)
+    text = study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9, design)
+    assert f".param vrwl={vrwl:.4f}" in text
+
+
+def test_rail_rule_unknown_fails(kit):
+    design = study.default_design(kit, vrwl="fixed")
+    with pytest.raises(study.StudyError, match="no VRWL rule"):
+        study.rail(kit, cell_text(kit), None, "tt", 1.2, 85, design)
+
+
+def test_sense_override_and_unknown_device(kit):
+    design = study.default_design(kit, sense=(("pull_down", (2.0, 0.15)),))
+    assert design.sense_sizes(kit)["pull_down"] == (2.0, 0.15)
+    assert design.sense_sizes(kit)["leg"] == study.SENSE[kit.NAME]["leg"]
+    with pytest.raises(study.StudyError, match="no sense device"):
+        study.default_design(kit, sense=(("pull_sideways", (1, 1)),)).sense_sizes(kit)
+
+
+def test_route_scale_moves_the_route_capacitor(kit):
+    design = study.default_design(kit, vrwl="vdd")
+    text = study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9, design)
+    double = study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9,
+                        study.default_design(kit, vrwl="vdd", route_scale=2.0))
+    route = float(re.search(r"^crbl_route rbl 0 (\S+)f", text, re.M).group(1))
+    assert float(re.search(r"^crbl_route rbl 0 (\S+)f", double, re.M).group(1)) == pytest.approx(2 * route, rel=1e-3)
+
+
+@pytest.mark.parametrize("text, expected", [("ss:-40", ("ss", 1.08, -40)),
+                                            ("ff:85:1.08", ("ff", 1.08, 85))])
+def test_point_parsed(text, expected):
+    assert study.parse_point(text) == expected
+
+
+@pytest.mark.parametrize("text", ["zz:85", "ss", "ss:cold", "ff:85:high", "ss:-40:1:2", ""])
+def test_garbled_point_fails(text):
+    with pytest.raises(study.StudyError):
+        study.parse_point(text)
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--vrwl-boost", "0.2", "--vrwl-replica", "0.7:0.4:4"], "two rules"),
+    (["--code", "12"], "three bits"),
+    (["--code", "1000"], "three bits"),
+    (["--route-scale", "0"], "positive"),
+    (["--sense", "pull_sideways=1:1"], "no sense device"),
+])
+def test_bad_levers_fail(kit, argv, message, capsys):
+    assert study.main(["--kit", kit.NAME, "--signoff", "/nonexistent", *argv]) == 1
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [["--pr", "0.84"], ["--pr", "0:0.15"], ["--sense", "leg"],
+                                  ["--vrwl-replica", "0.7:0.4"], ["--vrwl-replica", "0.7:0.4:0"]])
+def test_garbled_lever_values_fail(kit, argv):
+    with pytest.raises(SystemExit):
+        study.main(["--kit", kit.NAME, *argv])
+
+
+# ------------------------------------------------------------------------------
+#  PR resize
+# ------------------------------------------------------------------------------
+
+EXTRACTED = {
+    "sky130": "X0 RWL sn RBL VDD sky130_fd_pr__pfet_01v8 ad=0.2226 pd=2.21 as=0.2226 ps=2.21 w=0.84 l=0.15",
+    "sg13g2": "X3 RWL sn RBL VDD sg13_lv_pmos ad=0.2856p pd=2.36u as=0.2856p ps=2.36u w=0.84u l=0.5u pre_layout=0",
+}
+
+
+def extracted_cell(kit):
+    body = "\n".join(line for line in cell_text(kit).splitlines() if not line.startswith("X0 "))
+    return body.replace(".subckt gc4t_bitcell WBL WWL RBL RWL VDD GND",
+                        ".subckt gc4t_bitcell WBL WWL RBL RWL VDD GND\n" + EXTRACTED[kit.NAME])
+
+
+def test_resize_pr_scales_diffusion(kit):
+    text = study.resize_pr(extracted_cell(kit), 1.26, 0.30)
+    terminals, model, parameters = study.pr_line(text)
+    values = dict(field.split("=") for field in parameters.split())
+    unit, area = ("u", "p") if kit.NAME == "sg13g2" else ("", "")
+    assert values["w"] == f"1.26{unit}" and values["l"] == f"0.3{unit}"
+    assert values["ad"] == f"{(0.2226 if not unit else 0.2856) * 1.5:.4g}{area}"
+    assert values["pd"] == f"{(2.21 if not unit else 2.36) + 0.84:.4g}{unit}"
+    assert terminals == ("RWL", "sn", "RBL", "VDD")
+    assert study.resize_pr(extracted_cell(kit), 0.84, 0.15 if not unit else 0.5).count("\n") == text.count("\n")
+
+
+def test_resize_pr_garbled_size_fails(kit):
+    text = extracted_cell(kit).replace("w=0.84", "w=0.84x")
+    with pytest.raises(study.StudyError, match="not understood"):
+        study.resize_pr(text, 1.0, 0.15)
+
+
+def test_cell_without_pr_fails(kit):
+    text = "\n".join(line for line in extracted_cell(kit).splitlines() if "RBL VDD" not in line or "RWL" not in line)
+    with pytest.raises(study.StudyError, match="no read device"):
+        study.resize_pr(text, 1.0, 0.15)
+
+
+# ------------------------------------------------------------------------------
+#  Replica rail on the kit models
+# ------------------------------------------------------------------------------
+
+def replica_current_ua(kit, folder, vrwl, replica):
+    """PR current at the rail found, by an operating point of its own."""
+    gate_v, drain_v, _ = replica
+    terminals, model, parameters = study.pr_line(extracted_cell(kit))
+    nets = {"RWL": "rwl", "RBL": "rbl", "sn": "sn", "VDD": "vdd"}
+    deck = "\n".join([f"* Replica current check", *kit.model_lines("tt"), ".temp 27",
+                      "vdd vdd 0 1.2", f"vsn sn 0 {gate_v}", f"vrbl rbl 0 {drain_v}",
+                      f"vrwl rwl 0 {vrwl:.6f}",
+                      f"xcheck {' '.join(nets[t] for t in terminals)} {model} {parameters}",
+                      ".control", "op", 'echo "i_ua = $&i(vrbl)"', ".endc", ".end"])
+    stdout = study.ngspice(kit, deck, folder)
+    return study.parse(stdout, ("i_ua",))["i_ua"] * 1e6
+
+
+def test_replica_rail_carries_its_current(kit, tmp_path):
+    model_library(kit)
+    replica = (0.7, 0.4, 4.0)
+    design = study.default_design(kit, replica=replica)
+    vrwl, clamped = study.rail(kit, extracted_cell(kit), tmp_path / "rail", "tt", 1.2, 27, design)
+    assert not clamped and 1.2 < vrwl < design.ceiling(kit)
+    assert replica_current_ua(kit, tmp_path / "check", vrwl, replica) == pytest.approx(4.0, rel=0.01)
+    lower, _ = study.rail(kit, extracted_cell(kit), tmp_path / "lower", "tt", 1.2, 27,
+                          study.default_design(kit, replica=(0.7, 0.4, 2.0)))
+    assert lower < vrwl
+
+
+def test_replica_rail_stops_at_its_ceiling(kit, tmp_path):
+    model_library(kit)
+    design = study.default_design(kit, replica=(0.7, 0.4, 1e4))
+    vrwl, clamped = study.rail(kit, extracted_cell(kit), tmp_path, "tt", 1.2, 27, design)
+    assert clamped and vrwl == pytest.approx(kit.OXIDE_LIMIT - kit.VNEG_MARGIN)
+
+
+def test_replica_rail_above_ceiling_fails(kit, tmp_path, monkeypatch):
+    design = study.default_design(kit)
+    monkeypatch.setattr(study, "ngspice", lambda *args: f"vrwl_v = {design.ceiling(kit) + 0.01}\nclamped = 0")
+    with pytest.raises(study.StudyError, match="above its ceiling"):
+        study.rail(kit, extracted_cell(kit), tmp_path, "tt", 1.2, 27, design)
+
+
+def test_replica_rail_missing_figure_fails(kit, tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "ngspice", lambda *args: "clamped = 0")
+    with pytest.raises(study.StudyError, match="vrwl_v"):
+        study.rail(kit, extracted_cell(kit), tmp_path, "tt", 1.2, 27, study.default_design(kit))
