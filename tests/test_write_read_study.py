@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import write_read_study as study
 from rhomemtile.kits import model_library
+from rhomemtile.sizing import read_path
 
 # ------------------------------------------------------------------------------
 #  Stand-in extracted cell
@@ -382,3 +383,22 @@ def test_replica_rail_missing_figure_fails(kit, tmp_path, monkeypatch):
     monkeypatch.setattr(study, "ngspice", lambda *args: "clamped = 0")
     with pytest.raises(study.StudyError, match="vrwl_v"):
         study.rail(kit, extracted_cell(kit), tmp_path, "tt", 1.2, 27, study.default_design(kit))
+
+
+# ------------------------------------------------------------------------------
+#  Chosen read path
+# ------------------------------------------------------------------------------
+
+def test_chosen_design_follows_the_sizing_module(kit):
+    design = study.default_design(kit)
+    assert design.vrwl == "replica"
+    assert design.replica == read_path.replica_rule(kit.NAME)
+    assert design.sense_sizes(kit) == read_path.sense_sizes(kit.NAME)
+    assert design.vneg_margin == kit.VNEG_MARGIN
+    assert design.ceiling(kit) < kit.OXIDE_LIMIT
+
+
+@pytest.mark.parametrize("function", [read_path.replica_rule, read_path.sense_sizes])
+def test_read_path_of_unknown_kit_fails(function):
+    with pytest.raises(ValueError, match="nokit"):
+        function("nokit")

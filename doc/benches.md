@@ -16,7 +16,7 @@ The corners are listed in the table below.
 
 A row that asks for both temperatures runs each process at -40 °C and at 85 °C with the corner's supply.
 
-VNEG is a source in every bench and tracks the supply as VNEG = VDD - (oxide limit - margin). The margin is 0.1 V for now and will be set from the undershoot and bootstrap that the oxide rows record. The resulting levels are given in the table below.
+VNEG is a source in every bench and tracks the supply as VNEG = VDD - (oxide limit - margin). The margin is 0.1 V on both kits. The write and read path study measures at most 7 mV of bootstrap above VDD - VNEG with ideal WWL edges, and the rest of the margin is held for the undershoot of the wwl_driver, which is measured once that driver is drawn. The resulting levels are given in the table below.
 
 | VDD    | VNEG, SKY130 (limit 1.8 V) | VNEG, SG13G2 (limit 1.65 V) |
 |--------|----------------------------|-----------------------------|
@@ -70,7 +70,7 @@ The write bench drives the wwl_driver of one half row and writes the cell farthe
 
 ## 5 Read bench
 
-The read bench is a command bench. It reads SIGNOFF_CORNER and SIGNOFF_SEED and runs its deck with the trim code of that process corner and sample (Section 6). RBL is pre-discharged, and RWL is then raised. The read window is 10 ns from RWL crossing VDD/2, which is the read_delay limit. All reads are made on the row farthest from the sense inverter.
+The read bench is a command bench. It reads SIGNOFF_CORNER and SIGNOFF_SEED and runs its deck with the trim code of that process corner and sample (Section 6). RBL is pre-discharged, and RWL is then raised. RWL rises to VRWL, which the bench computes at its own corner, supply and temperature as the source level at which a replica of the extracted PR, its gate and drain at the reference levels of the kit and its n-well at VDD, carries the reference current of the kit. The rail never exceeds the oxide limit less the VNEG margin. The reference levels and currents are those chosen by the write and read path study ("Write and Read Path on SKY130" and "Write and Read Path on SG13G2", Section 1). The read window is 10 ns from RWL crossing VDD/2, which is the read_delay limit. All reads are made on the row farthest from the sense inverter.
 
 The bench makes two reads in one run:
 

@@ -12,7 +12,7 @@ Each finding of the design review of the architecture is answered by a test, a b
 | R4  | Reversed trim weights need not fail calibration_gain. | the one-hot trim check of the calibration routine, the trim_weights_reversed fault and pytests with reversed and swapped weights | not yet |
 | R5  | A long PF may not break retention_85c, because PF also adds SN capacitance. | the PF length sweep on the extracted cell of each kit ("PF Length Sweep on SKY130" and "PF Length Sweep on SG13G2", `make pf-sweep`) and the pf_long_length_retention and pf_long_length_ratio faults. On SKY130 the 4T retention at ff falls without levelling off from 4.07 ms at L 0.15 um to 0.093 ms at 4 um, so the patch draws PF at 4 um, pf_long_length_retention catches, and pf_long_length_ratio misses because the least ratio over the corners is never below 19.8. On SG13G2 every longer PF keeps more retention (2.31 ms at 0.15 um to 4.18 ms at 4 um at ff), so the patch draws the least of them, 0.15 um, and both entries miss. The misses stand on `signoff/pending` with their figures. | done on both kits. Three entries miss |
 | R6  | A single WWL per row corrupts the unselected half of the row. | half-row WWLs in the array and the pattern bench that writes both halves of one row back to back | not yet |
-| R7  | The SKY130 read device has almost no gate drive at ss and -40 °C. | the write and read path study ("Write and Read Path on SKY130" and "Write and Read Path on SG13G2", `make write-read-study`), then read_delay. Attempt 1, with VRWL at VDD and the first sense inverter, reads no aged '0' within 1 us at tt, ss and sf at -40 °C on SKY130. The RWL edge lifts the floating SN of the '0' by 0.17 V to 0.27 V during the read, which the held-level estimates of the review left out. | Attempt 1 recorded on both kits. Attempts 2 and 3 not yet |
+| R7  | The SKY130 read device has almost no gate drive at ss and -40 °C. | the write and read path study ("Write and Read Path on SKY130" and "Write and Read Path on SG13G2", `make write-read-study`), then read_delay. Attempt 1, with VRWL at VDD, reads no aged '0' within 1 us at tt, ss and sf at -40 °C on SKY130, because the RWL edge lifts the floating SN of the '0' by 0.17 V to 0.27 V during the read. Attempt 3 takes VRWL from a replica of PR (gate 0.80 V, drain 0.40 V, 6 uA, at most 1.70 V), which gives 1.368 V to 1.682 V over the ten points, and reads every aged '0' within 6.98 ns (sf, -40 °C) with no aged '1' reaching the trip inside the window. PR and the sense inverter stay as drawn. | answered by the study on both kits (SKY130 Attempt 3, SG13G2 Attempt 2). read_delay stays pending until the read bench runs on the extracted array |
 | R8  | A deck rendered once per kit cannot know its corner. | command benches for read, pattern and calibration, and a pytest of the code hand-off | not yet |
 | R9  | The CI budget assumed 8 cores. | stage times and the signoff core-minutes of each kit printed by `.ci/run`, and each bench timed under `taskset -c 0,1` when it lands. The two signoff runs share the cores, and their times are given in the closing note of the SG13G2 port and in "Bench Definitions", Section 3. | stage times, core-minutes and the retention bench timing exist. Other benches not yet |
 | R10 | Transient runs on the extracted 16x16 array can exceed the budget and memory. | a stand-in netlist with the array's device count timed on 2 cores before the array benches, and per-bench timing. A retention run takes about 930 steps and 5 s on SKY130 and about 1,400 steps and 7 s on SG13G2. A run to the 1 s bound takes 200,000 steps, 69 s on SKY130 and 4.2 minutes on SG13G2, which set the bench's `minutes` to 3 and 10. | retention bench timed. Array stand-in not yet |
@@ -20,5 +20,5 @@ Each finding of the design review of the architecture is answered by a test, a b
 | R12 | The first work items were too large to end at a checkable state. | work filed in items of about three hours, each ending at a `signoff run` state. The bitcell item ends with drc, lvs and pex passing for gc4t_bitcell and gc2t_bitcell on SKY130. | in use |
 | R13 | The pending list holds the next release and later work. | `signoff/pending`, which keeps the next-release and later rows, so no release is cut while they stand | in use |
 | R14 | Measured against the level that a 1 us write reaches, write_delay cannot pass for any design. | t_write_ns redefined as the shortest pulse after which the data reads back within the read window after the 0.5 ms hold, found by bisection up to an 8 ns bound ("Bench Definitions", Section 4), the write and read path study, whose Attempt 1 applies it on both kits, and the write bench | definition and study bench exist. Write bench not yet |
-| R15 | No VRWL rule based on VDD alone reads both the cold '0' and the hot aged '1'. | the write and read path study, which prints the forward bias on RWL and RBL at all ten points and will try a VRWL rule that follows a replica PMOS threshold, and the read bench ("Bench Definitions", Section 5) | definition and study bench exist. VRWL rule and read bench not yet |
+| R15 | No VRWL rule based on VDD alone reads both the cold '0' and the hot aged '1'. | the write and read path study, which prints the forward bias on RWL and RBL at all ten points, and the read bench ("Bench Definitions", Section 5). The rail regulated against a replica of PR is chosen on both kits, and the bench computes it at its own corner and temperature. On SKY130 it forward-biases the PR source on RWL by up to 0.561 V and RBL by up to 0.201 V at ss and -40 °C. On SG13G2 the figures are 0.221 V and none. | VRWL rule chosen by the study. Junction current and read bench not yet |
 | R16 | Aiming the trim at the meeting level is out of reach, and a code found at 27 °C is unsafe at 85 °C. | the calibration routine, which finds the code at 85 °C and the corner supply and moves the trip away from whichever decayed level reaches it first ("Bench Definitions", Section 6), and its tests | definition exists. Routine not yet |

@@ -2,11 +2,11 @@
 
 The write and read path of the 4T cell is settled on one column of 16 extracted gc4t_bitcell cells on a single RBL, before the word-line drivers are drawn ("rhomemtile Architecture", Section 3.8). Each run writes the column through the write path, holds it for 0.5 ms and reads the cell of row 0 through a trimmed sense inverter. The figures are those of the write and read benches ("Bench Definitions", Sections 4 and 5), at every process corner at -40 °C and at 85 °C with the corner supply.
 
-## 1 Bench
+## 2 Bench
 
-### 1.1 Column and drivers
+### 2.1 Column and drivers
 
-The bench is the one described for SKY130 ("Write and Read Path on SKY130", Section 1), rendered with the SG13G2 models for the process corner, the kit's simulator set-up for its OSDI devices and the extracted cell of the last signoff run (`build/signoff/gc_sg13g2/netlists/gc4t_bitcell.spice`). The cell under test is row 0 with its own WWL and RWL. Rows 1 to 15 share one WWL, and their RWLs are at ground. All 16 cells share WBL and RBL.
+The bench is the one described for SKY130 ("Write and Read Path on SKY130", Section 2), rendered with the SG13G2 models for the process corner, the kit's simulator set-up for its OSDI devices and the extracted cell of the last signoff run (`build/signoff/gc_sg13g2/netlists/gc4t_bitcell.spice`). The cell under test is row 0 with its own WWL and RWL. Rows 1 to 15 share one WWL, and their RWLs are at ground. All 16 cells share WBL and RBL.
 
 The drivers that are not drawn yet are ideal PWL sources, listed in the table below. Write pulse widths are measured between the middles of the two WWL edges.
 
@@ -16,14 +16,14 @@ The drivers that are not drawn yet are ideal PWL sources, listed in the table be
 | vwwl_rest | WWL of rows 1 to 15          | VDD, VNEG                               | 20 ps  |
 | vwbl      | WBL                          | 0, VDD                                  | 20 ps  |
 | vpc       | gate of the pre-discharge    | VDD through write and hold, 0 for read  | 20 ps  |
-| vrwl      | RWL of row 0                 | 0, VRWL = VDD                           | 100 ps |
+| vrwl      | RWL of row 0                 | 0, VRWL of the attempt                  | 100 ps |
 | vtrim0-2  | trim code bits               | 0 or VDD, code 100                      | DC     |
 
-The sequence, the measures and the step control are those of the SKY130 bench ("Write and Read Path on SKY130", Sections 1.2 and 1.5). Each run took about 7,400 steps.
+The sequence, the measures, the step control and the replica rail are those of the SKY130 bench ("Write and Read Path on SKY130", Sections 2.1, 2.2 and 2.5). The ceiling of the rail is the oxide limit less the VNEG margin, 1.55 V, which also bounds RBL at the sense inverter input. Each run took about 7,400 steps.
 
-### 1.2 RBL load
+### 2.2 RBL load
 
-The extracted cells carry their own RBL wiring. The lumped capacitor crbl_route stands for the route from the array edge through the column mux to the sense inverter, which is not drawn. It is taken as the RBL wiring of one extracted cell times 16, plus 25%. The parts of the RBL load are given in the table below, with the device part from a small-signal point at tt, 85 °C and RBL at 0.24 V (Section 2.5).
+The extracted cells carry their own RBL wiring. The lumped capacitor crbl_route stands for the route from the array edge through the column mux to the sense inverter, which is not drawn. It is taken as the RBL wiring of one extracted cell times 16, plus 25%. The parts of the RBL load are given in the table below, with the device part from a small-signal point at tt, 85 °C and RBL at 0.24 V (Section 3.5).
 
 | part                                                  | capacitance |
 |-------------------------------------------------------|-------------|
@@ -33,7 +33,7 @@ The extracted cells carry their own RBL wiring. The lumped capacitor crbl_route 
 | devices on RBL (16 PR, pre-discharge, sense input)    | 13.54 fF    |
 | total                                                 | 32.43 fF    |
 
-### 1.3 Sense inverter and trim
+### 2.3 Sense inverter and trim
 
 The sense inverter has the structure of the SKY130 one. Each trim bit switches 1, 2 or 4 NMOS unit pairs, a leg with its gate on RBL in series with a switch on the code bit, in parallel with the pull-down, so a higher code lowers the trip. The output drives a 2 fF load. The sizes are given in the table below.
 
@@ -55,13 +55,13 @@ The DC trip at every code, where the output crosses VDD/2, is given in the table
 
 These trips come from the run `python3 benches/write_read_study.py --kit sg13g2 --jobs 2 --trip tt:85 --trip ss:-40 --trip fs:-40 at fe0aa34-dirty`.
 
-## 2 Attempt 1
+## 3 Attempt 1
 
-### 2.1 Settings
+### 3.1 Settings
 
-Attempt 1 uses the cells as signed off, VNEG margin 0.1 V, VRWL equal to VDD, PR at W 0.84 um and L 0.50 um, the sense inverter of Section 1.3 and the mid trim code 100. The code is fixed for this attempt, and the calibration search is not part of it.
+Attempt 1 uses the cells as signed off, VNEG margin 0.1 V, VRWL equal to VDD, PR at W 0.84 um and L 0.50 um, the sense inverter of Section 2.3 and the mid trim code 100. The code is fixed for this attempt, and the calibration search is not part of it.
 
-### 2.2 Figures
+### 3.2 Figures
 
 The figures at the ten points are given in the table below. They come from the run `python3 benches/write_read_study.py --kit sg13g2 --jobs 3 at fe0aa34-dirty`, in which the bench, its runner and its tests were not yet committed.
 
@@ -110,11 +110,11 @@ The stress figures, the larger of the two runs at each point, are given in the t
 | fs     | -40       | 1.550       | 0.000            | -0.308           | none                      |
 | fs     | 85        | 1.550       | 0.000            | -0.424           | none                      |
 
-### 2.3 Limits
+### 3.3 Limits
 
 Four of the ten points meet both write_delay and read_delay: ff and sf at both temperatures. tt at -40 °C meets read_delay at 9.97 ns but misses write_delay by less than one bisection step (2.08 ns), and tt at 85 °C misses both (2.32 ns and 10.37 ns). ss and fs miss both at both temperatures. Every point reads its aged '1' correctly inside the window. oxide_v is 1.550 V at every point against the 1.65 V limit, and neither junction is forward biased. RBL stays below VDD, so it is within the oxide limit at the sense input.
 
-### 2.4 Analysis
+### 3.4 Analysis
 
 The read is limited by the gate drive of PR at the slow-PMOS corners, ss and fs, with tt at the limit. Unlike SKY130, temperature moves the figures little, and the written '0' is low everywhere, 0.26 V to 0.41 V after the hold.
 
@@ -128,26 +128,14 @@ The '1' side has almost no margin at ff and 85 °C. The aged '1' there is at 0.6
 
 oxide_v is VDD - VNEG, 1.550 V, set by the gates of PW and PB at VNEG over the n-well at VDD. WWL is an ideal source here, so no driver undershoot is included, and the cell adds no measurable bootstrap.
 
-### 2.5 Hand check
+### 3.5 Hand check
 
-The read at tt and 85 °C was compared with a hand estimate t = C ΔV / I for RBL to rise from ground to 0.488 V, its level at the output crossing, so that the sense delay is included in ΔV. C is the RBL load of Section 1.2, with the device part found by a small-signal point at 1 MHz with RBL at half that level. I is the DC current of one PR with RWL at VDD and RBL at the same half level. The two estimates are given in the table below.
+The read at tt and 85 °C was compared with a hand estimate t = C ΔV / I for RBL to rise from ground to 0.488 V, its level at the output crossing, so that the sense delay is included in ΔV. C is the RBL load of Section 2.2, with the device part found by a small-signal point at 1 MHz with RBL at half that level. I is the DC current of one PR with RWL at VDD and RBL at the same half level. The two estimates are given in the table below.
 
 | SN level used                              | SN (V) | I (uA) | C (fF) | estimate (ns) | simulated (ns) | simulated / estimate |
 |--------------------------------------------|--------|--------|--------|---------------|----------------|----------------------|
 | held level, before the read                | 0.380  | 15.25  | 32.70  | 1.05          | 10.37          | 9.92                 |
 | level at the output crossing               | 0.754  | 1.299  | 32.43  | 12.18         | 10.37          | 0.85                 |
 
-With SN at its held level the estimate is short by a factor of about 10, which is the coupling of Section 2.4. With SN at its level at the crossing the estimate is 17% long, because SN is lower than that for most of the read. The estimate comes from the run `python3 benches/write_read_study.py --kit sg13g2 --hand tt:85 at fe0aa34-dirty`.
+With SN at its held level the estimate is short by a factor of about 10, which is the coupling of Section 3.4. With SN at its level at the crossing the estimate is 17% long, because SN is lower than that for most of the read. The estimate comes from the run `python3 benches/write_read_study.py --kit sg13g2 --hand tt:85 at fe0aa34-dirty`.
 
-## 3 Levers for the next attempts
-
-The rails and sizes are not chosen by this attempt. The levers that the next attempts will move are listed in the table below, with what Attempt 1 shows about each.
-
-| lever                         | what Attempt 1 shows                                                                                                   |
-|-------------------------------|------------------------------------------------------------------------------------------------------------------------|
-| PR size                       | The long PR couples 0.31 V to 0.48 V of RWL and RBL into SN. A shorter PR lowers that share and raises the current, but it also takes capacitance off SN, which the retention rows must still meet. |
-| VRWL rule                     | ss and fs need more drive, while the aged '1' at ff and 85 °C falls 7 ns after the window at VRWL = VDD. A rule that follows a replica PMOS threshold would boost the slow-PMOS corners and leave ff at about VDD. VRWL and RBL must stay within 1.65 V. |
-| VNEG margin                   | The bench measures no excess over VDD - VNEG with ideal WWL edges. The margin can be set once the wwl_driver undershoot is measured, and a lower '0' helps the read at tt and fs. |
-| sense sizes                   | The output falls 23 mV to 47 mV past the DC trip, so the inverter is not the main delay on this kit. |
-| trim span                     | The span is 42 mV at ss and -40 °C and 110 mV at tt and 85 °C, and a lower trip costs margin at ff and 85 °C. |
-| RBL route estimate            | crbl_route counts the column wiring a second time. The drawn column_mux will replace the estimate. |

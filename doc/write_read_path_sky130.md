@@ -2,13 +2,15 @@
 
 The write and read path of the 4T cell is settled on one column of 16 extracted gc4t_bitcell cells on a single RBL, before the word-line drivers are drawn ("rhomemtile Architecture", Section 3.8). Each run writes the column through the write path, holds it for 0.5 ms and reads the cell of row 0 through a trimmed sense inverter. The figures are those of the write and read benches ("Bench Definitions", Sections 4 and 5), at every process corner at -40 °C and at 85 °C with the corner supply.
 
-## 1 Bench
+## 2 Bench
 
-### 1.1 Column and drivers
+### 2.1 Column and drivers
 
 The template `benches/write_read.cir` is rendered per kit and point by `benches/write_read_study.py`, with the kit's models for the process corner and the extracted cell of the last signoff run (`build/signoff/gc_sky130/netlists/gc4t_bitcell.spice`). The runner stops with an error if that netlist is missing. The cell under test is row 0 with its own WWL and RWL. Rows 1 to 15 share one WWL, and their RWLs are at ground. All 16 cells share WBL and RBL.
 
 The drivers that are not drawn yet are ideal PWL sources, listed in the table below. Write pulse widths are measured between the middles of the two WWL edges.
+
+VRWL is a level of each run. It is VDD in Attempt 1. In the later attempts it is found before the run at the run's own corner, supply and temperature, as a rail regulated against a replica read device would set it. The replica is a copy of the extracted PR with its gate at a reference level, its drain at a second reference level and its n-well at VDD, and VRWL is the source level at which it carries the reference current, found by a DC sweep in 1 mV steps. The rail never rises above the oxide limit less the VNEG margin (1.70 V), and a run whose replica cannot reach its current below that ceiling is printed at the ceiling.
 
 | source    | net                          | levels                                  | edge   |
 |-----------|------------------------------|-----------------------------------------|--------|
@@ -16,10 +18,10 @@ The drivers that are not drawn yet are ideal PWL sources, listed in the table be
 | vwwl_rest | WWL of rows 1 to 15          | VDD, VNEG                               | 20 ps  |
 | vwbl      | WBL                          | 0, VDD                                  | 20 ps  |
 | vpc       | gate of the pre-discharge    | VDD through write and hold, 0 for read  | 20 ps  |
-| vrwl      | RWL of row 0                 | 0, VRWL = VDD                           | 100 ps |
+| vrwl      | RWL of row 0                 | 0, VRWL of the attempt                  | 100 ps |
 | vtrim0-2  | trim code bits               | 0 or VDD, code 100                      | DC     |
 
-### 1.2 Sequence
+### 2.2 Sequence
 
 One run reads an aged '0' and a second run reads an aged '1' with the same trim code. In both runs all 16 cells are first written with the opposite data by a 2 ns pulse, and then with the data by the pulse under test. WBL then moves to the level opposite the data for the hold. The events are given in the table below, with the times of the read phase taken from the rise of RWL, which is 0.5 ms after the hold starts.
 
@@ -38,9 +40,9 @@ One run reads an aged '0' and a second run reads an aged '1' with the same trim 
 
 The rewrite leaves the neighbours with fresh '0' levels, which clamp RBL lowest ("Bench Definitions", Section 5). In the aged '1' run no row is rewritten and WBL stays at ground.
 
-### 1.3 RBL load
+### 2.3 RBL load
 
-The extracted cells carry their own RBL wiring. The lumped capacitor crbl_route stands for the route from the array edge through the column mux to the sense inverter, which is not drawn. It is taken as the RBL wiring of one extracted cell times 16, plus 25%. The wiring is therefore counted about 2.25 times, which is a conservative first load. The parts of the RBL load are given in the table below, with the device part from a small-signal point at tt, 85 °C and RBL at 0.32 V (Section 2.5).
+The extracted cells carry their own RBL wiring. The lumped capacitor crbl_route stands for the route from the array edge through the column mux to the sense inverter, which is not drawn. It is taken as the RBL wiring of one extracted cell times 16, plus 25%. The wiring is therefore counted about 2.25 times, which is a conservative first load. The parts of the RBL load are given in the table below, with the device part from a small-signal point at tt, 85 °C and RBL at 0.32 V (Section 3.5).
 
 | part                                                  | capacitance |
 |-------------------------------------------------------|-------------|
@@ -50,7 +52,7 @@ The extracted cells carry their own RBL wiring. The lumped capacitor crbl_route 
 | devices on RBL (16 PR, pre-discharge, sense input)    | 11.29 fF    |
 | total                                                 | 34.90 fF    |
 
-### 1.4 Sense inverter and trim
+### 2.4 Sense inverter and trim
 
 The sense inverter is drawn at transistor level from the kit's devices. Its trim legs are NMOS pairs in parallel with the pull-down, each a leg device with its gate on RBL in series with a switch whose gate is one code bit. Bit 0 switches one unit pair, bit 1 two and bit 2 four, so a higher code lowers the trip. The output drives a 2 fF load. The sizes are given in the table below.
 
@@ -72,7 +74,7 @@ The DC trip at every code, where the output crosses VDD/2, is given in the table
 
 These trips come from the run `python3 benches/write_read_study.py --kit sky130 --jobs 2 --trip tt:85 --trip ss:-40 --trip fs:-40 at fe0aa34-dirty`.
 
-### 1.5 Figures
+### 2.5 Figures
 
 The figures that each run prints are defined in the table below. The read window is 10 ns from RWL crossing VDD/2.
 
@@ -89,13 +91,13 @@ t_write_ns is found for '0' over '1' and for '1' over '0' by bisection between 0
 
 Every run uses one thread and seed 1, TSTEP 10 ps and TMAX 5 us. Two idle pulse sources with a 100 ps period add breakpoints through the writes and from the rewrite to 15 ns after RWL rises, so the step stays short where the edges and the read are. The transient is bounded at its length over TMAX in steps, plus 20 steps per pacing pulse, plus 20,000. Each run took about 7,400 steps. The nodes saved are those that the measures and the oxide probe read.
 
-## 2 Attempt 1
+## 3 Attempt 1
 
-### 2.1 Settings
+### 3.1 Settings
 
-Attempt 1 uses the cells as signed off, VNEG margin 0.1 V, VRWL equal to VDD, PR at W 0.84 um and L 0.15 um, the sense inverter of Section 1.4 and the mid trim code 100. The code is fixed for this attempt, and the calibration search is not part of it.
+Attempt 1 uses the cells as signed off, VNEG margin 0.1 V, VRWL equal to VDD, PR at W 0.84 um and L 0.15 um, the sense inverter of Section 2.4 and the mid trim code 100. The code is fixed for this attempt, and the calibration search is not part of it.
 
-### 2.2 Figures
+### 3.2 Figures
 
 The figures at the ten points are given in the table below. They come from the run `python3 benches/write_read_study.py --kit sky130 --jobs 3 at fe0aa34-dirty`, in which the bench, its runner and its tests were not yet committed. A delay of "> 1000" is an aged '0' whose output did not fall within the 1 us read transient.
 
@@ -144,11 +146,11 @@ The stress figures, the larger of the two runs at each point, are given in the t
 | fs     | -40       | 1.700       | 0.000            | -0.314           | none                      |
 | fs     | 85        | 1.700       | 0.000            | -0.296           | 329.7                     |
 
-### 2.3 Limits
+### 3.3 Limits
 
 Three of the ten points meet both write_delay and read_delay: tt, ff and fs at 85 °C. The other seven meet neither. At those seven points the aged '0' does not read inside the window after any pulse up to 8 ns, so t_write_ns prints the bound because of the read, not because the write stalls. The aged '1' reads correctly at every point, with the output at VDD through the whole window. oxide_v stays at or below 1.707 V against the 1.8 V limit, and neither junction is forward biased.
 
-### 2.4 Analysis
+### 3.4 Analysis
 
 The read is limited by the gate drive of PR from the written '0'. Three effects add up.
 
@@ -164,26 +166,14 @@ The '1' side has margin to trade. No aged '1' moves the output inside the window
 
 oxide_v is VDD - VNEG, 1.700 V, set by the gates of PW and PB at VNEG over the n-well at VDD, plus at most 7 mV at ss and sf at -40 °C from the cell's internal nodes. WWL is an ideal source here, so no driver undershoot is included.
 
-### 2.5 Hand check
+### 3.5 Hand check
 
-The read at tt and 85 °C was compared with a hand estimate t = C ΔV / I for RBL to rise from ground to 0.633 V, its level at the output crossing, so that the sense delay is included in ΔV. C is the RBL load of Section 1.3, with the device part found by a small-signal point at 1 MHz with RBL at half that level. I is the DC current of one PR with RWL at VDD and RBL at the same half level. The two estimates are given in the table below.
+The read at tt and 85 °C was compared with a hand estimate t = C ΔV / I for RBL to rise from ground to 0.633 V, its level at the output crossing, so that the sense delay is included in ΔV. C is the RBL load of Section 2.3, with the device part found by a small-signal point at 1 MHz with RBL at half that level. I is the DC current of one PR with RWL at VDD and RBL at the same half level. The two estimates are given in the table below.
 
 | SN level used                              | SN (V) | I (uA) | C (fF) | estimate (ns) | simulated (ns) | simulated / estimate |
 |--------------------------------------------|--------|--------|--------|---------------|----------------|----------------------|
 | held level, before the read                | 0.377  | 11.58  | 34.99  | 1.91          | 9.27           | 4.85                 |
 | level at the output crossing               | 0.592  | 2.347  | 34.90  | 9.41          | 9.27           | 0.99                 |
 
-With SN at its held level the estimate is short by a factor of almost 5, which is the coupling of Section 2.4. With SN at its level during the read the estimate agrees within 2%. The estimate comes from the run `python3 benches/write_read_study.py --kit sky130 --hand tt:85 at fe0aa34-dirty`.
+With SN at its held level the estimate is short by a factor of almost 5, which is the coupling of Section 3.4. With SN at its level during the read the estimate agrees within 2%. The estimate comes from the run `python3 benches/write_read_study.py --kit sky130 --hand tt:85 at fe0aa34-dirty`.
 
-## 3 Levers for the next attempts
-
-The rails and sizes are not chosen by this attempt. The levers that the next attempts will move are listed in the table below, with what Attempt 1 shows about each.
-
-| lever                         | what Attempt 1 shows                                                                                                   |
-|-------------------------------|------------------------------------------------------------------------------------------------------------------------|
-| VNEG margin                   | The bench measures at most 7 mV over VDD - VNEG with ideal WWL edges. The margin can be set once the wwl_driver undershoot is measured, and each 0.1 V taken off lowers the written '0' by about 0.1 V. |
-| VRWL rule                     | Every aged '1' holds its output at VDD through the window, and RBL stays at least 0.30 V below VDD, so a VRWL above VDD has room on the '1' side. A rule that follows a replica PMOS threshold would boost the cold points more than ff and fs at 85 °C, whose aged '1' is the lowest. |
-| PR size                       | The read current and the coupling of RWL into SN both scale with PR. A wider PR raises the current per volt of drive, and the ratio of the PR gate to the rest of SN sets the lift. |
-| sense sizes                   | The output falls only once RBL is 0.13 V to 0.18 V past the DC trip. Stronger devices at the same trip shorten this, at the cost of RBL load. |
-| trim span                     | The span of 34 mV to 60 mV cannot centre the trip between the aged '0' and '1'. Larger legs or a weaker main pull-down would widen it. |
-| RBL route estimate            | crbl_route counts the column wiring a second time. The drawn column_mux will replace the estimate. |
