@@ -19,6 +19,6 @@ Each finding of the design review of the architecture is answered by a test, a b
 | R11 | The retention transient cannot reach a 1 s bound when the write pulse sets the step. | the retention bench (TMAX 5 us, a stop at the crossing, and a step bound of 210,000, which is 1 s over TMAX plus 10,000 steps for the writes), the pytest that runs the deck on stand-in cells against a hand C dV / I (within 1%), and each study's comparison of the extracted 4T crossing at ff with a hand C ΔV / I ("Retention Study on SKY130" and "Retention Study on SG13G2", Section 4) | exists |
 | R12 | The first work items were too large to end at a checkable state. | work filed in items of about three hours, each ending at a `signoff run` state. The bitcell item ends with drc, lvs and pex passing for gc4t_bitcell and gc2t_bitcell on SKY130. | in use |
 | R13 | The pending list holds the next release and later work. | `signoff/pending`, which keeps the next-release and later rows, so no release is cut while they stand | in use |
-| R14 | Measured against the level that a 1 us write reaches, write_delay cannot pass for any design. | t_write_ns redefined as the shortest pulse after which the data reads back within the read window after the 0.5 ms hold, found by bisection up to an 8 ns bound ("Bench Definitions", Section 4), the write and read path study, whose Attempt 1 applies it on both kits, and the write bench | definition and study bench exist. Write bench not yet |
+| R14 | Measured against the level that a 1 us write reaches, write_delay cannot pass for any design. | t_write_ns redefined as the shortest pulse after which the data reads back within the read window after the 0.5 ms hold, found by bisection up to an 8 ns bound ("Bench Definitions", Section 4), the write and read path study, whose Attempt 1 applies it on both kits, and the write bench | definition and study bench exist. At the chosen read paths the study's t_write_ns is at most 1.09 ns on SKY130 and 1.21 ns on SG13G2 ("Write and Read Path on SKY130" and "Write and Read Path on SG13G2", Section 1). Write bench not yet |
 | R15 | No VRWL rule based on VDD alone reads both the cold '0' and the hot aged '1'. | the write and read path study, which prints the forward bias on RWL and RBL at all ten points, and the read bench ("Bench Definitions", Section 5). The rail regulated against a replica of PR is chosen on both kits, and the bench computes it at its own corner and temperature. On SKY130 it forward-biases the PR source on RWL by up to 0.561 V and RBL by up to 0.201 V at ss and -40 °C. On SG13G2 the figures are 0.221 V and none. | VRWL rule chosen by the study. Junction current and read bench not yet |
 | R16 | Aiming the trim at the meeting level is out of reach, and a code found at 27 °C is unsafe at 85 °C. | the calibration routine, which finds the code at 85 °C and the corner supply and moves the trip away from whichever decayed level reaches it first ("Bench Definitions", Section 6), and its tests | definition exists. Routine not yet |

@@ -21,7 +21,7 @@ PW and PB are drawn at L 0.20 um rather than at the 0.13 um minimum. The narrow 
 
 PF is at minimum size. A long PF adds gate capacitance to SN, but at L 0.50 um it gains only 6 % on both retention figures, and the PF sweep on SKY130 lost retention with a long PF once the cell was extracted.
 
-PR is long for capacitance and wide for read current. The gate current of a device with its gate on SN and its source and drain at ground does not change with L, while its gate capacitance grows with L (Section 3.2). At L 0.50 um the SN capacitance of the 4T cell is 1.59 fF at ff, against 0.98 fF at L 0.13 um. A width of 0.84 um gives PR 13.1 uA of read current at ss and -40 °C with the written '0' on its gate. A narrow, long PR of 0.30 um by 1.00 um gives 1.07 ms by transient against 1.33 ms, with only 2.0 uA of read current. The final PR size is left to the SG13G2 read-path study.
+PR is long for capacitance and wide for read current. The gate current of a device with its gate on SN and its source and drain at ground does not change with L, while its gate capacitance grows with L (Section 3.2). At L 0.50 um the SN capacitance of the 4T cell is 1.59 fF at ff, against 0.98 fF at L 0.13 um. A width of 0.84 um gives PR 13.1 uA of read current at ss and -40 °C with the written '0' on its gate. A narrow, long PR of 0.30 um by 1.00 um gives 1.07 ms by transient against 1.33 ms, with only 2.0 uA of read current. The write and read path study keeps PR at this size, and reads it with a rail regulated against a replica of PR ("Write and Read Path on SG13G2", Section 1). The rail and the sense inverter sizes are held in `rhomemtile/sizing/read_path.py`.
 
 ## 2 Equations
 

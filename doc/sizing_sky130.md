@@ -15,7 +15,7 @@ Every device is sky130_fd_pr__pfet_01v8 in the n-well at VDD. The chosen sizes a
 
 The 2T reference cell uses the same PW and PR. PW and PB are drawn as one diffusion stack, so they share one size.
 
-PW is at minimum size for write speed and because its off current sets the 2T retention, which must stay at least 5 times below the 4T figure. PB is at minimum length because its channel is not the leakage path of a held '0' (Section 4) and a longer PB raises the written '0'. With gain_cell_write.cir run at ss, 1.08 V and -40 °C, the written '0' of the 4T cell is 0.333 V with L 0.15 um, 0.368 V with L 0.20 um and 0.425 V with L 0.30 um, and every extra 10 mV costs PR gate drive where the read path is weakest. PF is at minimum size because a long PF only slows the discharge of BN. PR is drawn at twice the minimum width. This doubles its read current and adds about 0.28 fF of gate capacitance to SN at the '0' hold bias. The final PR size is left to the SKY130 read-path study.
+PW is at minimum size for write speed and because its off current sets the 2T retention, which must stay at least 5 times below the 4T figure. PB is at minimum length because its channel is not the leakage path of a held '0' (Section 4) and a longer PB raises the written '0'. With gain_cell_write.cir run at ss, 1.08 V and -40 °C, the written '0' of the 4T cell is 0.333 V with L 0.15 um, 0.368 V with L 0.20 um and 0.425 V with L 0.30 um, and every extra 10 mV costs PR gate drive where the read path is weakest. PF is at minimum size because a long PF only slows the discharge of BN. PR is drawn at twice the minimum width. This doubles its read current and adds about 0.28 fF of gate capacitance to SN at the '0' hold bias. The write and read path study keeps PR at this size, and reads it with a rail regulated against a replica of PR ("Write and Read Path on SKY130", Section 1). The rail and the sense inverter sizes are held in `rhomemtile/sizing/read_path.py`.
 
 ## 2 Equations
 

@@ -2,6 +2,61 @@
 
 The write and read path of the 4T cell is settled on one column of 16 extracted gc4t_bitcell cells on a single RBL, before the word-line drivers are drawn ("rhomemtile Architecture", Section 3.8). Each run writes the column through the write path, holds it for 0.5 ms and reads the cell of row 0 through a trimmed sense inverter. The figures are those of the write and read benches ("Bench Definitions", Sections 4 and 5), at every process corner at -40 °C and at 85 °C with the corner supply.
 
+## 1 Chosen read path
+
+The read path chosen for SKY130 keeps the cell as signed off and reads it with a read word-line rail that follows the PMOS threshold, as a rail regulated against a replica read device would. Its settings are given in the table below. They are the defaults of `benches/write_read_study.py` and are held in `rhomemtile/sizing/read_path.py`.
+
+| item            | chosen                                                                                                         |
+|-----------------|----------------------------------------------------------------------------------------------------------------|
+| VNEG margin     | 0.1 V, so VNEG = VDD - 1.70 V                                                                                  |
+| VRWL rule       | the source level at which a replica of PR, gate at 0.80 V, drain at 0.40 V and n-well at VDD, carries 6 uA, at most 1.70 V |
+| VRWL            | 1.368 V (fs, 85 °C) to 1.682 V (sf, -40 °C) over the ten points                                                |
+| PR              | W 0.84 um, L 0.15 um, as drawn                                                                                 |
+| sense inverter  | the devices of Section 2.4, unchanged                                                                          |
+| trim            | weights 1, 2 and 4, code 100 in this study, DC span 34 mV to 60 mV (Section 2.4)                               |
+| write pulse     | 2 ns between the VDD/2 crossings of WWL                                                                        |
+
+The figures at the ten points are given in the table below. They come from the run `python3 benches/write_read_study.py --kit sky130 --jobs 3 --tag attempt3 --vrwl-replica 0.8:0.4:6 at 2782810`, which is Attempt 3 (Section 5). write_delay (at most 2 ns) and read_delay (at most 10 ns) are both met at all ten points. The '1' margin is the least sense output inside the read window of the aged '1', less VDD/2. The last two columns give the highest RBL inside the window of the aged '1' and the time at which its output fell after the window, if it did within the 1 us read transient.
+
+| corner | temp (°C) | VDD (V) | VRWL (V) | t_write_ns | t_read_ns | '1' margin (V) | '1' RBL in window (V) | '1' output fall (ns) |
+|--------|-----------|---------|----------|------------|-----------|----------------|-----------------------|----------------------|
+| tt     | -40       | 1.20    | 1.615    | 0.35       | 3.68      | +0.600         | 0.000                 | none                 |
+| tt     | 85        | 1.20    | 1.439    | 0.22       | 2.08      | +0.600         | 0.089                 | 93.6                 |
+| ss     | -40       | 1.08    | 1.641    | 0.35       | 3.59      | +0.540         | 0.000                 | none                 |
+| ss     | 85        | 1.08    | 1.474    | 0.22       | 2.28      | +0.540         | 0.138                 | 56.5                 |
+| ff     | -40       | 1.32    | 1.572    | 0.47       | 3.68      | +0.660         | 0.000                 | none                 |
+| ff     | 85        | 1.32    | 1.390    | 0.22       | 1.97      | +0.660         | 0.062                 | 162.4                |
+| sf     | -40       | 1.20    | 1.682    | 1.09       | 6.98      | +0.600         | 0.000                 | none                 |
+| sf     | 85        | 1.20    | 1.509    | 0.35       | 2.68      | +0.600         | 0.017                 | 213.0                |
+| fs     | -40       | 1.20    | 1.545    | 0.22       | 2.48      | +0.600         | 0.000                 | none                 |
+| fs     | 85        | 1.20    | 1.368    | 0.22       | 2.38      | +0.600         | 0.301                 | 34.6                 |
+
+The '0' over '1' direction sets t_write_ns wherever it is above the shortest pulse that the bisection tries (0.22 ns). A RBL level printed as 0.000 stayed within a few millivolts of ground.
+
+The stress figures of the same run are given in the table below. oxide_v stays at or below 1.707 V against the 1.8 V limit, and the rail itself stays below the ceiling of 1.70 V at every point. The rail forward-biases the source junction of PR on RWL by up to 0.561 V at ss and -40 °C, and a read of a '0' lifts RBL above VDD by up to 0.201 V, which forward-biases the drains of every PR on the column. The junction current at these biases is not measured by this bench.
+
+| corner | temp (°C) | oxide_v (V) | V(RWL) - VDD (V) | V(RBL) - VDD (V) |
+|--------|-----------|-------------|------------------|------------------|
+| tt     | -40       | 1.700       | +0.415           | +0.050           |
+| tt     | 85        | 1.700       | +0.239           | -0.068           |
+| ss     | -40       | 1.707       | +0.561           | +0.201           |
+| ss     | 85        | 1.702       | +0.394           | +0.111           |
+| ff     | -40       | 1.700       | +0.252           | -0.130           |
+| ff     | 85        | 1.700       | +0.070           | -0.258           |
+| sf     | -40       | 1.705       | +0.482           | +0.158           |
+| sf     | 85        | 1.703       | +0.309           | -0.152           |
+| fs     | -40       | 1.700       | +0.345           | -0.091           |
+| fs     | 85        | 1.700       | +0.168           | -0.146           |
+
+The choices rest on the following findings of the attempts and of the one-lever sweeps ("Write and Read Path Levers on SKY130").
+
+- The bench measures at most 7 mV of gate voltage above VDD - VNEG, from the cell's internal nodes at ss and sf at -40 °C, with ideal WWL edges. The margin of 0.1 V leaves 93 mV for the undershoot of the wwl_driver, which is measured when that driver is drawn. A smaller margin lowers the written '0' and speeds the read, but the read does not need it.
+- A fixed boost of VRWL over VDD cannot serve both ends ("rhomemtile Architecture", Section 1.2). At VDD + 0.4 V the aged '1' reads as '0' at ff and fs at 85 °C, while sf at -40 °C still takes 22.68 ns. The rule on the replica gives 0.31 V more rail at sf and -40 °C than at fs and 85 °C.
+- PR and the sense inverter stay as drawn. In the lever sweep a wider PR (W 1.26 um) reads sf at -40 °C in 8.78 ns and a wider sense pull-down in 8.18 ns, both slower than the 6.98 ns of the drawn devices, and a narrower or longer PR misses the row there.
+- The study reads with the mid code 100. The code range is kept for the calibration routine, which is not written yet.
+
+The limits of this choice are that the study runs the process corners only, with no mismatch samples, that the drivers and the route from the array edge to the sense inverter are estimates, and that the forward-biased junctions are not characterised.
+
 ## 2 Bench
 
 ### 2.1 Column and drivers
@@ -95,7 +150,7 @@ Every run uses one thread and seed 1, TSTEP 10 ps and TMAX 5 us. Two idle pulse 
 
 ### 3.1 Settings
 
-Attempt 1 uses the cells as signed off, VNEG margin 0.1 V, VRWL equal to VDD, PR at W 0.84 um and L 0.15 um, the sense inverter of Section 2.4 and the mid trim code 100. The code is fixed for this attempt, and the calibration search is not part of it.
+Attempt 1 uses the cells as signed off, VNEG margin 0.1 V, VRWL equal to VDD, PR at W 0.84 um and L 0.15 um, the sense inverter of Section 2.4 and the mid trim code 100. The code is fixed for this attempt, and the calibration search is not part of it. The runner now defaults to the chosen read path, and `--vrwl-boost 0` gives the settings of this attempt.
 
 ### 3.2 Figures
 
@@ -177,3 +232,93 @@ The read at tt and 85 °C was compared with a hand estimate t = C ΔV / I for RB
 
 With SN at its held level the estimate is short by a factor of almost 5, which is the coupling of Section 3.4. With SN at its level during the read the estimate agrees within 2%. The estimate comes from the run `python3 benches/write_read_study.py --kit sky130 --hand tt:85 at fe0aa34-dirty`.
 
+## 4 Attempt 2
+
+### 4.1 Settings
+
+Attempt 2 keeps the cell, the VNEG margin of 0.1 V, the sense inverter and the code of Attempt 1, and takes VRWL from the replica rule of Section 2.1 with the gate of the replica at 0.70 V, its drain at 0.40 V and a reference current of 4 uA.
+
+### 4.2 Figures
+
+The figures at the ten points are given in the table below. They come from the run `python3 benches/write_read_study.py --kit sky130 --jobs 3 --tag attempt2 --vrwl-replica 0.7:0.4:4 at 2782810`.
+
+| corner | temp (°C) | VRWL (V) | t_write_ns | t_read_ns | '1' margin (V) | '0' SN at crossing (V) | '1' output fall (ns) | write_delay | read_delay |
+|--------|-----------|----------|------------|-----------|----------------|------------------------|----------------------|-------------|------------|
+| tt     | -40       | 1.516    | 1.70       | 8.98      | +0.600         | 0.736                  | none                 | met         | met        |
+| tt     | 85        | 1.329    | 0.47       | 3.67      | +0.600         | 0.636                  | 402.2                | met         | met        |
+| ss     | -40       | 1.544    | 1.21       | 7.69      | +0.540         | 0.709                  | none                 | met         | met        |
+| ss     | 85        | 1.365    | 0.47       | 3.88      | +0.540         | 0.619                  | 329.2                | met         | met        |
+| ff     | -40       | 1.472    | 1.95       | 9.68      | +0.660         | 0.752                  | none                 | met         | met        |
+| ff     | 85        | 1.280    | 0.47       | 3.47      | +0.660         | 0.649                  | 649.2                | met         | met        |
+| sf     | -40       | 1.588    | 8 (bound)  | 26.48     | +0.600         | 0.845                  | none                 | not met     | not met    |
+| sf     | 85        | 1.402    | 0.84       | 5.48      | +0.600         | 0.732                  | none                 | met         | met        |
+| fs     | -40       | 1.442    | 0.47       | 4.48      | +0.600         | 0.632                  | none                 | met         | met        |
+| fs     | 85        | 1.254    | 0.47       | 4.07      | +0.600         | 0.549                  | 171.7                | met         | met        |
+
+oxide_v is at most 1.707 V, V(RWL) - VDD at most 0.465 V and V(RBL) - VDD at most 0.145 V, all at ss and -40 °C.
+
+### 4.3 Analysis
+
+Nine of the ten points meet both rows. The rail rises by 0.19 V from the hot to the cold point of each corner and by 0.15 V from the fast-PMOS to the slow-PMOS corners, so the cold points that Attempt 1 could not read at all now read in 7.7 ns to 9.7 ns. The aged '1' never reaches the trip inside the window, and where it falls after the window it does so 170 ns or more after RWL rises.
+
+sf at -40 °C still misses. Its '0' is the highest of the ten points, 0.644 V before the read and 0.845 V at the output crossing, against a replica whose gate is held at 0.70 V. The rail is therefore set for a '0' 0.15 V lower than the one that the cell holds during the read, and PR charges RBL too slowly. The write time prints the bound because the read of the '0' fails after any pulse, not because the write stalls.
+
+The '1' side has room. The earliest fall of an aged '1' output is 171.7 ns at fs and 85 °C, and no aged '1' moves RBL by more than 0.07 V inside the window. A rule that raises the rail by about 0.1 V at every point is therefore the next step.
+
+## 5 Attempt 3
+
+Attempt 3 raises the gate of the replica to 0.80 V and its current to 6 uA, with every other setting as in Attempt 2. The rail rises by 0.09 V to 0.11 V at every point. Its figures are those of Section 1, and it meets both rows at all ten points.
+
+The slowest read is 6.98 ns at sf and -40 °C, where the '0' is at 0.878 V at the output crossing and the rail at 1.682 V, 18 mV below its ceiling. The longest write is 1.09 ns at the same point. On the '1' side, the output of the aged '1' at fs and 85 °C now falls 34.6 ns after RWL rises, 24.6 ns after the window closes, with RBL at 0.301 V at the end of the window. That point sets the upper end of the rail, and the slow-PMOS point at -40 °C sets its lower end.
+
+## 6 Levers
+
+Each lever was moved alone from the chosen read path, and the aged '0' and aged '1' were read after the one 2 ns write at the ten points. The full tables are in "Write and Read Path Levers on SKY130", generated by `make write-read-levers-sky130` from the run `make write-read-levers at fa94b6b`. The main results are given in the table below, with the slowest read and the number of points at which both reads are correct.
+
+| lever          | setting                          | slowest t_read_ns     | points met | finding                                                                                           |
+|----------------|----------------------------------|-----------------------|------------|---------------------------------------------------------------------------------------------------|
+| VRWL rule      | VDD                              | no fall (tt -40)      | 3 of 10    | Attempt 1 again. The cold points do not read.                                                    |
+| VRWL rule      | VDD + 0.2 V                      | no fall (sf -40)      | 7 of 10    | ss at -40 °C reads in 562 ns and sf at -40 °C not at all.                                        |
+| VRWL rule      | VDD + 0.4 V                      | 22.68 (sf -40)        | 6 of 10    | The aged '1' reads as '0' at ff and fs at 85 °C, and sf at -40 °C is still slow.                 |
+| VRWL rule      | replica 0.7 V, 4 uA              | 26.48 (sf -40)        | 9 of 10    | Attempt 2.                                                                                       |
+| VRWL rule      | replica 0.8 V, 6 uA (chosen)     | 6.98 (sf -40)         | 10 of 10   | Attempt 3.                                                                                       |
+| VRWL rule      | replica 0.9 V, 8 uA              | 5.78 (sf -40)         | 10 of 10   | The rail reaches its 1.70 V ceiling at the cold slow points, and the aged '1' at fs and 85 °C dips 57 mV inside the window. |
+| VNEG margin    | 0.05 V                           | 5.18 (sf -40)         | 10 of 10   | The lower '0' speeds the read, and oxide_v rises to 1.756 V.                                     |
+| VNEG margin    | 0.02 V                           | 4.48 (sf -40)         | 10 of 10   | oxide_v is 1.786 V, 14 mV under the limit, with no driver undershoot included.                   |
+| PR             | W 0.42 um                        | 33.48 (sf -40)        | 9 of 10    | The replica raises the rail for the narrower device and meets its ceiling at sf and -40 °C.      |
+| PR             | W 1.26 um                        | 8.78 (sf -40)         | 10 of 10   | Slower than the drawn PR at the slowest point, because the larger gate lifts SN further and loads RBL. |
+| PR             | L 0.30 um                        | 99.98 (sf -40)        | 6 of 10    | The replica follows the longer device up to its ceiling, and the read is too weak.              |
+| sense          | pull-down and legs wide          | 8.18 (sf -40)         | 10 of 10   | Lower DC trip, but the input load slows the slowest read.                                        |
+| sense          | pull-up L 1.0 um                 | 7.18 (sf -40)         | 10 of 10   | Lower DC trip with no gain in speed.                                                             |
+| trim code      | 000                              | 7.68 (sf -40)         | 10 of 10   | The highest trip.                                                                                |
+| trim code      | 111                              | 6.78 (sf -40)         | 10 of 10   | The lowest trip. The whole code range moves the slowest read by 0.9 ns.                           |
+
+PR resized here is the device of the extracted netlist with its width, length and diffusion areas changed and the wiring as drawn, and the replica is resized with it. The trim span of the drawn legs is 34 mV to 60 mV at tt and 85 °C, ss and -40 °C and fs and -40 °C, and legs of twice the width widen it to 84 mV to 91 mV. The span is left as drawn until the calibration routine shows what it must cover. The write pulse width is the lever that t_write_ns bisects, and at the chosen read path the longest write that the read needs is 1.09 ns against the 2 ns pulse.
+
+t_read_ns is resolved to about 0.1 ns, because the output falls within one step of the 100 ps step pacing. Beyond 15 ns after RWL rises the pacing stops, and delays above that are resolved more coarsely. Both resolutions are fine against the 10 ns limit.
+
+## 7 Hand check of the chosen read
+
+The read at tt and 85 °C on the chosen read path was compared with a hand estimate t = C ΔV / I, made as in Section 3.5. RBL rises from ground to 0.734 V, its level at the output crossing, with RWL at the rail of that point (1.439 V). I is the DC current of one PR with RBL at half that level, and C the RBL load with its device part from a small-signal point at the same level. The two estimates are given in the table below. They come from the run `python3 benches/write_read_study.py --kit sky130 --hand tt:85 --tag chosen at fa94b6b`.
+
+| SN level used                              | SN (V) | I (uA) | C (fF) | estimate (ns) | simulated (ns) | simulated / estimate |
+|--------------------------------------------|--------|--------|--------|---------------|----------------|----------------------|
+| held level, before the read                | 0.377  | 39.68  | 35.19  | 0.65          | 2.08           | 3.19                 |
+| level at the output crossing               | 0.676  | 12.71  | 35.04  | 2.02          | 2.08           | 1.03                 |
+
+With SN at its level during the read the estimate agrees within 3%. With SN at its held level it is short by a factor of 3.2, which is the lift of SN by the rising RWL and RBL, now 0.30 V because the rail swings further than VDD.
+
+## 8 Crossings
+
+The chosen read path was run once at the crossings that the specification's ranges allow beyond the ten points: ss and sf at -40 °C with 1.32 V, and ff at 85 °C with 1.08 V. The passives of the column are the extracted cell wiring and the route capacitor crbl_route, which is an estimate, so each crossing was run with crbl_route 20% under and 20% over its estimate. The figures are given in the table below. They come from the runs `make write-read-crossings-sky130`, which ran `python3 benches/write_read_study.py --kit sky130 --jobs 2 --tag crossings_route_low --route-scale 0.8 --point ss:-40:1.32 --point sf:-40:1.32 --point ff:85:1.08` and the same with `--tag crossings_route_high --route-scale 1.2`, at fa94b6b-dirty, in which only documents and tests differed from fa94b6b.
+
+| corner | temp (°C) | VDD (V) | crbl_route | VRWL (V)        | t_write_ns | t_read_ns | '1' margin (V) | '0' SN (V) | write_delay | read_delay |
+|--------|-----------|---------|------------|-----------------|------------|-----------|----------------|------------|-------------|------------|
+| ss     | -40       | 1.32    | 0.8 x      | 1.700 (ceiling) | 6.52       | 17.88     | +0.660         | 0.689      | not met     | not met    |
+| ss     | -40       | 1.32    | 1.2 x      | 1.700 (ceiling) | 8 (bound)  | 20.38     | +0.660         | 0.689      | not met     | not met    |
+| sf     | -40       | 1.32    | 0.8 x      | 1.700 (ceiling) | 8 (bound)  | 26.48     | +0.660         | 0.760      | not met     | not met    |
+| sf     | -40       | 1.32    | 1.2 x      | 1.700 (ceiling) | 8 (bound)  | 32.28     | +0.660         | 0.761      | not met     | not met    |
+| ff     | 85        | 1.08    | 0.8 x      | 1.342           | 0.22       | 1.18      | +0.273         | 0.212      | met         | met        |
+| ff     | 85        | 1.08    | 1.2 x      | 1.342           | 0.22       | 1.28      | +0.506         | 0.213      | met         | met        |
+
+ff at 85 °C with 1.08 V reads both data, with the aged '1' output dipping by 0.27 V inside the window when the route is light. The slow-PMOS crossings at -40 °C with 1.32 V fail both rows, and they are listed on `signoff/pending` under the crossings row. VNEG tracks the supply, so at 1.32 V it is only 0.38 V below ground and the '0' is written 0.12 V to 0.23 V higher than at the corner supply. The rail that this '0' needs lies above the 1.70 V ceiling, which is the same oxide limit that bounds VDD - VNEG, so neither rail can be moved further. Of the levers of Section 6, a smaller VNEG margin lowers the '0' by up to 0.08 V, and the lowest trim code gains about 0.2 ns, which together fall far short of the 8 ns to 22 ns missing here. The case is left open for the periphery issues, with these figures.
