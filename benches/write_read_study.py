@@ -102,7 +102,7 @@ class Design:
     replica: tuple = None
     pr: tuple = None
     sense: tuple = ()
-    code: int = 0b100
+    code: int = MID_CODE
     route_scale: float = 1.0
 
     def sense_sizes(self, kit):
@@ -311,7 +311,7 @@ def oxide_lines(pairs):
 # ------------------------------------------------------------------------------
 
 def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None):
-    """One run's deck; vrwl is the rail in V, VDD when not given."""
+    """One run's deck; vrwl is the rail in V, and only a rule on VDD may leave it out."""
     design = design or default_design(kit)
     if vrwl is None:
         if design.vrwl == "replica":
