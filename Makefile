@@ -17,6 +17,7 @@ STUDY   := build/study
 .PHONY: $(addprefix retention-study-,$(KITS)) $(addprefix pf-sweep-,$(KITS)) write-read-study
 .PHONY: $(addprefix write-read-study-,$(KITS)) write-read-levers write-read-crossings
 .PHONY: $(addprefix write-read-levers-,$(KITS)) $(addprefix write-read-crossings-,$(KITS))
+.PHONY: wwl-driver-study $(addprefix wwl-driver-study-,$(KITS)) check-taps
 
 all: build
 
@@ -120,6 +121,22 @@ $(addprefix write-read-crossings-,$(KITS)): write-read-crossings-%: build
 $(addprefix pf-sweep-,$(KITS)): pf-sweep-%: build
 	$(PY) benches/pf_sweep.py --kit $* --out $(STUDY)/pf_sweep_$* --report doc/pf_sweep_$*.md \
 	    --jobs $(NPROC) --run-name "make pf-sweep at $(COMMIT)"
+
+# The write word-line driver, from its schematic into a half row of extracted cells
+wwl-driver-study: $(addprefix wwl-driver-study-,$(KITS))
+
+$(addprefix wwl-driver-study-,$(KITS)): wwl-driver-study-%: build
+	$(PY) benches/wwl_driver_study.py --kit $* --jobs $(NPROC)
+
+# The own tap-ring check on every periphery cell that the build draws
+check-taps: build
+	@cells=$$($(PY) -c "from rhomemtile.build import PERIPHERY; print(' '.join(PERIPHERY))"); \
+	if [ -z "$$cells" ]; then echo "check-taps: no periphery cell is built yet"; exit 1; fi; \
+	status=0; \
+	for kit in $(KITS); do \
+	    $(PY) -m rhomemtile.checks.taps --kit $$kit $$(for cell in $$cells; do echo build/$$kit/gds/$$cell.gds; done) || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

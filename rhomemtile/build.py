@@ -14,6 +14,9 @@ CELLS = {
     "gc2t_bitcell": gc2t_bitcell,
 }
 
+# Cells with tap rings, which `make check-taps` checks. None is drawn yet.
+PERIPHERY = ()
+
 
 def build(kit_name, out="build", cells=None, sizes=None):
     kit = get_kit(kit_name)

@@ -1,0 +1,172 @@
+# ==============================================================================
+#  wwl_driver_study.py   write word-line driver over ten points
+# ==============================================================================
+
+import argparse
+import json
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import write_read_study as column
+from rhomemtile.benches import BenchError, render
+from rhomemtile.kits import get_kit
+from rhomemtile.sizing.wwl_driver import DEVICES, HALF_ROW_CELLS, driver_sizes
+
+TEMPLATE = ROOT / "benches" / "wwl_driver.cir"
+
+# ------------------------------------------------------------------------------
+#  Select and step
+# ------------------------------------------------------------------------------
+
+SEL_RISE   = 1e-9
+SEL_PULSE  = 2e-9
+SEL_EDGE   = 100e-12
+TSTEP      = 1e-12
+TSTOP      = 8e-9
+SETTLE     = 0.5e-9
+
+FIGURES = ("end_s", "fall_half_ps", "fall_90_ps", "rise_half_ps", "rise_90_ps", "undershoot_v",
+           "overshoot_v", "vneg_select_na", "vneg_hold_na", "oxide_v")
+
+NETS = {"VDD": "vdd", "VNEG": "vneg", "GND": "0", "WWL": "wwl"}
+
+
+def net(name):
+    return NETS.get(name, name)
+
+
+# ------------------------------------------------------------------------------
+#  Deck
+# ------------------------------------------------------------------------------
+
+def driver_devices(kit):
+    """(name, (drain, gate, source, body), model, W, L) of the schematic driver."""
+    sizes = driver_sizes(kit.NAME)
+    devices = []
+    for name, kind, drain, gate, source, body in DEVICES:
+        model = kit.PMOS if kind == "pmos" else kit.NMOS
+        devices.append((name, tuple(net(n) for n in (drain, gate, source, body)), model, *sizes[name]))
+    return devices
+
+
+def driver_lines(kit):
+    return "\n".join(f"{kit.DEVICE_PREFIX}{name} {' '.join(nets)} {model} {kit.device_sizes(w, l)}"
+                     for name, nets, model, w, l in driver_devices(kit))
+
+
+def oxide_pairs(kit, cell_text, instances):
+    ports, devices = column.cell_devices(cell_text)
+    pairs = set()
+    for instance, nets in instances:
+        mapping = dict(zip(ports, nets))
+        for _, terminals, _ in devices:
+            drain, gate, source, body = (mapping.get(n, f"{instance}.{n}") for n in terminals)
+            pairs.update((column.node(gate), column.node(other)) for other in (drain, source, body))
+    for _, (drain, gate, source, body), _, _, _ in driver_devices(kit):
+        pairs.update((gate, other) for other in (drain, source, body))
+    return sorted((gate, other) for gate, other in pairs if gate != other)
+
+
+def deck(kit, cell_text, corner, vdd, temp):
+    ports, _ = column.cell_devices(cell_text)
+    if ports != ["WBL", "WWL", "RBL", "RWL", "VDD", "GND"]:
+        raise column.StudyError(f"{column.CELL} has ports {' '.join(ports)}")
+    instances = [(f"xcell{index}", ("0", "wwl", "0", "0", "vdd", "0")) for index in range(HALF_ROW_CELLS)]
+    pairs = oxide_pairs(kit, cell_text, instances)
+    saved = sorted({n for pair in pairs for n in pair if n != "0"} | {"sel", "wwl", "vdd", "vneg"})
+
+    vneg = vdd - (kit.OXIDE_LIMIT - kit.VNEG_MARGIN)
+    swing = vdd - vneg
+    fall = SEL_RISE + SEL_PULSE
+    sel = [(0, "0"), (SEL_RISE - SEL_EDGE / 2, "0"), (SEL_RISE + SEL_EDGE / 2, "{vdd}"),
+           (fall - SEL_EDGE / 2, "{vdd}"), (fall + SEL_EDGE / 2, "0")]
+    values = {
+        "kit_title":    kit.TITLE,
+        "corner":       corner,
+        "temp":         temp,
+        "vdd":          f"{vdd:.2f}",
+        "models":       "\n".join(kit.model_lines(corner)),
+        "oxide_limit":  kit.OXIDE_LIMIT,
+        "vneg_margin":  kit.VNEG_MARGIN,
+        "sel":          column.pwl(sel),
+        "driver":       driver_lines(kit),
+        "load":         "\n".join(f"{name} {' '.join(nets)} {column.CELL}" for name, nets in instances),
+        "saved":        " ".join(f"v({n})" for n in saved) + " i(vneg)",
+        "tstep":        column.instant(TSTEP),
+        "tstop":        column.instant(TSTOP),
+        "half":         f"{vdd / 2:.4f}",
+        "fall_90":      f"{vdd - 0.9 * swing:.4f}",
+        "rise_90":      f"{vneg + 0.9 * swing:.4f}",
+        "select_from":  column.instant(fall - SETTLE),
+        "select_to":    column.instant(fall - SEL_EDGE),
+        "hold_from":    column.instant(TSTOP - SETTLE),
+        "oxide":        column.oxide_lines(pairs),
+    }
+    return render(TEMPLATE.read_text(), values)
+
+
+def run(kit, cell_text, folder, corner, vdd, temp):
+    stdout = column.ngspice(kit, deck(kit, cell_text, corner, vdd, temp), folder, cell_text)
+    figures = column.parse(stdout, FIGURES)
+    if abs(figures["end_s"] - TSTOP) > 1e-15:
+        raise column.StudyError(f"{folder}: transient ended at {figures['end_s']:g} s")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+#  Command line
+# ------------------------------------------------------------------------------
+
+def table(rows):
+    lines = ["| corner | temp (°C) | VDD (V) | fall VDD/2 (ps) | fall 90% (ps) | rise VDD/2 (ps) | "
+             "rise 90% (ps) | undershoot (mV) | overshoot (mV) | I(VNEG) select (nA) | "
+             "I(VNEG) hold (nA) | oxide_v |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['corner']} | {row['temp']} | {row['vdd']:.2f} | {row['fall_half_ps']:.1f} | "
+                     f"{row['fall_90_ps']:.1f} | {row['rise_half_ps']:.1f} | {row['rise_90_ps']:.1f} | "
+                     f"{row['undershoot_v'] * 1e3:.1f} | {row['overshoot_v'] * 1e3:.1f} | "
+                     f"{row['vneg_select_na']:.3g} | {row['vneg_hold_na']:.3g} | {row['oxide_v']:.3f} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="wwl_driver_study")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out", default=str(ROOT / "build" / "study" / "wwl_driver"))
+    parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"))
+    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--point", action="append", metavar="CORNER:TEMP[:VDD]")
+    args = parser.parse_args(argv)
+
+    kit = get_kit(args.kit)
+    out = Path(args.out) / kit.NAME
+    points = [(corner, vdd, temp) for corner, vdd in column.CORNERS for temp in column.TEMPERATURES]
+    run_name = f"python3 benches/wwl_driver_study.py {' '.join(argv)} at {column.commit()}"
+    try:
+        if args.point:
+            points = [column.parse_point(point) for point in args.point]
+        cell_text = column.cell_netlist(kit.NAME, args.signoff).read_text()
+        with ThreadPoolExecutor(args.jobs) as pool:
+            found = list(pool.map(lambda point: run(kit, cell_text, out / column.point_name(
+                point[0], point[2], point[1]), *point), points))
+    except (column.StudyError, BenchError) as error:
+        print(f"wwl_driver_study: {error}", file=sys.stderr)
+        return 1
+
+    rows = [{"corner": corner, "vdd": vdd, "temp": temp, **figures}
+            for (corner, vdd, temp), figures in zip(points, found)]
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "figures.json").write_text(json.dumps({"run": run_name, "rows": rows}, indent=1))
+    print(f"run: {run_name}")
+    print(table(rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

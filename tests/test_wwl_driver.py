@@ -1,0 +1,97 @@
+# ==============================================================================
+#  test_wwl_driver.py   write word-line driver sizing and study
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import wwl_driver_study as study
+from rhomemtile.sizing import wwl_driver
+
+# ------------------------------------------------------------------------------
+#  Sizing
+# ------------------------------------------------------------------------------
+
+def test_every_device_has_a_size(kit):
+    sizes = wwl_driver.driver_sizes(kit.NAME)
+    assert set(sizes) == {device[0] for device in wwl_driver.DEVICES}
+    assert all(w >= kit.W_MIN and l >= kit.L_MIN for w, l in sizes.values())
+
+
+def test_output_nmos_gate_swings_to_vneg():
+    devices = {device[0]: device for device in wwl_driver.DEVICES}
+    assert devices["nout"][3] == "gn" and devices["nout"][4] == "VNEG"
+    assert devices["nshift"][4] == "VNEG" and devices["pshift"][4] == "VDD"
+    for name, kind, drain, gate, source, body in wwl_driver.DEVICES:
+        if kind == "nmos" and source == "VNEG":
+            assert body == "VNEG"
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(ValueError, match="nokit"):
+        wwl_driver.driver_sizes("nokit")
+
+
+def test_load_and_edge_estimates():
+    assert wwl_driver.load_capacitance_ff(0.5, 0.3) == pytest.approx(8 * 1.3)
+    assert wwl_driver.edge_estimate_ps(1000, 10) == pytest.approx(23.0)
+    with pytest.raises(ValueError):
+        wwl_driver.load_capacitance_ff(0, 0.3)
+    with pytest.raises(ValueError):
+        wwl_driver.edge_estimate_ps(1000, -1)
+
+
+# ------------------------------------------------------------------------------
+#  Study deck and figures
+# ------------------------------------------------------------------------------
+
+CELL = """* gc4t_bitcell, stand-in
+.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND
+X0 RWL sn RBL VDD {pmos} w=0.84 l=0.15
+X1 GND sn bn VDD {pmos} w=0.42 l=0.15
+X2 sn WWL bn VDD {pmos} w=0.42 l=0.15
+X3 bn WWL WBL VDD {pmos} w=0.42 l=0.15
+.ends gc4t_bitcell
+"""
+
+GOOD = """
+end_s = 8.000000000000e-09
+fall_half_ps = 2.0e+02
+fall_90_ps = 2.5e+02
+rise_half_ps = 2.8e+02
+rise_90_ps = 3.2e+02
+undershoot_v = 2.0e-02
+overshoot_v = 6.0e-02
+vneg_select_na = 1.5e+02
+vneg_hold_na = 1.0e+00
+oxide_v = 1.81
+"""
+
+
+def test_deck_fields_filled(kit):
+    text = study.deck(kit, CELL.format(pmos=kit.PMOS), "ss", 1.08, -40)
+    assert "{{" not in text and "}}" not in text
+    assert text.count(" gc4t_bitcell\n") + text.endswith(" gc4t_bitcell") >= 7
+    assert "set num_threads=1" in text
+    assert "let gate_v = vecmax(abs(v(gn) - v(vneg)))" in text
+
+
+def test_figures_parsed_and_missing_fails(monkeypatch, tmp_path, kit):
+    monkeypatch.setattr(study.column, "ngspice", lambda *args: GOOD)
+    figures = study.run(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
+    assert figures["oxide_v"] == pytest.approx(1.81)
+    for name in study.FIGURES:
+        stdout = "\n".join(line for line in GOOD.splitlines() if not line.startswith(f"{name} ="))
+        monkeypatch.setattr(study.column, "ngspice", lambda *args, text=stdout: text)
+        with pytest.raises(study.column.StudyError, match=name):
+            study.run(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
+
+
+def test_transient_cut_short_fails(monkeypatch, tmp_path, kit):
+    monkeypatch.setattr(study.column, "ngspice", lambda *args: GOOD.replace("8.000000000000e-09", "5e-09"))
+    with pytest.raises(study.column.StudyError, match="ended"):
+        study.run(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
