@@ -48,13 +48,15 @@ meas tran sel_rise_s when v(sel)={{half}} rise=1
 meas tran sel_fall_s when v(sel)={{half}} fall=1
 meas tran wwl_fall_half_s when v(wwl)={{half}} fall=1
 meas tran wwl_fall_90_s   when v(wwl)={{fall_90}} fall=1
+meas tran wwl_fall_10_s   when v(wwl)={{rise_90}} fall=1
 meas tran wwl_rise_half_s when v(wwl)={{half}} rise=1
 meas tran wwl_rise_90_s   when v(wwl)={{rise_90}} rise=1
 let fall_half_ps = (wwl_fall_half_s - sel_rise_s) * 1e12
 let fall_90_ps   = (wwl_fall_90_s - sel_rise_s) * 1e12
 let rise_half_ps = (wwl_rise_half_s - sel_fall_s) * 1e12
 let rise_90_ps   = (wwl_rise_90_s - sel_fall_s) * 1e12
-print fall_half_ps fall_90_ps rise_half_ps rise_90_ps
+let fall_edge_ps = (wwl_fall_90_s - wwl_fall_10_s) * 1e12
+print fall_half_ps fall_90_ps rise_half_ps rise_90_ps fall_edge_ps
 
 * ------------------------------------------------------------------------------
 *  Undershoot, overshoot and static current

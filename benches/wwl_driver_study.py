@@ -30,7 +30,7 @@ TSTEP      = 1e-12
 TSTOP      = 8e-9
 SETTLE     = 0.5e-9
 
-FIGURES = ("end_s", "fall_half_ps", "fall_90_ps", "rise_half_ps", "rise_90_ps", "undershoot_v",
+FIGURES = ("end_s", "fall_half_ps", "fall_90_ps", "rise_half_ps", "rise_90_ps", "fall_edge_ps", "undershoot_v",
            "overshoot_v", "vneg_select_na", "vneg_hold_na", "oxide_v")
 
 NETS = {"VDD": "vdd", "VNEG": "vneg", "GND": "0", "WWL": "wwl"}
@@ -119,6 +119,39 @@ def run(kit, cell_text, folder, corner, vdd, temp):
 
 
 # ------------------------------------------------------------------------------
+#  Hand estimate of the WWL fall
+# ------------------------------------------------------------------------------
+
+def hand_deck(kit, cell_text, corner, vdd, temp):
+    """Output NMOS current at half swing, and the WWL capacitance, with gn at VDD."""
+    vneg = vdd - (kit.OXIDE_LIMIT - kit.VNEG_MARGIN)
+    sizes = driver_sizes(kit.NAME)
+    lines = [f"* WWL load and output NMOS at {kit.TITLE}, {corner}, {temp} C",
+             *kit.model_lines(corner), f".temp {temp}", ".include cells.spice",
+             f"vdd vdd 0 {vdd:.2f}", f"vneg vneg 0 {vneg:.4f}", f"vgn gn 0 {vdd:.2f}",
+             f"vwwl wwl 0 dc {(vdd + vneg) / 2:.4f} ac 1",
+             f"{kit.DEVICE_PREFIX}pout wwl gn vdd vdd {kit.PMOS} {kit.device_sizes(*sizes['pout'])}",
+             f"{kit.DEVICE_PREFIX}nout wwl gn vneg vneg {kit.NMOS} {kit.device_sizes(*sizes['nout'])}"]
+    lines += [f"xcell{index} 0 wwl 0 0 vdd 0 {column.CELL}" for index in range(HALF_ROW_CELLS)]
+    lines += [".control", "set num_threads=1", "op", "let i_out_ua = -i(vwwl) * 1e6", "print i_out_ua",
+              "ac lin 1 1meg 1meg", "let c_wwl_ff = abs(imag(i(vwwl))) / (2 * pi * 1e6) * 1e15",
+              "print c_wwl_ff", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def hand_fall(kit, cell_text, folder, corner, vdd, temp):
+    """2.2 R C for the WWL fall from 10% to 90%, R from the output NMOS at half swing."""
+    vneg = vdd - (kit.OXIDE_LIMIT - kit.VNEG_MARGIN)
+    stdout = column.ngspice(kit, hand_deck(kit, cell_text, corner, vdd, temp), folder, cell_text)
+    values = column.parse(stdout, ("i_out_ua", "c_wwl_ff"))
+    if not values["i_out_ua"] > 0 or not values["c_wwl_ff"] > 0:
+        raise column.StudyError(f"{folder}: current {values['i_out_ua']} uA and load {values['c_wwl_ff']} fF must be positive")
+    resistance = (vdd - vneg) / 2 / (values["i_out_ua"] * 1e-6)
+    return {"i_out_ua": values["i_out_ua"], "c_wwl_ff": values["c_wwl_ff"], "r_on_ohm": resistance,
+            "hand_ps": 2.2 * resistance * values["c_wwl_ff"] * 1e-3}
+
+
+# ------------------------------------------------------------------------------
 #  Command line
 # ------------------------------------------------------------------------------
 
@@ -142,6 +175,7 @@ def main(argv):
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"))
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--point", action="append", metavar="CORNER:TEMP[:VDD]")
+    parser.add_argument("--hand", metavar="CORNER:TEMP", help="hand RC estimate of the WWL fall")
     args = parser.parse_args(argv)
 
     kit = get_kit(args.kit)
@@ -152,6 +186,15 @@ def main(argv):
         if args.point:
             points = [column.parse_point(point) for point in args.point]
         cell_text = column.cell_netlist(kit.NAME, args.signoff).read_text()
+        if args.hand:
+            corner, vdd, temp = column.parse_point(args.hand)
+            folder = out / f"hand_{column.point_name(corner, temp, vdd)}"
+            figures = run(kit, cell_text, folder / "run", corner, vdd, temp)
+            hand = hand_fall(kit, cell_text, folder / "hand", corner, vdd, temp)
+            hand.update(simulated_ps=figures["fall_edge_ps"], ratio=figures["fall_edge_ps"] / hand["hand_ps"])
+            print(f"run: {run_name}")
+            print(json.dumps(hand, indent=1))
+            return 0
         with ThreadPoolExecutor(args.jobs) as pool:
             found = list(pool.map(lambda point: run(kit, cell_text, out / column.point_name(
                 point[0], point[2], point[1]), *point), points))

@@ -64,6 +64,7 @@ fall_half_ps = 2.0e+02
 fall_90_ps = 2.5e+02
 rise_half_ps = 2.8e+02
 rise_90_ps = 3.2e+02
+fall_edge_ps = 4.0e+01
 undershoot_v = 2.0e-02
 overshoot_v = 6.0e-02
 vneg_select_na = 1.5e+02
@@ -95,3 +96,24 @@ def test_transient_cut_short_fails(monkeypatch, tmp_path, kit):
     monkeypatch.setattr(study.column, "ngspice", lambda *args: GOOD.replace("8.000000000000e-09", "5e-09"))
     with pytest.raises(study.column.StudyError, match="ended"):
         study.run(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
+
+
+# ------------------------------------------------------------------------------
+#  Hand estimate
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("stdout", ["i_out_ua = -3.4e+02\nc_wwl_ff = 1.0e+01",
+                                    "i_out_ua = 3.4e+02\nc_wwl_ff = 0",
+                                    "c_wwl_ff = 1.0e+01"])
+def test_hand_estimate_rejects_bad_figures(monkeypatch, tmp_path, kit, stdout):
+    monkeypatch.setattr(study.column, "ngspice", lambda *args: stdout)
+    with pytest.raises(study.column.StudyError):
+        study.hand_fall(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
+
+
+def test_hand_estimate_is_two_time_constants(monkeypatch, tmp_path, kit):
+    monkeypatch.setattr(study.column, "ngspice", lambda *args: "i_out_ua = 3.4e+02\nc_wwl_ff = 1.0e+01")
+    hand = study.hand_fall(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
+    swing = kit.OXIDE_LIMIT - kit.VNEG_MARGIN
+    assert hand["r_on_ohm"] == pytest.approx(swing / 2 / 340e-6)
+    assert hand["hand_ps"] == pytest.approx(2.2 * hand["r_on_ohm"] * 10e-3)
