@@ -3,14 +3,16 @@
 # ==============================================================================
 
 import re
+from types import SimpleNamespace
 
 import klayout.db as kdb
 import pytest
 
-from conftest import check_devices_match_drawing, drawn_gates
+from conftest import check_devices_match_drawing, drawn_gates, shapes_at
 from rhomemtile.description import Cell, DescriptionError, draw, netlist
 from rhomemtile.kits import KitError, get_kit
 from rhomemtile.primitives import mos_stack, tap_ring, tap_strip, via_stack
+from rhomemtile.primitives.wells import guard_ring, isolated_pwell
 
 
 def _with_ports(cell, ports):
@@ -237,3 +239,184 @@ def test_place_mirrors_about_x_axis(sky130):
     whole.place(part, 2, 3, mirror_x=True, nets={"N": "M"})
     assert whole.shapes[0].box == (2, 2.5, 3, 2.8)
     assert whole.shapes[0].net == "M"
+
+
+# ------------------------------------------------------------------------------
+#  Guard rings and isolated p-wells
+# ------------------------------------------------------------------------------
+
+BOX = (0.0, 0.0, 3.0, 3.0)
+
+
+def _nm(value):
+    return int(round(value * 1000))
+
+
+def _region(cell, layer):
+    region = kdb.Region()
+    for shape in cell.shapes:
+        if shape.layer == layer:
+            region.insert(kdb.Box(*(_nm(v) for v in shape.box)))
+    return region.merged()
+
+
+def _box(box):
+    return kdb.Region(kdb.Box(*(_nm(v) for v in box)))
+
+
+def _hole(region):
+    """The one hole of a region that must be one closed ring."""
+    polygons = list(region.each_merged())
+    assert len(polygons) == 1 and polygons[0].holes() == 1
+    return kdb.Region(kdb.Polygon(list(polygons[0].each_point_hole(0))))
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_guard_ring_closes_round_its_box(kit, kind):
+    ring = guard_ring(kit, kind, BOX, "VDD" if kind == "n" else "VSS")
+    taps = _region(ring, "tap")
+    assert (_box(BOX) - _hole(taps)).is_empty()
+    assert (_box(BOX) & taps).is_empty()
+    _hole(_region(ring, "met1"))
+    assert (ring.anchors["inner"], ring.anchors["inner_top"]) == (BOX[:2], BOX[2:])
+    assert _box((*ring.anchors["outer"], *ring.anchors["outer_top"])).bbox() == taps.bbox()
+
+
+@pytest.mark.parametrize("filled", [False, True])
+def test_n_guard_ring_sits_in_nwell(kit, filled):
+    rule = kit.RULES
+    ring = guard_ring(kit, "n", BOX, "VDD", filled=filled)
+    taps = _region(ring, "tap")
+    nwell = _region(ring, "nwell")
+    assert (taps - nwell).is_empty()
+    assert nwell.enclosing_check(taps, _nm(rule["nwell.enclose.ntap"])).is_empty()
+    assert nwell.width_check(_nm(rule["nwell.width"])).is_empty()
+    if filled:
+        assert (_box(BOX) - nwell).is_empty()
+    else:
+        assert (_box(BOX) & nwell).is_empty()
+        assert _box(BOX).separation_check(nwell, _nm(rule["nwell.space.ndiff"])).is_empty()
+
+
+def test_p_guard_ring_draws_no_well(kit):
+    ring = guard_ring(kit, "p", BOX, "VSS")
+    assert not any(s.layer == "nwell" for s in ring.shapes)
+    taps = _region(ring, "tap")
+    assert _hole(taps).bbox() == _box(BOX).sized(_nm(kit.RULES["diff.space"])).bbox()
+
+
+def test_guard_ring_writes_its_net_as_a_port(kit):
+    ring = guard_ring(kit, "p", BOX, "VSS")
+    assert ring.ports == ["VSS"]
+    assert netlist(ring).startswith(".subckt guard_ring VSS\n")
+    assert {s.net for s in ring.shapes if s.net is not None} == {"VSS"}
+    for pin in ring.pins:
+        x1, y1, x2, y2 = pin.box
+        assert pin.layer == "met1" and shapes_at(ring, "met1", (x1 + x2) / 2, (y1 + y2) / 2) == {"VSS"}
+    for key in ("rail", "rail_top"):
+        assert shapes_at(ring, "met1", *ring.anchors[key]) == {"VSS"}
+
+
+def test_guard_ring_keeps_cuts_apart_at_its_corners(sg13g2):
+    rule = sg13g2.RULES
+    ring = guard_ring(sg13g2, "p", BOX, "VSS")
+    for cut in ("licon", "mcon"):
+        cuts = _region(ring, cut)
+        assert cuts.count() > 4
+        assert cuts.space_check(_nm(rule[f"{cut}.space"])).is_empty()
+    assert _region(ring, "li").space_check(_nm(rule["li.space"])).is_empty()
+
+
+def test_isolated_pwell_draws_the_layers_of_its_kit(kit):
+    cell = isolated_pwell(kit, BOX, "VNEG", "VDD")
+    layout, top = draw(cell)
+    drawn = {(layout.get_info(index).layer, layout.get_info(index).datatype)
+             for index in layout.layer_indexes() if not top.shapes(index).is_empty()}
+    roles = ("dnwell", "nwell", "tap", "nsdm", "psdm", "licon", "li", "mcon", "met1")
+    assert {kit.LAYERS[role] for role in roles if kit.LAYERS[role] is not None} <= drawn
+    assert kit.LAYERS["dnwell"] == {"sky130": (64, 18), "sg13g2": (32, 0)}[kit.NAME]
+
+
+def test_isolated_pwell_keeps_the_well_rules(kit):
+    rule = kit.RULES
+    cell = isolated_pwell(kit, BOX, "VNEG", "VDD")
+    taps = _region(cell, "tap")
+    nwell = _region(cell, "nwell")
+    deep = _region(cell, "dnwell")
+    hole = _hole(nwell)
+    inner_taps = taps & hole
+    ring_taps = taps & nwell
+    assert (taps - inner_taps - ring_taps).is_empty()
+    _hole(inner_taps)
+    _hole(ring_taps)
+
+    # the box is clear and inside every ring
+    assert (_box(BOX) - _hole(inner_taps)).is_empty()
+    assert (_box(BOX) & (taps + nwell)).is_empty()
+
+    # deep n-well and n-well ring
+    assert deep.count() == 1
+    assert deep.width_check(_nm(rule["dnwell.width"])).is_empty()
+    assert (hole - deep).is_empty()
+    assert deep.enclosing_check(hole, _nm(rule["nwell.overlap.dnwell"])).is_empty()
+    assert (nwell & deep).width_check(_nm(rule["nwell.overlap.dnwell"])).is_empty()
+    assert (deep - nwell - hole).is_empty()
+    assert (nwell + hole).enclosing_check(deep, _nm(rule["nwell.enclose.dnwell"])).is_empty()
+    assert deep.enclosing_check(inner_taps, _nm(rule["dnwell.enclose.diff"])).is_empty()
+    assert inner_taps.separation_check(nwell, _nm(rule["nwell.space.ptap"])).is_empty()
+    assert nwell.enclosing_check(ring_taps, _nm(rule["nwell.enclose.ntap"])).is_empty()
+    assert nwell.width_check(_nm(rule["nwell.width"])).is_empty()
+
+    assert (cell.anchors["inner"], cell.anchors["inner_top"]) == (BOX[:2], BOX[2:])
+    assert _box((*cell.anchors["outer"], *cell.anchors["outer_top"])).bbox() == nwell.bbox()
+    assert _box((*cell.anchors["dnwell"], *cell.anchors["dnwell_top"])).bbox() == deep.bbox()
+
+
+def test_isolated_pwell_rings_carry_their_nets(kit):
+    cell = isolated_pwell(kit, BOX, "VNEG", "VDD")
+    nwell = _region(cell, "nwell")
+    for shape in cell.shapes:
+        if shape.layer in ("tap", "licon", "li", "mcon", "met1"):
+            in_ring = (_box(shape.box) - nwell).is_empty()
+            assert shape.net == ("VDD" if in_ring else "VNEG"), shape
+    assert cell.ports == ["VNEG", "VDD"]
+    assert netlist(cell).startswith(".subckt isolated_pwell VNEG VDD\n")
+    for pin in cell.pins:
+        x1, y1, x2, y2 = pin.box
+        assert shapes_at(cell, "met1", (x1 + x2) / 2, (y1 + y2) / 2) == {pin.name}
+    for prefix, net in (("well_", "VNEG"), ("ring_", "VDD")):
+        for key in ("rail", "rail_top"):
+            assert shapes_at(cell, "met1", *cell.anchors[prefix + key]) == {net}
+
+
+@pytest.mark.parametrize("box", [(1, 1, 1, 2), (1, 1, 2, 1), (2, 0, 1, 1), (0, 0, 1), None])
+def test_wells_refuse_empty_boxes(kit, box):
+    with pytest.raises(DescriptionError):
+        guard_ring(kit, "p", box, "VSS")
+    with pytest.raises(DescriptionError):
+        guard_ring(kit, "n", box, "VDD")
+    with pytest.raises(DescriptionError):
+        isolated_pwell(kit, box, "VNEG", "VDD")
+
+
+def test_wells_refuse_bad_input(kit):
+    with pytest.raises(DescriptionError, match="kind"):
+        guard_ring(kit, "x", BOX, "VSS")
+    with pytest.raises(DescriptionError):
+        guard_ring(kit, "p", BOX, "VSS", filled=True)
+    with pytest.raises(DescriptionError):
+        guard_ring(kit, "n", BOX, "VDD", clearance=-0.1)
+    with pytest.raises(DescriptionError, match="both on"):
+        isolated_pwell(kit, BOX, "VDD", "VDD")
+
+
+@pytest.mark.parametrize("role", ["dnwell", "nwell"])
+def test_wells_need_their_layers(kit, role):
+    lacking = SimpleNamespace(**vars(kit))
+    lacking.LAYERS = dict(kit.LAYERS, **{role: None})
+    with pytest.raises(DescriptionError, match=role):
+        isolated_pwell(lacking, BOX, "VNEG", "VDD")
+    guard_ring(lacking, "p", BOX, "VSS")
+    if role == "nwell":
+        with pytest.raises(DescriptionError, match="nwell"):
+            guard_ring(lacking, "n", BOX, "VDD")

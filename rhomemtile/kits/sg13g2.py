@@ -46,9 +46,12 @@ L_MIN = 0.13
 # Cont lands on Metal1, so every metal moves up one: li is Metal1, met1 is
 # Metal2 and met2 is Metal3. There is no npc, and n+ takes no drawn implant
 # since nSD is the complement of pSD, so those roles draw nothing here.
-# Outlines go on prBoundary 189/4, as in the kit's standard cells.
+# Outlines go on prBoundary 189/4, as in the kit's standard cells. The dnwell
+# role is nBuLay, which isolates a p-well where an NWell ring closes over its
+# edge, as the kit's decks find isoPWell.
 LAYERS = {
     "nwell":    (31, 0),
+    "dnwell":   (32, 0),
     "diff":     (1, 0),
     "tap":      (1, 0),
     "poly":     (5, 0),
@@ -90,7 +93,8 @@ METAL_STACK = ["li", "met1", "met2"]
 # ------------------------------------------------------------------------------
 #  Design rules used by the primitives, in um
 #  Named as in "SG13G2 Layout Rules", Chapter 5, and its latch-up rules in
-#  Section 7.2.
+#  Section 7.2. The isolated p-well takes the nmosi rules of Section 6.5,
+#  which the kit's extra DRC rules check.
 # ------------------------------------------------------------------------------
 
 RULES = {
@@ -154,6 +158,18 @@ RULES = {
     "met2.enclose.via1":     0.005,  # Mn.c
     "met2.enclose.via1.end": 0.05,   # Mn.c1
     "met2.area":             0.144,  # Mn.d
+    # isolated p-well over nBuLay
+    "dnwell.width":          1.00,   # NBL.a
+    "dnwell.space":          1.50,   # NBL.b, same net
+    "dnwell.space.other":    3.20,   # NBL.c, PWell between nBuLay on other nets
+    "nwell.enclose.dnwell":  0.0,    # no rule
+    "nwell.overlap.dnwell":  0.62,   # nmosi.d, NWell AND nBuLay ring width
+    "nwell.space.dnwell":    2.20,   # NBL.d, on other nets
+    "dnwell.enclose.diff":   1.24,   # nmosi.b, Activ in the isolated PWell
+    "dnwell.space.ndiff":    1.00,   # NBL.e, unrelated N+Activ
+    "dnwell.space.pdiff":    0.50,   # NBL.f, unrelated P+Activ
+    "nwell.space.ndiff":     0.31,   # NW.d
+    "nwell.space.ptap":      0.39,   # nmosi.c, which replaces NW.f in the isolated PWell
     # latch-up
     "tap.distance":          20.0,   # LU.a
 }

@@ -36,6 +36,7 @@ L_MIN = 0.15
 
 LAYERS = {
     "nwell":  (64, 20),
+    "dnwell": (64, 18),
     "diff":   (65, 20),
     "tap":    (65, 44),
     "poly":   (66, 20),
@@ -79,6 +80,8 @@ METAL_STACK = ["li", "met1", "met2"]
 #  Named as in "SkyWater SKY130 PDK Design Rules", periphery rules. That
 #  document is not under PDK_ROOT, so each value was matched against the
 #  kit's Magic tech file and KLayout deck, which quote the rule names.
+#  The KLayout deck numbers the dnwell width and space one lower than the
+#  document and Magic do (dnwell.1, dnwell.2), and it leaves nwell.5 to Magic.
 # ------------------------------------------------------------------------------
 
 RULES = {
@@ -142,6 +145,18 @@ RULES = {
     "met2.enclose.via1":     0.055,  # m2.4
     "met2.enclose.via1.end": 0.085,  # m2.5
     "met2.area":             0.0676, # m2.6
+    # isolated p-well in deep n-well
+    "dnwell.width":          3.0,    # dnwell.2
+    "dnwell.space":          6.3,    # dnwell.3
+    "dnwell.space.other":    6.3,    # dnwell.3, whatever the nets
+    "nwell.enclose.dnwell":  0.4,    # nwell.5
+    "nwell.overlap.dnwell":  1.03,   # nwell.6, dnwell round the nwell hole
+    "nwell.space.dnwell":    4.5,    # nwell.7, on other nets
+    "dnwell.enclose.diff":   0.0,    # no rule, as nwell.6 governs
+    "dnwell.space.ndiff":    0.0,    # no rule
+    "dnwell.space.pdiff":    0.0,    # dnwell.5 only bars straddling
+    "nwell.space.ndiff":     0.34,   # difftap.9
+    "nwell.space.ptap":      0.13,   # difftap.11
     # latch-up
     "tap.distance":          15.0,   # LU.3
 }
