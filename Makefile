@@ -44,7 +44,7 @@ build: setup
 #  Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest signoff check-taps
 
 pytest: setup
 	@start=$$(date +%s); $(PY) -m pytest -q; status=$$?; \
@@ -128,8 +128,8 @@ wwl-driver-study: $(addprefix wwl-driver-study-,$(KITS))
 $(addprefix wwl-driver-study-,$(KITS)): wwl-driver-study-%: build
 	$(PY) benches/wwl_driver_study.py --kit $* --jobs $(NPROC)
 
-# The own tap-ring check on every periphery cell that the build draws
-check-taps: build
+# The own tap-ring check on every periphery cell of the last build
+check-taps:
 	@cells=$$($(PY) -c "from rhomemtile.build import PERIPHERY; print(' '.join(PERIPHERY))"); \
 	if [ -z "$$cells" ]; then echo "check-taps: no periphery cell is built yet"; exit 1; fi; \
 	status=0; \

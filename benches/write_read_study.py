@@ -149,13 +149,13 @@ def cell_netlist(kit_name, signoff=ROOT / "build" / "signoff"):
     return path
 
 
-def cell_devices(text):
-    """Device terminals (drain, gate, source, body) of the cell, by its own net names."""
+def cell_devices(text, name=CELL):
+    """Device terminals (drain, gate, source, body) of a cell, by its own net names."""
     devices = []
     inside = False
     for line in text.splitlines():
         fields = line.split()
-        if fields[:2] == [".subckt", CELL]:
+        if fields[:2] == [".subckt", name]:
             inside = True
             ports = fields[2:]
         elif fields[:1] == [".ends"]:
@@ -163,7 +163,7 @@ def cell_devices(text):
         elif inside and fields and fields[0][0] in "xXmM":
             devices.append((fields[0], tuple(fields[1:5]), fields[5]))
     if not devices:
-        raise StudyError(f"no devices in {CELL}")
+        raise StudyError(f"no devices in {name}")
     return ports, devices
 
 

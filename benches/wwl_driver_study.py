@@ -59,25 +59,43 @@ def driver_lines(kit):
                      for name, nets, model, w, l in driver_devices(kit))
 
 
-def oxide_pairs(kit, cell_text, instances):
-    ports, devices = column.cell_devices(cell_text)
+DRIVER = "wwl_driver"
+DRIVER_NETS = ("sel", "wwl", "vdd", "vneg", "0")
+
+
+def instance_pairs(cell_text, name, instances):
+    """Gate and other terminal of every MOS in instances of one extracted cell."""
+    ports, devices = column.cell_devices(cell_text, name)
     pairs = set()
     for instance, nets in instances:
         mapping = dict(zip(ports, nets))
         for _, terminals, _ in devices:
             drain, gate, source, body = (mapping.get(n, f"{instance}.{n}") for n in terminals)
             pairs.update((column.node(gate), column.node(other)) for other in (drain, source, body))
-    for _, (drain, gate, source, body), _, _, _ in driver_devices(kit):
-        pairs.update((gate, other) for other in (drain, source, body))
+    return pairs
+
+
+def oxide_pairs(kit, cell_text, instances, driver_text=None):
+    pairs = instance_pairs(cell_text, column.CELL, instances)
+    if driver_text:
+        pairs |= instance_pairs(driver_text, DRIVER, [("xdriver", DRIVER_NETS)])
+    else:
+        for _, (drain, gate, source, body), _, _, _ in driver_devices(kit):
+            pairs.update((gate, other) for other in (drain, source, body))
     return sorted((gate, other) for gate, other in pairs if gate != other)
 
 
-def deck(kit, cell_text, corner, vdd, temp):
+def deck(kit, cell_text, corner, vdd, temp, driver_text=None):
+    """The deck with the schematic driver, or with the extracted one when its netlist is given."""
     ports, _ = column.cell_devices(cell_text)
     if ports != ["WBL", "WWL", "RBL", "RWL", "VDD", "GND"]:
         raise column.StudyError(f"{column.CELL} has ports {' '.join(ports)}")
+    if driver_text:
+        driver_ports, _ = column.cell_devices(driver_text, DRIVER)
+        if [port.lower() for port in driver_ports] != ["sel", "wwl", "vdd", "vneg", "gnd"]:
+            raise column.StudyError(f"{DRIVER} has ports {' '.join(driver_ports)}")
     instances = [(f"xcell{index}", ("0", "wwl", "0", "0", "vdd", "0")) for index in range(HALF_ROW_CELLS)]
-    pairs = oxide_pairs(kit, cell_text, instances)
+    pairs = oxide_pairs(kit, cell_text, instances, driver_text)
     saved = sorted({n for pair in pairs for n in pair if n != "0"} | {"sel", "wwl", "vdd", "vneg"})
 
     vneg = vdd - (kit.OXIDE_LIMIT - kit.VNEG_MARGIN)
@@ -94,7 +112,7 @@ def deck(kit, cell_text, corner, vdd, temp):
         "oxide_limit":  kit.OXIDE_LIMIT,
         "vneg_margin":  kit.VNEG_MARGIN,
         "sel":          column.pwl(sel),
-        "driver":       driver_lines(kit),
+        "driver":       f"xdriver {' '.join(DRIVER_NETS)} {DRIVER}" if driver_text else driver_lines(kit),
         "load":         "\n".join(f"{name} {' '.join(nets)} {column.CELL}" for name, nets in instances),
         "saved":        " ".join(f"v({n})" for n in saved) + " i(vneg)",
         "tstep":        column.instant(TSTEP),
@@ -110,8 +128,9 @@ def deck(kit, cell_text, corner, vdd, temp):
     return render(TEMPLATE.read_text(), values)
 
 
-def run(kit, cell_text, folder, corner, vdd, temp):
-    stdout = column.ngspice(kit, deck(kit, cell_text, corner, vdd, temp), folder, cell_text)
+def run(kit, cell_text, folder, corner, vdd, temp, driver_text=None):
+    cells = cell_text + ("\n" + driver_text if driver_text else "")
+    stdout = column.ngspice(kit, deck(kit, cell_text, corner, vdd, temp, driver_text), folder, cells)
     figures = column.parse(stdout, FIGURES)
     if abs(figures["end_s"] - TSTOP) > 1e-15:
         raise column.StudyError(f"{folder}: transient ended at {figures['end_s']:g} s")
@@ -176,6 +195,8 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--point", action="append", metavar="CORNER:TEMP[:VDD]")
     parser.add_argument("--hand", metavar="CORNER:TEMP", help="hand RC estimate of the WWL fall")
+    parser.add_argument("--extracted", action="store_true",
+                        help="the extracted driver of the last signoff run, not the schematic")
     args = parser.parse_args(argv)
 
     kit = get_kit(args.kit)
@@ -186,10 +207,17 @@ def main(argv):
         if args.point:
             points = [column.parse_point(point) for point in args.point]
         cell_text = column.cell_netlist(kit.NAME, args.signoff).read_text()
+        driver_text = None
+        if args.extracted:
+            path = Path(args.signoff) / f"gc_{kit.NAME}" / "netlists" / f"{DRIVER}.spice"
+            if not path.is_file():
+                raise column.StudyError(f"{path}: no extracted {DRIVER}; run signoff on gc_{kit.NAME} first")
+            driver_text = path.read_text()
+            out = out / "extracted"
         if args.hand:
             corner, vdd, temp = column.parse_point(args.hand)
             folder = out / f"hand_{column.point_name(corner, temp, vdd)}"
-            figures = run(kit, cell_text, folder / "run", corner, vdd, temp)
+            figures = run(kit, cell_text, folder / "run", corner, vdd, temp, driver_text)
             hand = hand_fall(kit, cell_text, folder / "hand", corner, vdd, temp)
             hand.update(simulated_ps=figures["fall_edge_ps"], ratio=figures["fall_edge_ps"] / hand["hand_ps"])
             print(f"run: {run_name}")
@@ -197,7 +225,7 @@ def main(argv):
             return 0
         with ThreadPoolExecutor(args.jobs) as pool:
             found = list(pool.map(lambda point: run(kit, cell_text, out / column.point_name(
-                point[0], point[2], point[1]), *point), points))
+                point[0], point[2], point[1]), *point, driver_text), points))
     except (column.StudyError, BenchError) as error:
         print(f"wwl_driver_study: {error}", file=sys.stderr)
         return 1

@@ -6,16 +6,21 @@ from pathlib import Path
 
 from rhomemtile.benches import retention_deck
 from rhomemtile.cells.bitcells import gc2t_bitcell, gc4t_bitcell
+from rhomemtile.cells.wwl_driver import wwl_driver
 from rhomemtile.description import netlist, write_gds
 from rhomemtile.kits import get_kit
 
-CELLS = {
+BITCELLS = {
     "gc4t_bitcell": gc4t_bitcell,
     "gc2t_bitcell": gc2t_bitcell,
 }
 
-# Cells with tap rings, which `make check-taps` checks. None is drawn yet.
-PERIPHERY = ()
+# Cells with tap rings, which `make check-taps` checks
+PERIPHERY = {
+    "wwl_driver": wwl_driver,
+}
+
+CELLS = {**BITCELLS, **PERIPHERY}
 
 
 def build(kit_name, out="build", cells=None, sizes=None):
@@ -23,7 +28,8 @@ def build(kit_name, out="build", cells=None, sizes=None):
     root = Path(out) / kit.NAME
 
     # describe everything before the first file is written
-    described = [CELLS[name](kit, sizes=sizes) for name in cells or CELLS]
+    described = [BITCELLS[name](kit, sizes=sizes) if name in BITCELLS else CELLS[name](kit)
+                 for name in cells or CELLS]
     deck = retention_deck(kit, {"4t": gc4t_bitcell(kit, sizes), "2t": gc2t_bitcell(kit, sizes)})
 
     for folder in ("gds", "spice", "benches"):

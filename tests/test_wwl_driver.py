@@ -10,6 +10,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import wwl_driver_study as study
+from rhomemtile.cells.wwl_driver import wwl_driver as draw_driver
+from rhomemtile.checks.taps import check_gds
+from rhomemtile.description import write_gds
 from rhomemtile.sizing import wwl_driver
 
 # ------------------------------------------------------------------------------
@@ -117,3 +120,61 @@ def test_hand_estimate_is_two_time_constants(monkeypatch, tmp_path, kit):
     swing = kit.OXIDE_LIMIT - kit.VNEG_MARGIN
     assert hand["r_on_ohm"] == pytest.approx(swing / 2 / 340e-6)
     assert hand["hand_ps"] == pytest.approx(2.2 * hand["r_on_ohm"] * 10e-3)
+
+
+# ------------------------------------------------------------------------------
+#  Extracted driver in the study
+# ------------------------------------------------------------------------------
+
+DRIVER = """.subckt wwl_driver sel WWL VDD VNEG GND
+X0 WWL gn VNEG VNEG {nmos} w=1 l=0.15
+X1 WWL gn VDD VDD {pmos} w=2 l=0.15
+.ends
+"""
+
+
+def test_extracted_driver_is_instantiated(kit):
+    driver = DRIVER.format(nmos=kit.NMOS, pmos=kit.PMOS)
+    text = study.deck(kit, CELL.format(pmos=kit.PMOS), "tt", 1.2, 85, driver)
+    assert "xdriver sel wwl vdd vneg 0 wwl_driver" in text
+    assert "let gate_v = vecmax(abs(v(xdriver.gn) - v(vneg)))" in text
+
+
+def test_extracted_driver_with_wrong_ports_fails(kit):
+    driver = DRIVER.format(nmos=kit.NMOS, pmos=kit.PMOS).replace("sel WWL VDD VNEG GND", "WWL sel VDD VNEG GND")
+    with pytest.raises(study.column.StudyError, match="ports"):
+        study.deck(kit, CELL.format(pmos=kit.PMOS), "tt", 1.2, 85, driver)
+
+
+# ------------------------------------------------------------------------------
+#  Drawn driver
+# ------------------------------------------------------------------------------
+
+def test_drawn_driver_matches_its_sizing(kit):
+    cell = draw_driver(kit)
+    sizes = wwl_driver.driver_sizes(kit.NAME)
+    drawn = {device.name: device for device in cell.devices}
+    assert set(drawn) == set(sizes)
+    for name, kind, drain, gate, source, body in wwl_driver.DEVICES:
+        device = drawn[name]
+        assert (device.kind, device.drain, device.gate, device.source, device.body) == (kind, drain, gate, source, body)
+        assert (device.w, device.l) == sizes[name]
+    assert cell.ports == ["sel", "WWL", "VDD", "VNEG", "GND"]
+    assert {pin.name for pin in cell.pins} == set(cell.ports)
+
+
+def test_drawn_driver_passes_the_tap_ring_check(kit, tmp_path):
+    path = tmp_path / "wwl_driver.gds"
+    write_gds(draw_driver(kit), path)
+    assert check_gds(path, kit.NAME) == ("wwl_driver", 6)
+
+
+def test_isolated_devices_sit_over_the_deep_well(kit):
+    cell = draw_driver(kit)
+    deep = [shape.box for shape in cell.shapes if shape.layer == "dnwell"]
+    assert len(deep) == 1
+    x1, y1, x2, y2 = deep[0]
+    gates = [shape for shape in cell.shapes if shape.layer == "poly" and shape.net in ("gn", "selb")]
+    inside = {shape.net for shape in gates if x1 < shape.box[0] and shape.box[2] < x2}
+    assert inside == {"gn", "selb"}
+

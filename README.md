@@ -9,11 +9,11 @@ The two commands below are the whole interface for a new checkout.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | creates the virtual environment `.venv`, installs the package and its dependencies, and builds the GDS and netlists of every cell and the rendered testbenches into `build/<kit>/` |
-| `make test` | runs the pytest suites, then `signoff run` on every kit's configuration, both at once, sharing the cores, and fails on a FAIL or ERROR verdict |
+| `make test` | runs the pytest suites, then `signoff run` on every kit's configuration, both at once, sharing the cores, and fails on a FAIL or ERROR verdict, then the own tap-ring check on every built periphery cell (`make check-taps`) |
 
 CI runs `.ci/run`, which installs what it needs, runs both commands and prints `signoff/pending`.
 
-Several studies are run by hand and not in CI, each on every kit. `make retention-study` runs the retention bench at every corner and over 40 mismatch samples and writes `doc/retention_<kit>.md` with its plot. `make pf-sweep` sweeps the length of PF and writes `doc/pf_sweep_<kit>.md`. `make write-read-study` runs the write and read path of one column at the ten points on the extracted cells of the last signoff run, `make write-read-levers` moves one lever at a time and writes `doc/write_read_levers_<kit>.md`, and `make write-read-crossings` runs the crossings. The notes `doc/write_read_path_<kit>.md` record their figures. The retention study installs matplotlib, the `study` extra of the package, for its plot.
+Several studies are run by hand and not in CI, each on every kit. `make retention-study` runs the retention bench at every corner and over 40 mismatch samples and writes `doc/retention_<kit>.md` with its plot. `make pf-sweep` sweeps the length of PF and writes `doc/pf_sweep_<kit>.md`. `make write-read-study` runs the write and read path of one column at the ten points on the extracted cells of the last signoff run, `make write-read-levers` moves one lever at a time and writes `doc/write_read_levers_<kit>.md`, and `make write-read-crossings` runs the crossings. The notes `doc/write_read_path_<kit>.md` record their figures. `make wwl-driver-study` runs the write word-line driver into a half row of extracted cells, and `doc/wwl_driver.md` records its figures. The retention study installs matplotlib, the `study` extra of the package, for its plot.
 
 ## 2 Required tools
 
