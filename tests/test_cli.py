@@ -51,7 +51,8 @@ def test_build_writes_every_view(tmp_path):
     result = run("rhomemtile", "build", "--kit", "sky130", "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
     root = tmp_path / "sky130"
-    assert sorted(path.name for path in (root / "gds").iterdir()) == ["gc2t_bitcell.gds", "gc4t_bitcell.gds"]
+    assert sorted(path.name for path in (root / "gds").iterdir()) == ["gc2t_bitcell.gds", "gc4t_bitcell.gds",
+                                                                      "wwl_driver.gds"]
     assert (root / "benches" / "retention.cir").is_file()
 
 
