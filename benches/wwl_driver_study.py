@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import write_read_study as column
-from rhomemtile.benches import BenchError, render
+from rhomemtile.benches import BenchError, render, wiring_capacitance_ff
 from rhomemtile.kits import get_kit
 from rhomemtile.sizing.wwl_driver import DEVICES, HALF_ROW_CELLS, driver_sizes
 
@@ -158,16 +158,23 @@ def hand_deck(kit, cell_text, corner, vdd, temp):
     return "\n".join(lines)
 
 
-def hand_fall(kit, cell_text, folder, corner, vdd, temp):
-    """2.2 R C for the WWL fall from 10% to 90%, R from the output NMOS at half swing."""
+def hand_fall(kit, cell_text, folder, corner, vdd, temp, driver_text=None):
+    """2.2 R C for the WWL fall from 10% to 90%, R from the output NMOS at half swing.
+
+    C is the small-signal load of the cells and the output pair, plus the
+    extracted WWL wiring of the driver when its netlist is given.
+    """
     vneg = vdd - (kit.OXIDE_LIMIT - kit.VNEG_MARGIN)
     stdout = column.ngspice(kit, hand_deck(kit, cell_text, corner, vdd, temp), folder, cell_text)
     values = column.parse(stdout, ("i_out_ua", "c_wwl_ff"))
     if not values["i_out_ua"] > 0 or not values["c_wwl_ff"] > 0:
         raise column.StudyError(f"{folder}: current {values['i_out_ua']} uA and load {values['c_wwl_ff']} fF must be positive")
+    wiring = wiring_capacitance_ff(driver_text, DRIVER, "WWL") if driver_text else 0.0
+    load = values["c_wwl_ff"] + wiring
     resistance = (vdd - vneg) / 2 / (values["i_out_ua"] * 1e-6)
-    return {"i_out_ua": values["i_out_ua"], "c_wwl_ff": values["c_wwl_ff"], "r_on_ohm": resistance,
-            "hand_ps": 2.2 * resistance * values["c_wwl_ff"] * 1e-3}
+    return {"i_out_ua": values["i_out_ua"], "c_devices_cells_ff": values["c_wwl_ff"],
+            "c_driver_wiring_ff": wiring, "c_wwl_ff": load, "r_on_ohm": resistance,
+            "hand_ps": 2.2 * resistance * load * 1e-3}
 
 
 # ------------------------------------------------------------------------------
@@ -218,7 +225,7 @@ def main(argv):
             corner, vdd, temp = column.parse_point(args.hand)
             folder = out / f"hand_{column.point_name(corner, temp, vdd)}"
             figures = run(kit, cell_text, folder / "run", corner, vdd, temp, driver_text)
-            hand = hand_fall(kit, cell_text, folder / "hand", corner, vdd, temp)
+            hand = hand_fall(kit, cell_text, folder / "hand", corner, vdd, temp, driver_text)
             hand.update(simulated_ps=figures["fall_edge_ps"], ratio=figures["fall_edge_ps"] / hand["hand_ps"])
             print(f"run: {run_name}")
             print(json.dumps(hand, indent=1))
