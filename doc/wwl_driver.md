@@ -1,6 +1,6 @@
 # Write Word-Line Driver
 
-The write word-line driver takes a select from the row decoder in the VDD domain and drives one half-row WWL between VDD, where the row holds, and VNEG, where it writes. A select at VDD pulls WWL to VNEG. The circuit is the same on both kits, and its devices and sizes are held in `rhomemtile/sizing/wwl_driver.py`. The layout is not drawn yet, so the figures below are those of the schematic driver into extracted cells.
+The write word-line driver takes a select from the row decoder in the VDD domain and drives one half-row WWL between VDD, where the row holds, and VNEG, where it writes. A select at VDD pulls WWL to VNEG. The circuit is the same on both kits. Its devices and sizes are held in `rhomemtile/sizing/wwl_driver.py`, and its layout is drawn by `rhomemtile/cells/wwl_driver.py`.
 
 ## 1 Circuit
 
@@ -19,9 +19,92 @@ The devices are given in the table below. The NMOS with a source at VNEG sit in 
 
 A level shifter with a cross-coupled NMOS pair on VNEG was tried first. Its PMOS pull-ups have only VDD of drive, while the latch NMOS that they must overcome has VDD - VNEG on its gate. With a long latch pair, the gate of the latch NMOS floated up with its channel, and at sf and -40 °C on SKY130 WWL never fell. Isolating the latch with PMOS pass devices left the release stuck at ss and -40 °C on SKY130.
 
-## 2 Pre-layout study
+## 2 Layout
 
-`benches/wwl_driver.cir` is rendered per kit and point by `benches/wwl_driver_study.py` (`make wwl-driver-study`). The driver drives eight extracted gc4t_bitcell cells of the last signoff run, whose WWL wiring stands for the row wire, with WBL, RBL and RWL at ground. The select rises at 1 ns with a 100 ps edge, which stands for a decoder gate, and falls 2 ns later. VNEG is VDD - (oxide limit - 0.1 V). The transient runs to 8 ns with a 1 ps step. Delays run from the select at VDD/2 to WWL at VDD/2 and at 90% of its swing. The undershoot is the largest excursion of WWL below VNEG and the overshoot the largest above VDD. The VNEG current is averaged over the last 0.5 ns of the write (select) and of the hold after release. oxide_v is the largest gate-to-terminal voltage of any device in the driver and the cells.
+The devices stand on one row in three rings, from left to right: the select NMOS in a p-tap ring on GND in the substrate, the three PMOS in an n-tap ring on VDD over one n-well, and the two NMOS on VNEG in an isolated p-well. The isolated p-well is a p-tap ring on VNEG inside an n-well ring with an n-tap ring on VDD, over a deep n-well on SKY130 and over nBuLay on SG13G2, drawn by `isolated_pwell` in `rhomemtile/primitives/wells.py`. The deep well keeps the n-well spacing to the PMOS well (4.5 um on SKY130, 2.2 um on SG13G2). Sources run down on metal 1 to the rail of their ring. Drains and gates run up on metal 1 to four metal 2 tracks (sel, selb, gn, WWL), and each gate reaches its contact over its own source. A metal 2 strap ties the two VDD rings. The ports are given in the table below.
+
+| port | layer   | function                                       |
+|------|---------|------------------------------------------------|
+| sel  | metal 2 | select from the row decoder, VDD domain        |
+| WWL  | metal 2 | write word line of the half row                |
+| VDD  | metal 1 | supply, and the n rings and n-wells            |
+| VNEG | metal 1 | negative rail, and the isolated p-well         |
+| GND  | metal 1 | ground, and the substrate ring                 |
+
+The size and the sign-off of the cell are given in the table below, from `make signoff` on the tree committed as 07ac9aa. drc, lvs and pex pass on both kits, and the extracted NMOS on VNEG have their body on VNEG. The own tap-ring check (`make check-taps`) finds all six device regions ringed on both kits, and the fault entry `tap_ring_missing`, which draws the cell without its rings, is caught on both.
+
+| kit    | size (um)      | area (um^2) | drc  | lvs                        | pex wiring (fF) |
+|--------|----------------|-------------|------|----------------------------|-----------------|
+| SKY130 | 25.23 x 10.28  | 259.4       | pass | 6 devices and 5 ports match | 40.04          |
+| SG13G2 | 22.13 x 8.965  | 198.4       | pass | 6 devices and 5 ports match | 16.69          |
+
+The layout is loose. The rings stand apart, and the metal 2 tracks run the whole row, so the gn track alone spans the PMOS well and the isolated p-well.
+
+## 3 Extracted driver
+
+`benches/wwl_driver.cir` is rendered per kit and point by `benches/wwl_driver_study.py` (`make wwl-driver-study` for the schematic driver, `--extracted` for the driver of the last signoff run). The driver drives eight extracted gc4t_bitcell cells of the last signoff run, whose WWL wiring stands for the row wire, with WBL, RBL and RWL at ground. The select rises at 1 ns with a 100 ps edge, which stands for a decoder gate, and falls 2 ns later. VNEG is VDD - (oxide limit - 0.1 V). The transient runs to 8 ns with a 1 ps step. Delays run from the select at VDD/2 to WWL at VDD/2 and at 90% of its swing. The undershoot is the largest excursion of WWL below VNEG and the overshoot the largest above VDD. The VNEG current is averaged over the last 0.5 ns of the write and over the last 0.5 ns of the hold after release. oxide_v is the largest gate-to-terminal voltage of any device in the driver and the cells.
+
+The figures of the extracted SKY130 driver are given in the table below, from the run `python3 benches/wwl_driver_study.py --kit sky130 --extracted --jobs 4 at d616c6d`.
+
+| corner | temp (°C) | VDD (V) | fall VDD/2 (ps) | fall 90% (ps) | rise VDD/2 (ps) | rise 90% (ps) | undershoot (mV) | overshoot (mV) | I(VNEG) write (nA) | I(VNEG) hold (nA) | oxide_v (V) |
+|--------|-----------|---------|-----------------|---------------|-----------------|---------------|-----------------|----------------|--------------------|-------------------|-------------|
+| tt     | -40       | 1.20    | 471.2           | 558.5         | 645.3           | 706.8         | 30.5            | 74.0           | 245                | 0.005             | 1.818       |
+| tt     | 85        | 1.20    | 389.8           | 464.6         | 539.5           | 605.6         | 19.2            | 68.5           | 209                | 7.90              | 1.806       |
+| ss     | -40       | 1.08    | 1142.8          | 1368.2        | 1247.6          | 1319.0        | 26.5            | 42.8           | 1590               | 0.006             | 1.811       |
+| ss     | 85        | 1.08    | 698.4           | 813.0         | 739.5           | 807.0         | 19.1            | 47.7           | 225                | 1.04              | 1.815       |
+| ff     | -40       | 1.32    | 279.9           | 332.6         | 453.9           | 513.7         | 25.5            | 92.3           | 182                | 0.046             | 1.837       |
+| ff     | 85        | 1.32    | 264.5           | 320.8         | 429.1           | 494.5         | 17.1            | 81.3           | 160                | 55.3              | 1.812       |
+| sf     | -40       | 1.20    | 493.5           | 606.2         | 826.0           | 899.3         | 25.2            | 64.5           | 241                | 0.004             | 1.845       |
+| sf     | 85        | 1.20    | 365.4           | 441.7         | 580.0           | 649.9         | 19.5            | 65.7           | 87.4               | 2.11              | 1.829       |
+| fs     | -40       | 1.20    | 521.6           | 597.6         | 553.4           | 609.0         | 32.1            | 77.0           | 273                | 0.014             | 1.826       |
+| fs     | 85        | 1.20    | 448.2           | 526.1         | 517.8           | 582.0         | 17.9            | 65.7           | 219                | 24.5              | 1.817       |
+
+At ss and -40 °C the fall completes 1.37 ns after the select, so the average over the last 0.5 ns of the write still holds part of the edge, which is why its write current reads 1.59 uA.
+
+The figures of the extracted SG13G2 driver are given in the table below, from the run `python3 benches/wwl_driver_study.py --kit sg13g2 --extracted --jobs 8 at d616c6d`.
+
+| corner | temp (°C) | VDD (V) | fall VDD/2 (ps) | fall 90% (ps) | rise VDD/2 (ps) | rise 90% (ps) | undershoot (mV) | overshoot (mV) | I(VNEG) write (nA) | I(VNEG) hold (nA) | oxide_v (V) |
+|--------|-----------|---------|-----------------|---------------|-----------------|---------------|-----------------|----------------|--------------------|-------------------|-------------|
+| tt     | -40       | 1.20    | 175.0           | 211.7         | 229.1           | 263.9         | 27.0            | 60.4           | 525                | 0.296             | 1.674       |
+| tt     | 85        | 1.20    | 183.4           | 228.1         | 272.7           | 317.3         | 22.0            | 53.6           | 1550               | 2.22              | 1.678       |
+| ss     | -40       | 1.08    | 268.4           | 317.2         | 296.9           | 332.4         | 25.3            | 47.9           | 1360               | 0.084             | 1.650       |
+| ss     | 85        | 1.08    | 272.9           | 332.5         | 344.5           | 390.1         | 20.7            | 44.1           | 2530               | 0.373             | 1.666       |
+| ff     | -40       | 1.32    | 127.4           | 157.5         | 182.9           | 215.5         | 28.7            | 66.3           | 118                | 1.01              | 1.676       |
+| ff     | 85        | 1.32    | 136.6           | 173.2         | 222.2           | 264.3         | 23.6            | 57.2           | 833                | 11.5              | 1.672       |
+| sf     | -40       | 1.20    | 181.2           | 219.4         | 227.5           | 260.7         | 25.2            | 58.9           | 216                | 0.213             | 1.664       |
+| sf     | 85        | 1.20    | 189.8           | 235.9         | 267.9           | 310.3         | 20.7            | 52.2           | 997                | 3.58              | 1.667       |
+| fs     | -40       | 1.20    | 170.1           | 206.0         | 232.3           | 268.4         | 28.6            | 60.0           | 1030               | 0.494             | 1.684       |
+| fs     | 85        | 1.20    | 179.7           | 224.2         | 279.1           | 325.5         | 23.4            | 53.1           | 2240               | 2.38              | 1.690       |
+
+## 4 Hand check
+
+The WWL fall at tt and 85 °C was compared with a hand estimate 2.2 R C for the edge from 10% to 90% of the swing. R is the swing over two divided by the current of the output NMOS with its gate at VDD and WWL at half swing, and C the small-signal load of the eight cells and the output pair at 1 MHz, plus the extracted WWL wiring of the driver where the extracted driver is used. The figures are given in the table below. The schematic runs are `python3 benches/wwl_driver_study.py --kit KIT --hand tt:85 at 82a432d` and the extracted runs the same with `--extracted`.
+
+| kit    | driver    | I (uA) | R (ohm) | C (fF) | estimate (ps) | simulated (ps) | simulated / estimate |
+|--------|-----------|--------|---------|--------|---------------|----------------|----------------------|
+| SKY130 | schematic | 346.2  | 2455    | 10.62  | 57.4          | 62.6           | 1.09                 |
+| SKY130 | extracted | 346.2  | 2455    | 14.30  | 77.3          | 112.1          | 1.45                 |
+| SG13G2 | schematic | 471.6  | 1643    | 14.86  | 53.7          | 50.9           | 0.95                 |
+| SG13G2 | extracted | 471.6  | 1643    | 18.28  | 66.1          | 68.1           | 1.03                 |
+
+The schematic edges agree within 9%. The extracted SKY130 edge is 45% longer than its estimate, because the gate of the output pair rises through the long gn track and no longer steps, which the estimate leaves out.
+
+## 5 Crossings
+
+The extracted driver was run once at ss and -40 °C with 1.32 V and at ff and 85 °C with 1.08 V. The bench holds no lumped passive, and the extracted wiring has no corner of its own, so the passives were not moved. The figures are given in the table below, from the runs `python3 benches/wwl_driver_study.py --kit KIT --extracted --jobs 2 --out build/study/wwl_driver_crossings --point ss:-40:1.32 --point ff:85:1.08 at 82a432d`.
+
+| kit    | corner | temp (°C) | VDD (V) | fall 90% (ps) | rise 90% (ps) | undershoot (mV) | overshoot (mV) | I(VNEG) write (nA) | I(VNEG) hold (nA) | oxide_v (V) |
+|--------|--------|-----------|---------|---------------|---------------|-----------------|----------------|--------------------|-------------------|-------------|
+| SKY130 | ss     | -40       | 1.32    | 533.5         | 752.2         | 50.9            | 96.0           | 251                | 0.004             | 1.856       |
+| SKY130 | ff     | 85        | 1.08    | 470.9         | 542.7         | 12.9            | 53.3           | 831                | 55.3              | 1.796       |
+| SG13G2 | ss     | -40       | 1.32    | 218.0         | 304.5         | 28.6            | 77.7           | 0.582              | 0.084             | 1.695       |
+| SG13G2 | ff     | 85        | 1.08    | 222.8         | 275.1         | 20.8            | 38.4           | 7580               | 11.5              | 1.658       |
+
+Both switch. oxide_v is above the limit at three of the four, as at the ten points. At ff and 85 °C with 1.08 V the ratioed NMOS draws 7.58 uA from VNEG during a write on SG13G2, because the supply is low and |VNEG| is at its largest there.
+
+## 6 Pre-layout study
+
+The schematic driver was run into the same load, with the bench of Section 3, before the layout was drawn.
 
 The SKY130 figures are given in the table below, from the run `python3 benches/wwl_driver_study.py --kit sky130 --jobs 8 at 7613d34-dirty`. The working tree differed from 7613d34 only by new layer and rule entries in the kit modules, which the bench does not read.
 
@@ -53,10 +136,10 @@ The SG13G2 figures are given in the table below, from the run `python3 benches/w
 | fs     | -40       | 1.20    | 113.5           | 140.6         | 153.6           | 180.2         | 22.7            | 49.6           | 1030               | 0.499             | 1.659       |
 | fs     | 85        | 1.20    | 118.6           | 152.5         | 181.3           | 214.8         | 18.5            | 42.9           | 2250               | 2.40              | 1.662       |
 
-## 3 Findings
+## 7 Findings
 
-Every point switches, and WWL reaches 90% of its swing within 569 ps of the select on SKY130 and 216 ps on SG13G2, inside the 2 ns write pulse. The hold current from VNEG is at most 55 nA (SKY130, ff and 85 °C). The write current is that of the ratioed NMOS, at most 236 nA on SKY130 and 2.55 uA on SG13G2, where the NMOS threshold is lower against the same |VNEG|.
+Every point and crossing switches. The extracted driver takes WWL to 90% of its swing within 1.37 ns of the select on SKY130 (ss, -40 °C) and 0.33 ns on SG13G2, and it releases within 1.32 ns and 0.39 ns. Rise and fall delays are close, so the 2 ns select pulse reaches the cells about as wide as it leaves the decoder. The hold current from VNEG is at most 55 nA (SKY130, ff and 85 °C). The write current is that of the ratioed NMOS, up to 1.59 uA on SKY130 and 7.58 uA on SG13G2, and it flows only while a row is written.
 
-The gate oxide is not yet within its limit. oxide_v exceeds 1.8 V at nine of the ten SKY130 points, by up to 44 mV (sf, -40 °C), and 1.65 V at six of the ten SG13G2 points, by up to 12 mV (fs, 85 °C). The excess over VDD - VNEG is up to 144 mV on SKY130 and 112 mV on SG13G2, more than the VNEG margin of 0.1 V. It comes from the edges of gn and selb coupling through the gate-drain capacitance of the next stage, which carries each node past its rail for a few tens of picoseconds, and from WWL rising up to 81 mV above VDD as gn starts to rise. Either the driver is slowed or staged so that these excursions fit in the margin, or the margin is raised from what this bench measures, which moves the written '0' and the read path of the write and read path study. This is open.
+The gate oxide is not within its limit. Extracted, oxide_v exceeds 1.8 V at all ten SKY130 points, by up to 45 mV (sf, -40 °C), and 1.65 V at nine of the ten SG13G2 points, by up to 40 mV (fs, 85 °C). The excess over VDD - VNEG is up to 145 mV on SKY130 and 140 mV on SG13G2, more than the VNEG margin of 0.1 V. It comes from the edges of gn and selb coupling through the gate-drain capacitance of the next stage, which carries each node past its rail for a few tens of picoseconds, and from WWL rising up to 92 mV above VDD as gn starts to rise. Either the driver is slowed or staged so that these excursions fit in the margin, or the margin is raised from what this bench measures, which moves the written '0' and the read path of the write and read path study. oxide_stress_write stays on the pending list for this reason, and the figures above are its measurement.
 
-The study has no hand RC estimate of the delay, no crossings and no extracted driver yet.
+The extracted SKY130 driver is about twice as slow as its schematic, because the loose layout carries 40 fF of wiring. A denser layout, with the rings abutted and shorter tracks, is the next step.
