@@ -16,7 +16,7 @@ The corners are listed in the table below.
 
 A row that asks for both temperatures runs each process at -40 °C and at 85 °C with the corner's supply.
 
-VNEG is a source in every bench and tracks the supply as VNEG = VDD - (oxide limit - margin). The margin is 0.1 V on both kits. The write and read path study measures at most 7 mV of bootstrap above VDD - VNEG with ideal WWL edges, and the rest of the margin is held for the undershoot of the wwl_driver, which is measured once that driver is drawn. The resulting levels are given in the table below.
+VNEG is a source in every bench and tracks the supply as VNEG = VDD - (oxide limit - margin). The margin is 0.1 V on both kits. The write and read path study measures at most 7 mV of bootstrap above VDD - VNEG with ideal WWL edges. The first drawn wwl_driver takes its nodes up to 145 mV past VDD - VNEG on SKY130 and 140 mV on SG13G2 ("Write Word-Line Driver", Section 7), more than the margin, so the margin is open. The resulting levels are given in the table below.
 
 | VDD    | VNEG, SKY130 (limit 1.8 V) | VNEG, SG13G2 (limit 1.65 V) |
 |--------|----------------------------|-----------------------------|
