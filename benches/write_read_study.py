@@ -28,7 +28,8 @@ from rhomemtile.benches import (
     write_timing,
 )
 from rhomemtile.kits import get_kit
-from rhomemtile.sizing.read_path import LOAD_FF, MID_CODE, REPLICA, SENSE, TRIM_WEIGHTS
+from rhomemtile.sizing import read_path
+from rhomemtile.sizing.read_path import LOAD_FF, MID_CODE, TRIM_WEIGHTS
 
 TEMPLATE = ROOT / "benches" / "write_read.cir"
 CELL = "gc4t_bitcell"
@@ -106,7 +107,7 @@ class Design:
     route_scale: float = 1.0
 
     def sense_sizes(self, kit):
-        sizes = dict(SENSE[kit.NAME])
+        sizes = read_path.sense_sizes(kit.NAME)
         for name, size in self.sense:
             if name not in sizes:
                 raise StudyError(f"no sense device {name}")
@@ -133,7 +134,7 @@ class Design:
 
 def default_design(kit, **changes):
     """The chosen design of the kit (rhomemtile.sizing.read_path), with any lever changed."""
-    chosen = Design(vneg_margin=kit.VNEG_MARGIN, vrwl="replica", replica=REPLICA[kit.NAME],
+    chosen = Design(vneg_margin=kit.VNEG_MARGIN, vrwl="replica", replica=read_path.replica_rule(kit.NAME),
                     code=TRIM_CODE)
     return replace(chosen, **changes)
 
@@ -234,7 +235,7 @@ def sources(times, bit):
 
 def sense_devices(kit, sizes=None):
     """Devices of the pre-discharge and the trimmed sense inverter, as (name, nets, model, W, L)."""
-    sizes = sizes or SENSE[kit.NAME]
+    sizes = sizes or read_path.sense_sizes(kit.NAME)
     devices = [
         ("predischarge", ("rbl", "pc", "0", "0"), kit.NMOS, *sizes["predischarge"]),
         ("sense_up", ("out", "rbl", "vdd", "vdd"), kit.PMOS, *sizes["pull_up"]),

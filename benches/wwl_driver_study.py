@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import write_read_study as column
 from rhomemtile.benches import BenchError, render, wiring_capacitance_ff
 from rhomemtile.kits import get_kit
-from rhomemtile.sizing.wwl_driver import DEVICES, HALF_ROW_CELLS, driver_sizes
+from rhomemtile.sizing.wwl_driver import DEVICES, HALF_ROW_CELLS, driver_sizes, edge_estimate_ps
 
 TEMPLATE = ROOT / "benches" / "wwl_driver.cir"
 
@@ -174,7 +174,7 @@ def hand_fall(kit, cell_text, folder, corner, vdd, temp, driver_text=None):
     resistance = (vdd - vneg) / 2 / (values["i_out_ua"] * 1e-6)
     return {"i_out_ua": values["i_out_ua"], "c_devices_cells_ff": values["c_wwl_ff"],
             "c_driver_wiring_ff": wiring, "c_wwl_ff": load, "r_on_ohm": resistance,
-            "hand_ps": 2.2 * resistance * load * 1e-3}
+            "hand_ps": edge_estimate_ps(resistance, load)}
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 #  description.py   cell description with layout and netlist back ends
 # ==============================================================================
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -121,6 +122,11 @@ class Cell:
 
 def snap(value, grid):
     return round(round(value / grid) * grid, 6)
+
+
+def snap_up(value, grid):
+    """The grid point at or above `value`."""
+    return round(math.ceil(value / grid - 1e-6) * grid, 6)
 
 
 # ------------------------------------------------------------------------------

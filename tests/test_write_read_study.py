@@ -250,7 +250,7 @@ def test_rail_rule_unknown_fails(kit):
 def test_sense_override_and_unknown_device(kit):
     design = study.default_design(kit, sense=(("pull_down", (2.0, 0.15)),))
     assert design.sense_sizes(kit)["pull_down"] == (2.0, 0.15)
-    assert design.sense_sizes(kit)["leg"] == study.SENSE[kit.NAME]["leg"]
+    assert design.sense_sizes(kit)["leg"] == read_path.sense_sizes(kit.NAME)["leg"]
     with pytest.raises(study.StudyError, match="no sense device"):
         study.default_design(kit, sense=(("pull_sideways", (1, 1)),)).sense_sizes(kit)
 

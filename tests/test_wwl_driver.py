@@ -39,13 +39,12 @@ def test_unknown_kit_fails():
         wwl_driver.driver_sizes("nokit")
 
 
-def test_load_and_edge_estimates():
-    assert wwl_driver.load_capacitance_ff(0.5, 0.3) == pytest.approx(8 * 1.3)
-    assert wwl_driver.edge_estimate_ps(1000, 10) == pytest.approx(23.0)
-    with pytest.raises(ValueError):
-        wwl_driver.load_capacitance_ff(0, 0.3)
+def test_edge_estimate():
+    assert wwl_driver.edge_estimate_ps(1000, 10) == pytest.approx(22.0)
     with pytest.raises(ValueError):
         wwl_driver.edge_estimate_ps(1000, -1)
+    with pytest.raises(ValueError):
+        wwl_driver.edge_estimate_ps(0, 10)
 
 
 # ------------------------------------------------------------------------------

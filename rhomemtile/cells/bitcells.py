@@ -2,14 +2,8 @@
 #  bitcells.py   4T and 2T all-PMOS gain cells
 # ==============================================================================
 
-import math
-
-from rhomemtile.description import Cell, DescriptionError, snap
+from rhomemtile.description import Cell, DescriptionError, snap, snap_up
 from rhomemtile.primitives import mos_stack, tap_strip, via_stack
-
-
-def _up(value, grid):
-    return round(math.ceil(value / grid - 1e-6) * grid, 6)
 
 
 def edge_cut(kit):
@@ -99,36 +93,36 @@ def gain_cell(kit, feedback=True, sizes=None):
     # ------------------------------------------------------------------------
 
     # bottom rail, its contact held back from the edge so it clears its mirror image
-    rail_y = _up(max(edge_cut(kit) + mcon, li_space / 2 + via_end), grid)
-    rail_top = _up(rail_y + line, grid)
+    rail_y = snap_up(max(edge_cut(kit) + mcon, li_space / 2 + via_end), grid)
+    rail_top = snap_up(rail_y + line, grid)
 
     # lowest cut and poly clear of their mirror images, npc included
     npc_edge = rule["npc.space"] / 2 + rule["npc.enclose.polylicon"]
-    lowest_licon = _up(max(edge_cut(kit), poly_edge + pad_end, npc_edge, li_space / 2 + li_end), grid)
+    lowest_licon = snap_up(max(edge_cut(kit), poly_edge + pad_end, npc_edge, li_space / 2 + li_end), grid)
 
     if feedback:
         _, feed_low, _, feed_high = feed.bbox(["diff"])
-        low_row = _up(max(rule["nwell.enclose.pdiff"] - feed_low, poly_edge + poly_cap,
+        low_row = snap_up(max(rule["nwell.enclose.pdiff"] - feed_low, poly_edge + poly_cap,
                           rule["implant.enclose.gate"]), grid)
         low_top = low_row + pf["w"]
         sn_y = snap(max(low_row + pf["w"] / 2, lowest_licon + half), grid)
-        bar_bottom = _up(low_row + feed_high + rule["poly.space.diff"], grid)
+        bar_bottom = snap_up(low_row + feed_high + rule["poly.space.diff"], grid)
         bar_top = bar_bottom + rule["poly.width"]
 
         # The channel carries the SN interconnect and the RWL contact and
         # rail; it keeps its spacings to both rows.
         channel_li = max(half, via_end)
         feed_li_top = max(s.box[3] for s in feed.shapes if s.layer == "li")
-        lowest = _up(max(low_row + feed_li_top + li_space + channel_li, rail_top + m1_space + line), grid)
-        above = _up(max(li_space + channel_li - li_low, line + m1_space - m1_low), grid)
-        upper_row = _up(max(bar_top + rule["poly.space"] + poly_cap,
+        lowest = snap_up(max(low_row + feed_li_top + li_space + channel_li, rail_top + m1_space + line), grid)
+        above = snap_up(max(li_space + channel_li - li_low, line + m1_space - m1_low), grid)
+        upper_row = snap_up(max(bar_top + rule["poly.space"] + poly_cap,
                             bar_top + rule["poly.space.diff"] - diff_low,
                             lowest + above), grid)
         channel = min(max(snap((low_top + upper_row) / 2, grid), lowest), snap(upper_row - above, grid))
     else:
         # row over the SN contact and the RWL contact and rail
-        sn_y = _up(lowest_licon + half, grid)
-        upper_row = _up(max(sn_y + half + to_pdiff - diff_low,
+        sn_y = snap_up(lowest_licon + half, grid)
+        upper_row = snap_up(max(sn_y + half + to_pdiff - diff_low,
                             sn_y + half + li_end + li_space - li_low,
                             rail_y + via_end + li_space - li_low,
                             rail_top + m1_space - m1_low,
@@ -139,22 +133,22 @@ def gain_cell(kit, feedback=True, sizes=None):
 
     # WWL contact over the row, its interconnect clear of the row's own
     wwl_reach = max(half + li_end, via_end)
-    wwl_y = _up(max(diff_top + to_pdiff + half,
+    wwl_y = snap_up(max(diff_top + to_pdiff + half,
                     upper_row + li_high + li_space + wwl_reach,
                     upper_row + m1_high + m1_space + line), grid)
 
     # The tap is tall enough for its cuts and rail to clear their mirror images.
-    tap_height = _up(max(rule["tap.height"],
+    tap_height = snap_up(max(rule["tap.height"],
                          2 * (edge_cut(kit) + max(half, mcon)),
                          m1_space + 2 * line,
                          li_space + 2 * via_side), grid)
-    tap_bottom = _up(max(wwl_y + half + rule["polylicon.space.diff"],
+    tap_bottom = snap_up(max(wwl_y + half + rule["polylicon.space.diff"],
                          wwl_y + 2 * line + m1_space - tap_height / 2,
                          wwl_y + 2 * mcon + rule["mcon.space"] - tap_height / 2,
                          wwl_y + wwl_reach + li_space + via_side - tap_height / 2,
                          upper_top + rule["implant.enclose.gate"] + rule["implant.space.tap"],
                          diff_top + rule["implant.enclose.diff"] + rule["implant.space.tap"]), grid)
-    height = _up(tap_bottom + tap_height, grid)
+    height = snap_up(tap_bottom + tap_height, grid)
     vdd_y = tap_bottom + tap_height / 2
 
     # ------------------------------------------------------------------------
@@ -169,9 +163,9 @@ def gain_cell(kit, feedback=True, sizes=None):
     wbl_li = extent(write, wbl_via, "li")
     wbl_m1 = extent(write, wbl_via, "met1")
     wbl_m2 = min(extent(write, wbl_via, "met2")[0], write.anchors["node0"][0] - bit_line)
-    x_write = _up(max(edge, li_space / 2 - wbl_li[0], m1_space / 2 - wbl_m1[0],
+    x_write = snap_up(max(edge, li_space / 2 - wbl_li[0], m1_space / 2 - wbl_m1[0],
                       rule["met2.space"] / 2 - wbl_m2), grid)
-    x_read = _up(x_write + write.anchors["end"][0] + rule["diff.space"], grid)
+    x_read = snap_up(x_write + write.anchors["end"][0] + rule["diff.space"], grid)
 
     # read stack off the right edge, where the RWL contact is
     read_end = read.anchors["end"][0]
@@ -179,14 +173,14 @@ def gain_cell(kit, feedback=True, sizes=None):
     if feedback:
         # PF under PB, its BN contact under the BN contact of the write stack
         bn_x = at(write, x_write, upper_row, "node1")[0]
-        x_feed = _up(bn_x - feed.anchors["node0"][0], grid)
+        x_feed = snap_up(bn_x - feed.anchors["node0"][0], grid)
         gnd_x = x_feed + feed.anchors["node1"][0]
-        sn_x = _up(max(x_feed + feed.anchors["end"][0] + to_pdiff + half,
+        sn_x = snap_up(max(x_feed + feed.anchors["end"][0] + to_pdiff + half,
                        gnd_x + via_side + li_space + half), grid)
 
         # A long PF carries the SN contact under the RWL contact, so the read
         # stack moves right until the RWL interconnect clears the SN one.
-        x_read = max(x_read, _up(sn_x + half + li_space + via_side - read.anchors["node1"][0], grid))
+        x_read = max(x_read, snap_up(sn_x + half + li_space + via_side - read.anchors["node1"][0], grid))
 
     # width from the wider row
     right = x_read + read_end + read_margin
@@ -197,7 +191,7 @@ def gain_cell(kit, feedback=True, sizes=None):
     # The tap strip rounds each of its centred cuts to the grid, so an odd
     # width brings two cuts too close; keep the width on twice the grid. The
     # read stack stays on the right edge, where the well encloses the tap.
-    width = _up(right, 2 * grid)
+    width = snap_up(right, 2 * grid)
     x_read = snap(width - read_end - read_margin, grid)
 
     cell.place(write, x_write, upper_row)
@@ -247,7 +241,7 @@ def gain_cell(kit, feedback=True, sizes=None):
     _mcon(cell, kit, wwl_x, wwl_y, "WWL")
 
     # the WWL interconnect stands alone, so it widens to the least area
-    island = _up(max(half, via_side, rule["li.area"] / (4 * wwl_reach)), grid)
+    island = snap_up(max(half, via_side, rule["li.area"] / (4 * wwl_reach)), grid)
     cell.box("li", wwl_x - island, wwl_y - wwl_reach, wwl_x + island, wwl_y + wwl_reach, net="WWL")
     cell.box("met1", 0, wwl_y - line, width, wwl_y + line, net="WWL")
     cell.pin("WWL", "met1", 0, wwl_y - line, width, wwl_y + line)

@@ -2,10 +2,8 @@
 #  wwl_driver.py   write word-line driver to the negative rail
 # ==============================================================================
 
-import math
-
-from rhomemtile.description import Cell, DescriptionError, snap
-from rhomemtile.primitives.mos import contact_rows, mos_stack
+from rhomemtile.description import Cell, DescriptionError, snap, snap_up
+from rhomemtile.primitives.mos import mos_stack
 from rhomemtile.primitives.via import via_stack
 from rhomemtile.primitives.wells import guard_ring, isolated_pwell
 from rhomemtile.sizing.wwl_driver import DEVICES, PORTS, driver_sizes
@@ -26,10 +24,6 @@ RAILS = {"substrate": "GND", "nwell": "VDD", "isolated": "VNEG"}
 DEVICE_GAP = 1.0
 REGION_GAP = 1.0
 MARGIN     = 0.6
-
-
-def _up(value, grid):
-    return math.ceil(value / grid - 1e-6) * grid
 
 
 def wwl_driver(kit, sizes=None):
@@ -56,23 +50,25 @@ def wwl_driver(kit, sizes=None):
     li_end = rule["li.enclose.licon.end"]
     m1_end = rule["met1.enclose.mcon.end"]
     via = rule["via1.size"] / 2
-    stub = _up(max(via + rule["met1.enclose.via1"], mcon + rule["met1.enclose.mcon"],
+    stub = snap_up(max(via + rule["met1.enclose.via1"], mcon + rule["met1.enclose.mcon"],
                    rule["met1.width"] / 2), grid)
-    track = _up(max(via + rule["met2.enclose.via1"], rule["met2.width"] / 2), grid)
-    track_end = _up(via + rule["met2.enclose.via1.end"], grid)
-    via_end = _up(via + rule["met1.enclose.via1.end"], grid)
+    track = snap_up(max(via + rule["met2.enclose.via1"], rule["met2.width"] / 2), grid)
+    track_end = snap_up(via + rule["met2.enclose.via1.end"], grid)
+    via_end = snap_up(via + rule["met1.enclose.via1.end"], grid)
 
     # ------------------------------------------------------------------------
     #  Devices on one row, diffusion bottoms at y = 0
     # ------------------------------------------------------------------------
 
     widest = max(w for w, _ in sizes.values())
-    pad_y = _up(widest + max(rule["polylicon.space.pdiff"], rule["polylicon.space.diff"],
-                             rule["li.space"] + li_end + 0.05) + half + pad_end, grid)
-    first_track = _up(pad_y + half + pad_end + rule["met1.space"] + 2 * stub, grid)
-    pitch = _up(2 * max(track, track_end) + rule["met2.space"] + 2 * grid, grid)
+    # The gate contacts sit over the sources, so their interconnect keeps the
+    # spacing, with 0.05 um to spare, from the source interconnect below.
+    pad_y = snap_up(widest + max(rule["polylicon.space.pdiff"], rule["polylicon.space.diff"],
+                                 rule["li.space"] + li_end + 0.05) + half + pad_end, grid)
+    first_track = snap_up(pad_y + half + pad_end + rule["met1.space"] + 2 * stub, grid)
+    pitch = snap_up(2 * max(track, track_end) + rule["met2.space"] + 2 * grid, grid)
     tracks = {net: first_track + index * pitch for index, net in enumerate(TRACKS)}
-    top = _up(tracks[TRACKS[-1]] + max(via_end, track_end) + MARGIN, grid)
+    top = snap_up(tracks[TRACKS[-1]] + max(via_end, track_end) + MARGIN, grid)
     bottom = -MARGIN
 
     placed = {}
@@ -85,18 +81,17 @@ def wwl_driver(kit, sizes=None):
             w, l = sizes[name]
             stack = mos_stack(kit, kind, w, l, [gate], [source, drain], [name], body)
             stack_left = min(s.box[0] for s in stack.shapes)
-            x0 = _up(x + MARGIN - stack_left if x == start else x, grid)
+            x0 = snap_up(x + MARGIN - stack_left if x == start else x, grid)
             placed[name] = (stack, x0)
             x = x0 + stack.anchors["end"][0] + DEVICE_GAP
         right = x - DEVICE_GAP + MARGIN + rule["implant.enclose.diff"]
-        boxes[region] = (snap(start, grid), bottom, _up(right, grid), top)
+        boxes[region] = (snap(start, grid), bottom, snap_up(right, grid), top)
         x = right
 
     # ------------------------------------------------------------------------
     #  Rings, placed apart and the devices moved with them
     # ------------------------------------------------------------------------
 
-    shift = 0.0
     extents = {}
     previous = None
     ring_cells = {}
@@ -115,7 +110,7 @@ def wwl_driver(kit, sizes=None):
             gap = REGION_GAP
             if region == "isolated":
                 gap = max(gap, rule["nwell.space.dnwell"])
-            offset = _up(previous + gap - ring_left, grid)
+            offset = snap_up(previous + gap - ring_left, grid)
         move = offset - x1
         ring_cells[region] = (ring, offset)
         extents[region] = (offset + ring_left, offset + ring_right)
@@ -158,7 +153,8 @@ def wwl_driver(kit, sizes=None):
             stack, x0 = placed[name]
             kind, drain, gate, source, body = devices[name]
             w, l = sizes[name]
-            rows = contact_rows(kit, w) if w >= licon + 2 * rule["diff.enclose.licon.end"] - 1e-9 else [snap(w / 2, grid)]
+            rows = sorted({snap((shape.box[1] + shape.box[3]) / 2, grid) for shape in stack.shapes
+                           if shape.layer == "licon" and shape.net == source})
 
             # p+ implant over the gate as well as the diffusion
             if kind == "pmos":
@@ -204,9 +200,10 @@ def wwl_driver(kit, sizes=None):
         y = tracks[net]
         left = min(xs) - track_end
         right = max(xs) + track_end
-        if net in ("sel", "WWL"):
-            left = min(left, extents["substrate"][0]) if net == "sel" else left
-            right = max(right, extents["isolated"][1]) if net == "WWL" else right
+        if net == "sel":
+            left = min(left, extents["substrate"][0])
+        if net == "WWL":
+            right = max(right, extents["isolated"][1])
         cell.box("met2", left, y - track, right, y + track, net=net)
         if net in ("sel", "WWL"):
             cell.pin(net, "met2", left, y - track, right, y + track)

@@ -39,7 +39,6 @@ PORTS = ("sel", "WWL", "VDD", "VNEG", "GND")
 
 # A half row of the 16x16 array: 8 cells, each with the gates of PW and PB on WWL
 HALF_ROW_CELLS = 8
-GATES_PER_CELL = 2
 
 # ------------------------------------------------------------------------------
 #  Sizes, W and L in um
@@ -74,15 +73,8 @@ def driver_sizes(kit_name):
     return dict(SIZES[kit_name])
 
 
-def load_capacitance_ff(gate_ff, wire_ff, cells=HALF_ROW_CELLS):
-    """Half-row WWL load from the gate capacitance of one PW or PB and the WWL wiring of one cell."""
-    if gate_ff <= 0 or wire_ff < 0:
-        raise ValueError("gate capacitance must be positive and wiring not negative")
-    return cells * (GATES_PER_CELL * gate_ff + wire_ff)
-
-
 def edge_estimate_ps(resistance_ohm, load_ff):
-    """Time for an RC edge to cover 90% of its swing, 2.3 RC."""
+    """Time for an RC edge to go from 10% to 90% of its swing, 2.2 RC (ln 9)."""
     if resistance_ohm <= 0 or load_ff <= 0:
         raise ValueError("resistance and load must be positive")
-    return 2.3 * resistance_ohm * load_ff * 1e-3
+    return 2.2 * resistance_ohm * load_ff * 1e-3
