@@ -178,6 +178,20 @@ def hand_fall(kit, cell_text, folder, corner, vdd, temp, driver_text=None):
 
 
 # ------------------------------------------------------------------------------
+#  Hold current by operating point
+# ------------------------------------------------------------------------------
+
+def hold_current_na(kit, cell_text, folder, corner, vdd, temp, driver_text=None):
+    """VNEG current with the select at ground, from an operating point of the same deck."""
+    text = deck(kit, cell_text, corner, vdd, temp, driver_text)
+    text = text[:text.index(".control")] + "\n".join(
+        [".control", "set num_threads=1", "op", "let hold_op_na = abs(i(vneg)) * 1e9",
+         "print hold_op_na", ".endc", ".end"])
+    cells = cell_text + ("\n" + driver_text if driver_text else "")
+    return column.parse(column.ngspice(kit, text, folder, cells), ("hold_op_na",))["hold_op_na"]
+
+
+# ------------------------------------------------------------------------------
 #  Command line
 # ------------------------------------------------------------------------------
 
@@ -202,6 +216,8 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--point", action="append", metavar="CORNER:TEMP[:VDD]")
     parser.add_argument("--hand", metavar="CORNER:TEMP", help="hand RC estimate of the WWL fall")
+    parser.add_argument("--hold", metavar="CORNER:TEMP",
+                        help="hold current by operating point against the transient")
     parser.add_argument("--extracted", action="store_true",
                         help="the extracted driver of the last signoff run, not the schematic")
     args = parser.parse_args(argv)
@@ -221,6 +237,15 @@ def main(argv):
                 raise column.StudyError(f"{path}: no extracted {DRIVER}; run signoff on gc_{kit.NAME} first")
             driver_text = path.read_text()
             out = out / "extracted"
+        if args.hold:
+            corner, vdd, temp = column.parse_point(args.hold)
+            folder = out / f"hold_{column.point_name(corner, temp, vdd)}"
+            figures = run(kit, cell_text, folder / "run", corner, vdd, temp, driver_text)
+            operating = hold_current_na(kit, cell_text, folder / "op", corner, vdd, temp, driver_text)
+            print(f"run: {run_name}")
+            print(json.dumps({"hold_op_na": operating, "hold_transient_na": figures["vneg_hold_na"],
+                              "ratio": figures["vneg_hold_na"] / operating}, indent=1))
+            return 0
         if args.hand:
             corner, vdd, temp = column.parse_point(args.hand)
             folder = out / f"hand_{column.point_name(corner, temp, vdd)}"

@@ -177,3 +177,22 @@ def test_isolated_devices_sit_over_the_deep_well(kit):
     inside = {shape.net for shape in gates if x1 < shape.box[0] and shape.box[2] < x2}
     assert inside == {"gn", "selb"}
 
+
+
+# ------------------------------------------------------------------------------
+#  Hold current by operating point
+# ------------------------------------------------------------------------------
+
+def test_hold_operating_point_deck(monkeypatch, tmp_path, kit):
+    decks = []
+    monkeypatch.setattr(study.column, "ngspice",
+                        lambda kit, text, *args: decks.append(text) or "hold_op_na = 7.9")
+    assert study.hold_current_na(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85) == pytest.approx(7.9)
+    assert "\nop\n" in decks[0] and "tran " not in decks[0]
+
+
+@pytest.mark.parametrize("stdout", ["", "hold_op_na = nan", "hold_op_na = lots"])
+def test_hold_operating_point_garbled_fails(monkeypatch, tmp_path, kit, stdout):
+    monkeypatch.setattr(study.column, "ngspice", lambda *args: stdout)
+    with pytest.raises(study.column.StudyError):
+        study.hold_current_na(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
