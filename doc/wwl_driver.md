@@ -89,6 +89,8 @@ The WWL fall at tt and 85 °C was compared with a hand estimate 2.2 R C for the 
 
 The schematic edges agree within 9%. The extracted SKY130 edge is 45% longer than its estimate, because the gate of the output pair rises through the long gn track and no longer steps, which the estimate leaves out.
 
+The hold current of the extracted driver at tt and 85 °C was compared with an operating point of the same deck with the select at ground. It gives 7.896 nA against 7.896 nA from the transient on SKY130 and 2.220 nA against 2.220 nA on SG13G2, from the runs `python3 benches/wwl_driver_study.py --kit KIT --extracted --hold tt:85 at 7ee681b`. The undershoot, the overshoot and oxide_v have no second calculation yet.
+
 ## 5 Crossings
 
 The extracted driver was run once at ss and -40 °C with 1.32 V and at ff and 85 °C with 1.08 V. The bench holds no lumped passive, and the extracted wiring has no corner of its own, so the passives were not moved. The figures are given in the table below, from the runs `python3 benches/wwl_driver_study.py --kit KIT --extracted --jobs 2 --out build/study/wwl_driver_crossings --point ss:-40:1.32 --point ff:85:1.08 at 82a432d`.
