@@ -33,6 +33,7 @@ from rhomemtile.sizing.read_path import LOAD_FF, MID_CODE, TRIM_WEIGHTS
 
 TEMPLATE = ROOT / "benches" / "write_read.cir"
 CELL = "gc4t_bitcell"
+PORTS = ["WBL", "WWL", "RBL", "RWL", "VDD", "GND", "WWLP"]
 
 # ------------------------------------------------------------------------------
 #  Points
@@ -166,6 +167,13 @@ def cell_devices(text, name=CELL):
     if not devices:
         raise StudyError(f"no devices in {name}")
     return ports, devices
+
+
+def check_ports(text):
+    """Fail unless the cell has exactly the ports the benches wire, in their order."""
+    ports, _ = cell_devices(text)
+    if ports != PORTS:
+        raise StudyError(f"{CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
 
 
 # ------------------------------------------------------------------------------
@@ -320,11 +328,9 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None):
         vrwl = vdd + (design.boost if design.vrwl == "boost" else 0.0)
     sizes = design.sense_sizes(kit)
     times = timing(pulse)
-    instances = [("xcell", ("wbl", "wwl_cell", "rbl", "rwl", "vdd", "0"))]
-    instances += [(f"xrow{row}", ("wbl", "wwl_rest", "rbl", "0", "vdd", "0")) for row in range(1, ROWS)]
-    ports, _ = cell_devices(cell_text)
-    if ports != ["WBL", "WWL", "RBL", "RWL", "VDD", "GND"]:
-        raise StudyError(f"{CELL} has ports {' '.join(ports)}")
+    instances = [("xcell", ("wbl", "wwl_cell", "rbl", "rwl", "vdd", "0", "vdd"))]
+    instances += [(f"xrow{row}", ("wbl", "wwl_rest", "rbl", "0", "vdd", "0", "vdd")) for row in range(1, ROWS)]
+    check_ports(cell_text)
     pairs = oxide_pairs(kit, cell_text, instances, sizes)
     probed = {n for pair in pairs for n in pair if n != "0"}
     saved = sorted(probed | {"rwl", "rbl", "out", "vdd", "xcell.sn"})

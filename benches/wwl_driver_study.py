@@ -87,14 +87,12 @@ def oxide_pairs(kit, cell_text, instances, driver_text=None):
 
 def deck(kit, cell_text, corner, vdd, temp, driver_text=None):
     """The deck with the schematic driver, or with the extracted one when its netlist is given."""
-    ports, _ = column.cell_devices(cell_text)
-    if ports != ["WBL", "WWL", "RBL", "RWL", "VDD", "GND"]:
-        raise column.StudyError(f"{column.CELL} has ports {' '.join(ports)}")
+    column.check_ports(cell_text)
     if driver_text:
         driver_ports, _ = column.cell_devices(driver_text, DRIVER)
         if [port.lower() for port in driver_ports] != ["sel", "wwl", "vdd", "vneg", "gnd"]:
             raise column.StudyError(f"{DRIVER} has ports {' '.join(driver_ports)}")
-    instances = [(f"xcell{index}", ("0", "wwl", "0", "0", "vdd", "0")) for index in range(HALF_ROW_CELLS)]
+    instances = [(f"xcell{index}", ("0", "wwl", "0", "0", "vdd", "0", "vdd")) for index in range(HALF_ROW_CELLS)]
     pairs = oxide_pairs(kit, cell_text, instances, driver_text)
     saved = sorted({n for pair in pairs for n in pair if n != "0"} | {"sel", "wwl", "vdd", "vneg"})
 
@@ -151,7 +149,7 @@ def hand_deck(kit, cell_text, corner, vdd, temp):
              f"vwwl wwl 0 dc {(vdd + vneg) / 2:.4f} ac 1",
              f"{kit.DEVICE_PREFIX}pout wwl gn vdd vdd {kit.PMOS} {kit.device_sizes(*sizes['pout'])}",
              f"{kit.DEVICE_PREFIX}nout wwl gn vneg vneg {kit.NMOS} {kit.device_sizes(*sizes['nout'])}"]
-    lines += [f"xcell{index} 0 wwl 0 0 vdd 0 {column.CELL}" for index in range(HALF_ROW_CELLS)]
+    lines += [f"xcell{index} 0 wwl 0 0 vdd 0 vdd {column.CELL}" for index in range(HALF_ROW_CELLS)]
     lines += [".control", "set num_threads=1", "op", "let i_out_ua = -i(vwwl) * 1e6", "print i_out_ua",
               "ac lin 1 1meg 1meg", "let c_wwl_ff = abs(imag(i(vwwl))) / (2 * pi * 1e6) * 1e15",
               "print c_wwl_ff", ".endc", ".end"]

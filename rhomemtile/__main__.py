@@ -33,7 +33,7 @@ def main(argv=None):
             return 1
         for cell in cells:
             width, height = cell.anchors["size"]
-            print(f"{cell.name:16s} {width:6.3f} x {height:6.3f} um  {len(cell.devices)} devices")
+            print(f"{cell.name:22s} {width:6.3f} x {height:6.3f} um  {len(cell.devices)} devices")
     return 0
 
 

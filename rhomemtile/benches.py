@@ -134,7 +134,8 @@ def retention_deck(kit, cells):
     for kind in ("4t", "2t"):
         cell = cells[kind]
         for data in ("zero", "one"):
-            nets = {"WBL": f"wbl_{data}", "WWL": "wwl", "RBL": "0", "RWL": "0", "VDD": "vdd", "GND": "0"}
+            nets = {"WBL": f"wbl_{data}", "WWL": "wwl", "RBL": "0", "RWL": "0", "VDD": "vdd", "GND": "0",
+                    "WWLP": "vdd"}
             names = [f"x{kind}_{data}{index}" for index in range(CELLS_PER_GROUP)]
             instances += [_instance(name, cell, nets) for name in names]
             groups[kind, data] = [f"{name}.sn" for name in names]

@@ -5,14 +5,22 @@
 from pathlib import Path
 
 from rhomemtile.benches import retention_deck
-from rhomemtile.cells.bitcells import gc2t_bitcell, gc4t_bitcell
+from rhomemtile.cells.bitcells import (gc2t_bitcell, gc4t_bitcell, gc4t_bitcell_odd, gc4t_dummy_column,
+                                      gc4t_dummy_column_odd, gc4t_dummy_corner, gc4t_dummy_row)
+from rhomemtile.cells.core import gc_core_4x4
 from rhomemtile.cells.wwl_driver import wwl_driver
 from rhomemtile.description import netlist, write_gds
 from rhomemtile.kits import get_kit
 
 BITCELLS = {
-    "gc4t_bitcell": gc4t_bitcell,
-    "gc2t_bitcell": gc2t_bitcell,
+    "gc4t_bitcell":          gc4t_bitcell,
+    "gc4t_bitcell_odd":      gc4t_bitcell_odd,
+    "gc4t_dummy_row":        gc4t_dummy_row,
+    "gc4t_dummy_column":     gc4t_dummy_column,
+    "gc4t_dummy_column_odd": gc4t_dummy_column_odd,
+    "gc4t_dummy_corner":     gc4t_dummy_corner,
+    "gc2t_bitcell":          gc2t_bitcell,
+    "gc_core_4x4":           gc_core_4x4,
 }
 
 # Cells with tap rings, which `make check-taps` checks

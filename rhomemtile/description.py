@@ -83,8 +83,8 @@ class Cell:
             self.ports.append(name)
 
     # placement of another description, flattened
-    def place(self, other, dx=0.0, dy=0.0, mirror_x=False, nets=None, prefix=""):
-        """Copy `other` into this cell, moved by (dx, dy) and mirrored about y = 0 first if asked."""
+    def place(self, other, dx=0.0, dy=0.0, mirror_x=False, mirror_y=False, nets=None, prefix=""):
+        """Copy `other` into this cell, moved by (dx, dy) after any mirror about y = 0 (mirror_x) or x = 0 (mirror_y)."""
         nets = nets or {}
 
         def rename(net):
@@ -96,6 +96,8 @@ class Cell:
             x1, y1, x2, y2 = box
             if mirror_x:
                 y1, y2 = -y2, -y1
+            if mirror_y:
+                x1, x2 = -x2, -x1
             return (x1 + dx, y1 + dy, x2 + dx, y2 + dy)
 
         for shape in other.shapes:
@@ -104,7 +106,7 @@ class Cell:
             self.device(prefix + dev.name, dev.kind, rename(dev.drain), rename(dev.gate),
                         rename(dev.source), rename(dev.body), dev.w, dev.l, dev.fingers)
         for key, (x, y) in other.anchors.items():
-            self.anchors[prefix + key] = (x + dx, (-y if mirror_x else y) + dy)
+            self.anchors[prefix + key] = ((-x if mirror_y else x) + dx, (-y if mirror_x else y) + dy)
 
     def bbox(self, layers=None):
         chosen = [s for s in self.shapes if layers is None or s.layer in layers]

@@ -51,8 +51,10 @@ def test_build_writes_every_view(tmp_path):
     result = run("rhomemtile", "build", "--kit", "sky130", "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
     root = tmp_path / "sky130"
-    assert sorted(path.name for path in (root / "gds").iterdir()) == ["gc2t_bitcell.gds", "gc4t_bitcell.gds",
-                                                                      "wwl_driver.gds"]
+    assert sorted(path.name for path in (root / "gds").iterdir()) == sorted(
+        f"{name}.gds" for name in ("gc4t_bitcell", "gc4t_bitcell_odd", "gc4t_dummy_row", "gc4t_dummy_column",
+                                   "gc4t_dummy_column_odd", "gc4t_dummy_corner", "gc2t_bitcell", "gc_core_4x4",
+                                   "wwl_driver"))
     assert (root / "benches" / "retention.cir").is_file()
 
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import subprocess
+from types import SimpleNamespace
 
 import pytest
 
@@ -19,13 +20,13 @@ from rhomemtile.retention import read_run, run_figures
 # '1', because the current follows WBL, which is held opposite the bit.
 STAND_INS = """
 .model write_switch sw vt=0 vh=0 ron=1k roff=1e18
-.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND
+.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND WWLP
 s1 WBL sn 0 WWL write_switch
 c1 sn 0 {c_4t}
 e1 mid 0 VDD 0 0.5
 g1 0 sn WBL mid {i_4t/(vdd/2)}
 .ends
-.subckt gc2t_bitcell WBL WWL RBL RWL VDD
+.subckt gc2t_bitcell WBL WWL RBL RWL VDD WWLP
 s1 WBL sn 0 WWL write_switch
 c1 sn 0 {c_2t}
 e1 mid 0 VDD 0 0.5
@@ -71,6 +72,14 @@ def test_deck_tracks_the_supply_and_bounds_the_steps(deck):
     assert "tran 1e-11 1 0 5e-06" in deck
     assert "stop after 210000" in deck
     assert deck.count("gc4t_bitcell") == 8 and deck.count("gc2t_bitcell") == 8
+
+
+def test_passing_word_line_tied_to_vdd(sky130):
+    four = SimpleNamespace(name="gc4t_bitcell", ports=["WBL", "WWL", "RBL", "RWL", "VDD", "GND", "WWLP"])
+    two = SimpleNamespace(name="gc2t_bitcell", ports=["WBL", "WWL", "RBL", "RWL", "VDD", "WWLP"])
+    deck = retention_deck(sky130, {"4t": four, "2t": two})
+    assert "\nx4t_zero0 wbl_zero wwl 0 0 vdd 0 vdd gc4t_bitcell\n" in deck
+    assert "\nx2t_one3 wbl_one wwl 0 0 vdd vdd gc2t_bitcell\n" in deck
 
 
 def test_hold_starts_after_both_writes():

@@ -26,14 +26,15 @@ sweep = script("pf_sweep")
 
 CELLS = """\
 * The cells of bench retention
-.subckt gc2t_bitcell WBL WWL RBL RWL VDD
+.subckt gc2t_bitcell WBL WWL RBL RWL VDD WWLP
 Cw0 sn VDD 5e-16
 .ends gc2t_bitcell
-.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND
+.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND WWLP
 X0 RWL sn RBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 Cw0 GND sn 1e-16
 Cw1 RBL RWL 4e-16
 Cw2 sn VDD 2.5e-16
+Cw3 WWLP sn 5e-17
 .ends gc4t_bitcell
 """
 
@@ -43,7 +44,7 @@ Cw2 sn VDD 2.5e-16
 # ------------------------------------------------------------------------------
 
 def test_wiring_capacitance_counts_sn_in_either_terminal():
-    assert wiring_capacitance_ff(CELLS, "gc4t_bitcell", "sn") == pytest.approx(0.35)
+    assert wiring_capacitance_ff(CELLS, "gc4t_bitcell", "sn") == pytest.approx(0.4)
     assert wiring_capacitance_ff(CELLS, "gc2t_bitcell", "SN") == pytest.approx(0.5)
 
 

@@ -19,7 +19,7 @@ from rhomemtile.sizing import read_path
 # ------------------------------------------------------------------------------
 
 CELL = """* gc4t_bitcell, stand-in
-.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND
+.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND WWLP
 X0 RWL sn RBL VDD {pmos} w=0.84 l=0.15
 X1 GND sn bn VDD {pmos} w=0.42 l=0.15
 X2 sn WWL bn VDD {pmos} w=0.42 l=0.15
@@ -27,6 +27,7 @@ X3 bn WWL WBL VDD {pmos} w=0.42 l=0.15
 Cw0 GND RBL 5e-17
 Cw1 RBL RWL 1.5e-16
 Cw2 RWL sn 7e-17
+Cw3 WWLP sn 2e-17
 .ends gc4t_bitcell
 """
 
@@ -189,6 +190,21 @@ def test_deck_fields_filled(kit, bit):
     assert rest.count("{vneg}") == (6 if bit == 0 else 4)
 
 
+def test_passing_word_line_tied_to_vdd(kit):
+    text = study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9, vrwl=1.4)
+    assert "\nxcell wbl wwl_cell rbl rwl vdd 0 vdd gc4t_bitcell\n" in text
+    rows = re.findall(r"^xrow\d+ (.*)$", text, re.M)
+    assert set(rows) == {"wbl wwl_rest rbl 0 vdd 0 vdd gc4t_bitcell"}
+
+
+@pytest.mark.parametrize("ports", ["WBL WWL RBL RWL VDD GND", "WBL WWL WWLP RBL RWL VDD GND",
+                                   "WBL WWL RBL RWL VDD GND WWLP VNEG"])
+def test_cell_with_other_ports_fails(kit, ports):
+    text = cell_text(kit).replace("WBL WWL RBL RWL VDD GND WWLP", ports)
+    with pytest.raises(study.StudyError, match="ports"):
+        study.deck(kit, text, "tt", 1.2, 85, 0, 2e-9, vrwl=1.4)
+
+
 def test_trim_legs_binary(kit):
     text = study.deck(kit, cell_text(kit), "tt", 1.2, 85, 0, 2e-9, vrwl=1.4)
     for bit, weight in enumerate(study.TRIM_WEIGHTS):
@@ -307,8 +323,8 @@ EXTRACTED = {
 
 def extracted_cell(kit):
     body = "\n".join(line for line in cell_text(kit).splitlines() if not line.startswith("X0 "))
-    return body.replace(".subckt gc4t_bitcell WBL WWL RBL RWL VDD GND",
-                        ".subckt gc4t_bitcell WBL WWL RBL RWL VDD GND\n" + EXTRACTED[kit.NAME])
+    return body.replace(".subckt gc4t_bitcell WBL WWL RBL RWL VDD GND WWLP",
+                        ".subckt gc4t_bitcell WBL WWL RBL RWL VDD GND WWLP\n" + EXTRACTED[kit.NAME])
 
 
 def test_resize_pr_scales_diffusion(kit):

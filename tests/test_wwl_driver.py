@@ -2,6 +2,7 @@
 #  test_wwl_driver.py   write word-line driver sizing and study
 # ==============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -52,11 +53,12 @@ def test_edge_estimate():
 # ------------------------------------------------------------------------------
 
 CELL = """* gc4t_bitcell, stand-in
-.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND
+.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND WWLP
 X0 RWL sn RBL VDD {pmos} w=0.84 l=0.15
 X1 GND sn bn VDD {pmos} w=0.42 l=0.15
 X2 sn WWL bn VDD {pmos} w=0.42 l=0.15
 X3 bn WWL WBL VDD {pmos} w=0.42 l=0.15
+Cw0 WWLP sn 2e-17
 .ends gc4t_bitcell
 """
 
@@ -81,6 +83,25 @@ def test_deck_fields_filled(kit):
     assert text.count(" gc4t_bitcell\n") + text.endswith(" gc4t_bitcell") >= 7
     assert "set num_threads=1" in text
     assert "let gate_v = vecmax(abs(v(gn) - v(vneg)))" in text
+
+
+def test_half_row_ties_passing_word_line_to_vdd(kit):
+    text = study.deck(kit, CELL.format(pmos=kit.PMOS), "tt", 1.2, 85)
+    loads = re.findall(r"^xcell\d+ (.*)$", text, re.M)
+    assert len(loads) == wwl_driver.HALF_ROW_CELLS
+    assert set(loads) == {"0 wwl 0 0 vdd 0 vdd gc4t_bitcell"}
+
+
+def test_hand_deck_ties_passing_word_line_to_vdd(kit):
+    text = study.hand_deck(kit, CELL.format(pmos=kit.PMOS), "tt", 1.2, 85)
+    assert set(re.findall(r"^xcell\d+ (.*)$", text, re.M)) == {"0 wwl 0 0 vdd 0 vdd gc4t_bitcell"}
+
+
+@pytest.mark.parametrize("ports", ["WBL WWL RBL RWL VDD GND", "WBL WWL RBL RWL VDD WWLP GND"])
+def test_cell_with_other_ports_fails(kit, ports):
+    text = CELL.format(pmos=kit.PMOS).replace("WBL WWL RBL RWL VDD GND WWLP", ports)
+    with pytest.raises(study.column.StudyError, match="ports"):
+        study.deck(kit, text, "tt", 1.2, 85)
 
 
 def test_figures_parsed_and_missing_fails(monkeypatch, tmp_path, kit):

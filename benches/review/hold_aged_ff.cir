@@ -24,8 +24,9 @@ vwwl  wwl   0 pwl(0 {vdd}
 vwone wbl_one  0 pwl(0 0 15n 0 {15n+edge} {vdd} 30n {vdd} {30n+edge} 0)
 vwzer wbl_zero 0 pwl(0 {vdd} 15n {vdd} {15n+edge} 0 30n 0 {30n+edge} {vdd})
 
-xone  wbl_one  wwl 0 0 vdd 0 gc4t_bitcell
-xzero wbl_zero wwl 0 0 vdd 0 gc4t_bitcell
+* WWLP of every cell, the write word line of the other half-row, idles at VDD.
+xone  wbl_one  wwl 0 0 vdd 0 vdd gc4t_bitcell
+xzero wbl_zero wwl 0 0 vdd 0 vdd gc4t_bitcell
 
 .control
 set num_threads=1

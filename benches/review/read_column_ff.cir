@@ -19,9 +19,11 @@
 *  Unselected cells
 * ------------------------------------------------------------------------------
 
+* WWLP of every cell, the write word line of the other half-row, idles at VDD.
+
 * SN of an unselected cell is held by a source at its stored level.
 .subckt held rbl vdd level=0
-xcell vdd vdd rbl 0 vdd 0 gc4t_bitcell
+xcell vdd vdd rbl 0 vdd 0 vdd gc4t_bitcell
 vsn xcell.sn 0 {level}
 .ends
 
@@ -59,38 +61,38 @@ vrwlb rwl_boost 0 pwl(0 0 1n 0 {1n+edge} {vdd+boost})
 * ------------------------------------------------------------------------------
 
 * aged '0' read, column aged
-xsa  vdd vdd rbl_a rwl vdd 0 gc4t_bitcell
+xsa  vdd vdd rbl_a rwl vdd 0 vdd gc4t_bitcell
 xua  rbl_a vdd unselected level={zero_aged}
 ca   rbl_a 0 {crbl}
 
 * aged '0' read, column refreshed
-xsb  vdd vdd rbl_b rwl vdd 0 gc4t_bitcell
+xsb  vdd vdd rbl_b rwl vdd 0 vdd gc4t_bitcell
 xub  rbl_b vdd unselected level={zero_fresh}
 cb   rbl_b 0 {crbl}
 
 * aged '1' read, column holding aged '1'
-xsc  0 vdd rbl_c rwl vdd 0 gc4t_bitcell
+xsc  0 vdd rbl_c rwl vdd 0 vdd gc4t_bitcell
 xuc  rbl_c vdd unselected level={one_aged}
 cc   rbl_c 0 {crbl}
 
 * fresh '1' read, column holding fresh '1'
-xsd  0 vdd rbl_d rwl vdd 0 gc4t_bitcell
+xsd  0 vdd rbl_d rwl vdd 0 vdd gc4t_bitcell
 xud  rbl_d vdd unselected level={one_fresh}
 cd   rbl_d 0 {crbl}
 
 * levels of the issue example, column aged and refreshed
-xse  vdd vdd rbl_e rwl vdd 0 gc4t_bitcell
+xse  vdd vdd rbl_e rwl vdd 0 vdd gc4t_bitcell
 xue  rbl_e vdd unselected level={issue_aged}
 ce   rbl_e 0 {crbl}
-xsf  vdd vdd rbl_f rwl vdd 0 gc4t_bitcell
+xsf  vdd vdd rbl_f rwl vdd 0 vdd gc4t_bitcell
 xuf  rbl_f vdd unselected level={issue_fresh}
 cf   rbl_f 0 {crbl}
 
 * aged and fresh '1' read with the boosted RWL
-xsg  0 vdd rbl_g rwl_boost vdd 0 gc4t_bitcell
+xsg  0 vdd rbl_g rwl_boost vdd 0 vdd gc4t_bitcell
 xug  rbl_g vdd unselected level={one_aged}
 cg   rbl_g 0 {crbl}
-xsh  0 vdd rbl_h rwl_boost vdd 0 gc4t_bitcell
+xsh  0 vdd rbl_h rwl_boost vdd 0 vdd gc4t_bitcell
 xuh  rbl_h vdd unselected level={one_fresh}
 ch   rbl_h 0 {crbl}
 

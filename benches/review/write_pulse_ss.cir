@@ -32,14 +32,15 @@ vwwll wwll 0 pwl(0 {vdd}
 *  Cells in hold, RWL and RBL at ground
 * ------------------------------------------------------------------------------
 
-xshort wbl wwls 0 0 vdd 0 gc4t_bitcell
-xlong  wbl wwll 0 0 vdd 0 gc4t_bitcell
+* WWLP of every cell, the write word line of the other half-row, idles at VDD.
+xshort wbl wwls 0 0 vdd 0 vdd gc4t_bitcell
+xlong  wbl wwll 0 0 vdd 0 vdd gc4t_bitcell
 
 * ------------------------------------------------------------------------------
 *  Read device with SN forced, RWL at VDD and RBL at ground
 * ------------------------------------------------------------------------------
 
-xread 0 vdd rbl vdd vdd 0 gc4t_bitcell
+xread 0 vdd rbl vdd vdd 0 vdd gc4t_bitcell
 vrbl rbl      0 0
 vsn  xread.sn 0 0
 

@@ -12,13 +12,28 @@ def edge_cut(kit):
     return max(rule["licon.space"], rule["mcon.space"]) / 2
 
 
-def gain_cell(kit, feedback=True, sizes=None):
+VARIANTS = {
+    # (dummy, track): name of the 4T variant
+    (None, "even"):     "gc4t_bitcell",
+    (None, "odd"):      "gc4t_bitcell_odd",
+    ("row", "even"):    "gc4t_dummy_row",
+    ("column", "even"): "gc4t_dummy_column",
+    ("column", "odd"):  "gc4t_dummy_column_odd",
+    ("corner", "even"): "gc4t_dummy_corner",
+}
+
+
+def gain_cell(kit, feedback=True, sizes=None, track="even", dummy=None):
     """The 4T cell with feedback, or with feedback=False the 2T reference cell.
+
+    The cell connects to the `track` WWL track of its row and lets the
+    other pass. A dummy variant ties its word lines ("row"), its bit lines
+    ("column") or both ("corner") to the rails.
 
     Rows from the bottom edge: a rail (GND in the 4T cell, RWL in the 2T cell),
     PF with the SN poly contact beside it, a poly channel for the SN gates and
-    the RWL line, PW and PB beside PR, a poly channel for the WWL gates under
-    the WWL line, and the n-well tap under the VDD rail on the top edge.
+    the RWL line, PW and PB beside PR, the WWL contact, and the n-well tap
+    under the VDD rail on the top edge.
     """
     rule = kit.RULES
     grid = kit.GRID
@@ -28,7 +43,13 @@ def gain_cell(kit, feedback=True, sizes=None):
     pw, pb, pf, pr = (sizes[key] for key in ("PW", "PB", "PF", "PR"))
     if feedback and pw != pb:
         raise DescriptionError("PW and PB share one diffusion stack, so they need one size")
-    cell = Cell("gc4t_bitcell" if feedback else "gc2t_bitcell", kit)
+    if feedback and (dummy, track) in VARIANTS:
+        name = VARIANTS[dummy, track]
+    elif not feedback and (dummy, track) == (None, "even"):
+        name = "gc2t_bitcell"
+    else:
+        raise DescriptionError(f"no {'4T' if feedback else '2T'} cell variant with dummy={dummy!r}, track={track!r}")
+    cell = Cell(name, kit)
 
     licon = rule["licon.size"]
     half = licon / 2
@@ -69,6 +90,16 @@ def gain_cell(kit, feedback=True, sizes=None):
     rbl_via = via_stack(kit, "li", "met2", "RBL", vertical=True, reach=pr["w"])
     bit_line = max(max(half, rule["via1.size"] / 2) + rule["met2.enclose.via1"], rule["met2.width"] / 2)
 
+    # WWL contact from local interconnect up to the metal 2 jog to its track
+    jog = max(rule["via1.size"] / 2 + rule["met2.enclose.via1"], rule["via2.size"] / 2 + rule["met2.enclose.via2"],
+              rule["met2.width"] / 2)
+    jog_end = max(rule["via1.size"] / 2 + rule["met2.enclose.via1.end"],
+                  rule["via2.size"] / 2 + rule["met2.enclose.via2.end"])
+
+    contact = via_stack(kit, "li", "met2", "WWL", vertical=True, reach=2 * (half + li_end))
+    reach = {layer: contact.bbox([layer]) for layer in ("li", "met1", "met2")}
+    landing = max(jog, -reach["met2"][0], reach["met2"][2])
+
     def extent(stack, via, layer):
         """Box round a layer of a stack and its bit line contact, in the stack's own frame."""
         x0, y0 = stack.anchors["node0"]
@@ -84,9 +115,7 @@ def gain_cell(kit, feedback=True, sizes=None):
     upper_li = [extent(write, wbl_via, "li"), extent(read, rbl_via, "li")]
     upper_m1 = [extent(write, wbl_via, "met1"), extent(read, rbl_via, "met1")]
     li_low = min(b[1] for b in upper_li)
-    li_high = max(b[3] for b in upper_li)
     m1_low = min(b[1] for b in upper_m1)
-    m1_high = max(b[3] for b in upper_m1)
 
     # ------------------------------------------------------------------------
     #  Vertical plan
@@ -131,26 +160,6 @@ def gain_cell(kit, feedback=True, sizes=None):
     upper_top = upper_row + max(pw["w"], pr["w"])
     diff_top = upper_row + diff_high
 
-    # WWL contact over the row, its interconnect clear of the row's own
-    wwl_reach = max(half + li_end, via_end)
-    wwl_y = snap_up(max(diff_top + to_pdiff + half,
-                    upper_row + li_high + li_space + wwl_reach,
-                    upper_row + m1_high + m1_space + line), grid)
-
-    # The tap is tall enough for its cuts and rail to clear their mirror images.
-    tap_height = snap_up(max(rule["tap.height"],
-                         2 * (edge_cut(kit) + max(half, mcon)),
-                         m1_space + 2 * line,
-                         li_space + 2 * via_side), grid)
-    tap_bottom = snap_up(max(wwl_y + half + rule["polylicon.space.diff"],
-                         wwl_y + 2 * line + m1_space - tap_height / 2,
-                         wwl_y + 2 * mcon + rule["mcon.space"] - tap_height / 2,
-                         wwl_y + wwl_reach + li_space + via_side - tap_height / 2,
-                         upper_top + rule["implant.enclose.gate"] + rule["implant.space.tap"],
-                         diff_top + rule["implant.enclose.diff"] + rule["implant.space.tap"]), grid)
-    height = snap_up(tap_bottom + tap_height, grid)
-    vdd_y = tap_bottom + tap_height / 2
-
     # ------------------------------------------------------------------------
     #  Horizontal plan
     # ------------------------------------------------------------------------
@@ -166,6 +175,14 @@ def gain_cell(kit, feedback=True, sizes=None):
     x_write = snap_up(max(edge, li_space / 2 - wbl_li[0], m1_space / 2 - wbl_m1[0],
                       rule["met2.space"] / 2 - wbl_m2), grid)
     x_read = snap_up(x_write + write.anchors["end"][0] + rule["diff.space"], grid)
+
+    # WWL contact over the write gates, or right of WBL where a single gate
+    # sits too close to it, with the read stack moved right past its metal 2
+    gates = [write.anchors[f"gate{i}"][0] for i in range(2 if feedback else 1)]
+    wbl_clear = write.anchors["node0"][0] + bit_line + rule["met2.space"] + landing
+    wwl_offset = max(snap(sum(gates) / len(gates), grid), snap_up(wbl_clear, grid))
+    x_read = max(x_read, snap_up(x_write + wwl_offset + landing + rule["met2.space"] + bit_line
+                                 - read.anchors["node0"][0], grid))
 
     # read stack off the right edge, where the RWL contact is
     read_end = read.anchors["end"][0]
@@ -209,44 +226,6 @@ def gain_cell(kit, feedback=True, sizes=None):
         sn_x = snap(rwl_x - via_side - li_space - half, grid)
 
     # ------------------------------------------------------------------------
-    #  Well, implant and tap
-    # ------------------------------------------------------------------------
-
-    # The well starts on the bottom edge so that mirrored rows share one well.
-    # Well and implant overhang the side edges where the diffusion needs it.
-    grow = rule["nwell.enclose.pdiff"]
-    implant = rule["implant.enclose.diff"]
-    tie = rule["nwell.enclose.ntap"]
-    left, _, right, _ = cell.bbox(["diff"])
-    cell.box("nwell", min(0, left - grow, edge - tie), 0, max(width, right + grow, width - edge + tie),
-             height + grow)
-    cell.box("psdm", min(0, left - implant), 0, max(width, right + implant),
-             tap_bottom - rule["implant.space.tap"])
-    cell.place(tap_strip(kit, "n", width - 2 * edge, "VDD", height=tap_height), edge, tap_bottom)
-    cell.box("met1", 0, vdd_y - line, width, vdd_y + line, net="VDD")
-    cell.pin("VDD", "met1", 0, vdd_y - line, width, vdd_y + line)
-
-    # ------------------------------------------------------------------------
-    #  WWL
-    # ------------------------------------------------------------------------
-
-    write_gates = [at(write, x_write, upper_row, f"gate{i}")[0] for i in range(2 if feedback else 1)]
-    wwl_x = snap(sum(write_gates) / len(write_gates), grid)
-    pad_left = min(min(write_gates) - pw["l"] / 2, wwl_x - half - pad_side)
-    pad_right = max(max(write_gates) + pw["l"] / 2, wwl_x + half + pad_side)
-    for gx in write_gates:
-        cell.box("poly", gx - pw["l"] / 2, upper_row + pw["w"], gx + pw["l"] / 2, wwl_y, net="WWL")
-    cell.box("poly", pad_left, wwl_y - half - pad_end, pad_right, wwl_y + half + pad_end, net="WWL")
-    _poly_contact(cell, kit, wwl_x, wwl_y, "WWL")
-    _mcon(cell, kit, wwl_x, wwl_y, "WWL")
-
-    # the WWL interconnect stands alone, so it widens to the least area
-    island = snap_up(max(half, via_side, rule["li.area"] / (4 * wwl_reach)), grid)
-    cell.box("li", wwl_x - island, wwl_y - wwl_reach, wwl_x + island, wwl_y + wwl_reach, net="WWL")
-    cell.box("met1", 0, wwl_y - line, width, wwl_y + line, net="WWL")
-    cell.pin("WWL", "met1", 0, wwl_y - line, width, wwl_y + line)
-
-    # ------------------------------------------------------------------------
     #  SN gates and contact
     # ------------------------------------------------------------------------
 
@@ -284,11 +263,10 @@ def gain_cell(kit, feedback=True, sizes=None):
     #  Bit lines on metal 2
     # ------------------------------------------------------------------------
 
+    bit_x = {}
     for stack, x0, via, net in ((write, x_write, wbl_via, "WBL"), (read, x_read, rbl_via, "RBL")):
-        x, y = at(stack, x0, upper_row, "node0")
-        cell.place(via, x, y)
-        cell.box("met2", x - bit_line, 0, x + bit_line, height, net=net)
-        cell.pin(net, "met2", x - bit_line, 0, x + bit_line, height)
+        bit_x[net], y = at(stack, x0, upper_row, "node0")
+        cell.place(via, bit_x[net], y)
 
     # ------------------------------------------------------------------------
     #  BN and GND
@@ -303,10 +281,183 @@ def gain_cell(kit, feedback=True, sizes=None):
         cell.box("met1", 0, 0, width, rail_top, net="GND")
         cell.pin("GND", "met1", 0, 0, width, rail_top)
 
+    # ------------------------------------------------------------------------
+    #  WWL contact and the two write word-line tracks
+    # ------------------------------------------------------------------------
+
+    # The contact stands over the write gates, as low as the shapes below
+    # allow. Metal 3 carries both half-row tracks, so the row needs no metal 1
+    # track for either.
+    write_gates = [at(write, x_write, upper_row, f"gate{i}")[0] for i in range(2 if feedback else 1)]
+    wwl_x = x_write + wwl_offset
+    pad_left = min(min(write_gates) - pw["l"] / 2, wwl_x - half - pad_side)
+    pad_right = max(max(write_gates) + pw["l"] / 2, wwl_x + half + pad_side)
+    wwl_y = snap_up(max(_clear_above(cell, "diff", wwl_x - half, wwl_x + half, to_pdiff) + half,
+                        _clear_above(cell, "diff", pad_left, pad_right, rule["poly.space.diff"]) + half + pad_end,
+                        _clear_above(cell, "poly", pad_left, pad_right, rule["poly.space"], skip="WWL") + half + pad_end,
+                        _clear_above(cell, "licon", wwl_x - half, wwl_x + half, rule["licon.space"]) + half,
+                        _clear_above(cell, "mcon", wwl_x - mcon, wwl_x + mcon, rule["mcon.space"]) + mcon,
+                        *(_clear_above(cell, layer, wwl_x + box[0], wwl_x + box[2], rule[f"{layer}.space"]) - box[1]
+                          for layer, box in reach.items())), grid)
+
+    for gx in write_gates:
+        cell.box("poly", gx - pw["l"] / 2, upper_row + pw["w"], gx + pw["l"] / 2, wwl_y, net="WWL")
+    cell.box("poly", pad_left, wwl_y - half - pad_end, pad_right, wwl_y + half + pad_end, net="WWL")
+    _poly_contact(cell, kit, wwl_x, wwl_y, "WWL")
+    cell.place(contact, wwl_x, wwl_y)
+
+    # odd track over the contact, even track one metal 3 pitch below it
+    via2 = rule["via2.size"] / 2
+    track_half = snap_up(max(rule["met3.width"], 2 * (via2 + rule["met3.enclose.via2"])) / 2, grid)
+    tracks = {"odd": wwl_y, "even": snap(wwl_y - 2 * track_half - rule["met3.space"], grid)}
+    if tracks["even"] - track_half < rule["met3.space"] / 2:
+        raise DescriptionError(f"{cell.name}: no room for the even WWL track under the contact")
+    for x in bit_x.values():
+        if abs(x - wwl_x) < bit_line + rule["met2.space"] + landing - 1e-9:
+            raise DescriptionError(f"{cell.name}: the WWL contact on metal 2 is too close to a bit line")
+
+    # ------------------------------------------------------------------------
+    #  Height
+    # ------------------------------------------------------------------------
+
+    # The n-well tap and the VDD rail straddle the top edge, so that the
+    # mirrored row above shares them. Every dummy variant ties to that rail
+    # through a via 1 on the edge, so its landing sets the rail's clearance.
+    tap_height = rule["tap.height"]
+    tie = max(line, rule["via1.size"] / 2 + rule["met1.enclose.via1"])
+    tie_end = rule["via1.size"] / 2 + rule["met2.enclose.via1.end"]
+    contact_top = wwl_y + max(reach["met2"][3], jog_end)
+    tap_bottom = max(_clear_above(cell, "diff", 0, width, rule["diff.space"]),
+                     _clear_above(cell, "poly", 0, width, rule["poly.space.tap"]),
+                     wwl_y + half + rule["polylicon.space.diff"],
+                     upper_top + rule["implant.enclose.gate"] + rule["implant.space.tap"],
+                     diff_top + rule["implant.enclose.diff"] + rule["implant.space.tap"])
+    tap_li = max(rule["licon.size"], rule["mcon.size"] + 2 * rule["li.enclose.mcon"]) / 2
+    height = snap_up(max(tap_bottom + tap_height / 2,
+                         _clear_above(cell, "li", 0, width, li_space) + tap_li,
+                         _clear_above(cell, "licon", 0, width, rule["licon.space"]) + half,
+                         _clear_above(cell, "mcon", 0, width, rule["mcon.space"]) + mcon,
+                         _clear_above(cell, "met1", 0, width, m1_space) + tie,
+                         _clear_above(cell, "via1", 0, width, rule["via1.space"]) + rule["via1.size"] / 2,
+                         wwl_y + half + rule["npc.enclose.polylicon"] + rule["npc.space"] / 2,
+                         contact_top + rule["met2.space"] + tie_end,
+                         tracks["odd"] + track_half + rule["met3.space"] / 2), grid)
+    tap_bottom = height - tap_height / 2
+
+    # ------------------------------------------------------------------------
+    #  Well, implant and tap
+    # ------------------------------------------------------------------------
+
+    # Well and implant overhang the side edges where the diffusion needs it.
+    # The tap's n implant runs to both side edges, so that abutted columns
+    # leave no gap in it.
+    grow = rule["nwell.enclose.pdiff"]
+    implant = rule["implant.enclose.diff"]
+    ntap = rule["nwell.enclose.ntap"]
+    left, _, right, _ = cell.bbox(["diff"])
+    cell.box("nwell", min(0, left - grow, edge - ntap), 0, max(width, right + grow, width - edge + ntap),
+             height + tap_height / 2 + ntap)
+    cell.box("psdm", min(0, left - implant), 0, max(width, right + implant),
+             tap_bottom - rule["implant.space.tap"])
+    cell.box("nsdm", 0, tap_bottom - implant, width, height + tap_height / 2 + implant)
+    cell.place(tap_strip(kit, "n", width - 2 * edge, "VDD", height=tap_height), edge, tap_bottom)
+    cell.box("met1", 0, height - line, width, height + line, net="VDD")
+    cell.pin("VDD", "met1", 0, height - line, width, height)
+
+    # ------------------------------------------------------------------------
+    #  Tracks and bit lines
+    # ------------------------------------------------------------------------
+
+    connected = "odd" if track == "odd" else "even"
+    for name, y in tracks.items():
+        net = "WWL" if name == connected else "WWLP"
+        cell.box("met3", 0, y - track_half, width, y + track_half, net=net)
+        cell.pin(net, "met3", 0, y - track_half, width, y + track_half)
+    _via2(cell, kit, wwl_x, tracks[connected], "WWL")
+    cell.box("met2", wwl_x - jog, min(tracks[connected], wwl_y) - jog_end,
+             wwl_x + jog, max(tracks[connected], wwl_y) + jog_end, net="WWL")
+    for net, x in bit_x.items():
+        cell.box("met2", x - bit_line, 0, x + bit_line, height, net=net)
+        cell.pin(net, "met2", x - bit_line, 0, x + bit_line, height)
+
     cell.box("boundary", 0, 0, width, height)
-    cell.ports = ["WBL", "WWL", "RBL", "RWL", "VDD"] + (["GND"] if feedback else [])
+    cell.ports = ["WBL", "WWL", "RBL", "RWL", "VDD"] + (["GND"] if feedback else []) + ["WWLP"]
     cell.anchors["size"] = (width, height)
+    cell.anchors["wwl_even"] = (0, tracks["even"])
+    cell.anchors["wwl_odd"] = (0, tracks["odd"])
+    cell.anchors["rwl"] = (0, rwl_y)
+
+    # ------------------------------------------------------------------------
+    #  Dummy ties
+    # ------------------------------------------------------------------------
+
+    ties = {}
+    if dummy in ("row", "corner"):
+        # both tracks and the WWL gates on VDD, RWL on GND
+        _via2(cell, kit, wwl_x, tracks["even"], "WWL")
+        _via2(cell, kit, wwl_x, tracks["odd"], "WWL")
+        cell.box("met2", wwl_x - jog, tracks["even"] - jog_end, wwl_x + jog, height + tie_end, net="WWL")
+        _rail_via(cell, kit, wwl_x, height, tie, "WWL")
+        if dummy == "corner":
+            cell.box("met1", bit_x["WBL"], height - tie, wwl_x, height + tie, net="WWL")
+        cell.box("met1", rwl_x - line, 0, rwl_x + line, rwl_y, net="RWL")
+        ties.update(WWL="VDD", WWLP="VDD", RWL="GND")
+    if dummy in ("column", "corner"):
+        # write bit line on VDD, read bit line on GND
+        # The VDD landing straddles the top edge, where the mirrored row
+        # repeats it. The GND via clears its mirror image across the bottom edge.
+        gnd_y = snap_up(rule["via1.space"] / 2 + rule["via1.size"] / 2, grid)
+        gnd_across = rule["via1.size"] / 2 + rule["met1.enclose.via1"]
+        if gnd_y + gnd_across > rail_top + 1e-9:
+            raise DescriptionError(f"{cell.name}: the GND rail is too narrow for the RBL tie")
+        for net, y, across in (("WBL", height, tie), ("RBL", gnd_y, gnd_across)):
+            _rail_via(cell, kit, bit_x[net], y, across, net)
+            cell.box("met2", bit_x[net] - bit_line, y - tie_end, bit_x[net] + bit_line, y + tie_end, net=net)
+        ties.update(WBL="VDD", RBL="GND")
+    _rename(cell, ties)
     return cell
+
+
+def _clear_above(cell, layer, x1, x2, space, skip=None):
+    """Lowest bottom edge for a box over x1..x2 that clears every `layer` shape by `space`.
+
+    Corners count as close unless the boxes are `space` apart in x.
+    """
+    low = 0.0
+    for shape in cell.shapes:
+        if shape.layer != layer or (skip is not None and shape.net == skip):
+            continue
+        sx1, _, sx2, sy2 = shape.box
+        if sx1 < x2 + space - 1e-9 and sx2 > x1 - space + 1e-9:
+            low = max(low, sy2 + space)
+    return low
+
+
+def _via2(cell, kit, x, y, net):
+    half = kit.RULES["via2.size"] / 2
+    cell.box("via2", x - half, y - half, x + half, y + half, net=net)
+
+
+def _rail_via(cell, kit, x, y, across, net):
+    """Via 1 from a metal 2 line down to a metal 1 rail, on a landing `across` half high."""
+    rule = kit.RULES
+    half = rule["via1.size"] / 2
+    cell.box("via1", x - half, y - half, x + half, y + half, net=net)
+    along = half + rule["met1.enclose.via1.end"]
+    cell.box("met1", x - along, y - across, x + along, y + across, net=net)
+
+
+def _rename(cell, ties):
+    """Tie nets of a dummy variant to the rails, in its devices, shapes, pins and ports."""
+    if not ties:
+        return
+    for dev in cell.devices:
+        dev.drain, dev.gate, dev.source, dev.body = (ties.get(net, net) for net in
+                                                     (dev.drain, dev.gate, dev.source, dev.body))
+    for shape in cell.shapes:
+        shape.net = ties.get(shape.net, shape.net)
+    cell.pins = [pin for pin in cell.pins if pin.name not in ties]
+    cell.ports = [port for port in cell.ports if port not in ties]
 
 
 def _mcon(cell, kit, x, y, net):
@@ -331,6 +482,26 @@ def _poly_contact(cell, kit, x, y, net):
 
 def gc4t_bitcell(kit, sizes=None):
     return gain_cell(kit, feedback=True, sizes=sizes)
+
+
+def gc4t_bitcell_odd(kit, sizes=None):
+    return gain_cell(kit, feedback=True, sizes=sizes, track="odd")
+
+
+def gc4t_dummy_row(kit, sizes=None):
+    return gain_cell(kit, feedback=True, sizes=sizes, dummy="row")
+
+
+def gc4t_dummy_column(kit, sizes=None):
+    return gain_cell(kit, feedback=True, sizes=sizes, dummy="column")
+
+
+def gc4t_dummy_column_odd(kit, sizes=None):
+    return gain_cell(kit, feedback=True, sizes=sizes, track="odd", dummy="column")
+
+
+def gc4t_dummy_corner(kit, sizes=None):
+    return gain_cell(kit, feedback=True, sizes=sizes, dummy="corner")
 
 
 def gc2t_bitcell(kit, sizes=None):

@@ -44,8 +44,9 @@ L_MIN = 0.13
 
 # Role names follow the SKY130 stack. SG13G2 has no local interconnect, as
 # Cont lands on Metal1, so every metal moves up one: li is Metal1, met1 is
-# Metal2 and met2 is Metal3. There is no npc, and n+ takes no drawn implant
-# since nSD is the complement of pSD, so those roles draw nothing here.
+# Metal2, met2 is Metal3 and met3 is Metal4. There is no npc, and n+ takes
+# no drawn implant since nSD is the complement of pSD, so those roles draw
+# nothing here.
 # Outlines go on prBoundary 189/4, as in the kit's standard cells. The dnwell
 # role is nBuLay, which isolates a p-well where an NWell ring closes over its
 # edge, as the kit's decks find isoPWell.
@@ -61,6 +62,8 @@ LAYERS = {
     "met1":     (10, 0),
     "via1":     (29, 0),
     "met2":     (30, 0),
+    "via2":     (49, 0),
+    "met3":     (50, 0),
     "nsdm":     None,
     "psdm":     (14, 0),
     "npc":      None,
@@ -71,12 +74,14 @@ LABELS = {
     "li":   (8, 25),
     "met1": (10, 25),
     "met2": (30, 25),
+    "met3": (50, 25),
 }
 
 PINS = {
     "li":   (8, 2),
     "met1": (10, 2),
     "met2": (30, 2),
+    "met3": (50, 2),
 }
 
 # Contact cut layer between a lower and an upper conductor
@@ -86,9 +91,10 @@ CUTS = {
     ("poly", "li"): "licon",
     ("li", "met1"): "mcon",
     ("met1", "met2"): "via1",
+    ("met2", "met3"): "via2",
 }
 
-METAL_STACK = ["li", "met1", "met2"]
+METAL_STACK = ["li", "met1", "met2", "met3"]
 
 # ------------------------------------------------------------------------------
 #  Design rules used by the primitives, in um
@@ -101,6 +107,7 @@ RULES = {
     # wells and diffusion
     "nwell.width":           0.62,   # NW.a
     "nwell.space":           0.62,   # NW.b
+    "nwell.space.other":     1.80,   # NW.b1, n-wells on different nets
     "nwell.enclose.pdiff":   0.31,   # NW.c
     "nwell.enclose.ntap":    0.24,   # NW.e
     "diff.width.mos":        0.15,   # Act.a
@@ -158,6 +165,16 @@ RULES = {
     "met2.enclose.via1":     0.005,  # Mn.c
     "met2.enclose.via1.end": 0.05,   # Mn.c1
     "met2.area":             0.144,  # Mn.d
+    # Via3 and Metal4
+    "via2.size":             0.19,   # V3.a
+    "via2.space":            0.22,   # V3.b
+    "met2.enclose.via2":     0.005,  # V3.c
+    "met2.enclose.via2.end": 0.05,   # V3.c1
+    "met3.width":            0.20,   # Mn.a
+    "met3.space":            0.21,   # Mn.b
+    "met3.enclose.via2":     0.005,  # M4.c
+    "met3.enclose.via2.end": 0.05,   # M4.c1
+    "met3.area":             0.144,  # M4.d
     # isolated p-well over nBuLay
     "dnwell.width":          1.00,   # NBL.a
     "dnwell.space":          1.50,   # NBL.b, same net

@@ -46,6 +46,8 @@ LAYERS = {
     "met1":   (68, 20),
     "via1":   (68, 44),
     "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
     "nsdm":   (93, 44),
     "psdm":   (94, 20),
     "npc":    (95, 20),
@@ -56,12 +58,14 @@ LABELS = {
     "li":   (67, 5),
     "met1": (68, 5),
     "met2": (69, 5),
+    "met3": (70, 5),
 }
 
 PINS = {
     "li":   (67, 16),
     "met1": (68, 16),
     "met2": (69, 16),
+    "met3": (70, 16),
 }
 
 # Contact cut layer between a lower and an upper conductor
@@ -71,9 +75,10 @@ CUTS = {
     ("poly", "li"): "licon",
     ("li", "met1"): "mcon",
     ("met1", "met2"): "via1",
+    ("met2", "met3"): "via2",
 }
 
-METAL_STACK = ["li", "met1", "met2"]
+METAL_STACK = ["li", "met1", "met2", "met3"]
 
 # ------------------------------------------------------------------------------
 #  Design rules used by the primitives, in um
@@ -88,6 +93,7 @@ RULES = {
     # wells and diffusion
     "nwell.width":           0.84,   # nwell.1
     "nwell.space":           1.27,   # nwell.2a
+    "nwell.space.other":     1.27,   # nwell.2a, whatever the nets
     "nwell.enclose.pdiff":   0.18,   # difftap.8
     "nwell.enclose.ntap":    0.18,   # difftap.10
     "diff.width.mos":        0.42,   # difftap.2
@@ -145,6 +151,16 @@ RULES = {
     "met2.enclose.via1":     0.055,  # m2.4
     "met2.enclose.via1.end": 0.085,  # m2.5
     "met2.area":             0.0676, # m2.6
+    # via2 and metal 3
+    "via2.size":             0.2,    # via2.1a
+    "via2.space":            0.2,    # via2.2
+    "met2.enclose.via2":     0.04,   # via2.4
+    "met2.enclose.via2.end": 0.085,  # via2.5
+    "met3.width":            0.3,    # m3.1
+    "met3.space":            0.3,    # m3.2
+    "met3.enclose.via2":     0.065,  # m3.4
+    "met3.enclose.via2.end": 0.065,  # m3.4
+    "met3.area":             0.24,   # m3.6
     # isolated p-well in deep n-well
     "dnwell.width":          3.0,    # dnwell.2
     "dnwell.space":          6.3,    # dnwell.3

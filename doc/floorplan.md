@@ -1,0 +1,88 @@
+# Floorplan and Pitches
+
+## 1 Design
+
+The core is a tile of the array bitcell, `gc4t_bitcell`, in rows mirrored about their shared rails. Rows meet alternately at the GND rail (bottom edge) and at the n-well tap with its VDD rail (top edge), and columns abut without mirroring. Every periphery slice takes its pitch from this cell, through `rhomemtile/floorplan.py`. The pitches of both kits are given in the table below.
+
+| kit    | row pitch (um) | column pitch (um) | pitch area per bit (um²) | earlier cell (um) | earlier pitch area (um²) |
+|--------|----------------|-------------------|--------------------------|-------------------|--------------------------|
+| SKY130 | 2.535          | 2.330             | 5.907                    | 2.330 x 3.065     | 7.141                    |
+| SG13G2 | 2.635          | 3.280             | 8.643                    | 3.280 x 3.040     | 9.971                    |
+
+The array cell is 17% smaller than the earlier cell on SKY130 and 13% smaller on SG13G2, although it carries one more word line. Both write word lines moved to metal 3, and the tap moved onto the mirror edge (Section 4). With the dummy ring, a 16x16 core takes 18 x 18 pitches, which is 7.48 um² per bit on SKY130 and 10.94 um² per bit on SG13G2, and an 8x8 core takes 9.23 um² and 13.50 um² per bit.
+
+The pitch that each slice kind must meet is given in the table below. A slice is drawn at exactly this height (left of the core) or width (below the core). `tests/test_floorplan.py` fails when a built slice differs from it by one grid step either way.
+
+| slice kind       | drawn at the pitch | pitches | SKY130 (um) | SG13G2 (um) |
+|------------------|--------------------|---------|-------------|-------------|
+| row_decoder      | height             | 1 row   | 2.535       | 2.635       |
+| wwl_driver       | height             | 1 row   | 2.535       | 2.635       |
+| rwl_driver       | height             | 1 row   | 2.535       | 2.635       |
+| rbl_predischarge | width              | 1 column | 2.330      | 3.280       |
+| sense_trim       | width              | 1 column | 2.330      | 3.280       |
+| wbl_driver       | width              | 1 column | 2.330      | 3.280       |
+| column_mux2      | width              | 2 columns | 4.660     | 6.560       |
+
+The drawn `wwl_driver` is one block three rings wide (25.23 x 10.28 um on SKY130), not yet a stack of slices, so its pitch case is a listed miss of `tests/test_floorplan.py` until the driver is redrawn. The other kinds are not drawn yet and stand on `signoff/pending`.
+
+## 2 Track plan
+
+The rails and word lines cross the cell horizontally and the bit lines vertically. The drawing code names its layers after the SKY130 stack, and on SG13G2 every metal moves up one (met1 is Metal2, met2 is Metal3 and met3 is Metal4). The tracks are listed in the table below, with each centre measured from the bottom edge of the cell (horizontal tracks) or from its left edge (vertical tracks).
+
+| track | layer | direction | SKY130 centre / width (um) | SG13G2 centre / width (um) |
+|-------|-------|-----------|----------------------------|----------------------------|
+| GND   | met1  | horizontal | 0.147 / 0.295, on the edge | 0.168 / 0.335, on the edge |
+| RWL   | met1  | horizontal | 0.940 / 0.230             | 0.920 / 0.200              |
+| WWL, even half-row | met3 | horizontal | 1.330 / 0.330   | 1.480 / 0.200              |
+| WWL, odd half-row  | met3 | horizontal | 1.960 / 0.330   | 1.890 / 0.200              |
+| VDD   | met1  | horizontal | 2.535 / 0.230, straddling the edge | 2.635 / 0.200, straddling the edge |
+| WBL   | met2  | vertical   | 0.260 / 0.280             | 0.355 / 0.200              |
+| RBL   | met2  | vertical   | 1.640 / 0.280             | 2.145 / 0.200              |
+
+The WWL contact lands on the poly pad of the write gates, between WBL and RBL. A via stack climbs to metal 2 there. The odd cell carries on straight up to the odd track, and the even cell jogs down on metal 2 to the even track one metal 3 pitch lower. The other track passes over the cell and is its port WWLP, which connects to no device but couples to the cell's nodes in the extracted netlist. In every bench WWLP idles at VDD, as the other half-row does between writes. The 2T reference cell has the same top, with its contact moved right of its single gate until its metal 2 clears WBL.
+
+On SG13G2 the drawn 3.04 um row had no Metal2 gap for a second track ("Design Review of the Architecture", Section 4, R19). Metal 3 (Metal4 on SG13G2) carries nothing else in the cell, so both tracks fit there on both kits, and metal 1 keeps only the rails and RWL.
+
+## 3 Cell variants
+
+The array is built from the six 4T variants in the table below. All of them have the same pitch and the same devices, and a test holds the pitches equal. Every variant is listed in both signoff configurations.
+
+| cell                  | WWL connects to | word lines | bit lines | placed at |
+|-----------------------|-----------------|------------|-----------|-----------|
+| gc4t_bitcell          | even track      | of its row | of its column | even columns of the core |
+| gc4t_bitcell_odd      | odd track       | of its row | of its column | odd columns of the core |
+| gc4t_dummy_row        | both tracks     | both tracks and the WWL gates on VDD, RWL on GND | of its column | top and bottom dummy rows |
+| gc4t_dummy_column     | even track      | of its row | WBL on VDD, RBL on GND | dummy column at an even index |
+| gc4t_dummy_column_odd | odd track       | of its row | WBL on VDD, RBL on GND | dummy column at an odd index (the left one) |
+| gc4t_dummy_corner     | both tracks     | on the rails | on the rails | the four corners |
+
+A dummy row ties its word lines to the rails inside the cell, through a metal 2 strap from both tracks to the VDD rail and a metal 1 strap from RWL to GND. A dummy column connects to the word lines of its row like a core cell, so that abutment never ties an active word line to a rail ("Design Review of the Architecture", Section 4, R18), and ties its bit lines to the rails through a via 1 on each rail. Each half-row WWL therefore drives its core cells and one dummy column cell. A dummy row cell behaves like one more unselected row on its bit lines, with RWL at ground.
+
+The tiler is `array()` in `rhomemtile/primitives/array.py`. It places the cells by abutment on their pitch boxes, mirrors every odd row of the tile, and gives every inner net of a cell a name of its own per instance. The same primitive stacks periphery slices, mirrored in pairs, between two end caps (`stack()`). The core tile `gc_core_4x4` (`rhomemtile/cells/core.py`) holds 4x4 core cells in the dummy ring, 6 x 6 cells in all. Its ports are WBL0 to WBL3, RBL0 to RBL3, WWLE0 to WWLE3 (even half-rows), WWLO0 to WWLO3 (odd half-rows), RWL0 to RWL3, VDD and GND.
+
+## 4 Tap arrangement
+
+Every cell carries its n-well tap, centred on the top edge with the VDD rail over it, so that the mirrored row above lands its own tap on the same strip. Each pair of rows therefore shares one tap of the kit's least height (0.41 um on SKY130, 0.30 um on SG13G2). The cell's devices are all PMOS in one n-well, and the n-well is the only thing that VDD feeds. A tap in every row pair keeps every diffusion within one row pitch of a tap, far inside the latch-up distances of 15 um (SKY130, LU.3) and 20 um (SG13G2, LU.a).
+
+Strap rows were weighed against this. Without its tap and VDD rail the cell would be 0.24 um lower on SKY130 (9.5% of the row pitch) and 0.21 um lower on SG13G2 (8.0%). A strap row needs about 0.48 um on SKY130 and 0.42 um on SG13G2, the tap and its clearances to the rows beside it. The latch-up distance allows a strap every 30 um (SKY130) or 40 um (SG13G2), so an 18-row core with its dummy rows needs two straps on either kit, and strap rows would make a 16x16 core about 7% (SKY130) and 6% (SG13G2) smaller. They were not taken, for two reasons:
+- The signed-off `gc4t_bitcell`, which the retention bench measures, is the cell that the array places. Without a tap of its own that cell's n-well would float, and neither its LVS nor its retention bench could be run on it alone.
+- Every row-pitch slice kind would need a strap slice to stand beside each strap row, and the row pitch would no longer be uniform.
+
+The shared tap is therefore the arrangement with the least core area per bit among those whose array cell is the signed-off and measured cell.
+
+## 5 Checks
+
+The figures below come from `signoff run signoff/gc_<kit>.toml --only drc,lvs,pex` on the cells built from the working tree that was committed with this note. drc, lvs and pex pass on every variant and on `gc_core_4x4` on both kits. The area is signoff's bounding box of the drawn layout, n-well overhang and straddling tap included.
+
+| kit    | cell          | pitch (um)      | signoff area (um²) |
+|--------|---------------|-----------------|--------------------|
+| SKY130 | gc4t_bitcell  | 2.330 x 2.535   | 7.066              |
+| SKY130 | gc2t_bitcell  | 1.900 x 1.955   | 4.657              |
+| SKY130 | gc_core_4x4   | 13.980 x 15.210 | 214.43             |
+| SG13G2 | gc4t_bitcell  | 3.280 x 2.635   | 10.95              |
+| SG13G2 | gc2t_bitcell  | 2.640 x 1.950   | 6.973              |
+| SG13G2 | gc_core_4x4   | 19.680 x 15.810 | 316.52             |
+
+The SKY130 tap implant (nsdm) now runs to both side edges of the cell, so abutted columns leave no gap in it. The kit's KLayout deck was run once on `gc_core_4x4` outside signoff, as `klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=build/sky130/gds/gc_core_4x4.gds -rd topcell=gc_core_4x4 -rd feol=true -rd beol=true -rd offgrid=true`, and reported no item. The same deck on a 4x4 tile of the earlier cell (from commit 4ffd50f, placed by the same tiler) reported 6 nsdm.1 items, one at each of the 3 column seams of each of the 2 tap edges.
+
+`tests/test_core.py` checks the tile's netlist (144 devices, each half-row WWL on the PW and PB gates of exactly its own three columns, the ties of the dummy ring and inner nets kept per cell). `tests/test_bitcells.py` checks the spacings of every layer between different nets across a 2x2 core with its ring, where every variant meets every other at both mirror edges.
