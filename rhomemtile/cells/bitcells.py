@@ -288,7 +288,7 @@ def gain_cell(kit, feedback=True, sizes=None, track="even", dummy=None):
     # The contact stands over the write gates, as low as the shapes below
     # allow. Metal 3 carries both half-row tracks, so the row needs no metal 1
     # track for either.
-    write_gates = [at(write, x_write, upper_row, f"gate{i}")[0] for i in range(2 if feedback else 1)]
+    write_gates = [x_write + gate for gate in gates]
     wwl_x = x_write + wwl_offset
     pad_left = min(min(write_gates) - pw["l"] / 2, wwl_x - half - pad_side)
     pad_right = max(max(write_gates) + pw["l"] / 2, wwl_x + half + pad_side)

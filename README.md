@@ -40,9 +40,10 @@ The repository is arranged as shown in the table below.
 |------|----------|
 | `rhomemtile/kits/` | layers, design rules, devices and models of each kit |
 | `rhomemtile/description.py` | the cell description and its layout and netlist back ends |
-| `rhomemtile/primitives/` | MOS stack, taps and tap ring, via stack |
+| `rhomemtile/primitives/` | MOS stack, taps and tap ring, guard ring and isolated p-well, via stack, array and slice stack |
 | `rhomemtile/sizing/` | hand sizing of the bitcells |
-| `rhomemtile/cells/` | bitcells |
+| `rhomemtile/cells/` | bitcells with their array variants, the core tile and the periphery cells |
+| `rhomemtile/floorplan.py` | row and column pitch from the array bitcell, and the pitch of each slice kind |
 | `rhomemtile/benches.py` | rendering of the testbench templates per kit |
 | `rhomemtile/retention.py` | retention analysis of the decay waveforms |
 | `benches/` | testbench templates, study scripts, characterisation runs and review runs |

@@ -15,40 +15,41 @@ The devices of both cells are listed in the table below. The sizes come from the
 
 ## 2 Ports
 
-Every port is labelled on metal in the top cell. The drawing code names its layers after the SKY130 stack. SG13G2 has no local interconnect, so its Metal1 takes the place of li and every metal moves up one. met1 below is Metal2 on SG13G2 and met2 is Metal3. The ports are listed in the table below.
+Every port is labelled on metal in the top cell. The drawing code names its layers after the SKY130 stack. SG13G2 has no local interconnect, so its Metal1 takes the place of li and every metal moves up one. met1 below is Metal2 on SG13G2, met2 is Metal3 and met3 is Metal4. The ports are listed in the table below.
 
 | port | layer  | direction  | function |
 |------|--------|------------|----------|
 | WBL  | met2   | vertical   | write bit line |
 | RBL  | met2   | vertical   | read bit line |
-| WWL  | met1   | horizontal | write word line, VDD in hold and VNEG during a write |
-| RWL  | met1   | horizontal | read word line, ground in hold and VDD during a read (the bottom rail of the 2T cell) |
-| VDD  | met1   | horizontal | supply and n-well bias, over the n-well tap |
+| WWL  | met3   | horizontal | write word line of the cell's half-row, VDD in hold and VNEG during a write |
+| WWLP | met3   | horizontal | write word line of the other half-row, which passes over the cell and connects to no device |
+| RWL  | met1   | horizontal | read word line, ground in hold and VRWL during a read (the bottom rail of the 2T cell) |
+| VDD  | met1   | horizontal | n-well bias, over the n-well tap on the top edge |
 | GND  | met1   | horizontal | ground for PF (4T cell only) |
+
+The 4T cell is the array cell. `gc4t_bitcell` connects to the even-half-row track and `gc4t_bitcell_odd` to the odd one, and the dummy variants of the array tie their word lines or bit lines to the rails ("Floorplan and Pitches", Section 3). The 2T reference cell has the same two tracks, so that both cells of the retention bench see the same wiring above them.
 
 ## 3 Floorplan
 
-The cells are drawn by `rhomemtile/cells/bitcells.py` from the MOS stack, tap strip and via stack primitives. From the bottom edge, the 4T cell holds the GND rail, the PF stack with the SN poly contact beside it, a poly channel that joins the SN gates of PF and PR and carries the RWL line, the PW and PB stack beside the PR stack, a poly channel that joins the two WWL gates under the WWL line, and the n-well tap under the VDD rail at the top edge. The 2T cell has no PF and no GND. Its bottom rail is RWL, and its SN poly contact sits under PR.
+The cells are drawn by `rhomemtile/cells/bitcells.py` from the MOS stack, tap strip and via stack primitives. From the bottom edge, the 4T cell holds the GND rail, the PF stack with the SN poly contact beside it, a poly channel that joins the SN gates of PF and PR and carries the RWL line, the PW and PB stack beside the PR stack, and the WWL poly contact over the write gates. The n-well tap and the VDD rail over it are centred on the top edge, so the mirrored row above shares them. The even WWL track runs on metal 3 over the middle of the cell and the odd one over the WWL contact. The 2T cell has no PF and no GND. Its bottom rail is RWL, and its SN poly contact sits under PR.
+
+The WWL contact and the top edge are placed against the shapes drawn below them. The contact sits at the lowest height that clears the diffusion, poly, contacts and metals of the stacks under it, and the top edge at the lowest height that clears the tap, its implant and every dummy tie from the shapes below and from their mirror images.
 
 The floorplan takes any length of PF. A PF longer than about 0.32 um pushes the SN contact under the RWL contact, so the read stack moves right until their local interconnect clears, and the cell width follows the wider row on a 0.01 um step, because the tap strip rounds each of its centred cuts to the grid. The PF length sweep uses this from 0.15 um to 4 um.
 
-Word lines and rails cross the cell on metal 1 from edge to edge, and the bit lines cross it on metal 2. The rails lie on the top and bottom edges, so rows tile by mirroring about a rail, and every diffusion and tap keeps half the diffusion spacing from the side edges, so cells abut in a row. The n-well extends past the top edge by the tap enclosure, and mirrored rows share it.
+The rails lie on the top and bottom edges, so rows tile by mirroring about a rail, and every diffusion and tap keeps half the diffusion spacing from the side edges, so cells abut in a row. The tap's n+ implant on SKY130 runs to both side edges, so abutted columns leave no gap in it.
 
 ## 4 Figures
 
-The figures below come from `signoff run signoff/gc_sky130.toml` and `signoff run signoff/gc_sg13g2.toml` on the cells built by `make` at commit 27759d6. The area is signoff's bounding box of the drawn layout, the n-well overhang included, and the pitch is the tiling step.
+The figures below come from `signoff run signoff/gc_<kit>.toml --only drc,lvs,pex` on the cells built at commit 55b31a1. The area is signoff's bounding box of the drawn layout, with the n-well overhang and the half of the tap above the top edge, and the pitch is the tiling step.
 
 | kit    | cell         | pitch (um)      | area (um²) | wiring capacitance (fF) |
 |--------|--------------|-----------------|------------|-------------------------|
-| SKY130 | gc4t_bitcell | 2.330 x 3.065   | 7.85       | 3.99                    |
-| SKY130 | gc2t_bitcell | 1.900 x 2.485   | 5.30       | 2.71                    |
-| SG13G2 | gc4t_bitcell | 3.280 x 3.040   | 12.13      | 3.81                    |
-| SG13G2 | gc2t_bitcell | 2.640 x 2.355   | 7.94       | 2.64                    |
+| SKY130 | gc4t_bitcell | 2.330 x 2.535   | 7.07       | 4.34                    |
+| SKY130 | gc2t_bitcell | 1.900 x 1.955   | 4.66       | 3.07                    |
+| SG13G2 | gc4t_bitcell | 3.280 x 2.635   | 10.95      | 4.22                    |
+| SG13G2 | gc2t_bitcell | 2.640 x 1.950   | 6.97       | 3.16                    |
 
 The SG13G2 cells are larger than the SKY130 ones although the kit is finer, because PR is drawn 0.50 um long for SN capacitance, and the n-well must enclose p+ diffusion by 0.31 um (NW.c) against 0.18 um on SKY130.
 
-Both cells pass signoff's drc, lvs and pex checks on their own on both kits. Tiles were checked by hand and are not part of CI.
-
-On SKY130 a 2 x 3 tile of each cell, with rows mirrored about both rails, was run through Magic's full DRC while the cells were drawn and showed no errors. A later run of the kit's KLayout deck on a 2 x 2 and a 2 x 3 tile of the 4T cell reported nsdm.1 at every column seam, because the n+ implant of the tap stops 0.01 um short of each side edge and leaves a 0.02 um gap between neighbours. Magic reports nothing there. The gap is left for the tiler to close, and the array rows of `signoff/pending` say so.
-
-On SG13G2 a 2 x 2 tile of each cell at the final sizes, with columns abutted and rows mirrored about the top rail and, in a second tile, about the bottom rail, was run through the kit's `run_drc.py` with `--no_density` and showed no violations. The density rules were left out, because no tile this small can meet them.
+Every variant passes signoff's drc, lvs and pex checks on its own on both kits, and so does the core tile `gc_core_4x4`, in which every variant meets every other at both mirror edges.

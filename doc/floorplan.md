@@ -72,7 +72,7 @@ The shared tap is therefore the arrangement with the least core area per bit amo
 
 ## 5 Checks
 
-The figures below come from `signoff run signoff/gc_<kit>.toml --only drc,lvs,pex` on the cells built from the working tree that was committed with this note. drc, lvs and pex pass on every variant and on `gc_core_4x4` on both kits. The area is signoff's bounding box of the drawn layout, n-well overhang and straddling tap included.
+The figures below come from `signoff run signoff/gc_<kit>.toml --only drc,lvs,pex` on the cells built at commit 55b31a1. drc, lvs and pex pass on every variant and on `gc_core_4x4` on both kits. The area is signoff's bounding box of the drawn layout, n-well overhang and straddling tap included.
 
 | kit    | cell          | pitch (um)      | signoff area (um²) |
 |--------|---------------|-----------------|--------------------|
@@ -86,3 +86,24 @@ The figures below come from `signoff run signoff/gc_<kit>.toml --only drc,lvs,pe
 The SKY130 tap implant (nsdm) now runs to both side edges of the cell, so abutted columns leave no gap in it. The kit's KLayout deck was run once on `gc_core_4x4` outside signoff, as `klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=build/sky130/gds/gc_core_4x4.gds -rd topcell=gc_core_4x4 -rd feol=true -rd beol=true -rd offgrid=true`, and reported no item. The same deck on a 4x4 tile of the earlier cell (from commit 4ffd50f, placed by the same tiler) reported 6 nsdm.1 items, one at each of the 3 column seams of each of the 2 tap edges.
 
 `tests/test_core.py` checks the tile's netlist (144 devices, each half-row WWL on the PW and PB gates of exactly its own three columns, the ties of the dummy ring and inner nets kept per cell). `tests/test_bitcells.py` checks the spacings of every layer between different nets across a 2x2 core with its ring, where every variant meets every other at both mirror edges.
+
+## 6 Retention of the array cell
+
+The retention study was run again on both kits with the array cell (`make retention-study at 55b31a1`), and its figures are compared in the table below with the earlier cell (`make retention-study at 5a55e72`). The reports are "Retention Study on SKY130" and "Retention Study on SG13G2".
+
+| kit    | figure                              | earlier cell     | array cell       |
+|--------|-------------------------------------|------------------|------------------|
+| SKY130 | shortest 4T retention over corners  | 3.603 ms (fs)    | 3.629 ms (fs)    |
+| SKY130 | least 4T retention of 40 samples    | 3.581 ms         | 3.604 ms         |
+| SKY130 | envelope of the samples             | 3.534 ms         | 3.556 ms         |
+| SKY130 | least 4T / 2T ratio over corners    | 30.8 (sf)        | 31.2 (sf)        |
+| SKY130 | extracted wiring capacitance of SN  | 0.657 fF         | 0.669 fF         |
+| SG13G2 | shortest 4T retention over corners  | 2.328 ms (ff)    | 2.346 ms (ff)    |
+| SG13G2 | least 4T retention of 40 samples    | 3.552 ms         | 3.581 ms         |
+| SG13G2 | envelope of the samples             | 3.41 ms          | 3.438 ms         |
+| SG13G2 | least 4T / 2T ratio over corners    | 26.6 (ss)        | 26.8 (ss)        |
+| SG13G2 | extracted wiring capacitance of SN  | 0.729 fF         | 0.740 fF         |
+
+Every retention figure moved up by less than 1%. SN gained about 0.01 fF of wiring capacitance, and the written levels moved by a few millivolts. retention_85c, retention_85c_corners and retention_ratio pass on both kits (`signoff run signoff/gc_<kit>.toml --only spec` on the tree of 55b31a1). The passing track couples 2.8 aF (SKY130) and 2.4 aF (SG13G2) into SN, so a full write swing on the other half-row moves a held SN by about 3 mV.
+
+The write and read path study and the write word-line driver study ran on the earlier cell, and their notes give the commits they ran at. They have not been run on the array cell.
