@@ -8,6 +8,25 @@ import pytest
 from rhomemtile.description import draw
 from rhomemtile.kits import get_kit
 
+# ------------------------------------------------------------------------------
+#  Stand-in extracted 4T cell
+# ------------------------------------------------------------------------------
+
+STAND_IN_CELL = """* gc4t_bitcell, stand-in
+.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND WWLP
+X0 RWL sn RBL VDD {pmos} w=0.84 l=0.15
+X1 GND sn bn VDD {pmos} w=0.42 l=0.15
+X2 sn WWL bn VDD {pmos} w=0.42 l=0.15
+X3 bn WWL WBL VDD {pmos} w=0.42 l=0.15
+{wiring}.ends gc4t_bitcell
+"""
+
+
+def stand_in_cell(kit, wiring):
+    """The stand-in cell with wiring capacitors given as (net, net, farads)."""
+    lines = "".join(f"Cw{index} {one} {other} {value}\n" for index, (one, other, value) in enumerate(wiring))
+    return STAND_IN_CELL.format(pmos=kit.PMOS, wiring=lines)
+
 
 @pytest.fixture
 def sky130():

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import write_read_study as study
+from conftest import stand_in_cell
 from rhomemtile.kits import model_library
 from rhomemtile.sizing import read_path
 
@@ -18,24 +19,12 @@ from rhomemtile.sizing import read_path
 #  Stand-in extracted cell
 # ------------------------------------------------------------------------------
 
-CELL = """* gc4t_bitcell, stand-in
-.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND WWLP
-X0 RWL sn RBL VDD {pmos} w=0.84 l=0.15
-X1 GND sn bn VDD {pmos} w=0.42 l=0.15
-X2 sn WWL bn VDD {pmos} w=0.42 l=0.15
-X3 bn WWL WBL VDD {pmos} w=0.42 l=0.15
-Cw0 GND RBL 5e-17
-Cw1 RBL RWL 1.5e-16
-Cw2 RWL sn 7e-17
-Cw3 WWLP sn 2e-17
-.ends gc4t_bitcell
-"""
-
 RESOLUTION = (study.PULSE_BOUND - study.PULSE_LEAST) / 2 ** study.BISECTION_STEPS
 
 
 def cell_text(kit):
-    return CELL.format(pmos=kit.PMOS)
+    return stand_in_cell(kit, [("GND", "RBL", 5e-17), ("RBL", "RWL", 1.5e-16), ("RWL", "sn", 7e-17),
+                               ("WWLP", "sn", 2e-17)])
 
 
 # ------------------------------------------------------------------------------

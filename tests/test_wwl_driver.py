@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import wwl_driver_study as study
+from conftest import stand_in_cell
 from rhomemtile.cells.wwl_driver import wwl_driver as draw_driver
 from rhomemtile.checks.taps import check_gds
 from rhomemtile.description import write_gds
@@ -52,15 +53,9 @@ def test_edge_estimate():
 #  Study deck and figures
 # ------------------------------------------------------------------------------
 
-CELL = """* gc4t_bitcell, stand-in
-.subckt gc4t_bitcell WBL WWL RBL RWL VDD GND WWLP
-X0 RWL sn RBL VDD {pmos} w=0.84 l=0.15
-X1 GND sn bn VDD {pmos} w=0.42 l=0.15
-X2 sn WWL bn VDD {pmos} w=0.42 l=0.15
-X3 bn WWL WBL VDD {pmos} w=0.42 l=0.15
-Cw0 WWLP sn 2e-17
-.ends gc4t_bitcell
-"""
+def cell_text(kit):
+    return stand_in_cell(kit, [("WWLP", "sn", 2e-17)])
+
 
 GOOD = """
 end_s = 8.000000000000e-09
@@ -78,7 +73,7 @@ oxide_v = 1.81
 
 
 def test_deck_fields_filled(kit):
-    text = study.deck(kit, CELL.format(pmos=kit.PMOS), "ss", 1.08, -40)
+    text = study.deck(kit, cell_text(kit), "ss", 1.08, -40)
     assert "{{" not in text and "}}" not in text
     assert text.count(" gc4t_bitcell\n") + text.endswith(" gc4t_bitcell") >= 7
     assert "set num_threads=1" in text
@@ -86,39 +81,39 @@ def test_deck_fields_filled(kit):
 
 
 def test_half_row_ties_passing_word_line_to_vdd(kit):
-    text = study.deck(kit, CELL.format(pmos=kit.PMOS), "tt", 1.2, 85)
+    text = study.deck(kit, cell_text(kit), "tt", 1.2, 85)
     loads = re.findall(r"^xcell\d+ (.*)$", text, re.M)
     assert len(loads) == wwl_driver.HALF_ROW_CELLS
     assert set(loads) == {"0 wwl 0 0 vdd 0 vdd gc4t_bitcell"}
 
 
 def test_hand_deck_ties_passing_word_line_to_vdd(kit):
-    text = study.hand_deck(kit, CELL.format(pmos=kit.PMOS), "tt", 1.2, 85)
+    text = study.hand_deck(kit, cell_text(kit), "tt", 1.2, 85)
     assert set(re.findall(r"^xcell\d+ (.*)$", text, re.M)) == {"0 wwl 0 0 vdd 0 vdd gc4t_bitcell"}
 
 
 @pytest.mark.parametrize("ports", ["WBL WWL RBL RWL VDD GND", "WBL WWL RBL RWL VDD WWLP GND"])
 def test_cell_with_other_ports_fails(kit, ports):
-    text = CELL.format(pmos=kit.PMOS).replace("WBL WWL RBL RWL VDD GND WWLP", ports)
+    text = cell_text(kit).replace("WBL WWL RBL RWL VDD GND WWLP", ports)
     with pytest.raises(study.column.StudyError, match="ports"):
         study.deck(kit, text, "tt", 1.2, 85)
 
 
 def test_figures_parsed_and_missing_fails(monkeypatch, tmp_path, kit):
     monkeypatch.setattr(study.column, "ngspice", lambda *args: GOOD)
-    figures = study.run(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
+    figures = study.run(kit, cell_text(kit), tmp_path, "tt", 1.2, 85)
     assert figures["oxide_v"] == pytest.approx(1.81)
     for name in study.FIGURES:
         stdout = "\n".join(line for line in GOOD.splitlines() if not line.startswith(f"{name} ="))
         monkeypatch.setattr(study.column, "ngspice", lambda *args, text=stdout: text)
         with pytest.raises(study.column.StudyError, match=name):
-            study.run(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
+            study.run(kit, cell_text(kit), tmp_path, "tt", 1.2, 85)
 
 
 def test_transient_cut_short_fails(monkeypatch, tmp_path, kit):
     monkeypatch.setattr(study.column, "ngspice", lambda *args: GOOD.replace("8.000000000000e-09", "5e-09"))
     with pytest.raises(study.column.StudyError, match="ended"):
-        study.run(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
+        study.run(kit, cell_text(kit), tmp_path, "tt", 1.2, 85)
 
 
 # ------------------------------------------------------------------------------
@@ -131,12 +126,12 @@ def test_transient_cut_short_fails(monkeypatch, tmp_path, kit):
 def test_hand_estimate_rejects_bad_figures(monkeypatch, tmp_path, kit, stdout):
     monkeypatch.setattr(study.column, "ngspice", lambda *args: stdout)
     with pytest.raises(study.column.StudyError):
-        study.hand_fall(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
+        study.hand_fall(kit, cell_text(kit), tmp_path, "tt", 1.2, 85)
 
 
 def test_hand_estimate_is_two_time_constants(monkeypatch, tmp_path, kit):
     monkeypatch.setattr(study.column, "ngspice", lambda *args: "i_out_ua = 3.4e+02\nc_wwl_ff = 1.0e+01")
-    hand = study.hand_fall(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
+    hand = study.hand_fall(kit, cell_text(kit), tmp_path, "tt", 1.2, 85)
     swing = kit.OXIDE_LIMIT - kit.VNEG_MARGIN
     assert hand["r_on_ohm"] == pytest.approx(swing / 2 / 340e-6)
     assert hand["hand_ps"] == pytest.approx(2.2 * hand["r_on_ohm"] * 10e-3)
@@ -155,7 +150,7 @@ X1 WWL gn VDD VDD {pmos} w=2 l=0.15
 
 def test_extracted_driver_is_instantiated(kit):
     driver = DRIVER.format(nmos=kit.NMOS, pmos=kit.PMOS)
-    text = study.deck(kit, CELL.format(pmos=kit.PMOS), "tt", 1.2, 85, driver)
+    text = study.deck(kit, cell_text(kit), "tt", 1.2, 85, driver)
     assert "xdriver sel wwl vdd vneg 0 wwl_driver" in text
     assert "let gate_v = vecmax(abs(v(xdriver.gn) - v(vneg)))" in text
 
@@ -163,7 +158,7 @@ def test_extracted_driver_is_instantiated(kit):
 def test_extracted_driver_with_wrong_ports_fails(kit):
     driver = DRIVER.format(nmos=kit.NMOS, pmos=kit.PMOS).replace("sel WWL VDD VNEG GND", "WWL sel VDD VNEG GND")
     with pytest.raises(study.column.StudyError, match="ports"):
-        study.deck(kit, CELL.format(pmos=kit.PMOS), "tt", 1.2, 85, driver)
+        study.deck(kit, cell_text(kit), "tt", 1.2, 85, driver)
 
 
 # ------------------------------------------------------------------------------
@@ -208,7 +203,7 @@ def test_hold_operating_point_deck(monkeypatch, tmp_path, kit):
     decks = []
     monkeypatch.setattr(study.column, "ngspice",
                         lambda kit, text, *args: decks.append(text) or "hold_op_na = 7.9")
-    assert study.hold_current_na(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85) == pytest.approx(7.9)
+    assert study.hold_current_na(kit, cell_text(kit), tmp_path, "tt", 1.2, 85) == pytest.approx(7.9)
     assert "\nop\n" in decks[0] and "tran " not in decks[0]
 
 
@@ -216,4 +211,4 @@ def test_hold_operating_point_deck(monkeypatch, tmp_path, kit):
 def test_hold_operating_point_garbled_fails(monkeypatch, tmp_path, kit, stdout):
     monkeypatch.setattr(study.column, "ngspice", lambda *args: stdout)
     with pytest.raises(study.column.StudyError):
-        study.hold_current_na(kit, CELL.format(pmos=kit.PMOS), tmp_path, "tt", 1.2, 85)
+        study.hold_current_na(kit, cell_text(kit), tmp_path, "tt", 1.2, 85)
