@@ -114,6 +114,16 @@ def test_row_height_mismatch_fails(sky130):
         tile(sky130, "bad", [row])
 
 
+@pytest.mark.parametrize("step", [-1, 1])
+@pytest.mark.parametrize("place", [0, 2])
+def test_one_grid_off_the_row_pitch_fails(sky130, step, place):
+    """The odd cell is named wherever it stands, one grid step off either way."""
+    row = [(_leaf(sky130), {}) for _ in range(3)]
+    row[place] = (_leaf(sky130, "off", height=1.0 + step * sky130.GRID), {})
+    with pytest.raises(DescriptionError, match=rf"off in row 0, column {place} is .* high, the row pitch is 1 um"):
+        tile(sky130, "bad", [row])
+
+
 def test_column_width_mismatch_fails(sky130):
     rows = [[(_leaf(sky130), {})], [(_leaf(sky130, "wide", width=3.0), {})]]
     with pytest.raises(DescriptionError, match=r"wide in row 1, column 0 is 3 um wide, the column pitch is 2 um"):
