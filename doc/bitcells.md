@@ -41,7 +41,7 @@ The rails lie on the top and bottom edges, so rows tile by mirroring about a rai
 
 ## 4 Figures
 
-The figures below come from `signoff run signoff/gc_<kit>.toml --only drc,lvs,pex` on the cells built at commit 55b31a1. The area is signoff's bounding box of the drawn layout, with the n-well overhang and the half of the tap above the top edge, and the pitch is the tiling step.
+The figures below come from the signoff runs of `.ci/run` at commit 2c14406 (areas) and from `signoff run signoff/gc_<kit>.toml --only pex` on the same cells (wiring capacitance). The area is signoff's bounding box of the drawn layout, with the n-well overhang and the half of the tap above the top edge, and the pitch is the tiling step.
 
 | kit    | cell         | pitch (um)      | area (um²) | wiring capacitance (fF) |
 |--------|--------------|-----------------|------------|-------------------------|

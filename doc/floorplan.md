@@ -72,13 +72,13 @@ The shared tap is therefore the arrangement with the least core area per bit amo
 
 ## 5 Checks
 
-The figures below come from `signoff run signoff/gc_<kit>.toml --only drc,lvs,pex` on the cells built at commit 55b31a1. drc, lvs and pex pass on every variant and on `gc_core_4x4` on both kits. The area is signoff's bounding box of the drawn layout, n-well overhang and straddling tap included.
+The figures below come from the signoff runs of `.ci/run` at commit 2c14406, whose cells are those of 55b31a1. drc, lvs and pex pass on every variant and on `gc_core_4x4` on both kits. The area is signoff's bounding box of the drawn layout, n-well overhang and straddling tap included.
 
 | kit    | cell          | pitch (um)      | signoff area (um²) |
 |--------|---------------|-----------------|--------------------|
 | SKY130 | gc4t_bitcell  | 2.330 x 2.535   | 7.066              |
 | SKY130 | gc2t_bitcell  | 1.900 x 1.955   | 4.657              |
-| SKY130 | gc_core_4x4   | 13.980 x 15.210 | 214.43             |
+| SKY130 | gc_core_4x4   | 13.980 x 15.210 | 214                |
 | SG13G2 | gc4t_bitcell  | 3.280 x 2.635   | 10.95              |
 | SG13G2 | gc2t_bitcell  | 2.640 x 1.950   | 6.973              |
 | SG13G2 | gc_core_4x4   | 19.680 x 15.810 | 316.52             |
@@ -104,6 +104,6 @@ The retention study was run again on both kits with the array cell (`make retent
 | SG13G2 | least 4T / 2T ratio over corners    | 26.6 (ss)        | 26.8 (ss)        |
 | SG13G2 | extracted wiring capacitance of SN  | 0.729 fF         | 0.740 fF         |
 
-Every retention figure moved up by less than 1%. SN gained about 0.01 fF of wiring capacitance, and the written levels moved by a few millivolts. retention_85c, retention_85c_corners and retention_ratio pass on both kits (`signoff run signoff/gc_<kit>.toml --only spec` on the tree of 55b31a1). The passing track couples 2.8 aF (SKY130) and 2.4 aF (SG13G2) into SN, so a full write swing on the other half-row moves a held SN by about 3 mV.
+Every retention figure moved up by less than 1%. SN gained about 0.01 fF of wiring capacitance, and the written levels moved by a few millivolts. retention_85c, retention_85c_corners and retention_ratio pass on both kits (`signoff run signoff/gc_<kit>.toml --only spec` on the tree of 55b31a1, and `.ci/run` at 2c14406). The passing track couples 2.8 aF (SKY130) and 2.4 aF (SG13G2) into SN, so a full write swing on the other half-row moves a held SN by about 3 mV.
 
 The write and read path study and the write word-line driver study ran on the earlier cell, and their notes give the commits they ran at. They have not been run on the array cell.
