@@ -368,14 +368,13 @@ def gain_cell(kit, feedback=True, sizes=None, track="even", dummy=None):
     #  Tracks and bit lines
     # ------------------------------------------------------------------------
 
-    connected = "odd" if track == "odd" else "even"
     for name, y in tracks.items():
-        net = "WWL" if name == connected else "WWLP"
+        net = "WWL" if name == track else "WWLP"
         cell.box("met3", 0, y - track_half, width, y + track_half, net=net)
         cell.pin(net, "met3", 0, y - track_half, width, y + track_half)
-    _via2(cell, kit, wwl_x, tracks[connected], "WWL")
-    cell.box("met2", wwl_x - jog, min(tracks[connected], wwl_y) - jog_end,
-             wwl_x + jog, max(tracks[connected], wwl_y) + jog_end, net="WWL")
+    _via2(cell, kit, wwl_x, tracks[track], "WWL")
+    cell.box("met2", wwl_x - jog, min(tracks[track], wwl_y) - jog_end,
+             wwl_x + jog, max(tracks[track], wwl_y) + jog_end, net="WWL")
     for net, x in bit_x.items():
         cell.box("met2", x - bit_line, 0, x + bit_line, height, net=net)
         cell.pin(net, "met2", x - bit_line, 0, x + bit_line, height)

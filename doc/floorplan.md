@@ -64,7 +64,7 @@ The tiler is `array()` in `rhomemtile/primitives/array.py`. It places the cells 
 
 Every cell carries its n-well tap, centred on the top edge with the VDD rail over it, so that the mirrored row above lands its own tap on the same strip. Each pair of rows therefore shares one tap of the kit's least height (0.41 um on SKY130, 0.30 um on SG13G2). The cell's devices are all PMOS in one n-well, and the n-well is the only thing that VDD feeds. A tap in every row pair keeps every diffusion within one row pitch of a tap, far inside the latch-up distances of 15 um (SKY130, LU.3) and 20 um (SG13G2, LU.a).
 
-Strap rows were weighed against this. Without its tap and VDD rail the cell would be 0.24 um lower on SKY130 (9.5% of the row pitch) and 0.21 um lower on SG13G2 (8.0%). A strap row needs about 0.48 um on SKY130 and 0.42 um on SG13G2, the tap and its clearances to the rows beside it. The latch-up distance allows a strap every 30 um (SKY130) or 40 um (SG13G2), so an 18-row core with its dummy rows needs two straps on either kit, and strap rows would make a 16x16 core about 7% (SKY130) and 6% (SG13G2) smaller. They were not taken, for two reasons:
+Strap rows were weighed against this. Without its tap and VDD rail the cell would be 0.24 um lower on SKY130 (9.5% of the row pitch) and 0.21 um lower on SG13G2 (8.0%). These two figures were found once, outside the repository, from the drawn shapes of `gc4t_bitcell` at 55b31a1, as the highest shape other than the tap, the VDD rail and its ties, plus half its spacing to its mirror image. A strap row needs about 0.48 um on SKY130 and 0.42 um on SG13G2 by hand estimate, the least tap height and its clearances to the rows beside it. No strap row was drawn, so the comparison below is an estimate. The latch-up distance allows a strap every 30 um (SKY130) or 40 um (SG13G2), so an 18-row core with its dummy rows needs two straps on either kit, and strap rows would make a 16x16 core about 7% (SKY130) and 6% (SG13G2) smaller. They were not taken, for two reasons:
 - The signed-off `gc4t_bitcell`, which the retention bench measures, is the cell that the array places. Without a tap of its own that cell's n-well would float, and neither its LVS nor its retention bench could be run on it alone.
 - Every row-pitch slice kind would need a strap slice to stand beside each strap row, and the row pitch would no longer be uniform.
 
