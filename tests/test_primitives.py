@@ -130,6 +130,40 @@ def test_tap_strip_grows_to_a_given_height(kit):
     assert tap[3] - tap[1] == pytest.approx(1.0)
 
 
+# every length from 1 um up in grid steps, which takes in every rounding case
+def _lengths(kit):
+    return [round(1.0 + step * kit.GRID, 6) for step in range(400)]
+
+
+def _centres(cell, layer):
+    return sorted(int(round((s.box[0] + s.box[2]) / 2 * 1000)) for s in cell.shapes if s.layer == layer)
+
+
+def test_tap_strip_cuts_keep_one_pitch_on_the_grid(kit):
+    rule = kit.RULES
+    grid = int(round(kit.GRID * 1000))
+    for length in _lengths(kit):
+        strip = tap_strip(kit, "n", length, "VDD")
+        for cut in ("licon", "mcon"):
+            centres = _centres(strip, cut)
+            pitches = {after - before for before, after in zip(centres, centres[1:])}
+            least = int(round((rule[f"{cut}.size"] + rule[f"{cut}.space"]) * 1000))
+            assert len(pitches) <= 1 and all(pitch >= least for pitch in pitches), (length, cut, sorted(pitches))
+            assert all(centre % grid == 0 for centre in centres), (length, cut, centres)
+            assert abs(centres[0] + centres[-1] - round(length * 1000)) <= grid, (length, cut, centres)
+
+        # ends of the rows
+        half = rule["licon.size"] / 2
+        end = rule["tap.enclose.licon.end"]
+        licons = _centres(strip, "licon")
+        assert licons[0] / 1000 - half >= end - 1e-9 and length - licons[-1] / 1000 - half >= end - 1e-9, length
+        li = next(s.box for s in strip.shapes if s.layer == "li")
+        half = rule["mcon.size"] / 2
+        end = rule["li.enclose.mcon.end"]
+        mcons = _centres(strip, "mcon")
+        assert mcons[0] / 1000 - half - li[0] >= end - 1e-9 and li[2] - mcons[-1] / 1000 - half >= end - 1e-9, length
+
+
 def test_tap_strip_refuses_bad_input(sky130):
     with pytest.raises(DescriptionError):
         tap_strip(sky130, "x", 2.0, "VDD")

@@ -2,19 +2,24 @@
 #  tap.py   well and substrate taps, tap rings
 # ==============================================================================
 
-from rhomemtile.description import Cell, DescriptionError, snap
+import math
+
+from rhomemtile.description import Cell, DescriptionError
 
 
 def _spread(kit, start, stop, size, space, margin):
-    """Centres of as many cuts of `size` as fit between start and stop."""
-    usable = stop - start - 2 * margin
-    if usable < size:
+    """Centres of as many cuts of `size` as fit between start and stop, on the grid at one pitch."""
+    grid = kit.GRID
+
+    # in grid steps, so that every cut moves with the row
+    first = math.ceil((start + margin + size / 2) / grid - 1e-6)
+    last = math.floor((stop - margin - size / 2) / grid + 1e-6)
+    if last < first:
         return []
-    pitch = size + space
-    count = int((usable - size) / pitch + 1e-9) + 1
-    span = (count - 1) * pitch
-    middle = (start + stop) / 2
-    return [snap(middle - span / 2 + i * pitch, kit.GRID) for i in range(count)]
+    pitch = math.ceil((size + space) / grid - 1e-6)
+    count = (last - first) // pitch + 1
+    first += (last - first - (count - 1) * pitch) // 2
+    return [round((first + i * pitch) * grid, 6) for i in range(count)]
 
 
 def tap_strip(kit, kind, length, net, rail=True, height=None, name="tap_strip"):
@@ -30,7 +35,8 @@ def tap_strip(kit, kind, length, net, rail=True, height=None, name="tap_strip"):
     height = max(rule["tap.height"], height or 0.0)
     size = rule["licon.size"]
     end = rule["tap.enclose.licon.end"]
-    if length < size + 2 * end:
+    licons = _spread(kit, 0, length, size, rule["licon.space"], end)
+    if not licons:
         raise DescriptionError(f"{name}: a tap of length {length} cannot hold a contact")
 
     cell = Cell(name, kit)
@@ -39,7 +45,6 @@ def tap_strip(kit, kind, length, net, rail=True, height=None, name="tap_strip"):
     cell.box("nsdm" if kind == "n" else "psdm", -grow, -grow, length + grow, height + grow)
 
     middle = height / 2
-    licons = _spread(kit, 0, length, size, rule["licon.space"], end)
     for cx in licons:
         cell.box("licon", cx - size / 2, middle - size / 2, cx + size / 2, middle + size / 2, net=net)
     li_end = rule["li.enclose.licon.end"]
