@@ -2,6 +2,7 @@
 #  test_primitives.py   primitives against their own netlists
 # ==============================================================================
 
+import math
 import re
 from types import SimpleNamespace
 
@@ -193,6 +194,35 @@ def test_tap_ring_is_one_closed_loop(kit, layer):
     merged = list(region.each_merged())
     assert len(merged) == 1
     assert merged[0].holes() == 1
+
+
+def _gap(one, other):
+    """Euclidean distance between two boxes."""
+    dx = max(0.0, other[0] - one[2], one[0] - other[2])
+    dy = max(0.0, other[1] - one[3], one[1] - other[3])
+    return math.hypot(dx, dy)
+
+
+# On SG13G2 the side strips of rings round these boxes reach the end rows' cuts.
+@pytest.mark.parametrize("box", [(0.0, 0.0, 3.0, 3.0), (0.0, 0.0, 2.0, 2.6)])
+def test_bare_tap_ring_is_clean_at_its_corners(kit, box):
+    rule = kit.RULES
+    ring = tap_ring(kit, "p", box, "GND")
+    for cut in ("licon", "mcon"):
+        cuts = [tuple(round(value, 4) for value in s.box) for s in ring.shapes if s.layer == cut]
+        space = rule[f"{cut}.space"]
+        assert len(cuts) > 8
+        for index, one in enumerate(cuts):
+            for other in cuts[index + 1:]:
+                assert _gap(one, other) >= space - 1e-6, (cut, one, other)
+
+    # interconnect closes round the corners
+    region = kdb.Region()
+    for shape in ring.shapes:
+        if shape.layer == "li":
+            region.insert(kdb.Box(*(int(round(v * 1000)) for v in shape.box)))
+    merged = list(region.each_merged())
+    assert len(merged) == 1 and merged[0].holes() == 1
 
 
 @pytest.mark.parametrize("reach", [None, 0.15, 0.42])

@@ -6,6 +6,8 @@ import math
 
 from rhomemtile.description import Cell, DescriptionError
 
+CUTS = ("licon", "mcon")
+
 
 def _spread(kit, start, stop, size, space, margin):
     """Centres of as many cuts of `size` as fit between start and stop, on the grid at one pitch."""
@@ -80,16 +82,34 @@ def tap_ring(kit, kind, box, net, name="tap_ring"):
     ring.place(horizontal, left, top - height)
     side = top - bottom - 2 * height
     vertical = tap_strip(kit, kind, side, net, rail=True, name=name)
+
+    # The end strips carry cut rows across the corners, within the cut spacing
+    # of a side strip's end cuts on SG13G2, so the side cuts are spread again
+    # clear of those rows.
+    vertical.shapes = [s for s in vertical.shapes if s.layer not in CUTS]
+    for cut in CUTS:
+        size = rule[f"{cut}.size"]
+        space = rule[f"{cut}.space"]
+        margin = max(rule["tap.enclose.licon.end"], space - (height - size) / 2)
+        for cx in _spread(kit, 0, side, size, space, margin):
+            vertical.box(cut, cx - size / 2, (height - size) / 2, cx + size / 2, (height + size) / 2, net=net)
     for shape in vertical.shapes:
         bx1, by1, bx2, by2 = shape.box
         for x0 in (left, right - height):
             ring.box(shape.layer, x0 + by1, bottom + height + bx1, x0 + by2, bottom + height + bx2, net=shape.net)
 
-    # side rails run on into the corners, so the ring carries one metal loop
-    half = max(rule["mcon.size"] / 2 + rule["met1.enclose.mcon"], rule["met1.width"] / 2)
-    for x0 in (left, right - height):
-        middle = x0 + height / 2
-        ring.box("met1", middle - half, bottom + height / 2 - half, middle + half, top - height / 2 + half, net=net)
+    # interconnect and metal run on into the corners, so each is one closed loop
+    mcon = rule["mcon.size"]
+    widths = {"li": max(rule["licon.size"], mcon + 2 * rule["li.enclose.mcon"]),
+              "met1": max(mcon + 2 * rule["met1.enclose.mcon"], rule["met1.width"])}
+    for layer, width in widths.items():
+        half = width / 2
+        for x0 in (left, right - height):
+            middle = x0 + height / 2
+            ring.box(layer, middle - half, bottom + height / 2 - half, middle + half, top - height / 2 + half, net=net)
+        for y0 in (bottom, top - height):
+            middle = y0 + height / 2
+            ring.box(layer, left + height / 2 - half, middle - half, right - height / 2 + half, middle + half, net=net)
     ring.anchors["outer"] = (left, bottom)
     ring.anchors["outer_top"] = (right, top)
     return ring

@@ -37,40 +37,6 @@ def _check(kit, box, roles, name):
         raise DescriptionError(f"{name}: empty box ({x1}, {y1}, {x2}, {y2})")
 
 
-def _apart(one, other):
-    """Euclidean distance between two boxes, zero where they touch or overlap."""
-    dx = max(0.0, other[0] - one[2], one[0] - other[2])
-    dy = max(0.0, other[1] - one[3], one[1] - other[3])
-    return math.hypot(dx, dy)
-
-
-def _mend_corners(cell, kit, outer):
-    """Close the interconnect of a tap_ring round its corners and drop crowded cuts."""
-    rule = kit.RULES
-    height = rule["tap.height"]
-    left, bottom, right, top = outer
-    for shape in [s for s in cell.shapes if s.layer == "li"]:
-        x1, y1, x2, y2 = shape.box
-        if x2 - x1 > y2 - y1:
-            half = (y2 - y1) / 2
-            cell.box("li", left + height / 2 - half, y1, right - height / 2 + half, y2, net=shape.net)
-        else:
-            half = (x2 - x1) / 2
-            cell.box("li", x1, bottom + height / 2 - half, x2, top - height / 2 + half, net=shape.net)
-
-    # The side strips spread their cuts without regard to the end strips, so
-    # on SG13G2 a side cut can land diagonally too near an end cut.
-    crowded = []
-    for layer in ("licon", "mcon"):
-        kept = []
-        for shape in (s for s in cell.shapes if s.layer == layer):
-            if any(_apart(shape.box, other.box) < rule[f"{layer}.space"] - 1e-9 for other in kept):
-                crowded.append(shape)
-            else:
-                kept.append(shape)
-    cell.shapes = [s for s in cell.shapes if not any(s is shape for shape in crowded)]
-
-
 def _well_margins(kit):
     """N-well inside and outside an n ring's tap, widened outside to the least n-well width."""
     rule = kit.RULES
@@ -110,7 +76,6 @@ def guard_ring(kit, kind, box, net, clearance=None, filled=False, name="guard_ri
     height = rule["tap.height"]
     cell = tap_ring(kit, kind, _grown(box, clearance - rule["diff.space"]), net, name=name)
     left, bottom, right, top = (snap(value, kit.GRID) for value in _grown(box, clearance + height))
-    _mend_corners(cell, kit, (left, bottom, right, top))
 
     if kind == "n":
         well = tuple(snap(value, kit.GRID) for value in _grown((left, bottom, right, top), outside))
