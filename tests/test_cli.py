@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -118,3 +120,48 @@ def test_runner_without_model_library_fails(command, tmp_path):
                             env=environment(PDK_ROOT=str(tmp_path)))
     line = one_line(result)
     assert "model library" in line and str(tmp_path) in line
+
+
+# ------------------------------------------------------------------------------
+#  Review decks
+# ------------------------------------------------------------------------------
+
+REVIEW = ROOT / "benches/review"
+REVIEW_DECKS = sorted(path.name for path in REVIEW.glob("*.cir"))
+
+# a path from the root, such as /opt/pdk/, and not a quotient such as VDD/2
+ABSOLUTE_PATH = re.compile(r"(?<![\w.})\]])/\w+/")
+
+
+@pytest.fixture(scope="module")
+def review_copies(tmp_path_factory):
+    """The decks as run.sh prepares them, against a stand-in model library."""
+    root = tmp_path_factory.mktemp("review")
+    shutil.copytree(REVIEW, root / "benches/review")
+    library = root / "pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text("* stand-in\n")
+
+    # An ngspice that prints nothing stops run.sh at its first grep, after the decks are prepared.
+    simulator = root / "bin/ngspice"
+    simulator.parent.mkdir()
+    simulator.write_text("#!/bin/sh\nexit 0\n")
+    simulator.chmod(0o755)
+    subprocess.run(["sh", str(root / "benches/review/run.sh")], capture_output=True, text=True,
+                   env=environment(PDK_ROOT=str(root / "pdk"),
+                                   PATH=f"{simulator.parent}{os.pathsep}{os.environ['PATH']}"))
+    return root / "build/review/schematic", library
+
+
+@pytest.mark.parametrize("deck", REVIEW_DECKS)
+def test_review_deck_takes_its_model_library_from_run_sh(deck, review_copies):
+    text = (REVIEW / deck).read_text()
+    named = [line for line in text.splitlines() if ABSOLUTE_PATH.search(line)]
+    assert not named, named
+    corner = re.search(r"^\.lib \{\{model_library\}\} (\w+)$", text, re.M)
+    assert corner, "no .lib {{model_library}} line"
+
+    folder, library = review_copies
+    prepared = (folder / deck).read_text()
+    assert f"\n.lib {library} {corner.group(1)}\n" in prepared
+    assert "{{" not in prepared

@@ -3,7 +3,8 @@
 *  hold_aged_ff.cir   decay of written '1' and '0' in hold
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+* run.sh fills in the SKY130 model library under $PDK_ROOT.
+.lib {{model_library}} ff
 .include build/sky130/spice/gc4t_bitcell.spice
 .temp 85
 * Lower gmin from its 1 pS default, because ngspice places gmin across every

@@ -3,7 +3,8 @@
 *  read_column_ff.cir   RBL clamp by unselected cells and aged '1'
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+* run.sh fills in the SKY130 model library under $PDK_ROOT.
+.lib {{model_library}} ff
 .include build/sky130/spice/gc4t_bitcell.spice
 * The aged and fresh levels are written by run.sh from the hold_aged_ff run.
 .include build/review/schematic/levels_ff.spice

@@ -27,14 +27,15 @@ fi
 #  Deck copies per netlist
 # ------------------------------------------------------------------------------
 
-# Each deck is copied with its cell netlist and level file swapped, so that the
-# schematic and the extracted cell run the same stimulus.
+# Each deck is copied with the model library filled in and its cell netlist and
+# level file swapped, so that the schematic and the extracted cell run the same
+# stimulus.
 prepare() {
     netlist=$1
     out=$2
     mkdir -p "$out"
     for deck in write_pulse_ss hold_aged_ff read_column_ff; do
-        sed -e "s|^\.lib [^ ]* |.lib $LIBRARY |" \
+        sed -e "s|{{model_library}}|$LIBRARY|" \
             -e "s|^\.include $SCHEMATIC|.include $netlist|" \
             -e "s|^\.include build/review/schematic/levels_ff.spice|.include $out/levels_ff.spice|" \
             benches/review/$deck.cir > "$out/$deck.cir"

@@ -3,7 +3,8 @@
 *  write_pulse_ss.cir   written '0' level against write pulse width
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+* run.sh fills in the SKY130 model library under $PDK_ROOT.
+.lib {{model_library}} ss
 .include build/sky130/spice/gc4t_bitcell.spice
 .temp -40
 * Lower gmin from its 1 pS default, because ngspice places gmin across every
