@@ -8,7 +8,7 @@ from rhomemtile.benches import retention_deck
 from rhomemtile.cells.bitcells import (gc2t_bitcell, gc4t_bitcell, gc4t_bitcell_odd, gc4t_dummy_column,
                                       gc4t_dummy_column_odd, gc4t_dummy_corner, gc4t_dummy_row)
 from rhomemtile.cells.core import gc_core_4x4
-from rhomemtile.cells.wwl_driver import wwl_driver
+from rhomemtile.cells.wwl_driver import wwl_driver, wwl_driver_slice
 from rhomemtile.description import netlist, write_gds
 from rhomemtile.kits import get_kit
 
@@ -29,6 +29,11 @@ PERIPHERY = {
 }
 
 CELLS = {**BITCELLS, **PERIPHERY}
+
+# One slice of each periphery cell, as the tiler places it at the core's pitch
+SLICE_CELLS = {
+    "wwl_driver": wwl_driver_slice,
+}
 
 
 def build(kit_name, out="build", cells=None, sizes=None):

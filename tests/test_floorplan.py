@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from rhomemtile.build import CELLS
+from rhomemtile.build import CELLS, SLICE_CELLS
 from rhomemtile.cells.bitcells import (gc4t_bitcell, gc4t_bitcell_odd, gc4t_dummy_column, gc4t_dummy_column_odd,
                                        gc4t_dummy_corner, gc4t_dummy_row)
 from rhomemtile.description import Cell
@@ -69,17 +69,22 @@ def test_unknown_kind_and_missing_size_fail(kit):
 #  Every built slice kind at its pitch
 # ------------------------------------------------------------------------------
 
-# The drawn wwl_driver is one block three rings wide, not yet a stack of
-# row-pitch slices, so its case is a listed miss until it is redrawn.
-MISSES = {"wwl_driver"}
-
-
-@pytest.mark.parametrize("kind", [pytest.param(kind, marks=pytest.mark.xfail(strict=True, raises=FloorplanError,
-                                                                              reason="drawn as one block, not as slices"))
-                                  if kind in MISSES else kind for kind in sorted(SLICES)])
+@pytest.mark.parametrize("kind", sorted(SLICES))
 def test_built_slice_meets_its_pitch(kit, kind):
     if kind not in CELLS:
         pending = PENDING.read_text()
         assert f"gc_{kit.NAME}:drc:{kind} " in pending, f"{kind} is neither built nor pending"
         return
-    check_slice(kit, kind, CELLS[kind](kit))
+    assert kind in SLICE_CELLS, f"{kind} is built but has no slice"
+    check_slice(kit, kind, SLICE_CELLS[kind](kit))
+
+
+def test_signed_off_periphery_is_four_slices_and_two_caps(kit):
+    for kind, maker in SLICE_CELLS.items():
+        whole = CELLS[kind](kit)
+        piece = maker(kit)
+        slices = [key for key in whole.anchors if key.startswith("s") and key.endswith("_size")]
+        assert len(slices) == 4, kind
+        width, height = whole.anchors["size"]
+        caps = height - 4 * piece.anchors["size"][1]
+        assert width == pytest.approx(piece.anchors["size"][0]) and caps > 0, kind

@@ -117,6 +117,8 @@ RULES = {
     "implant.enclose.diff":  0.18,   # pSD.c
     "implant.enclose.gate":  0.30,   # pSD.i
     "implant.space.tap":     0.03,   # pSD.d1, with Cnt.g1 met by the Cont inside the tap
+    "implant.space.ndiff":   0.18,   # pSD.d, unrelated N+Activ in PWell
+    "implant.space.gate":    0.30,   # pSD.j, NFET gate
     "implant.width":         0.31,   # pSD.a
     "implant.space":         0.31,   # pSD.b
     # poly
@@ -182,6 +184,7 @@ RULES = {
     "nwell.enclose.dnwell":  0.0,    # no rule
     "nwell.overlap.dnwell":  0.62,   # nmosi.d, NWell AND nBuLay ring width
     "nwell.space.dnwell":    2.20,   # NBL.d, on other nets
+    "nwell.nbulay.inset":    1.00,   # nBuLay the deck adds under NWell, shrunk by 1.495 um and grown by 0.495 um
     "dnwell.enclose.diff":   1.24,   # nmosi.b, Activ in the isolated PWell
     "dnwell.space.ndiff":    1.00,   # NBL.e, unrelated N+Activ
     "dnwell.space.pdiff":    0.50,   # NBL.f, unrelated P+Activ

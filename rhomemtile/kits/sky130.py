@@ -103,6 +103,8 @@ RULES = {
     "implant.enclose.diff":  0.125,  # psd.5a, nsd.5a
     "implant.enclose.gate":  0.125,  # psd.5a, round the gate's diffusion
     "implant.space.tap":     0.125,  # nsd.5a, psdm abutting the tap's nsdm
+    "implant.space.ndiff":   0.125,  # nsd.5a, the device's nsdm abutting the tap's psdm
+    "implant.space.gate":    0.125,  # nsd.5a, round the gate's diffusion
     "implant.width":         0.38,   # psdm.2, nsdm.2
     "implant.space":         0.38,   # psdm.1, nsdm.1
     # poly

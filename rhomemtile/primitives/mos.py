@@ -24,7 +24,8 @@ def mos_stack(kit, kind, w, l, gates, nodes, names, body, contacted=None,
               implant=True, name="mos_stack"):
     """Devices in series on one horizontal diffusion strip, with vertical poly gates.
 
-    `nodes` are the diffusion nets from left to right, one more than `gates`.
+    `nodes` are the diffusion nets from left to right, one more than `gates`,
+    and `l` is one length for every gate or a list of one per gate.
     Uncontacted inner nodes are shared diffusion only. The diffusion starts at
     x = 0, y = 0 and the anchors give each node's contact centre and each gate's
     centre line for routing.
@@ -32,7 +33,10 @@ def mos_stack(kit, kind, w, l, gates, nodes, names, body, contacted=None,
     rule = kit.RULES
     if len(nodes) != len(gates) + 1 or len(names) != len(gates):
         raise DescriptionError(f"{name}: {len(gates)} gates need {len(gates) + 1} nodes and {len(gates)} names")
-    if w < kit.W_MIN or l < kit.L_MIN:
+    lengths = list(l) if isinstance(l, (list, tuple)) else [l] * len(gates)
+    if len(lengths) != len(gates):
+        raise DescriptionError(f"{name}: {len(gates)} gates need {len(gates)} lengths, not {len(lengths)}")
+    if w < kit.W_MIN or min(lengths) < kit.L_MIN:
         raise DescriptionError(f"{name}: W={w} L={l} is below the minimum W={kit.W_MIN} L={kit.L_MIN}")
     if kind not in ("pmos", "nmos"):
         raise DescriptionError(f"{name}: kind must be pmos or nmos, not '{kind}'")
@@ -76,8 +80,8 @@ def mos_stack(kit, kind, w, l, gates, nodes, names, body, contacted=None,
                     node_x.append(x + rule["poly.space"] / 2)
                     x += rule["poly.space"]
             if index < len(gates):
-                gate_x.append(x + l / 2)
-                x += l
+                gate_x.append(x + lengths[index] / 2)
+                x += lengths[index]
         return node_x, gate_x, snap(x, kit.GRID)
 
     # a narrow short strip grows at both ends to the least diffusion area
@@ -94,11 +98,11 @@ def mos_stack(kit, kind, w, l, gates, nodes, names, body, contacted=None,
 
     # gates
     cap = rule["poly.extend.gate"]
-    for index, (gx, gate) in enumerate(zip(gate_x, gates)):
-        cell.box("poly", gx - l / 2, -cap, gx + l / 2, w + cap, net=gate)
+    for index, (gx, gate, gate_length) in enumerate(zip(gate_x, gates, lengths)):
+        cell.box("poly", gx - gate_length / 2, -cap, gx + gate_length / 2, w + cap, net=gate)
         cell.anchors[f"gate{index}"] = (snap(gx, kit.GRID), w / 2)
         source, drain = nodes[index], nodes[index + 1]
-        cell.device(names[index], kind, drain, gate, source, body, w, l)
+        cell.device(names[index], kind, drain, gate, source, body, w, gate_length)
 
     # contacts and local interconnect on each contacted node
     li_end = rule["li.enclose.licon.end"] + kit.GRID

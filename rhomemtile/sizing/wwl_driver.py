@@ -9,23 +9,27 @@ from rhomemtile.kits import KITS
 # ------------------------------------------------------------------------------
 
 # An inverter in the VDD domain makes selb, the complement of the select. The
-# output inverter between VDD and VNEG is driven by gn, which must go down to
-# VNEG to turn the output NMOS off and which also gives the output PMOS its
-# whole VDD - VNEG of drive. gn comes from an inverter between VDD and VNEG
-# driven by selb. In hold selb is at VDD, its NMOS holds gn at VNEG and its
-# PMOS is off, so nothing conducts. In a write selb is at ground, its PMOS
-# pulls gn up, and its NMOS, with only |VNEG| on its gate, is long and narrow
-# so that it loses. That NMOS then conducts until the write ends, which is the
-# select-state current printed by the driver study.
+# output inverter between VDD and VNEG is driven by gn, which swings from VNEG
+# to VDD. gn is pulled up by pshift, gated by selb, through the cascode pcasc,
+# whose gate sits on VNEG, and pulled down by nshift, also gated by selb. In
+# hold selb is at VDD, nshift holds gn at VNEG and pshift is off. In a write
+# selb is at ground, pshift wins against nshift, which has only |VNEG| on its
+# gate, and that ratioed current flows until the write ends.
 #
-# The NMOS of the VNEG inverter and of the output sit in the isolated p-well
-# at VNEG, and the NMOS of the select inverter in the substrate at ground.
+# pcasc keeps the selb edge off gn, because the gate of pshift couples into
+# the node between the two PMOS and not into gn. nshift is short and narrow,
+# so that its channel charge, dumped into gn as selb falls, stays small. A
+# long ratioed NMOS in its place took gn 140 mV under VNEG at sf and -40 C on
+# SKY130, past the oxide margin. pshift is long because in hold it carries
+# VDD - VNEG, and a pfet_01v8 at L = 0.15 um leaks about 28 nA per um there
+# at ff and 85 C, against about 0.1 nA per um at L = 0.18 um.
 #
 #   name     kind    drain   gate    source  body
 DEVICES = (
     ("pin",    "pmos", "selb", "sel",  "VDD",  "VDD"),
     ("nin",    "nmos", "selb", "sel",  "GND",  "GND"),
-    ("pshift", "pmos", "gn",   "selb", "VDD",  "VDD"),
+    ("pshift", "pmos", "m",    "selb", "VDD",  "VDD"),
+    ("pcasc",  "pmos", "gn",   "VNEG", "m",    "VDD"),
     ("nshift", "nmos", "gn",   "selb", "VNEG", "VNEG"),
     ("pout",   "pmos", "WWL",  "gn",   "VDD",  "VDD"),
     ("nout",   "nmos", "WWL",  "gn",   "VNEG", "VNEG"),
@@ -37,40 +41,49 @@ PORTS = ("sel", "WWL", "VDD", "VNEG", "GND")
 #  Load
 # ------------------------------------------------------------------------------
 
-# A half row of the 16x16 array: 8 cells, each with the gates of PW and PB on WWL
-HALF_ROW_CELLS = 8
+# A half row of the 16x16 array holds 8 cells with the gates of PW and PB on
+# its WWL. The two dummy-column cells sit on the even half. Each track also
+# passes over the cells of the other half, which connect to no device.
+HALF_ROW_CELLS = {"E": 10, "O": 8}
 
 # ------------------------------------------------------------------------------
-#  Sizes, W and L in um
+#  Sizes, total W and L in um, and fingers as drawn
 # ------------------------------------------------------------------------------
 
-# The VNEG inverter is ratioed, its PMOS against an NMOS with |VNEG| on its
-# gate, at sf and 85 C where that NMOS is strongest. The output pair is sized
-# for a WWL edge near 0.1 ns into the half row.
+# pshift and pcasc share one diffusion, so they have the same W per finger.
 SIZES = {
     "sky130": {
-        "pin":    (1.00, 0.15),
-        "nin":    (0.50, 0.15),
-        "pshift": (2.00, 0.15),
-        "nshift": (0.42, 0.50),
-        "pout":   (2.00, 0.15),
-        "nout":   (1.00, 0.15),
+        "pin":    (0.42, 0.15, 1),
+        "nin":    (0.42, 0.15, 1),
+        "pshift": (3.00, 0.18, 2),
+        "pcasc":  (3.00, 0.15, 2),
+        "nshift": (0.42, 0.15, 1),
+        "pout":   (6.00, 0.15, 4),
+        "nout":   (1.50, 0.15, 1),
     },
     "sg13g2": {
-        "pin":    (0.80, 0.13),
-        "nin":    (0.40, 0.13),
-        "pshift": (1.60, 0.13),
-        "nshift": (0.30, 0.50),
-        "pout":   (1.60, 0.13),
-        "nout":   (0.80, 0.13),
+        "pin":    (0.30, 0.13, 1),
+        "nin":    (0.30, 0.13, 1),
+        "pshift": (2.40, 0.18, 2),
+        "pcasc":  (2.40, 0.13, 2),
+        "nshift": (0.30, 0.13, 1),
+        "pout":   (6.40, 0.13, 4),
+        "nout":   (2.40, 0.13, 2),
     },
 }
 
 
 def driver_sizes(kit_name):
+    """Total W and L of every device, as the schematic has them."""
     if kit_name not in KITS:
         raise ValueError(f"no kit {kit_name}")
-    return dict(SIZES[kit_name])
+    return {name: (w, l) for name, (w, l, _) in SIZES[kit_name].items()}
+
+
+def driver_fingers(kit_name):
+    if kit_name not in KITS:
+        raise ValueError(f"no kit {kit_name}")
+    return {name: fingers for name, (_, _, fingers) in SIZES[kit_name].items()}
 
 
 def edge_estimate_ps(resistance_ohm, load_ff):
