@@ -59,8 +59,10 @@ def _devices(kit, half):
         w, _ = sizes[name]
         return snap(w / fingers[name], kit.GRID)
 
-    if per_finger("pshift") != per_finger("pcasc") or fingers["pshift"] != 2 or fingers["pcasc"] != 2:
-        raise DescriptionError("wwl_driver: pshift and pcasc share one diffusion, two fingers each of one width")
+    if per_finger("pshift") != per_finger("pcasc") or fingers["pshift"] != fingers["pcasc"] \
+            or fingers["pshift"] % 2:
+        raise DescriptionError("wwl_driver: pshift and pcasc share diffusion strips of two fingers each, "
+                               "all of one width")
     if fingers["pout"] % 2 or any(fingers[name] != 1 for name in ("pin", "nin", "nshift")) \
             or fingers["nout"] not in (1, 2):
         raise DescriptionError("wwl_driver: pout is drawn with an even number of fingers, nout with one or two "
@@ -87,25 +89,28 @@ def _devices(kit, half):
                   "GND", {0: ("rail",), 1: ("track", selb)}, [(0, [0], sel, ("track",))])
     pin = _Device(f"pin{half}", "pmos", sizes["pin"][0], sizes["pin"][1], [sel], ["VDD", selb], [f"pin{half}"],
                   "VDD", {0: ("rail",), 1: ("track", selb)}, [(0, [0], sel, ("track",))])
-    pstack = _Device(f"pstack{half}", "pmos", per_finger("pshift"), [lc, ls, ls, lc], ["VNEG", selb, selb, "VNEG"],
-                     [gn, f"{m}0", "VDD", f"{m}1", gn],
-                     [f"pcasc{half}0", f"pshift{half}0", f"pshift{half}1", f"pcasc{half}1"], "VDD",
-                     {0: ("track", gn), 2: ("rail",), 4: ("track", gn)},
-                     [(0, [0], "VNEG", ("vneg", "left")), (2, [1, 2], selb, ("track",)),
-                      (4, [3], "VNEG", ("vneg", "right"))],
-                     contacted=[True, False, True, False, True])
+    pstacks = []
+    for strip in range(fingers["pshift"] // 2):
+        one, two = 2 * strip, 2 * strip + 1
+        pstacks.append(_Device(
+            f"pstack{half}{strip}", "pmos", per_finger("pshift"), [lc, ls, ls, lc], ["VNEG", selb, selb, "VNEG"],
+            [gn, f"{m}{one}", "VDD", f"{m}{two}", gn],
+            [f"pcasc{half}{one}", f"pshift{half}{one}", f"pshift{half}{two}", f"pcasc{half}{two}"], "VDD",
+            {0: ("track", gn), 2: ("rail",), 4: ("track", gn)},
+            [(0, [0], "VNEG", ("vneg", "left")), (2, [1, 2], selb, ("track",)), (4, [3], "VNEG", ("vneg", "right"))],
+            contacted=[True, False, True, False, True]))
     pout = output("pout", "pmos", "VDD", "VDD")
     nout = output("nout", "nmos", "VNEG", "VNEG")
     if low:
         nshift = _Device(f"nshift{half}", "nmos", sizes["nshift"][0], sizes["nshift"][1], [selb], ["VNEG", gn],
                          [f"nshift{half}"], "VNEG", {0: ("rail",), 1: ("track", gn)}, [(0, [0], selb, ("track",))])
         iso = [nshift, nout]
-        right = [pstack, pout]
+        right = pstacks + [pout]
     else:
         nshift = _Device(f"nshift{half}", "nmos", sizes["nshift"][0], sizes["nshift"][1], [selb], [gn, "VNEG"],
                          [f"nshift{half}"], "VNEG", {1: ("rail",), 0: ("track", gn)}, [(1, [0], selb, ("track",))])
         iso = [nout, nshift]
-        right = [pout, pstack]
+        right = [pout] + pstacks
     return {"substrate": [nin], "inputs": [pin], "outputs": right, "iso": iso}
 
 
@@ -163,8 +168,13 @@ class _Plan:
         if self.tracks["gn"] < low_limit - 1e-9 or self.tracks["selbO"] > high_limit + 1e-9:
             raise DescriptionError(f"wwl_driver: the metal 2 tracks do not fit in a row of {self.height} um "
                                    f"on {kit.TITLE}")
-        self.tracks["SELE"] = self.tracks["gn"]
+
+        # The selects come in on metal 3, clear of the selb tracks, because a
+        # select beside its selb on metal 2 couples its edge into selb and
+        # lifts it past VDD.
+        self.tracks["SELE"] = snap_up(max(low_limit, rule["met3.space"] / 2 + self.met3_half), grid)
         self.tracks["SELO"] = snap((self.tracks["selbE"] + self.tracks["selbO"]) / 2, grid)
+        self.selects = ("SELE", "SELO")
         self.climb_low = snap(self.wwl["E"], grid)
 
         # tap strips
@@ -349,17 +359,20 @@ def _layout(kit):
     marks["well_left"] = snap(well_left, grid)
     place(even["inputs"][0], plan.to_tap)
     place(odd["inputs"][0], plan.space)
-    marks["vneg"] = [vneg_line(plan.space)]
-    place(even["outputs"][0], plan.space)
-    marks["vneg"].append(vneg_line(plan.space))
-    place(even["outputs"][1], plan.space)
+    marks["vneg"] = []
+    for device in even["outputs"]:
+        if device.name.startswith("pstack"):
+            marks["vneg"].append(vneg_line(plan.space))
+        elif marks["vneg"] and columns[-1][0] == "device":
+            marks["vneg"].append(vneg_line(plan.space))
+        place(device, plan.space)
     pdiff_left = x
 
     # isolated p-well: ring n-tap, hole, VNEG p-taps
     height = plan.tap
     hole_to_ptap = rule["nwell.space.ptap"]
     deep = max(rule["nwell.overlap.dnwell"], rule["dnwell.enclose.diff"] - hole_to_ptap,
-               rule.get("nwell.nbulay.inset", 0.0))
+               rule["nwell.nbulay.inset"])
     clear = max(rule["dnwell.space.pdiff"], plan.space / 2)
     ntap_left = snap_up(x + max(plan.to_tap, clear + deep - rule["nwell.enclose.ntap"] - height), grid)
     marks["nr_left"] = strip("n", "VDD", ntap_left - x)
@@ -382,8 +395,9 @@ def _layout(kit):
     # the odd driver's PMOS in the ring's n-well on the right
     start = max(x + plan.to_tap, marks["deep_right"] + clear)
     place(odd["outputs"][0], start - x)
-    marks["vneg"].append(vneg_line(plan.space))
-    place(odd["outputs"][1], plan.space)
+    for device in odd["outputs"][1:]:
+        marks["vneg"].append(vneg_line(plan.space))
+        place(device, plan.space)
     marks["vneg"].append(vneg_line(plan.space))
     marks["nr_far"] = strip("n", "VDD", plan.to_tap)
     marks["well_right"] = snap_up(x + rule["nwell.enclose.ntap"], grid)
@@ -464,10 +478,14 @@ def _draw_device(cell, plan, device, y0, spans, climbs):
                 else:
                     low = snap(low - short - end, grid)
             cell.box("met1", x - plan.stub, low, x + plan.stub, high, net=net)
-            _via1(cell, plan, x, target, net, vertical=target + plan.m1_via_end <= plan.height - rule["met1.space"] / 2)
+            upright = plan.rail_m1 + rule["met1.space"] <= target - plan.m1_via_end and \
+                target + plan.m1_via_end <= plan.height - rule["met1.space"] / 2
+            _via1(cell, plan, x, target, net, vertical=upright)
             across = plan.m2_across
             cell.box("met2", x - across, target - plan.m2_via_side, x + across, target + plan.m2_via_side,
                      net=net)
+            if net in plan.selects:
+                _via2(cell, plan, x, target, net)
             spans.setdefault(net, []).append(x)
         else:
             device.extra[how[1]] = (x, y)
@@ -547,10 +565,15 @@ def wwl_driver_slice(kit):
                 cx = first + i * snap_up(pitch, grid)
                 cell.box("mcon", cx - plan.mcon, -plan.mcon, cx + plan.mcon, plan.mcon, net=net)
 
+    # selects on metal 3 from the left edge
+    for net in plan.selects:
+        y = plan.tracks[net]
+        right = max(spans[net]) + plan.met3_half
+        cell.box("met3", 0, y - plan.met3_half, right, y + plan.met3_half, net=net)
+        cell.pin(net, "met3", 0, y - plan.met3_half, 2 * plan.met3_half, y + plan.met3_half)
+
     # metal 2 tracks
     segments = {
-        "SELE": (0.0, max(spans["SELE"])),
-        "SELO": (0.0, max(spans["SELO"])),
         "selbE": (min(spans["selbE"]), max(spans["selbE"])),
         "selbO": (min(spans["selbO"]), max(spans["selbO"])),
         "gnE": (min(spans["gnE"]), max(spans["gnE"])),
@@ -558,11 +581,7 @@ def wwl_driver_slice(kit):
     }
     for net, (x1, x2) in segments.items():
         y = plan.tracks[net if net in plan.tracks else "gn"]
-        left = x1 if net in ("SELE", "SELO") else x1 - plan.m2_across
-        cell.box("met2", left, y - plan.track, x2 + plan.m2_across, y + plan.track, net=net)
-    for net in ("SELE", "SELO"):
-        y = plan.tracks[net]
-        cell.pin(net, "met2", 0, y - plan.track, plan.m2_via_end * 2, y + plan.track)
+        cell.box("met2", x1 - plan.m2_across, y - plan.track, x2 + plan.m2_across, y + plan.track, net=net)
     if segments["gnE"][1] + plan.m2_across + rule["met2.space"] > segments["gnO"][0] - plan.m2_across + 1e-9:
         raise DescriptionError("wwl_driver: the even and odd gn tracks overlap")
 

@@ -170,6 +170,7 @@ RULES = {
     "nwell.enclose.dnwell":  0.4,    # nwell.5
     "nwell.overlap.dnwell":  1.03,   # nwell.6, dnwell round the nwell hole
     "nwell.space.dnwell":    4.5,    # nwell.7, on other nets
+    "nwell.nbulay.inset":    0.0,    # no deep well is drawn by the deck under an n-well
     "dnwell.enclose.diff":   0.0,    # no rule, as nwell.6 governs
     "dnwell.space.ndiff":    0.0,    # no rule
     "dnwell.space.pdiff":    0.0,    # dnwell.5 only bars straddling

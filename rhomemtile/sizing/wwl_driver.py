@@ -50,13 +50,14 @@ HALF_ROW_CELLS = {"E": 10, "O": 8}
 #  Sizes, total W and L in um, and fingers as drawn
 # ------------------------------------------------------------------------------
 
-# pshift and pcasc share one diffusion, so they have the same W per finger.
+# pshift and pcasc share diffusion strips of two fingers each, so they have
+# the same W per finger.
 SIZES = {
     "sky130": {
-        "pin":    (0.42, 0.15, 1),
+        "pin":    (1.00, 0.15, 1),
         "nin":    (0.42, 0.15, 1),
-        "pshift": (3.00, 0.18, 2),
-        "pcasc":  (3.00, 0.15, 2),
+        "pshift": (6.00, 0.18, 4),
+        "pcasc":  (6.00, 0.15, 4),
         "nshift": (0.42, 0.15, 1),
         "pout":   (6.00, 0.15, 4),
         "nout":   (1.50, 0.15, 1),
