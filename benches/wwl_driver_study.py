@@ -363,6 +363,21 @@ def hand_deck(kit, cell_text, corner, vdd, temp, half="E"):
     return "\n".join(lines_)
 
 
+def step_deck(kit, cell_text, corner, vdd, temp, half="E"):
+    """The output pair alone into the same load, its gate stepped from VNEG to VDD in 10 ps."""
+    text = hand_deck(kit, cell_text, corner, vdd, temp, half)
+    vneg = vdd - (kit.OXIDE_LIMIT - kit.VNEG_MARGIN)
+    swing = vdd - vneg
+    body = text[:text.index(".control")]
+    body = re.sub(r"(?m)^vwwl .*\n", "", body)
+    body = re.sub(r"(?m)^vgn .*$", f"vgn gn 0 pwl(0 {vneg:.4f} 1n {vneg:.4f} 1.01n {vdd:.2f})", body)
+    return body + "\n".join([".control", "set num_threads=1", "tran 1p 4n",
+                              f"meas tran step_90 when v(wwl)={vneg + 0.9 * swing:.4f} fall=1",
+                              f"meas tran step_10 when v(wwl)={vdd - 0.9 * swing:.4f} fall=1",
+                              "let step_fall_ps = (step_10 - step_90) * 1e12", "print step_fall_ps",
+                              ".endc", ".end"])
+
+
 def hand_fall(kit, cell_text, driver_text, folder, corner, vdd, temp, extracted):
     """2.2 R C for the fall of WWLE1 from 10% to 90%, R from the output NMOS at half swing.
 
@@ -378,9 +393,13 @@ def hand_fall(kit, cell_text, driver_text, folder, corner, vdd, temp, extracted)
     wiring = wiring_capacitance_ff(driver_text, DRIVER, "WWLE1") if extracted else 0.0
     load = values["c_wwl_ff"] + wiring
     resistance = (vdd - vneg) / 2 / (values["i_out_ua"] * 1e-6)
+    stepped = column.parse(column.ngspice(kit, step_deck(kit, cell_text, corner, vdd, temp),
+                                          Path(folder).with_name(Path(folder).name + "_step"), cell_text),
+                           ("step_fall_ps",))["step_fall_ps"]
     return {"i_out_ua": values["i_out_ua"], "c_devices_cells_ff": values["c_wwl_ff"],
             "c_driver_wiring_ff": wiring, "c_wwl_ff": load, "r_on_ohm": resistance,
-            "hand_ps": edge_estimate_ps(resistance, load)}
+            "hand_ps": edge_estimate_ps(resistance, load),
+            "stepped_ps": stepped, "stepped_ratio": stepped / edge_estimate_ps(resistance, values["c_wwl_ff"])}
 
 
 # ------------------------------------------------------------------------------

@@ -339,11 +339,20 @@ def test_hand_estimate_rejects_bad_figures(monkeypatch, tmp_path, kit, stdout):
 
 
 def test_hand_estimate_is_two_time_constants(monkeypatch, tmp_path, kit):
-    monkeypatch.setattr(study.column, "ngspice", lambda *args: "i_out_ua = 3.4e+02\nc_wwl_ff = 1.0e+01")
+    monkeypatch.setattr(study.column, "ngspice",
+                        lambda *args: "i_out_ua = 3.4e+02\nc_wwl_ff = 1.0e+01\nstep_fall_ps = 5.0e+01")
     hand = study.hand_fall(kit, cell_text(kit), column_text(kit), tmp_path, "tt", 1.2, 85, False)
     swing = kit.OXIDE_LIMIT - kit.VNEG_MARGIN
     assert hand["r_on_ohm"] == pytest.approx(swing / 2 / 340e-6)
     assert hand["hand_ps"] == pytest.approx(2.2 * hand["r_on_ohm"] * 10e-3)
+    assert hand["stepped_ratio"] == pytest.approx(50.0 / hand["hand_ps"])
+
+
+def test_stepped_deck_drives_the_gate_and_not_the_line(kit):
+    text = study.step_deck(kit, cell_text(kit), "tt", 1.2, 85)
+    assert re.search(r"^vgn gn 0 pwl\(", text, re.M)
+    assert not re.search(r"^vwwl ", text, re.M)
+    assert "tran 1p 4n" in text and "step_fall_ps" in text
 
 
 def test_hand_deck_loads_one_track(kit):
