@@ -45,7 +45,7 @@ case  verdict        reason
 ====  =============  ==================================================================
 1     not built yet  read bench, sense_trim and array are not built
 2     not built yet  read bench and array are not built
-3     not built yet  write bench and wwl_driver are not built
+3     not built yet  write bench is not built (wwl_driver is drawn)
 4     not built yet  calibration routine and sense_trim are not built
 5     not built yet  array, pattern bench and Verilog model are not built
 ====  =============  ==================================================================

@@ -57,6 +57,25 @@ def test_stack_contacts_grow_with_width(kit):
     assert count(wide) == 3
 
 
+def test_stack_takes_a_length_per_gate(kit):
+    lengths = [kit.L_MIN + 0.05, kit.L_MIN, kit.L_MIN + 0.03]
+    stack = mos_stack(kit, "pmos", 0.84, lengths, ["G1", "G2", "G3"], ["A", "B", "C", "D"],
+                      ["M1", "M2", "M3"], "VDD")
+    check_devices_match_drawing(stack)
+    assert [d.l for d in stack.devices] == lengths
+    assert [round(g[2] - g[0], 4) for g in drawn_gates(stack)] == [round(l, 4) for l in lengths]
+    uniform = mos_stack(kit, "pmos", 0.84, kit.L_MIN, ["G1", "G2", "G3"], ["A", "B", "C", "D"],
+                        ["M1", "M2", "M3"], "VDD")
+    extra = sum(lengths) - 3 * kit.L_MIN
+    assert stack.anchors["end"][0] == pytest.approx(uniform.anchors["end"][0] + extra)
+
+
+@pytest.mark.parametrize("lengths", [[0.15], [0.15, 0.15, 0.15], [0.15, 0.10]])
+def test_stack_refuses_lengths_that_do_not_fit_its_gates(sky130, lengths):
+    with pytest.raises(DescriptionError):
+        mos_stack(sky130, "pmos", 0.42, lengths, ["G1", "G2"], ["A", "B", "C"], ["M1", "M2"], "VDD")
+
+
 @pytest.mark.parametrize("w, l", [(-0.42, 0.15), (0.42, -0.15)])
 def test_stack_refuses_bad_sizes(kit, w, l):
     with pytest.raises(DescriptionError):

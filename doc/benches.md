@@ -16,7 +16,7 @@ The corners are listed in the table below.
 
 A row that asks for both temperatures runs each process at -40 °C and at 85 °C with the corner's supply.
 
-VNEG is a source in every bench and tracks the supply as VNEG = VDD - (oxide limit - margin). The margin is 0.1 V on both kits. The write and read path study measures at most 7 mV of bootstrap above VDD - VNEG with ideal WWL edges. The first drawn wwl_driver takes its nodes up to 145 mV past VDD - VNEG on SKY130 and 140 mV on SG13G2 ("Write Word-Line Driver", Section 7), more than the margin, so the margin is open. The resulting levels are given in the table below.
+VNEG is a source in every bench and tracks the supply as VNEG = VDD - (oxide limit - margin). The margin is 0.1 V on both kits. The write and read path study measures at most 7 mV of bootstrap above VDD - VNEG with ideal WWL edges. The drawn wwl_driver, extracted as its four-slice column into four rows of extracted cells, takes oxide_v to at most 1.781 V on SKY130 and 1.630 V on SG13G2 over the ten points and the crossings, about 20 mV inside the margin ("Write Word-Line Driver", Section 6). The resulting levels are given in the table below.
 
 | VDD    | VNEG, SKY130 (limit 1.8 V) | VNEG, SG13G2 (limit 1.65 V) |
 |--------|----------------------------|-----------------------------|

@@ -23,7 +23,7 @@ The pitch that each slice kind must meet is given in the table below. A slice is
 | wbl_driver       | width              | 1 column | 2.330      | 3.280       |
 | column_mux2      | width              | 2 columns | 4.660     | 6.560       |
 
-The drawn `wwl_driver` is one block three rings wide (25.23 x 10.28 um on SKY130), not yet a stack of slices, so its pitch case is a listed miss of `tests/test_floorplan.py` until the driver is redrawn. The other kinds are not drawn yet and stand on `signoff/pending`.
+The `wwl_driver` slice holds the even and the odd half-row driver of one row, 30.93 x 2.535 um on SKY130 and 29.315 x 2.635 um on SG13G2 ("Write Word-Line Driver", Section 2), and the signed-off cell is four slices with their end caps. The other kinds are not drawn yet and stand on `signoff/pending`.
 
 ## 2 Track plan
 
@@ -106,4 +106,4 @@ The retention study was run again on both kits with the array cell (`make retent
 
 Every retention figure moved up by less than 1%. SN gained about 0.01 fF of wiring capacitance, and the written levels moved by a few millivolts. retention_85c, retention_85c_corners and retention_ratio pass on both kits (`signoff run signoff/gc_<kit>.toml --only spec` on the tree of 55b31a1, and `.ci/run` at 2c14406). The passing track couples 2.8 aF (SKY130) and 2.4 aF (SG13G2) into SN, so a full write swing on the other half-row moves a held SN by about 3 mV.
 
-The write and read path study and the write word-line driver study ran on the earlier cell, and their notes give the commits they ran at. They have not been run on the array cell.
+The write and read path study ran on the earlier cell, and its notes give the commits it ran at. It has not been run on the array cell. The write word-line driver study runs on the array cell ("Write Word-Line Driver", Section 3).

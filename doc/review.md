@@ -24,6 +24,6 @@ Each finding of the design review of the architecture is answered by a test, a b
 | R16 | Aiming the trim at the meeting level is out of reach, and a code found at 27 °C is unsafe at 85 °C. | the calibration routine, which finds the code at 85 °C and the corner supply and moves the trip away from whichever decayed level reaches it first ("Bench Definitions", Section 6), and its tests | definition exists. Routine not yet |
 | R17 | On SKY130 a 2:1 mux ahead of the sense inverter cannot pass the RBL levels at which the inverter trips. | a sense_trim per column at the column pitch and column_mux2 on logic levels at twice it, whose pitches `rhomemtile/floorplan.py` holds ("Floorplan and Pitches", Section 1), and the read bench | pitches fixed. Cells and read bench not yet |
 | R18 | A ring of dummy cells with WWL tied to VDD and RWL tied to ground shorts every active word line. | the dummy variants of the array bitcell, where only the dummy rows tie their word lines to the rails and the dummy columns connect like core cells with WBL on VDD and RBL on GND ("Floorplan and Pitches", Section 3), lvs of `gc_core_4x4` on both kits, and `tests/test_core.py`, which holds each half-row WWL on its own three columns and the ties of the ring | answered by the core tile on both kits. lvs of both arrays not yet |
-| R19 | The slices would be drawn to a pitch that is not fixed, and on SG13G2 the second WWL track changes it. | the array bitcell with both WWL tracks on metal 3 and its variants, `rhomemtile/floorplan.py` and `tests/test_floorplan.py`. The row pitch is 2.535 um on SKY130 and 2.635 um on SG13G2, and the column pitch 2.330 um and 3.280 um ("Floorplan and Pitches", Sections 1 and 2). | done on both kits. The drawn wwl_driver is a listed miss of the pitch test until it is redrawn as slices |
+| R19 | The slices would be drawn to a pitch that is not fixed, and on SG13G2 the second WWL track changes it. | the array bitcell with both WWL tracks on metal 3 and its variants, `rhomemtile/floorplan.py` and `tests/test_floorplan.py`. The row pitch is 2.535 um on SKY130 and 2.635 um on SG13G2, and the column pitch 2.330 um and 3.280 um ("Floorplan and Pitches", Sections 1 and 2). | done on both kits. The wwl_driver slice meets the row pitch on both kits |
 | R20 | The rwl_driver carries the read current of the whole row, and the chosen SKY130 rail has no headroom at sf and -40 °C. | rwl_driver characterisation with a full row | not yet |
-| R21 | A signed-off periphery cell of two slices holds only one of the two abutments of the array. | `stack()` in `rhomemtile/primitives/array.py`, which stacks slices mirrored in pairs between two end caps, with its tests in `tests/test_array.py`, then drc and lvs of each periphery cell as four slices | primitive exists. Four-slice cells not yet |
+| R21 | A signed-off periphery cell of two slices holds only one of the two abutments of the array. | `stack()` in `rhomemtile/primitives/array.py`, which stacks slices mirrored in pairs between two end caps, with its tests in `tests/test_array.py`, then drc and lvs of each periphery cell as four slices | wwl_driver is four slices with its end caps on both kits, drc, lvs and pex clean at fad2ec6 ("Write Word-Line Driver", Section 2). The other periphery cells not yet |

@@ -37,7 +37,7 @@ oxide_v is 1.550 V at every point against the 1.65 V limit. The rail forward-bia
 
 The choices rest on the following findings of the attempts and of the one-lever sweeps ("Write and Read Path Levers on SG13G2").
 
-- The bench measures no gate voltage above VDD - VNEG at the ten points with ideal WWL edges, and 47 mV at the crossing of ss at -40 °C with 1.32 V (Section 7). The margin of 0.1 V covers that, but the first drawn wwl_driver takes its nodes up to 140 mV past VDD - VNEG ("Write Word-Line Driver", Section 7), so the margin stays open until the driver is slowed or the margin raised.
+- The bench measures no gate voltage above VDD - VNEG at the ten points with ideal WWL edges, and 47 mV at the crossing of ss at -40 °C with 1.32 V (Section 7). The margin of 0.1 V covers that. The first drawn wwl_driver took its nodes up to 140 mV past VDD - VNEG, and the redrawn driver column takes oxide_v to at most 1.630 V ("Write Word-Line Driver", Section 6), so the margin and the path chosen here stand.
 - The threshold of sg13_lv_pmos moves little with corner and temperature, so the rail spans only 71 mV over the ten points. Its main work is to lift the slow-PMOS corners, and at ff it stays below VDD, which keeps the aged '1' at 0.623 V from reaching the trip inside the window.
 - PR and the sense inverter stay as drawn. A shorter PR is slower in the lever sweep (13.87 ns at fs and 85 °C with L 0.13 um), because the replica follows it to a lower rail, and it would take capacitance off SN, on which the retention rows rest. The sense inverter adds only 23 mV to 47 mV past its DC trip (Section 3.4), and none of its sizes swept reads more than 0.1 ns faster.
 - The study reads with the mid code 100. The code range is kept for the calibration routine, which is not written yet.

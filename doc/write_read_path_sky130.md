@@ -50,7 +50,7 @@ The stress figures of the same run are given in the table below. oxide_v stays a
 
 The choices rest on the following findings of the attempts and of the one-lever sweeps ("Write and Read Path Levers on SKY130").
 
-- The bench measures at most 7 mV of gate voltage above VDD - VNEG, from the cell's internal nodes at ss and sf at -40 °C, with ideal WWL edges. The margin of 0.1 V leaves 93 mV for the wwl_driver. The first drawn driver takes its nodes up to 145 mV past VDD - VNEG ("Write Word-Line Driver", Section 7), so the margin stays open until the driver is slowed or the margin raised. A smaller margin lowers the written '0' and speeds the read, but the read does not need it.
+- The bench measures at most 7 mV of gate voltage above VDD - VNEG, from the cell's internal nodes at ss and sf at -40 °C, with ideal WWL edges. The margin of 0.1 V leaves 93 mV for the wwl_driver. The first drawn driver took its nodes up to 145 mV past VDD - VNEG. The redrawn driver column takes oxide_v to at most 1.781 V ("Write Word-Line Driver", Section 6), so the margin and the path chosen here stand. A smaller margin lowers the written '0' and speeds the read, but the read does not need it.
 - A fixed boost of VRWL over VDD cannot serve both ends ("rhomemtile Architecture", Section 1.2). At VDD + 0.4 V the aged '1' reads as '0' at ff and fs at 85 °C, while sf at -40 °C still takes 22.68 ns. The rule on the replica gives 0.31 V more rail at sf and -40 °C than at fs and 85 °C.
 - PR and the sense inverter stay as drawn. In the lever sweep a wider PR (W 1.26 um) reads sf at -40 °C in 8.78 ns and a wider sense pull-down in 8.18 ns, both slower than the 6.98 ns of the drawn devices, and a narrower or longer PR misses the row there.
 - The study reads with the mid code 100. The code range is kept for the calibration routine, which is not written yet.
