@@ -280,26 +280,26 @@ def test_hold_on_the_transient_fallback_fails(monkeypatch, tmp_path, kit):
 # ------------------------------------------------------------------------------
 
 def test_scan_reads_every_terminal_and_both_signs():
-    vectors = study.read_raw(CASES / "oxide_scan.raw")
+    vectors = study.read_raw(CASES / "oxide_scan_raw.txt")
     assert study.scan_oxide(vectors, [("g", ["d", "s", "b"])]) == pytest.approx(1.85)
     assert study.scan_oxide(vectors, [("g", ["s", "b"])]) == pytest.approx(1.8)
 
 
 def test_scan_picks_the_largest_in_either_order():
-    vectors = study.read_raw(CASES / "oxide_scan.raw")
+    vectors = study.read_raw(CASES / "oxide_scan_raw.txt")
     small, large = ("b", ["s"]), ("g", ["d"])
     assert study.scan_oxide(vectors, [small, large]) == study.scan_oxide(vectors, [large, small])
     assert study.scan_oxide(vectors, [small, large]) == pytest.approx(1.85)
 
 
 def test_scan_counts_ground_terminals():
-    vectors = study.read_raw(CASES / "oxide_scan.raw")
+    vectors = study.read_raw(CASES / "oxide_scan_raw.txt")
     assert study.scan_oxide(vectors, [("g", ["0"])]) == pytest.approx(1.3)
     assert study.scan_oxide(vectors, [("0", ["s"])]) == pytest.approx(0.5)
 
 
 def test_scan_without_a_vector_fails():
-    vectors = study.read_raw(CASES / "oxide_scan.raw")
+    vectors = study.read_raw(CASES / "oxide_scan_raw.txt")
     with pytest.raises(study.column.StudyError, match="v\\(x\\)"):
         study.scan_oxide(vectors, [("g", ["x"])])
 
@@ -307,7 +307,7 @@ def test_scan_without_a_vector_fails():
 def test_missing_or_garbled_raw_fails(tmp_path):
     with pytest.raises(study.column.StudyError, match="no raw file"):
         study.read_raw(tmp_path / "none.raw")
-    text = (CASES / "oxide_scan.raw").read_text()
+    text = (CASES / "oxide_scan_raw.txt").read_text()
     (tmp_path / "short.raw").write_text(text.rsplit("\n", 3)[0])
     with pytest.raises(study.column.StudyError, match="numbers"):
         study.read_raw(tmp_path / "short.raw")

@@ -45,7 +45,7 @@ class _Device:
     x:      float = 0.0
     stack:  object = None
     pad_y:  float = 0.0
-    extra:  dict = field(default_factory=dict)
+    vneg_pads: dict = field(default_factory=dict)
 
 
 def _devices(kit, half):
@@ -126,7 +126,7 @@ class _Plan:
         rule = self.rule = kit.RULES
         grid = self.grid = kit.GRID
         cell = gc4t_bitcell(kit)
-        self.width_core, self.height = cell.anchors["size"]
+        self.height = cell.anchors["size"][1]
         self.wwl = {"E": cell.anchors["wwl_even"][1], "O": cell.anchors["wwl_odd"][1]}
         self.met3_half = snap_up(max(rule["met3.width"], rule["via2.size"] + 2 * rule["met3.enclose.via2"]) / 2,
                                  grid)
@@ -175,7 +175,6 @@ class _Plan:
         self.tracks["SELE"] = snap_up(max(low_limit, rule["met3.space"] / 2 + self.met3_half), grid)
         self.tracks["SELO"] = snap((self.tracks["selbE"] + self.tracks["selbO"]) / 2, grid)
         self.selects = ("SELE", "SELO")
-        self.climb_low = snap(self.wwl["E"], grid)
 
         # tap strips
         self.tap = rule["tap.height"]
@@ -235,23 +234,24 @@ class _Plan:
 #  Drawing helpers
 # ------------------------------------------------------------------------------
 
-def _mcon(cell, plan, x, y, net, alone=True):
+def _mcon(cell, plan, x, y, net, alone=True, metal=True):
     """mcon with metal 1 over it, and an interconnect landing of the least area unless it sits on a column."""
     rule = plan.rule
     end = plan.land_end if alone else max(plan.licon, plan.mcon + rule["li.enclose.mcon.end"])
     cell.box("mcon", x - plan.mcon, y - plan.mcon, x + plan.mcon, y + plan.mcon, net=net)
     cell.box("li", x - plan.land_side, y - end, x + plan.land_side, y + end, net=net)
-    cell.box("met1", x - plan.m1_mcon_side, y - plan.m1_mcon_end, x + plan.m1_mcon_side, y + plan.m1_mcon_end,
-             net=net)
+    if metal:
+        cell.box("met1", x - plan.m1_mcon_side, y - plan.m1_mcon_end, x + plan.m1_mcon_side, y + plan.m1_mcon_end,
+                 net=net)
 
 
-def _via1(cell, plan, x, y, net, vertical=True):
-    """Via 1 with its metal 1 landing long in y and its metal 2 landing long in x."""
+def _via1(cell, plan, x, y, net, vertical=True, metal=True):
+    """Via 1 with its metal 1 landing long in y, or in x unless `vertical`, and its metal 2 landing long in x."""
     cell.box("via1", x - plan.via1, y - plan.via1, x + plan.via1, y + plan.via1, net=net)
-    if vertical:
+    if metal and vertical:
         cell.box("met1", x - plan.m1_via_side, y - plan.m1_via_end, x + plan.m1_via_side, y + plan.m1_via_end,
                  net=net)
-    else:
+    elif metal:
         cell.box("met1", x - plan.m1_via_end, y - plan.m1_via_side, x + plan.m1_via_end, y + plan.m1_via_side,
                  net=net)
     cell.box("met2", x - plan.m2_via_end, y - plan.m2_via_side, x + plan.m2_via_end, y + plan.m2_via_side, net=net)
@@ -262,18 +262,17 @@ def _landing(cell, plan, x, y, net):
     its least area."""
     rule = plan.rule
     grid = plan.grid
-    _mcon(cell, plan, x, y, net, alone=False)
-    _via1(cell, plan, x, y, net)
 
-    # the metal 1 grows towards the middle of the row, clear of the rail and the mirrored row
+    # The metal 1 grows towards the middle of the row, clear of the rail and
+    # the mirrored row. Next to the top edge it lies long in x instead.
     end = max(plan.m1_via_end, plan.m1_mcon_end)
     side = plan.m1_via_side
-    if y + end > plan.height - rule["met1.space"] / 2:
+    flat = y + end > plan.height - rule["met1.space"] / 2
+    if flat:
         end = max(plan.m1_via_side, plan.m1_mcon_side)
         side = max(plan.m1_via_end, plan.m1_mcon_end)
-        cell.shapes = [s for s in cell.shapes if not (s.layer == "met1" and s.net == net and
-                                                      abs((s.box[0] + s.box[2]) / 2 - x) < grid and
-                                                      abs((s.box[1] + s.box[3]) / 2 - y) < grid)]
+    _mcon(cell, plan, x, y, net, alone=False, metal=not flat)
+    _via1(cell, plan, x, y, net, metal=not flat)
     along = snap_up(max(2 * end, rule["met1.area"] / (2 * side)), grid)
     low, high = (y - end, y - end + along) if y < plan.height / 2 else (y + end - along, y + end)
     cell.box("met1", x - side, low, x + side, high, net=net)
@@ -411,7 +410,6 @@ def _draw_device(cell, plan, device, y0, spans, climbs):
     grid = plan.grid
     stack = device.stack
     cell.place(stack, device.x, y0)
-    height = plan.height
     top = y0 + device.w
     lis = {}
     for shape in stack.shapes:
@@ -488,9 +486,7 @@ def _draw_device(cell, plan, device, y0, spans, climbs):
                 _via2(cell, plan, x, target, net)
             spans.setdefault(net, []).append(x)
         else:
-            device.extra[how[1]] = (x, y)
-    if y > height:
-        raise DescriptionError(f"wwl_driver: {device.name} gate contact above the row")
+            device.vneg_pads[how[1]] = (x, y)
 
 
 def wwl_driver_slice(kit):
@@ -534,7 +530,7 @@ def wwl_driver_slice(kit):
     # gate contacts of the cascodes out to their VNEG lines
     lines = sorted(marks["vneg"])
     for device in devices:
-        for side, (x, y) in device.extra.items():
+        for side, (x, y) in device.vneg_pads.items():
             target = max((v for v in lines if v < x), default=None) if side == "left" else \
                 min((v for v in lines if v > x), default=None)
             if target is None:

@@ -189,7 +189,7 @@ oxide_v was compared at the worst point of each kit with a second calculation. T
 | SKY130 | ff, -40 °C  | 1.779127         | 1.779127    | 0.0002          |
 | SG13G2 | fs, -40 °C  | 1.629632         | 1.629632    | -0.0001         |
 
-The tests of the scan (`tests/test_wwl_driver.py`) hold a case in `tests/cases/oxide_scan.raw` whose largest difference is 1.85 V, reached only from the drain and only with the gate below it. A scan that missed a terminal or took the difference with one sign would print 1.80 V.
+The tests of the scan (`tests/test_wwl_driver.py`) hold a case in `tests/cases/oxide_scan_raw.txt`, an ASCII raw file written by hand, whose largest difference is 1.85 V, reached only from the drain and only with the gate below it. A scan that missed a terminal or took the difference with one sign would print 1.80 V.
 
 ## 6 Findings
 
