@@ -327,17 +327,39 @@ def scan_oxide(vectors, devices):
     return largest
 
 
+def excursions(vectors, line, low, high):
+    """Largest excursion of `line` below `low` and above `high`, each time point compared with its own rails."""
+    try:
+        waves = [vectors[f"v({node})"] for node in (line, low, high)]
+    except KeyError as missing:
+        raise column.StudyError(f"the raw file has no {missing.args[0]}") from None
+    under = max(floor - value for value, floor, _ in zip(*waves))
+    over = max(value - ceiling for value, _, ceiling in zip(*waves))
+    return under, over
+
+
 def oxide_check(kit, cell_text, driver_text, folder, corner, vdd, temp):
+    """oxide_v, undershoot and overshoot of the deck against a scan of its saved waveforms."""
     folder = Path(folder)
     raw = "oxide.raw"
     text = deck(kit, cell_text, driver_text, corner, vdd, temp, raw=raw)
     stdout = column.ngspice(kit, text, folder, cell_text + "\n" + driver_text)
-    deck_value = column.parse(stdout, ("oxide_v",))["oxide_v"]
+    named = [f"{target}_{edge}" for target, _ in TARGETS for edge in ("undershoot_v", "overshoot_v")]
+    figures = column.parse(stdout, ("oxide_v",) + tuple(named))
     devices = device_terminals(driver_text, DRIVER, "xcolumn", column_nets(driver_text))
     for instance, nets in load_instances():
         devices += device_terminals(cell_text, column.CELL, instance, nets)
-    scanned = scan_oxide(read_raw(folder / raw), devices)
-    return {"deck_oxide_v": deck_value, "scanned_oxide_v": scanned, "difference_mv": (scanned - deck_value) * 1e3}
+    vectors = read_raw(folder / raw)
+    scanned = scan_oxide(vectors, devices)
+    found = {"deck_oxide_v": figures["oxide_v"], "scanned_oxide_v": scanned,
+             "difference_mv": (scanned - figures["oxide_v"]) * 1e3}
+    for target, _ in TARGETS:
+        under, over = excursions(vectors, f"wwl{target}", "vneg", "vdd")
+        found.update({f"deck_{target}_undershoot_v": figures[f"{target}_undershoot_v"],
+                      f"scanned_{target}_undershoot_v": under,
+                      f"deck_{target}_overshoot_v": figures[f"{target}_overshoot_v"],
+                      f"scanned_{target}_overshoot_v": over})
+    return found
 
 
 # ------------------------------------------------------------------------------

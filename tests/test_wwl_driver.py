@@ -316,6 +316,16 @@ def test_missing_or_garbled_raw_fails(tmp_path):
         study.read_raw(tmp_path / "header.raw")
 
 
+def test_excursions_compare_each_point_with_its_own_rails():
+    vectors = study.read_raw(CASES / "oxide_scan_raw.txt")
+    under, over = study.excursions(vectors, "g", "s", "b")
+    assert under == pytest.approx(0.1) and over == pytest.approx(0.2)
+    under, over = study.excursions(vectors, "d", "g", "g")
+    assert under == pytest.approx(0.1) and over == pytest.approx(1.85)
+    with pytest.raises(study.column.StudyError, match="v\\(x\\)"):
+        study.excursions(vectors, "x", "s", "b")
+
+
 def test_device_terminals_follow_the_instance(kit):
     devices = study.device_terminals(column_text(kit), study.DRIVER, "xcolumn", study.column_nets(column_text(kit)))
     assert len(devices) == SLICES * len(wwl_driver_slice(kit).devices)

@@ -607,7 +607,8 @@ def wwl_driver_cap(kit):
     """The cap below a slice's rail edge.
 
     It closes the tap rings, the n-well round the isolated p-well and the
-    deep well, and ties the VNEG lines to the p-well ring on metal 2.
+    deep well, and on metal 2 ties the VNEG lines to the p-well ring and the
+    two n-wells to each other.
     """
     plan, devices, columns, marks, y0 = _layout(kit)
     rule = plan.rule
