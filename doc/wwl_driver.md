@@ -182,12 +182,20 @@ The WWLE1 fall at tt and 85 °C was compared with a hand estimate 2.2 R C for th
 
 The stepped edge agrees with the estimate within 16%. In the column the edge is 37% (SKY130) and 65% (SG13G2) longer than its estimate, because gn reaches the wide output pair as a ramp and not as a step, which the estimate leaves out.
 
-oxide_v was compared at the worst point of each kit with a second calculation. The deck was run again, writing every vector it saves to an ASCII raw file, and separate code in the study (`read_raw`, `device_terminals` and `scan_oxide`) read the device terminals afresh from both netlists and scanned the largest gate-to-drain, gate-to-source and gate-to-body difference of every device over every time point. The figures are given in the table below, from the runs `python3 benches/wwl_driver_study.py --kit KIT --extracted --oxide-check POINT at ae138e7`.
+oxide_v, the undershoot and the overshoot were compared at the worst point of each kit with a second calculation. The deck was run again, writing every vector it saves to an ASCII raw file, and separate code in the study (`read_raw`, `device_terminals`, `scan_oxide` and `excursions`) read the device terminals afresh from both netlists. It scanned the largest gate-to-drain, gate-to-source and gate-to-body difference of every device over every time point, and the excursions of each pulsed WWL below VNEG and above VDD. The figures are given in the table below, from the runs `python3 benches/wwl_driver_study.py --kit KIT --extracted --oxide-check POINT at e57d6ca`, whose cells and deck are those of fad2ec6.
 
-| kit    | point       | deck oxide_v (V) | scanned (V) | difference (mV) |
-|--------|-------------|------------------|-------------|-----------------|
-| SKY130 | ff, -40 °C  | 1.779127         | 1.779127    | 0.0002          |
-| SG13G2 | fs, -40 °C  | 1.629632         | 1.629632    | -0.0001         |
+| kit    | point      | figure              | deck     | scanned  |
+|--------|------------|---------------------|----------|----------|
+| SKY130 | ff, -40 °C | oxide_v (V)         | 1.779127 | 1.779127 |
+| SKY130 | ff, -40 °C | WWLE1 undershoot (mV) | 9.916  | 9.916    |
+| SKY130 | ff, -40 °C | WWLE1 overshoot (mV)  | 49.263 | 49.263   |
+| SKY130 | ff, -40 °C | WWLO2 undershoot (mV) | 9.611  | 9.611    |
+| SKY130 | ff, -40 °C | WWLO2 overshoot (mV)  | 52.160 | 52.160   |
+| SG13G2 | fs, -40 °C | oxide_v (V)         | 1.629632 | 1.629632 |
+| SG13G2 | fs, -40 °C | WWLE1 undershoot (mV) | 6.699  | 6.699    |
+| SG13G2 | fs, -40 °C | WWLE1 overshoot (mV)  | 15.740 | 15.740   |
+| SG13G2 | fs, -40 °C | WWLO2 undershoot (mV) | 7.126  | 7.126    |
+| SG13G2 | fs, -40 °C | WWLO2 overshoot (mV)  | 17.104 | 17.104   |
 
 The tests of the scan (`tests/test_wwl_driver.py`) hold a case in `tests/cases/oxide_scan_raw.txt`, an ASCII raw file written by hand, whose largest difference is 1.85 V, reached only from the drain and only with the gate below it. A scan that missed a terminal or took the difference with one sign would print 1.80 V.
 
