@@ -275,6 +275,9 @@ def _landing(cell, plan, x, y, net):
     _via1(cell, plan, x, y, net, metal=not flat)
     along = snap_up(max(2 * end, rule["met1.area"] / (2 * side)), grid)
     low, high = (y - end, y - end + along) if y < plan.height / 2 else (y + end - along, y + end)
+    if getattr(plan, "landing_low", False) and y < plan.height / 2:
+        low = snap_up(max(plan.rail_m1 + rule["met1.space"], y + end - along), grid)
+        high = max(y + end, low + along)
     cell.box("met1", x - side, low, x + side, high, net=net)
     across = plan.m2_across
     cell.box("met2", x - across, y - plan.m2_via_side, x + across, y + plan.m2_via_side, net=net)
@@ -290,9 +293,9 @@ def _via2(cell, plan, x, y, net):
     cell.box("met3", x - end, y - half, x + end, y + half, net=net)
 
 
-def _vertical_tap(cell, kit, kind, x, length, net):
+def _vertical_tap(cell, kit, kind, x, length, net, rail=True):
     """A tap strip along y from 0 to `length` with its left edge at x, interconnect run end to end."""
-    strip = tap_strip(kit, kind, length, net, rail=True)
+    strip = tap_strip(kit, kind, length, net, rail=rail)
     for shape in strip.shapes:
         x1, y1, x2, y2 = shape.box
         cell.box(shape.layer, x + y1, x1, x + y2, x2, net=shape.net)
@@ -441,8 +444,17 @@ def _draw_device(cell, plan, device, y0, spans, climbs):
         elif how[0] == "track":
             y = plan.tracks[how[1] if how[1] in plan.tracks else "gn"]
             reach(index, y, net)
+            end = max(plan.licon, plan.mcon + rule["li.enclose.mcon.end"])
+            low, high = min(y1, y - end), max(y2, y + end)
+            if getattr(plan, "landing_low", False) and (high - low) * (x2 - x1) < rule["li.area"]:
+                cell.box("li", x1, low, x2, snap_up(low + rule["li.area"] / (x2 - x1), grid), net=net)
             _landing(cell, plan, x, y, net)
             spans.setdefault(net, []).append(x)
+        elif how[0] == "bar":
+            y = plan.bars[net]
+            reach(index, y, net)
+            _mcon(cell, plan, x, y, net, alone=False)
+            climbs.setdefault(net, []).append(x)
         elif how[0] == "climb":
             y = plan.wwl[net[-1]]
             reach(index, y, net)
@@ -470,7 +482,15 @@ def _draw_device(cell, plan, device, y0, spans, climbs):
             low, high = min(y, target), max(y, target)
             end = max(plan.m1_via_end, plan.m1_mcon_end)
             short = rule["met1.area"] / (2 * plan.stub) - (high - low + 2 * end)
-            if short > 0:
+            if short > 0 and getattr(plan, "stub_outward", False):
+                length = rule["met1.area"] / (2 * plan.stub)
+                if max(y, target) > plan.height / 2:
+                    low = low - end
+                    high = snap_up(low + length, grid)
+                else:
+                    high = high + end
+                    low = snap(high - length, grid)
+            elif short > 0:
                 if y < plan.height / 2:
                     high = snap_up(high + short + end, grid)
                 else:

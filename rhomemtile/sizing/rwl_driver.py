@@ -122,7 +122,8 @@ def driver_fingers(kit_name):
 
 
 def column_ports(rows=4):
-    return [f"SEL{row}" for row in range(rows)] + [f"RWL{row}" for row in range(rows)] + ["VDD", "VRWL", "GND"]
+    """The drawn column's ports. The two write word lines of each row pass through on metal 3."""
+    return [f"{name}{row}" for name in ("SEL", "RWL", "WWLE", "WWLO") for row in range(rows)] + ["VDD", "VRWL", "GND"]
 
 
 def schematic(kit, rows=4):
