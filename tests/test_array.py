@@ -185,3 +185,24 @@ def test_horizontal_stack_refuses_tall_cap(sky130):
     tall = _leaf(sky130, "tallcap", 0.5, 1.5)
     with pytest.raises(DescriptionError, match="low cap tallcap is 1.5 um high, the slice slice is 1 um high"):
         stack(sky130, "row", _leaf(sky130, "slice"), 4, tall, cap, direction="horizontal")
+
+
+def test_horizontal_stack_unmirrored(sg13g2):
+    """Column slices abut as the core's columns do, each the same way round."""
+    cap = _leaf(sg13g2, "cap", 0.5, 1.0)
+    cell = stack(sg13g2, "row", _leaf(sg13g2, "slice"), 4, cap, cap, nets=lambda i: {"BL": f"BL{i}"},
+                 direction="horizontal", cap_nets=({"VDD": "VDD"}, {"VDD": "VDD"}), mirror=False)
+    assert cell.anchors["size"] == pytest.approx((9.0, 1.0))
+    assert [box[0:3:2] for i in range(4) for box in _boxes(cell, "met2", f"BL{i}")] \
+        == [(0.7, 0.9), (2.7, 2.9), (4.7, 4.9), (6.7, 6.9)]
+    assert {pin.name: pin.box for pin in cell.pins}["BL3"] == pytest.approx((6.7, 0.0, 6.9, 1.0))
+    assert cell.anchors["s1_size"] == pytest.approx((4.5, 1.0))
+
+
+def test_vertical_stack_unmirrored(sky130):
+    cap = _leaf(sky130, "cap", 2.0, 0.5)
+    cell = stack(sky130, "column", _leaf(sky130, "slice"), 4, cap, cap, nets=lambda i: {"WL": f"WL{i}"},
+                 mirror=False)
+    assert [box[1:4:2] for i in range(4) for box in _boxes(cell, "met1", f"WL{i}")] \
+        == [(0.6, 0.7), (1.6, 1.7), (2.6, 2.7), (3.6, 3.7)]
+    assert [box[1:4:2] for box in _boxes(cell, "met1", "caph_WL")] == [(4.6, 4.7)]

@@ -144,8 +144,9 @@ def array(kit, name, pick, rows, cols, ring=True, ports=None):
 # ------------------------------------------------------------------------------
 
 def stack(kit, name, slice_cell, count, low_cap, high_cap, nets=None, direction="vertical", ports=None,
-          cap_nets=None):
-    """`count` slices between two end caps, every odd slice mirrored across the stacking direction.
+          cap_nets=None, mirror=True):
+    """`count` slices between two end caps, every odd slice mirrored across the stacking direction
+    unless `mirror` is false.
 
     Vertical stacks run from `low_cap` at the bottom to `high_cap` at the top,
     horizontal ones from left to right. nets(i) maps the nets of slice i, and
@@ -161,7 +162,7 @@ def stack(kit, name, slice_cell, count, low_cap, high_cap, nets=None, direction=
     # pieces in order
     parts = [(low_cap, low_nets, "capl_", "low cap", False)]
     for i in range(count):
-        parts.append((slice_cell, nets(i) if nets else {}, f"s{i}_", "slice", i % 2 == 1))
+        parts.append((slice_cell, nets(i) if nets else {}, f"s{i}_", "slice", mirror and i % 2 == 1))
     parts.append((high_cap, high_nets, "caph_", "high cap", False))
 
     # pitch across the stack
