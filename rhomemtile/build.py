@@ -8,6 +8,7 @@ from rhomemtile.benches import retention_deck
 from rhomemtile.cells.bitcells import (gc2t_bitcell, gc4t_bitcell, gc4t_bitcell_odd, gc4t_dummy_column,
                                       gc4t_dummy_column_odd, gc4t_dummy_corner, gc4t_dummy_row)
 from rhomemtile.cells.core import gc_core_4x4
+from rhomemtile.cells.rbl_predischarge import rbl_predischarge, rbl_predischarge_slice
 from rhomemtile.cells.rwl_driver import rwl_driver, rwl_driver_slice
 from rhomemtile.cells.wwl_driver import wwl_driver, wwl_driver_slice
 from rhomemtile.description import netlist, write_gds
@@ -26,16 +27,18 @@ BITCELLS = {
 
 # Cells with tap rings, which `make check-taps` checks
 PERIPHERY = {
-    "wwl_driver": wwl_driver,
-    "rwl_driver": rwl_driver,
+    "wwl_driver":       wwl_driver,
+    "rwl_driver":       rwl_driver,
+    "rbl_predischarge": rbl_predischarge,
 }
 
 CELLS = {**BITCELLS, **PERIPHERY}
 
 # One slice of each periphery cell, as the tiler places it at the core's pitch
 SLICE_CELLS = {
-    "wwl_driver": wwl_driver_slice,
-    "rwl_driver": rwl_driver_slice,
+    "wwl_driver":       wwl_driver_slice,
+    "rwl_driver":       rwl_driver_slice,
+    "rbl_predischarge": rbl_predischarge_slice,
 }
 
 

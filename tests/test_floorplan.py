@@ -85,6 +85,9 @@ def test_signed_off_periphery_is_four_slices_and_two_caps(kit):
         piece = maker(kit)
         slices = [key for key in whole.anchors if key.startswith("s") and key.endswith("_size")]
         assert len(slices) == 4, kind
-        width, height = whole.anchors["size"]
-        caps = height - 4 * piece.anchors["size"][1]
-        assert width == pytest.approx(piece.anchors["size"][0]) and caps > 0, kind
+
+        # row slices stack upwards, column slices to the right
+        along = 1 if SLICES[kind][0] == "height" else 0
+        caps = whole.anchors["size"][along] - 4 * piece.anchors["size"][along]
+        assert whole.anchors["size"][1 - along] == pytest.approx(piece.anchors["size"][1 - along]), kind
+        assert caps > 0, kind
