@@ -23,7 +23,7 @@ The pitch that each slice kind must meet is given in the table below. A slice is
 | wbl_driver       | width              | 1 column | 2.330      | 3.280       |
 | column_mux2      | width              | 2 columns | 4.660     | 6.560       |
 
-The `wwl_driver` slice holds the even and the odd half-row driver of one row, 30.93 x 2.535 um on SKY130 and 29.315 x 2.635 um on SG13G2 ("Write Word-Line Driver", Section 2), and the signed-off cell is four slices with their end caps. The other kinds are not drawn yet and stand on `signoff/pending`.
+The `wwl_driver` slice holds the even and the odd half-row driver of one row, 30.93 x 2.535 um on SKY130 and 29.315 x 2.635 um on SG13G2 ("Write Word-Line Driver", Section 2), and the signed-off cell is four slices with their end caps. The `rbl_predischarge` slice is described in Section 7. The other kinds are not drawn yet and stand on `signoff/pending`.
 
 ## 2 Track plan
 
@@ -58,7 +58,7 @@ The array is built from the six 4T variants in the table below. All of them have
 
 A dummy row ties its word lines to the rails inside the cell, through a metal 2 strap from both tracks to the VDD rail and a metal 1 strap from RWL to GND. A dummy column connects to the word lines of its row like a core cell, so that abutment never ties an active word line to a rail ("Design Review of the Architecture", Section 4, R18), and ties its bit lines to the rails through a via 1 on each rail. Each half-row WWL therefore drives its core cells and one dummy column cell. A dummy row cell behaves like one more unselected row on its bit lines, with RWL at ground.
 
-The tiler is `array()` in `rhomemtile/primitives/array.py`. It places the cells by abutment on their pitch boxes, mirrors every odd row of the tile, and gives every inner net of a cell a name of its own per instance. The same primitive stacks periphery slices, mirrored in pairs, between two end caps (`stack()`). The core tile `gc_core_4x4` (`rhomemtile/cells/core.py`) holds 4x4 core cells in the dummy ring, 6 x 6 cells in all. Its ports are WBL0 to WBL3, RBL0 to RBL3, WWLE0 to WWLE3 (even half-rows), WWLO0 to WWLO3 (odd half-rows), RWL0 to RWL3, VDD and GND.
+The tiler is `array()` in `rhomemtile/primitives/array.py`. It places the cells by abutment on their pitch boxes, mirrors every odd row of the tile, and gives every inner net of a cell a name of its own per instance. The same primitive stacks periphery slices between two end caps (`stack()`). Row slices are mirrored in pairs, as the rows are, and column slices are placed unmirrored (`mirror=False`), as the columns are. The core tile `gc_core_4x4` (`rhomemtile/cells/core.py`) holds 4x4 core cells in the dummy ring, 6 x 6 cells in all. Its ports are WBL0 to WBL3, RBL0 to RBL3, WWLE0 to WWLE3 (even half-rows), WWLO0 to WWLO3 (odd half-rows), RWL0 to RWL3, VDD and GND.
 
 ## 4 Tap arrangement
 
@@ -107,3 +107,26 @@ The retention study was run again on both kits with the array cell (`make retent
 Every retention figure moved up by less than 1%. SN gained about 0.01 fF of wiring capacitance, and the written levels moved by a few millivolts. retention_85c, retention_85c_corners and retention_ratio pass on both kits (`signoff run signoff/gc_<kit>.toml --only spec` on the tree of 55b31a1, and `.ci/run` at 2c14406). The passing track couples 2.8 aF (SKY130) and 2.4 aF (SG13G2) into SN, so a full write swing on the other half-row moves a held SN by about 3 mV.
 
 The write and read path study ran on the earlier cell, and its notes give the commits it ran at. It has not been run on the array cell. The write word-line driver study runs on the array cell ("Write Word-Line Driver", Section 3).
+
+## 7 Read bit-line pre-discharge
+
+The `rbl_predischarge` slice pulls the RBL of one column to GND while PC is asserted. It holds one NMOS of the size in `SENSE[kit]["predischarge"]` (`rhomemtile/sizing/read_path.py`), drawn as two fingers with RBL on the shared drain and GND on both sources, between two p-tap strips on GND. The slice is placed below the core with its top edge on the core's bottom edge, and the signed-off cell is four slices side by side, unmirrored, between a left cap and its mirror image. Each cap holds a vertical p-tap strip that joins the two horizontal strips, so the strips of the whole row close one ring round the four devices. The sizes at 2d9b8b8 are given in the table below, those of the signed-off cell as `make` prints them.
+
+| kit    | device, W x L (um) | slice (um)    | cap (um)      | signed-off cell (um) |
+|--------|--------------------|---------------|---------------|----------------------|
+| SKY130 | 2 x 0.42 x 0.15    | 2.330 x 2.055 | 0.680 x 2.055 | 10.680 x 2.055       |
+| SG13G2 | 2 x 0.30 x 0.13    | 3.280 x 2.355 | 0.585 x 2.355 | 14.290 x 2.355       |
+
+The height is the two tap strips, the diffusion and the gaps between them. On SG13G2 the pSD of a tap must stay 0.30 um from an NMOS gate (pSD.j), and the gates reach the edges of the diffusion, so the gap on either side is 0.48 um. The upper strip keeps the kit module's n-well to p-tap space from the core's n-well, 0.13 um on SKY130 and 0.39 um on SG13G2, where the module holds the isolated p-well value (nmosi.c).
+
+The ports of the signed-off cell are listed in the table below.
+
+| port        | layer | where |
+|-------------|-------|-------|
+| RBL0 to RBL3 | met2 | on the bitcell's RBL track, pin at the top edge, the track running on to the bottom edge |
+| PC          | met1  | horizontal line over the lower tap strip, edge to edge |
+| GND         | met1  | horizontal line over the upper tap strip, edge to edge, widened up to the top edge |
+
+At the seam the core's bottom edge carries the GND rail of its dummy row on metal 1, its n-well and its p+ implant, and the WBL and RBL tracks on metal 2. The slice's GND line merges with the core's rail, and its p+ implant runs up to the edge and merges with the core's. RBL continues the core's track, so that the sense_trim below can take it from the slice's bottom edge. The WBL track is left clear on metal 2 through the slice, and no WBL pass-through is drawn yet.
+
+drc, lvs and pex pass on `rbl_predischarge` on both kits (`signoff run signoff/gc_<kit>.toml --only drc,lvs,pex -j 4` at 2d9b8b8). `tests/test_rbl_predischarge.py` places the cell under the four core columns of `gc_core_4x4` and checks the spacing of shapes of different nets across the seam, the spacing of the taps and devices from the core's n-well, and the implants. That placement, written from `core_with_predischarge()` of the test at 904f9db, was also run once outside signoff through the kit decks as signoff runs them (on SKY130 `sky130A_mr.drc` with feol, beol and offgrid, and Magic's full rules, on SG13G2 `ihp-sg13g2.drc` in its front and back runs and `sg13g2_maximal.drc`), and none reported an item.
