@@ -11,8 +11,8 @@ from rhomemtile.cells.bitcells import gc4t_bitcell
 from rhomemtile.cells.core import gc_core_4x4
 from rhomemtile.cells.rbl_predischarge import (FINGERS, SLICES, rbl_predischarge, rbl_predischarge_cap,
                                                rbl_predischarge_ports, rbl_predischarge_slice)
-from rhomemtile.checks.taps import check_gds
-from rhomemtile.description import Cell, DescriptionError, draw, netlist
+from rhomemtile.checks.taps import TapRingError, check_gds
+from rhomemtile.description import Cell, DescriptionError, draw, netlist, write_gds
 from rhomemtile.floorplan import check_slice, pitches
 from rhomemtile.sizing import read_path
 
@@ -32,14 +32,20 @@ def _apart(box, other):
 
 
 def _clashes(shapes, others, rule, same_net_too=False):
-    """Pairs of shapes, one from each list, closer than `rule` and not of one net."""
+    """Pairs of shapes, one from each list, of different nets closer than `rule` or touching.
+
+    With `same_net_too` shapes of one net that do not touch must keep the
+    rule as well, as cuts must.
+    """
     found = []
     for shape in shapes:
         for other in others:
-            if shape is other or (shape.net == other.net and not same_net_too):
+            if shape is other:
                 continue
-            if 0 < _apart(shape.box, other.box) < rule - 1e-9 or \
-                    (_apart(shape.box, other.box) == 0 and shape.net != other.net):
+            apart = _apart(shape.box, other.box)
+            if shape.net != other.net and apart < rule - 1e-9:
+                found.append((shape, other))
+            elif same_net_too and 0 < apart < rule - 1e-9:
                 found.append((shape, other))
     return found
 
@@ -169,8 +175,6 @@ def test_block_passes_the_tap_ring_check(kit, tmp_path):
 
 
 def test_block_without_its_caps_fails_the_tap_ring_check(kit, tmp_path):
-    from rhomemtile.checks.taps import TapRingError
-    from rhomemtile.description import write_gds
     block = rbl_predischarge(kit)
     cap = rbl_predischarge_cap(kit).anchors["size"][0]
     width, _ = block.anchors["size"]
@@ -187,12 +191,12 @@ def test_block_without_its_caps_fails_the_tap_ring_check(kit, tmp_path):
 
 def test_seam_with_the_core_keeps_nets_apart(kit):
     """Every shape of the block against the core's shapes within reach of its top edge."""
-    whole, core, below = core_with_predischarge(kit)
-    top = {id(shape) for shape in whole.shapes[:len(core.shapes)]}
+    whole, core, _ = core_with_predischarge(kit)
+    above, below = whole.shapes[:len(core.shapes)], whole.shapes[len(core.shapes):]
     for layer in CONDUCTORS:
         space = kit.RULES[f"{layer}.space"]
-        near = [s for s in whole.shapes if id(s) in top and s.layer == layer and s.box[1] < 2 * space]
-        lower = [s for s in whole.shapes if id(s) not in top and s.layer == layer]
+        near = [s for s in above if s.layer == layer and s.box[1] < 2 * space]
+        lower = [s for s in below if s.layer == layer]
         assert not _clashes(lower, near, space), layer
 
 

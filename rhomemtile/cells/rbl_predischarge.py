@@ -57,11 +57,11 @@ def _plan(kit):
         raise DescriptionError(f"rbl_predischarge: the device and its gate contact do not fit in a column of "
                                f"{plan.width} um on {kit.TITLE}")
 
-    # gaps from the taps to the diffusion; the tap's implant keeps off the gates at the diffusion edge
+    # tap to diffusion, with the tap's implant clear of the gates at the diffusion edge
     grow = rule["implant.enclose.diff"]
     to_tap = max(rule["diff.space"], grow + rule["implant.space.ndiff"], grow + rule["implant.space.gate"])
-    plan.bar = rule["poly.space.diff"]
-    bar_bottom = -plan.bar - rule["poly.width"]
+    bar_gap = rule["poly.space.diff"]
+    bar_bottom = -bar_gap - rule["poly.width"]
     below = snap_up(max(to_tap, -bar_bottom + rule["poly.space.tap"]), grid)
 
     # The gate contact sits as low as its spacing to the tap allows and must
@@ -69,22 +69,21 @@ def _plan(kit):
     pad_y = max(bar_bottom + plan.pad_half_y,
                 -below + rule["polylicon.space.pdiff"] + plan.licon,
                 -below + rule["poly.space.tap"] + plan.pad_half_y)
-    if pad_y - plan.pad_half_y > -plan.bar + 1e-9:
-        below = snap_up(below + pad_y - plan.pad_half_y + plan.bar, grid)
-        pad_y = -plan.bar + plan.pad_half_y
+    if pad_y - plan.pad_half_y > -bar_gap + 1e-9:
+        below = snap_up(below + pad_y - plan.pad_half_y + bar_gap, grid)
+        pad_y = -bar_gap + plan.pad_half_y
 
     # heights
     plan.tap = rule["tap.height"]
-    plan.edge = rule["diff.space"] / 2
-    plan.low_tap = plan.edge
+    plan.low_tap = snap_up(rule["diff.space"] / 2, grid)
     plan.y = snap(plan.low_tap + plan.tap + below, grid)
     plan.pad_y = snap(plan.y + pad_y, grid)
-    plan.bar_y = (snap(plan.y + bar_bottom, grid), snap(plan.y - plan.bar, grid))
+    plan.bar_y = (snap(plan.y + bar_bottom, grid), snap(plan.y - bar_gap, grid))
     plan.high_tap = snap_up(plan.y + plan.w + to_tap, grid)
     plan.height = snap_up(plan.high_tap + plan.tap + rule["nwell.space.ptap"], grid)
     plan.grow = grow
 
-    # metal 1 lines: GND over the upper tap up to the core's GND rail, PC over the lower tap
+    # GND line over the upper tap, PC line over the lower one
     plan.rail = snap_up(max(rule["met1.width"] / 2, rule["mcon.size"] / 2 + rule["met1.enclose.mcon"]), grid)
     plan.gnd_y = snap(plan.high_tap + plan.tap / 2, grid)
     plan.pc_y = snap(plan.low_tap + plan.tap / 2, grid)
