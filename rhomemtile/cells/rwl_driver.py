@@ -260,12 +260,15 @@ def rwl_driver_slice(kit):
     for net, (x1, x2) in segments.items():
         y = plan.tracks[net]
         cell.box("met2", x1 - plan.m2_across, y - plan.track, x2 + plan.m2_across, y + plan.track, net=net)
-    for one, other in (("a", "SEL"), ("seld", "b"), ("selb", "c"), ("VDD", "d")):
-        first = segments.get(one) or (min(spans[one]), max(spans[one]))
-        second = segments.get(other) or (min(spans[other]), max(spans[other]))
-        low, high = sorted((first, second))
-        if low[1] + 2 * plan.m2_across + rule["met2.space"] > high[0] + 1e-9:
-            raise DescriptionError(f"rwl_driver: the {one} and {other} tracks overlap")
+    shared = sorted(SLOTS.items(), key=lambda item: item[1])
+    for index, (one, slot) in enumerate(shared):
+        for other, second in shared[index + 1:]:
+            if second != slot:
+                continue
+            names = [name if name in spans else name.upper() for name in (one, other)]
+            low, high = sorted((min(spans[name]), max(spans[name])) for name in names)
+            if low[1] + 2 * plan.m2_across + rule["met2.space"] > high[0] + 1e-9:
+                raise DescriptionError(f"rwl_driver: the {one} and {other} tracks overlap")
 
     # RWL out to the right edge on the bitcell's line
     bottom, top = plan.rwl_line
