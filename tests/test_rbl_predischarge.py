@@ -78,7 +78,7 @@ def core_with_predischarge(kit):
 def test_slice_is_one_column_wide(kit):
     piece = rbl_predischarge_slice(kit)
     assert check_slice(kit, "rbl_predischarge", piece) == pytest.approx(pitches(kit)["column"])
-    assert piece.ports == ["RBL", "PC", "GND"]
+    assert piece.ports == ["RBL", "WBL", "PC", "GND"]
     assert rbl_predischarge_cap(kit).anchors["size"][1] == pytest.approx(piece.anchors["size"][1])
 
 
@@ -118,12 +118,14 @@ def test_a_device_that_does_not_fit_fails(monkeypatch, sky130, size):
 # ------------------------------------------------------------------------------
 
 def test_block_has_every_port_with_a_pin(kit, block):
-    assert block.ports == rbl_predischarge_ports() == ["RBL0", "RBL1", "RBL2", "RBL3", "PC", "GND"]
+    assert block.ports == rbl_predischarge_ports() == ["RBL0", "RBL1", "RBL2", "RBL3", "WBL0", "WBL1", "WBL2", "WBL3",
+                                                       "PC", "GND"]
     assert {pin.name for pin in block.pins} == set(block.ports)
     layers = {pin.name: pin.layer for pin in block.pins}
-    assert layers == {"RBL0": "met2", "RBL1": "met2", "RBL2": "met2", "RBL3": "met2", "PC": "met1", "GND": "met1"}
+    assert layers == {**{f"{net}{index}": "met2" for net in ("RBL", "WBL") for index in range(4)},
+                      "PC": "met1", "GND": "met1"}
     text = netlist(block)
-    assert text.splitlines()[0] == ".subckt rbl_predischarge RBL0 RBL1 RBL2 RBL3 PC GND"
+    assert text.splitlines()[0] == ".subckt rbl_predischarge RBL0 RBL1 RBL2 RBL3 WBL0 WBL1 WBL2 WBL3 PC GND"
     assert text.count(f" {kit.NMOS} ") == SLICES * FINGERS
 
 
@@ -203,7 +205,8 @@ def test_seam_with_the_core_keeps_nets_apart(kit):
 def test_seam_joins_rbl_and_gnd(kit):
     """RBL on metal 2 and GND on metal 1 run on across the seam as one shape each."""
     whole, _, _ = core_with_predischarge(kit)
-    for net, layer in [(f"RBL{index}", "met2") for index in range(SLICES)] + [("GND", "met1")]:
+    lines = [(f"{name}{index}", "met2") for name in ("RBL", "WBL") for index in range(SLICES)]
+    for net, layer in lines + [("GND", "met1")]:
         region, _ = _region(Cell(net, kit, shapes=[s for s in whole.shapes if s.net == net]), layer)
         assert any(polygon.bbox().bottom < 0 < polygon.bbox().top for polygon in region.each()), net
 

@@ -13,7 +13,7 @@ from rhomemtile.primitives.tap import tap_strip
 from rhomemtile.primitives.via import via_stack
 from rhomemtile.sizing.read_path import sense_sizes
 
-SLICE_PORTS = ("RBL", "PC", "GND")
+SLICE_PORTS = ("RBL", "WBL", "PC", "GND")
 SLICES      = 4
 FINGERS     = 2
 
@@ -35,10 +35,12 @@ def _plan(kit):
         raise DescriptionError(f"rbl_predischarge: W = {w} um in {FINGERS} fingers is below the least "
                                f"finger width of {kit.W_MIN} um")
 
-    # RBL track of the array bitcell
-    rbl = next(pin.box for pin in gc4t_bitcell(kit).pins if pin.name == "RBL")
+    # RBL and WBL tracks of the array bitcell
+    pins = {pin.name: pin.box for pin in gc4t_bitcell(kit).pins}
+    rbl, wbl = pins["RBL"], pins["WBL"]
     plan.rbl_x = snap((rbl[0] + rbl[2]) / 2, grid)
     plan.rbl_half = snap((rbl[2] - rbl[0]) / 2, grid)
+    plan.wbl = (wbl[0], wbl[2])
 
     # two fingers with the drain between them
     plan.device = mos_stack(kit, "nmos", plan.w, l, ["PC"] * FINGERS, ["GND", "RBL", "GND"],
@@ -154,6 +156,11 @@ def rbl_predischarge_slice(kit):
     cell.box("met2", x1, 0, x2, height, net="RBL")
     cell.pin("RBL", "met2", x1, height - 2 * plan.rbl_half, x2, height)
 
+    # WBL passes through to the write driver below
+    x1, x2 = plan.wbl
+    cell.box("met2", x1, 0, x2, height, net="WBL")
+    cell.pin("WBL", "met2", x1, height - (x2 - x1), x2, height)
+
     # GND and PC lines
     cell.box("met1", 0, plan.gnd_y - plan.rail, width, height, net="GND")
     cell.pin("GND", "met1", 0, plan.gnd_y - plan.rail, width, plan.gnd_y + plan.rail)
@@ -249,7 +256,7 @@ def _mirrored(kit, cell, name):
 # ------------------------------------------------------------------------------
 
 def rbl_predischarge_ports(count=SLICES):
-    return [f"RBL{index}" for index in range(count)] + ["PC", "GND"]
+    return [f"{name}{index}" for name in ("RBL", "WBL") for index in range(count)] + ["PC", "GND"]
 
 
 def rbl_predischarge(kit, count=SLICES):
@@ -260,7 +267,7 @@ def rbl_predischarge(kit, count=SLICES):
     rails = {"PC": "PC", "GND": "GND"}
 
     def nets(index):
-        return {**rails, "RBL": f"RBL{index}"}
+        return {**rails, "RBL": f"RBL{index}", "WBL": f"WBL{index}"}
 
     return stack(kit, "rbl_predischarge", piece, count, low, high, nets=nets, direction="horizontal",
                  ports=rbl_predischarge_ports(count), cap_nets=(rails, rails), mirror=False)

@@ -124,9 +124,10 @@ The ports of the signed-off cell are listed in the table below.
 | port         | layer | where |
 |--------------|-------|-------|
 | RBL0 to RBL3 | met2  | on the bitcell's RBL track, pin at the top edge, the track running on to the bottom edge |
+| WBL0 to WBL3 | met2  | on the bitcell's WBL track from edge to edge, pin at the top edge, connected to no device |
 | PC           | met1  | horizontal line over the lower tap strip, edge to edge |
 | GND          | met1  | horizontal line over the upper tap strip, edge to edge, widened up to the top edge |
 
-At the seam the core's bottom edge carries the GND rail of its dummy row on metal 1, its n-well and its p+ implant, and the WBL and RBL tracks on metal 2. The slice's GND line merges with the core's rail, and its p+ implant runs up to the edge and merges with the core's. RBL continues the core's track, so that the sense_trim below can take it from the slice's bottom edge. The WBL track is left clear on metal 2 through the slice, and no WBL pass-through is drawn yet.
+At the seam the core's bottom edge carries the GND rail of its dummy row on metal 1, its n-well and its p+ implant, and the WBL and RBL tracks on metal 2. The slice's GND line merges with the core's rail, and its p+ implant runs up to the edge and merges with the core's. RBL continues the core's track, so that the sense_trim below can take it from the slice's bottom edge. WBL passes through the slice on the core's track, because the write driver is placed further down.
 
-drc, lvs and pex pass on `rbl_predischarge` on both kits (`signoff run signoff/gc_<kit>.toml --only drc,lvs,pex -j 4` at 548c558). `tests/test_rbl_predischarge.py` places the cell under the four core columns of `gc_core_4x4` and checks the spacing of shapes of different nets across the seam, the spacing of the taps and devices from the core's n-well, and the implants. That placement, written from `core_with_predischarge()` of the test at 904f9db, was also run once outside signoff through the kit decks as signoff runs them (on SKY130 `sky130A_mr.drc` with feol, beol and offgrid, and Magic's full rules, on SG13G2 `ihp-sg13g2.drc` in its front and back runs and `sg13g2_maximal.drc`), and none reported an item.
+drc, lvs and pex pass on `rbl_predischarge` on both kits (`signoff run signoff/gc_<kit>.toml --only drc,lvs,pex -j 4` at 548c558, and again with the WBL pass-through in a signoff configuration of `rwl_driver` and `rbl_predischarge` alone at 1966529 with the change applied). `tests/test_rbl_predischarge.py` places the cell under the four core columns of `gc_core_4x4` and checks the spacing of shapes of different nets across the seam, the spacing of the taps and devices from the core's n-well, and the implants. That placement, written from `core_with_predischarge()` of the test at 904f9db, was also run once outside signoff through the kit decks as signoff runs them (on SKY130 `sky130A_mr.drc` with feol, beol and offgrid, and Magic's full rules, on SG13G2 `ihp-sg13g2.drc` in its front and back runs and `sg13g2_maximal.drc`), and none reported an item.
