@@ -3,7 +3,8 @@
 # ==============================================================================
 
 from rhomemtile.cells.bitcells import gc4t_bitcell
-from rhomemtile.cells.wwl_driver import (_Device, _Plan, _draw_device, _mirrored, _vertical_tap, _via1)
+from rhomemtile.cells.wwl_driver import (_cap_tap_top, _Device, _Plan, _draw_device, _mirrored, _vertical_tap,
+                                         _via1)
 from rhomemtile.description import Cell, DescriptionError, snap, snap_up
 from rhomemtile.primitives.array import stack
 from rhomemtile.primitives.tap import tap_strip
@@ -310,12 +311,9 @@ def rwl_driver_cap(kit):
     width = marks["width"]
     tap = plan.tap
 
-    # depths below the slice edge, the taps' implant clear of the gates above
+    # depths below the slice edge
     grow = rule["implant.enclose.diff"]
-    gate = y0 - rule["poly.extend.gate"]
-    tap_top = snap_up(max(grow, grow + rule["implant.space.gate"] - gate, grow + rule["implant.space.ndiff"] - y0,
-                          rule["implant.space.tap"] + rule["implant.enclose.gate"] - gate,
-                          rule["mcon.size"] + rule["mcon.space"] + plan.licon - tap / 2), grid)
+    tap_top = _cap_tap_top(plan, y0)
     tap_bottom = tap_top + tap
     strap = tap_bottom + rule["met1.space"] + plan.m1_via_end
     well = max(tap_bottom + rule["nwell.enclose.ntap"], strap + plan.m2_via_side)

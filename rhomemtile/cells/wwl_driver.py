@@ -623,6 +623,16 @@ def wwl_driver_slice(kit):
 #  End caps
 # ------------------------------------------------------------------------------
 
+def _cap_tap_top(plan, y0):
+    """Depth of the cap's tap strips below the slice edge, their implant clear of the gates above."""
+    rule = plan.rule
+    grow = rule["implant.enclose.diff"]
+    gate = y0 - rule["poly.extend.gate"]
+    return snap_up(max(grow, grow + rule["implant.space.gate"] - gate, grow + rule["implant.space.ndiff"] - y0,
+                       rule["implant.space.tap"] + rule["implant.enclose.gate"] - gate,
+                       rule["mcon.size"] + rule["mcon.space"] + plan.licon - plan.tap / 2), plan.grid)
+
+
 def wwl_driver_cap(kit):
     """The cap below a slice's rail edge.
 
@@ -636,12 +646,9 @@ def wwl_driver_cap(kit):
     width = marks["width"]
     tap = plan.tap
 
-    # depths below the slice edge, the taps' implant clear of the gates above
+    # depths below the slice edge
     grow = rule["implant.enclose.diff"]
-    gate = y0 - rule["poly.extend.gate"]
-    tap_top = snap_up(max(grow, grow + rule["implant.space.gate"] - gate, grow + rule["implant.space.ndiff"] - y0,
-                          rule["implant.space.tap"] + rule["implant.enclose.gate"] - gate,
-                          rule["mcon.size"] + rule["mcon.space"] + plan.licon - tap / 2), grid)
+    tap_top = _cap_tap_top(plan, y0)
     tap_bottom = tap_top + tap
     hole = tap_bottom + rule["nwell.space.ptap"]
     deep = max(hole + rule["nwell.overlap.dnwell"], tap_bottom + rule["dnwell.enclose.diff"])

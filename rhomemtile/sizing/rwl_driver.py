@@ -2,7 +2,7 @@
 #  rwl_driver.py   hand sizing of the read word-line driver
 # ==============================================================================
 
-from rhomemtile.kits import KITS
+from rhomemtile.sizing.wwl_driver import table_fingers, table_sizes
 
 # ------------------------------------------------------------------------------
 #  Topology
@@ -109,16 +109,11 @@ SIZES = {
 
 
 def driver_sizes(kit_name):
-    """Total W and L of every device, as the schematic has them."""
-    if kit_name not in KITS:
-        raise ValueError(f"no kit {kit_name}")
-    return {name: (w, l) for name, (w, l, _) in SIZES[kit_name].items()}
+    return table_sizes(SIZES, kit_name)
 
 
 def driver_fingers(kit_name):
-    if kit_name not in KITS:
-        raise ValueError(f"no kit {kit_name}")
-    return {name: fingers for name, (_, _, fingers) in SIZES[kit_name].items()}
+    return table_fingers(SIZES, kit_name)
 
 
 def column_ports(rows=4):

@@ -74,17 +74,25 @@ SIZES = {
 }
 
 
-def driver_sizes(kit_name):
-    """Total W and L of every device, as the schematic has them."""
+def table_sizes(table, kit_name):
+    """Total W and L of every device of a sizing table, as the schematic has them."""
     if kit_name not in KITS:
         raise ValueError(f"no kit {kit_name}")
-    return {name: (w, l) for name, (w, l, _) in SIZES[kit_name].items()}
+    return {name: (w, l) for name, (w, l, _) in table[kit_name].items()}
+
+
+def table_fingers(table, kit_name):
+    if kit_name not in KITS:
+        raise ValueError(f"no kit {kit_name}")
+    return {name: fingers for name, (_, _, fingers) in table[kit_name].items()}
+
+
+def driver_sizes(kit_name):
+    return table_sizes(SIZES, kit_name)
 
 
 def driver_fingers(kit_name):
-    if kit_name not in KITS:
-        raise ValueError(f"no kit {kit_name}")
-    return {name: fingers for name, (_, _, fingers) in SIZES[kit_name].items()}
+    return table_fingers(SIZES, kit_name)
 
 
 def edge_estimate_ps(resistance_ohm, load_ff):
