@@ -174,3 +174,72 @@ def test_unequal_cascode_and_pull_down_fail(monkeypatch, kit):
     monkeypatch.setitem(sizing.SIZES, kit.NAME, sizes)
     with pytest.raises(DescriptionError, match="equally wide"):
         rwl_driver_slice(kit)
+
+
+# ------------------------------------------------------------------------------
+#  Seam with the core
+# ------------------------------------------------------------------------------
+
+CONDUCTORS = ("poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
+
+
+def _gap(box, other):
+    dx = max(other[0] - box[2], box[0] - other[2], 0)
+    dy = max(other[1] - box[3], box[1] - other[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def core_with_driver(kit):
+    """gc_core_4x4 with the driver column left of it, slice k beside row k of the tile.
+
+    Row 0 is a dummy row, whose RWL sits on GND and whose WWL tracks sit on
+    VDD, so slice 0's lines take those names and slice k's lines the names
+    of active row k - 1.
+    """
+    from rhomemtile.cells.core import gc_core_4x4
+    from rhomemtile.description import Cell
+
+    core = gc_core_4x4(kit)
+    column = rwl_driver(kit)
+    cap = rwl_driver_cap(kit).anchors["size"][1]
+    width = column.anchors["size"][0]
+    nets = {"RWL0": "GND", "WWLE0": "VDD", "WWLO0": "VDD"}
+    for row in range(1, SLICES):
+        nets.update({f"{name}{row}": f"{name}{row - 1}" for name in ("RWL", "WWLE", "WWLO")})
+    for row in range(SLICES):
+        nets[f"SEL{row}"] = f"SEL{row}"
+    whole = Cell("gc_core_4x4_rwl_driver", kit)
+    whole.place(core, 0, 0)
+    whole.place(column, -width, -cap, nets=nets)
+    return whole, len(core.shapes)
+
+
+def test_seam_with_the_core_keeps_nets_apart(kit):
+    whole, count = core_with_driver(kit)
+    core, driver = whole.shapes[:count], whole.shapes[count:]
+    for layer in CONDUCTORS:
+        space = kit.RULES[f"{layer}.space"]
+        near = [s for s in core if s.layer == layer and s.box[0] < 2 * space]
+        edge = [s for s in driver if s.layer == layer and s.box[2] > -2 * space]
+        clashes = [(s, o) for s in edge for o in near if s.net != o.net and _gap(s.box, o.box) < space - 1e-9]
+        assert not clashes, (layer, clashes[:3])
+
+
+def test_seam_joins_the_word_lines(kit):
+    whole, count = core_with_driver(kit)
+    core, driver = whole.shapes[:count], whole.shapes[count:]
+    for net, layer in [(f"RWL{row}", "met1") for row in range(SLICES - 1)] + \
+            [(f"{name}{row}", "met3") for name in ("WWLE", "WWLO") for row in range(SLICES - 1)]:
+        left = [s.box for s in driver if s.layer == layer and s.net == net and s.box[2] == pytest.approx(0.0)]
+        right = [s.box for s in core if s.layer == layer and s.net == net and s.box[0] == pytest.approx(0.0)]
+        assert left and right, net
+        assert any(a[1] == pytest.approx(b[1]) and a[3] == pytest.approx(b[3]) for a in left for b in right), net
+
+
+def test_seam_keeps_the_wells_apart(kit):
+    whole, count = core_with_driver(kit)
+    rule = kit.RULES
+    core = [s.box for s in whole.shapes[:count] if s.layer == "nwell"]
+    driver = [s.box for s in whole.shapes[count:] if s.layer == "nwell"]
+    nearest = min(_gap(box, other) for box in driver for other in core)
+    assert nearest >= rule["nwell.space.other"] - 1e-9
