@@ -18,6 +18,7 @@ STUDY   := build/study
 .PHONY: $(addprefix write-read-study-,$(KITS)) write-read-levers write-read-crossings
 .PHONY: $(addprefix write-read-levers-,$(KITS)) $(addprefix write-read-crossings-,$(KITS))
 .PHONY: wwl-driver-study $(addprefix wwl-driver-study-,$(KITS)) check-taps
+.PHONY: rwl-driver-study $(addprefix rwl-driver-study-,$(KITS))
 
 all: build
 
@@ -127,6 +128,19 @@ wwl-driver-study: $(addprefix wwl-driver-study-,$(KITS))
 
 $(addprefix wwl-driver-study-,$(KITS)): wwl-driver-study-%: build
 	$(PY) benches/wwl_driver_study.py --kit $* --jobs $(NPROC)
+
+# The read word-line driver, from its netlist into a row of extracted cells. The
+# hand checks run where the junction current is largest that the run can
+# resolve: the highest rail on SKY130, and on SG13G2 the hot point with the
+# highest rail, since its cold rails leave the current under 1 fA.
+rwl-driver-study: $(addprefix rwl-driver-study-,$(KITS))
+
+RWL_HAND_sky130 := sf:-40
+RWL_HAND_sg13g2 := fs:85
+
+$(addprefix rwl-driver-study-,$(KITS)): rwl-driver-study-%: build
+	$(PY) benches/rwl_driver_study.py --kit $* --jobs $(NPROC)
+	$(PY) benches/rwl_driver_study.py --kit $* --hand $(RWL_HAND_$*)
 
 # The own tap-ring check on every periphery cell of the last build
 check-taps:
