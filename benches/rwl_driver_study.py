@@ -111,6 +111,8 @@ HOLD = ("hold_vrwl_na", "latch_high_min_v", "latch_low_max_v", "rwl_hold_max_v")
 JUNCTION_REF = ("well_ref_na",)
 JUNCTION_ON = ("well_on_na", "forward_v") + tuple(f"rwl_cell{index}_v" for index in range(ROW_CELLS))
 OPERATING_POINTS = (("hold", HOLD), ("junction_ref", JUNCTION_REF), ("junction_on", JUNCTION_ON))
+PROBE = ("i_column_ua", "c_column_ff")
+SELECTED = ("junction_ref", "junction_on", "probe")
 
 
 # ------------------------------------------------------------------------------
@@ -256,8 +258,8 @@ def timing():
 
 
 def sources(times, state="read", level=None):
-    """PWL points of WWL, WBL and PC; the junction points open the write path with WBL at `level`."""
-    if state.startswith("junction"):
+    """PWL points of WWL, WBL and PC; the selected points open the write path with WBL at `level`."""
+    if state in SELECTED:
         return {"wwl": "0 0", "wbl": f"0 {level:.4f}", "pc": "0 0"}
     write = [(0, "{vdd}"), (times["write_fall"], "{vdd}"), (times["write_low"], "{vneg}"),
              (times["write_rise"], "{vneg}"), (times["write_high"], "{vdd}")]
@@ -268,14 +270,14 @@ def sources(times, state="read", level=None):
 
 
 def select_sources(times, state):
-    """Row 0's select pulsed for the read or held high for the junction, and every other select low."""
+    """Row 0's select pulsed for the read or held high for a selected point, and every other select low."""
     lines_ = []
     for row in range(ROWS):
         if row == 0 and state == "read":
             points = [(0, "0"), (times["select"], "0"), (times["select"] + SEL_EDGE, "{vdd}"),
                       (times["release"], "{vdd}"), (times["release"] + SEL_EDGE, "0")]
             lines_.append(f"vsel{row} sel{row} 0 pwl({column.pwl(points)})")
-        elif row == 0 and state.startswith("junction"):
+        elif row == 0 and state in SELECTED:
             lines_.append(f"vsel{row} sel{row} 0 {{vdd}}")
         else:
             lines_.append(f"vsel{row} sel{row} 0 0")
@@ -347,10 +349,11 @@ def deck(kit, cell_text, driver_text, corner, vdd, temp, vrwl, state="read"):
         loads.append(f"crbl{index} rbl{index} 0 {rest:.2f}f")
         loads.append(column.device_line(kit, f"pre{index}", (f"rbl{index}", "pc", "0", "0"), kit.NMOS,
                                         *sizes["predischarge"]))
-    ties = ""
-    if state.startswith("junction"):
-        ties = "\n".join(["* RBLs held at ground for the junction current"]
-                         + [f"vrbl{index} rbl{index} 0 0" for index in range(ROW_CELLS)])
+    ties = []
+    if state in SELECTED:
+        ties += ["* RBLs held at ground"] + [f"vrbl{index} rbl{index} 0 0" for index in range(ROW_CELLS)]
+    if state == "probe":
+        ties += ["", "* Driver output held at half swing", f"vprobe rwl0 0 dc {vrwl / 2:.4f} ac 1"]
 
     watched = {"sel0", "rwl0", cell_rwl(FAR), f"rbl{FAR}", "vdd", "vrwl"} | {f"rwl{row}" for row in range(ROWS)}
     saved = sorted({n for pair in pairs for n in pair if n != "0"} | watched)
@@ -371,7 +374,7 @@ def deck(kit, cell_text, driver_text, corner, vdd, temp, vrwl, state="read"):
         "rbl_rest_ff":  f"{rest:.2f}",
         "rbl_note":     "which count the cell's own PR and the pre-discharge twice",
         "rbl_loads":    "\n".join(loads),
-        "rbl_ties":     ties,
+        "rbl_ties":     "\n".join(ties),
         "saved":        " ".join(f"v({n})" for n in saved),
         "step_bound":   2 * math.ceil(times["stop"] / TMAX) + SPARE_STEPS,
         "tstep":        column.instant(TSTEP),
@@ -385,13 +388,15 @@ def deck(kit, cell_text, driver_text, corner, vdd, temp, vrwl, state="read"):
 
 
 def op_deck(kit, cell_text, driver_text, corner, vdd, temp, vrwl, state):
-    """Operating point in hold, or with row 0 selected and every RBL at ground for the junction current.
+    """Operating point in hold, or with row 0 selected and every RBL at ground.
 
-    For the junction the write path is open with WBL at VRWL, so that SN sits
-    at VRWL and PR carries no channel current, whose impact-ionisation current
-    would flow into the n-well as well. The junction current is the n-well
-    current with the rail at VRWL less that with the rail at VDD, where the PR
-    sources on RWL are at zero bias and every other junction is as before.
+    With row 0 selected the write path is open with WBL at VRWL, so that SN
+    sits at VRWL and PR carries no channel current, whose impact-ionisation
+    current would flow into the n-well as well. The junction current is the
+    n-well current with the rail at VRWL less that with the rail at VDD, where
+    the PR sources on RWL are at zero bias and every other junction is as
+    before. The probe point holds the driver output at half swing, for the
+    output PMOS current and the load on RWL0.
     """
     text = deck(kit, cell_text, driver_text, corner, vdd, temp, vrwl, state)
     head = [f".option rshunt={OP_SHUNT:g} abstol={OP_ABSTOL:g}", ".control", "set num_threads=1", "op"]
@@ -415,6 +420,9 @@ def op_deck(kit, cell_text, driver_text, corner, vdd, temp, vrwl, state):
             lines_ += [f"let rwl_cell{index}_v = v({node})", f"if v({node}) - v(vnw) > forward_v",
                        f"  let forward_v = v({node}) - v(vnw)", "end"]
         lines_.append("print " + " ".join(JUNCTION_ON))
+    elif state == "probe":
+        lines_ = ["let i_column_ua = i(vprobe) * 1e6", "print i_column_ua", "ac lin 1 1meg 1meg",
+                  "let c_column_ff = abs(imag(i(vprobe))) / (2 * pi * 1e6) * 1e15", "print c_column_ff"]
     else:
         raise column.StudyError(f"no operating point state {state}")
     return text[:text.index(".control")] + "\n".join(head + lines_ + [".endc", ".end"])
@@ -618,32 +626,39 @@ def step_deck(kit, cell_text, corner, vdd, temp, vrwl):
                                     "print step_near_ps step_far_ps", ".endc", ".end"])
 
 
-def hand_rise(kit, cell_text, driver_text, folder, corner, vdd, temp, vrwl, extracted):
-    """2.2 R C for the RWL rise from 10% to 90%, R from the output PMOS at half swing.
+def hand_rise(kit, cell_text, driver_text, folder, corner, vdd, temp, vrwl):
+    """2.2 R C for the RWL rise from 10% to 90% at the driver output, and at the far end with the
+    Elmore sum of the track segments added.
 
-    C is the small-signal load of the cells and the output pair, plus the
-    extracted wiring of RWL0 in the column when the column is extracted. The
-    far end adds the Elmore sum of the track segments.
+    R and C come from the column itself, selected with its output held at half
+    swing, so C holds the row, the output drains and any extracted wiring. The
+    stepped output pair checks the estimate on the pair alone, without the
+    gate edge that the taper gives in the column.
     """
     folder = Path(folder)
-    stdout = column.ngspice(kit, hand_deck(kit, cell_text, corner, vdd, temp, vrwl), folder, cell_text)
-    values = column.parse(stdout, ("i_out_ua", "c_row_ff"))
-    if not values["i_out_ua"] > 0 or not values["c_row_ff"] > 0:
-        raise column.StudyError(f"{folder}: current {values['i_out_ua']} uA and load {values['c_row_ff']} fF "
-                                "must be positive")
-    wiring = wiring_capacitance_ff(driver_text, DRIVER, "RWL0") if extracted else 0.0
-    load = values["c_row_ff"] + wiring
-    resistance = (vrwl / 2) / (values["i_out_ua"] * 1e-6)
-    per_cell = values["c_row_ff"] / ROW_CELLS
-    elmore = segment_ohm(kit) * per_cell * ROW_CELLS * (ROW_CELLS + 1) / 2
+    cells = cell_text + "\n" + driver_text
+    stdout = column.ngspice(kit, op_deck(kit, cell_text, driver_text, corner, vdd, temp, vrwl, "probe"),
+                            folder / "column", cells)
+    probe = column.parse(stdout, PROBE)
+    stdout = column.ngspice(kit, hand_deck(kit, cell_text, corner, vdd, temp, vrwl), folder / "pair", cell_text)
+    pair = column.parse(stdout, ("i_out_ua", "c_row_ff"))
+    for name, value in (*probe.items(), *pair.items()):
+        if not value > 0:
+            raise column.StudyError(f"{folder}: {name} = {value:g} must be positive")
     stepped = column.parse(column.ngspice(kit, step_deck(kit, cell_text, corner, vdd, temp, vrwl),
-                                          folder.with_name(folder.name + "_step"), cell_text),
-                           ("step_near_ps", "step_far_ps"))
-    near = edge_estimate_ps(resistance, load)
-    return {"i_out_ua": values["i_out_ua"], "r_on_ohm": resistance, "c_row_ff": values["c_row_ff"],
-            "c_driver_wiring_ff": wiring, "c_load_ff": load, "wire_ohm": segment_ohm(kit) * ROW_CELLS,
-            "hand_near_ps": near, "hand_far_ps": near + 2.2 * elmore * 1e-3,
-            "step_near_ps": stepped["step_near_ps"], "step_far_ps": stepped["step_far_ps"]}
+                                          folder / "step", cell_text), ("step_near_ps", "step_far_ps"))
+
+    elmore = segment_ohm(kit) * pair["c_row_ff"] / ROW_CELLS * ROW_CELLS * (ROW_CELLS + 1) / 2 * 1e-3
+    resistance = (vrwl / 2) / (probe["i_column_ua"] * 1e-6)
+    near = edge_estimate_ps(resistance, probe["c_column_ff"])
+    pair_resistance = (vrwl / 2) / (pair["i_out_ua"] * 1e-6)
+    pair_near = edge_estimate_ps(pair_resistance, pair["c_row_ff"])
+    return {"i_column_ua": probe["i_column_ua"], "r_on_ohm": resistance, "c_column_ff": probe["c_column_ff"],
+            "wire_ohm": segment_ohm(kit) * ROW_CELLS, "hand_near_ps": near, "hand_far_ps": near + 2.2 * elmore,
+            "i_pair_ua": pair["i_out_ua"], "c_pair_ff": pair["c_row_ff"], "pair_near_ps": pair_near,
+            "pair_far_ps": pair_near + 2.2 * elmore, "step_near_ps": stepped["step_near_ps"],
+            "step_far_ps": stepped["step_far_ps"], "step_near_ratio": stepped["step_near_ps"] / pair_near,
+            "step_far_ratio": stepped["step_far_ps"] / (pair_near + 2.2 * elmore)}
 
 
 # ------------------------------------------------------------------------------
@@ -704,10 +719,8 @@ def main(argv):
             folder = out / f"hand_{column.point_name(corner, temp, vdd)}"
             figures = point(kit, cell_text, driver_text, folder, corner, vdd, temp)
             vrwl = figures["vrwl_v"]
-            rise = hand_rise(kit, cell_text, driver_text, folder / "hand", corner, vdd, temp, vrwl, args.extracted)
+            rise = hand_rise(kit, cell_text, driver_text, folder / "hand", corner, vdd, temp, vrwl)
             rise.update(column_near_ps=figures["rise_near_ps"], column_far_ps=figures["rise_far_ps"],
-                        step_near_ratio=rise["step_near_ps"] / rise["hand_near_ps"],
-                        step_far_ratio=rise["step_far_ps"] / rise["hand_far_ps"],
                         column_near_ratio=figures["rise_near_ps"] / rise["hand_near_ps"],
                         column_far_ratio=figures["rise_far_ps"] / rise["hand_far_ps"])
             junction = hand_junction(kit, cell_text, figures, vdd, temp)

@@ -388,23 +388,44 @@ def test_hand_junction_catches_a_factor_of_two(sky130):
         study.hand_junction(sky130, text, figures, 1.2, -40)
 
 
-@pytest.mark.parametrize("stdout", ["i_out_ua = -1.9e+03\nc_row_ff = 2.7e+01",
-                                    "i_out_ua = 1.9e+03\nc_row_ff = 0",
-                                    "c_row_ff = 2.7e+01"])
-def test_hand_rise_rejects_bad_figures(monkeypatch, tmp_path, kit, stdout):
-    monkeypatch.setattr(study.column, "ngspice", lambda *args: stdout)
+HAND_OUT = {"probe": "i_column_ua = 2.0e+03\nc_column_ff = 4.0e+01",
+            "pair": "i_out_ua = 2.2e+03\nc_row_ff = 2.7e+01",
+            "step": "step_near_ps = 2.4e+01\nstep_far_ps = 2.5e+01"}
+
+
+def fake_hand(outputs):
+    def run(kit, text, folder, cells=None):
+        if "let i_column_ua" in text:
+            return outputs["probe"]
+        return outputs["step"] if "\ntran " in text else outputs["pair"]
+    return run
+
+
+@pytest.mark.parametrize("part, stdout", [("probe", "i_column_ua = -2.0e+03\nc_column_ff = 4.0e+01"),
+                                          ("probe", "i_column_ua = 2.0e+03"),
+                                          ("pair", "i_out_ua = 2.2e+03\nc_row_ff = 0"),
+                                          ("step", "step_near_ps = 2.4e+01")])
+def test_hand_rise_rejects_bad_figures(monkeypatch, tmp_path, kit, part, stdout):
+    monkeypatch.setattr(study.column, "ngspice", fake_hand({**HAND_OUT, part: stdout}))
     with pytest.raises(study.column.StudyError):
-        study.hand_rise(kit, cell_text(kit), column_text(kit), tmp_path, "sf", 1.2, -40, VRWL, False)
+        study.hand_rise(kit, cell_text(kit), column_text(kit), tmp_path, "sf", 1.2, -40, VRWL)
 
 
 def test_hand_rise_is_two_time_constants(monkeypatch, tmp_path, kit):
-    monkeypatch.setattr(study.column, "ngspice", lambda *args: "i_out_ua = 2.0e+03\nc_row_ff = 2.7e+01\n"
-                                                               "step_near_ps = 2.4e+01\nstep_far_ps = 2.5e+01")
-    hand = study.hand_rise(kit, cell_text(kit), column_text(kit), tmp_path, "sf", 1.2, -40, VRWL, False)
+    monkeypatch.setattr(study.column, "ngspice", fake_hand(HAND_OUT))
+    hand = study.hand_rise(kit, cell_text(kit), column_text(kit), tmp_path, "sf", 1.2, -40, VRWL)
     assert hand["r_on_ohm"] == pytest.approx(VRWL / 2 / 2e-3)
-    assert hand["hand_near_ps"] == pytest.approx(2.2 * hand["r_on_ohm"] * 27e-3)
+    assert hand["hand_near_ps"] == pytest.approx(2.2 * hand["r_on_ohm"] * 40e-3)
     elmore = study.segment_ohm(kit) * 27 / 18 * 18 * 19 / 2 * 1e-3
     assert hand["hand_far_ps"] == pytest.approx(hand["hand_near_ps"] + 2.2 * elmore)
+    assert hand["step_near_ratio"] == pytest.approx(24 / (2.2 * VRWL / 2 / 2.2e-3 * 27e-3))
+
+
+def test_probe_holds_the_selected_output_at_half_swing(kit):
+    text = op_deck(kit, "probe")
+    assert re.search(rf"^vprobe rwl0 0 dc {VRWL / 2:.4f} ac 1$", text, re.M)
+    assert re.search(r"^vsel0 sel0 0 \{vdd\}$", text, re.M)
+    assert "\nop\n" in text and "\nac lin 1 1meg 1meg\n" in text
 
 
 def test_step_deck_drives_the_gate_into_the_wired_row(kit):
