@@ -158,6 +158,13 @@ def column_nets(driver_text):
     ports, _ = column.cell_devices(driver_text, DRIVER)
     wanted = {port: port.lower() for port in column_ports(ROWS) if port != "GND"}
     wanted.update({"VRWL": "vrwl", "VDD": "vdd", "VSSD": "vss"})
+
+    # The write word lines only pass through. Row 0's even track is the
+    # row's WWL and its odd track the cells' passing track, both idle at VDD
+    # but for the write.
+    for port in wanted:
+        if port.startswith(("WWLE", "WWLO")):
+            wanted[port] = "wwl" if port == "WWLE0" else "vdd"
     if sorted(port.upper() for port in ports) != sorted(wanted):
         raise column.StudyError(f"{DRIVER} has ports {' '.join(ports)}")
     return tuple(wanted[port.upper()] for port in ports)

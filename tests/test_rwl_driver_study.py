@@ -53,7 +53,8 @@ def test_deck_fields_filled(kit):
     assert "{{" not in text and "}}" not in text
     assert "set num_threads=1" in text and ".option seed=1" in text
     assert ".ic" not in text and "uic" not in text
-    assert re.search(r"^xcolumn sel0 sel1 sel2 sel3 rwl0 rwl1 rwl2 rwl3 vdd vrwl vss rwl_driver$", text, re.M)
+    assert re.search(r"^xcolumn sel0 sel1 sel2 sel3 rwl0 rwl1 rwl2 rwl3 wwl vdd vdd vdd vdd vdd vdd vdd vdd vrwl vss "
+                     r"rwl_driver$", text, re.M)
     assert re.search(r"^stop after \d+$", text, re.M)
     assert re.search(r"^tran 0\.0010n \S+ 0 0\.0050n$", text, re.M)
 
@@ -134,7 +135,7 @@ def test_own_ground_renames_only_the_column_port():
 
 
 def test_column_with_other_ports_fails(kit):
-    text = column_text(kit).replace(" RWL3 VDD", " RWLX VDD", 1)
+    text = column_text(kit).replace(" RWL3 WWLE0", " RWLX WWLE0", 1)
     with pytest.raises(study.column.StudyError, match="ports"):
         study.deck(kit, cell_text(kit), text, "tt", 1.2, 27, VRWL)
 
