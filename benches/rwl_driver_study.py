@@ -85,10 +85,13 @@ KELVIN               = 273.15
 #  Timing and step
 # ------------------------------------------------------------------------------
 
+# The select stays up for 40 ns, because the slowest crossing of the write
+# and read path study reads in about 32 ns and the drop is taken when the
+# far cell's RBL crosses VDD/2.
 WRITE_FALL  = 1e-9
 SEL_START   = 8e-9
 SEL_EDGE    = 100e-12
-SEL_PULSE   = 20e-9
+SEL_PULSE   = 40e-9
 PC_LEAD     = 0.5e-9
 PC_EDGE     = 20e-12
 TAIL        = 10e-9
