@@ -254,7 +254,7 @@ def test_a_garbled_figure_fails(monkeypatch, tmp_path, kit, garbled):
 
 def test_transient_cut_short_fails(monkeypatch, tmp_path, kit):
     texts = outputs()
-    texts["tran"] = texts["tran"].replace("end_s = 3.810000e-08", "end_s = 3.809000e-08")
+    texts["tran"] = texts["tran"].replace("end_s = 5.810000e-08", "end_s = 5.809000e-08")
     monkeypatch.setattr(study.column, "ngspice", fake_ngspice(texts))
     with pytest.raises(study.column.StudyError, match="ended"):
         study.run(kit, cell_text(kit), column_text(kit), tmp_path, "sf", 1.2, -40, VRWL)
