@@ -87,6 +87,10 @@ print end_s steps
 let oxide_v = 0
 {{oxide}}
 print oxide_v
+
+let driver_oxide_v = 0
+{{driver_oxide}}
+print driver_oxide_v
 .endc
 
 .end

@@ -109,7 +109,7 @@ LATCH_MARGIN   = 0.1
 RWL_HOLD_LIMIT = 0.05
 
 FIGURES = ("end_s", "steps", "delay_half_ps", "delay_90_ps", "rise_near_ps", "rise_far_ps", "rbl_cross_ns",
-           "drop_mv", "overshoot_v", "undershoot_v", "forward_tran_v", "idle_v", "oxide_v")
+           "drop_mv", "overshoot_v", "undershoot_v", "forward_tran_v", "idle_v", "oxide_v", "driver_oxide_v")
 HOLD = ("hold_vrwl_na", "latch_high_min_v", "latch_low_max_v", "rwl_hold_max_v")
 JUNCTION_REF = ("well_ref_na",)
 JUNCTION_ON = ("well_on_na", "forward_v") + tuple(f"rwl_cell{index}_v" for index in range(ROW_CELLS))
@@ -214,6 +214,12 @@ def instance_pairs(cell_text, name, instances):
 def oxide_pairs(cell_text, driver_text, nets):
     pairs = instance_pairs(cell_text, column.CELL, load_instances())
     pairs |= instance_pairs(driver_text, DRIVER, [("xcolumn", nets)])
+    return sorted((gate, other) for gate, other in pairs if gate != other)
+
+
+def driver_pairs(driver_text, nets):
+    """Gate and other terminal of every MOS of the driver column alone."""
+    pairs = instance_pairs(driver_text, DRIVER, [("xcolumn", nets)])
     return sorted((gate, other) for gate, other in pairs if gate != other)
 
 
@@ -392,6 +398,7 @@ def deck(kit, cell_text, driver_text, corner, vdd, temp, vrwl, state="read"):
         "tmax":         column.instant(TMAX),
         "measures":     measures(vdd, vrwl, times),
         "oxide":        column.oxide_lines(pairs),
+        "driver_oxide": column.oxide_lines(driver_pairs(driver_text, nets)).replace("oxide_v", "driver_oxide_v"),
     }
     values.update(sources(times, state, vrwl))
     return render(TEMPLATE.read_text(), values)
@@ -677,13 +684,15 @@ def hand_rise(kit, cell_text, driver_text, folder, corner, vdd, temp, vrwl):
 
 def table(rows):
     lines_ = ["| corner | temp (°C) | VDD (V) | VRWL (V) | delay VDD/2 (ps) | delay 90% (ps) | rise far (ps) | "
-              "drop (mV) | RBL at VDD/2 (ns) | overshoot (mV) | undershoot (mV) | held rows (mV) | oxide_v (V) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "drop (mV) | RBL at VDD/2 (ns) | overshoot (mV) | undershoot (mV) | held rows (mV) | oxide_v (V) | "
+              "driver oxide_v (V) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         lines_.append(f"| {row['corner']} | {row['temp']} | {row['vdd']:.2f} | {row['vrwl_v']:.3f} | "
                       f"{row['delay_half_ps']:.1f} | {row['delay_90_ps']:.1f} | {row['rise_far_ps']:.1f} | "
                       f"{row['drop_mv']:.2f} | {row['rbl_cross_ns']:.2f} | {row['overshoot_v'] * 1e3:.1f} | "
-                      f"{row['undershoot_v'] * 1e3:.1f} | {row['idle_v'] * 1e3:.1f} | {row['oxide_v']:.3f} |")
+                      f"{row['undershoot_v'] * 1e3:.1f} | {row['idle_v'] * 1e3:.1f} | {row['oxide_v']:.3f} | "
+                      f"{row['driver_oxide_v']:.3f} |")
     return "\n".join(lines_)
 
 

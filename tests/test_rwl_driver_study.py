@@ -291,6 +291,15 @@ def rows(*values, name="oxide_v"):
     return [{"corner": "tt", "temp": index, name: value} for index, value in enumerate(values)]
 
 
+def test_driver_oxide_covers_the_column_alone(kit):
+    text = column_text(kit)
+    pairs = study.driver_pairs(text, study.column_nets(text))
+    assert pairs and all("xcell" not in node for pair in pairs for node in pair)
+    assert ("xcolumn.d0", "vrwl") in pairs and ("xcolumn.selb0", "xcolumn.mb0") in pairs
+    deck = render(kit)
+    assert "let driver_oxide_v = 0" in deck and "if gate_v > driver_oxide_v" in deck
+
+
 def test_oxide_just_past_the_limit_fails(kit):
     row, within = study.oxide_verdict(kit, rows(1.0, kit.OXIDE_LIMIT + 0.001))
     assert not within and row["temp"] == 1
