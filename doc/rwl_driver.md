@@ -77,3 +77,77 @@ The slice sits between the `wwl_driver` column and the core, so the two write wo
 | GND            | metal 1 | ground |
 
 The row decoder must bring the read select to the left edge of this column across the `wwl_driver` column, whose metal 3 selects occupy the same low track. That crossing is left to the row decoder.
+
+## 3 Characterisation
+
+### 3.1 Bench
+
+`benches/rwl_driver_study.py` renders `benches/rwl_driver.cir` per kit and point. The extracted column (`--extracted`, the netlist of the last signoff run) drives a row of 18 extracted `gc4t_bitcell` cells from RWL0, the 16 cells of a row and the two dummy-column cells. A resistor per cell stands for the metal 1 RWL line, because the extraction holds no wire resistance. It is 1.266 ohm on SKY130 and 1.804 ohm on SG13G2, from the line's length and width in the bitcell and the kit's sheet resistance. Each RBL carries the rest of its column as one capacitor, taken from the RBL load of the write and read path study (34.29 fF in all on SKY130), and a pre-discharge NMOS whose gate PC falls 0.5 ns before the select. Every cell of the row is first written '0' through the write path, so the whole row conducts in the read, and then SEL0 is held at VDD for 40 ns. SEL1 to SEL3 stay low. VRWL is found at each point by the study's replica rule, so the rail is the one that the read path was chosen with.
+
+The figures are defined in the table below. Delays are taken from the select crossing VDD/2 and read at the far end of the row.
+
+| figure | definition |
+|--------|------------|
+| delay VDD/2, delay 90% | select at VDD/2 to RWL at the far cell crossing VDD/2, and 90% of VRWL |
+| drop | VRWL less RWL at the far cell, when the far cell's RBL crosses VDD/2 |
+| overshoot | largest RWL above VRWL from the select to the end, near or far |
+| undershoot | largest RWL below ground after the release |
+| held rows | largest excursion of RWL1 to RWL3, which stay selected low |
+| driver oxide_v | largest gate-to-terminal voltage of every MOS of the column over the transient |
+| oxide_v | the same over every MOS of the bench, the cells included |
+| hold VRWL | current from VRWL per driver by operating point with every select low, the level shifters checked to be in hold |
+| junction | current into the cells' n-well with RWL0 at VRWL and the RBLs held at ground, less the same with the rail at VDD |
+
+### 3.2 Figures
+
+The figures of the extracted column at the ten points are given in the tables below, from the runs `python3 benches/rwl_driver_study.py --kit <kit> --extracted --jobs 2 at 51ebbb2`. The oxide_v of the bench is 1.700 V on SKY130 and 1.550 V on SG13G2 wherever the driver stays lower, which is VDD - VNEG across the write devices of the cells during the write.
+
+| kit | corner | temp (°C) | VRWL (V) | delay VDD/2 (ps) | delay 90% (ps) | drop (mV) | RBL at VDD/2 (ns) | overshoot (mV) | driver oxide_v (V) | hold VRWL (nA) | V(RWL) - VDD (V) | junction, row (nA) |
+|--------|----|-----|-------|-------|-------|-------|------|------|-------|----------|--------|------------|
+| SKY130 | tt | -40 | 1.615 | 368.0 | 399.0 | 21.51 | 3.45 | 56.4 | 1.666 | 0.004    | +0.415 | 0.0012     |
+| SKY130 | tt | 85  | 1.439 | 404.1 | 449.4 | 56.95 | 2.00 | 31.7 | 1.484 | 5.54     | +0.239 | 1.94       |
+| SKY130 | ss | -40 | 1.641 | 605.5 | 642.8 | 29.93 | 2.99 | 49.7 | 1.715 | 0.002    | +0.561 | 0.256      |
+| SKY130 | ss | 85  | 1.474 | 581.4 | 636.0 | 67.20 | 1.98 | 30.3 | 1.518 | 1.09     | +0.394 | 77.6       |
+| SKY130 | ff | -40 | 1.572 | 295.7 | 322.1 | 14.81 | 4.27 | 58.1 | 1.621 | 0.021    | +0.252 | below 0.001 |
+| SKY130 | ff | 85  | 1.390 | 328.6 | 367.3 | 47.63 | 2.16 | 31.1 | 1.458 | 28.1     | +0.070 | 0.027      |
+| SKY130 | sf | -40 | 1.682 | 342.0 | 374.3 | 8.04  | 7.71 | 50.6 | 1.730 | 0.005    | +0.482 | 0.0145     |
+| SKY130 | sf | 85  | 1.509 | 369.9 | 410.9 | 36.47 | 2.78 | 32.3 | 1.554 | 1.21     | +0.309 | 10.3       |
+| SKY130 | fs | -40 | 1.545 | 411.9 | 443.9 | 40.18 | 2.17 | 50.4 | 1.599 | 0.011    | +0.345 | below 0.001 |
+| SKY130 | fs | 85  | 1.368 | 454.5 | 515.8 | 77.98 | 1.66 | 30.8 | 1.415 | 23.3     | +0.168 | 0.354      |
+| SG13G2 | tt | -40 | 1.279 | 198.6 | 218.4 | 14.01 | 3.59 | 15.6 | 1.360 | 0.117    | +0.079 | below 0.001 |
+| SG13G2 | tt | 85  | 1.257 | 204.6 | 226.8 | 8.95  | 6.25 | 10.5 | 1.339 | 9.49     | +0.057 | 0.011      |
+| SG13G2 | ss | -40 | 1.301 | 275.3 | 299.8 | 17.49 | 3.08 | 19.5 | 1.371 | 0.032    | +0.221 | below 0.001 |
+| SG13G2 | ss | 85  | 1.279 | 276.6 | 304.8 | 13.15 | 4.65 | 12.7 | 1.349 | 1.05     | +0.199 | 0.144      |
+| SG13G2 | ff | -40 | 1.253 | 154.9 | 170.3 | 10.42 | 4.23 | 12.5 | 1.441 | 0.582    | -0.067 | below 0.001 |
+| SG13G2 | ff | 85  | 1.230 | 161.2 | 178.2 | 6.33  | 7.67 | 8.4  | 1.436 | 59.3     | -0.090 | below 0.001 |
+| SG13G2 | sf | -40 | 1.257 | 203.8 | 222.8 | 13.62 | 3.44 | 15.8 | 1.354 | 0.150    | +0.057 | below 0.001 |
+| SG13G2 | sf | 85  | 1.234 | 209.5 | 231.1 | 9.82  | 5.36 | 10.4 | 1.336 | 21.1     | +0.034 | 0.0055     |
+| SG13G2 | fs | -40 | 1.299 | 193.0 | 213.2 | 13.97 | 3.74 | 15.5 | 1.384 | 0.169    | +0.099 | below 0.001 |
+| SG13G2 | fs | 85  | 1.279 | 200.8 | 223.5 | 8.09  | 7.18 | 10.5 | 1.363 | 6.07     | +0.079 | 0.017      |
+
+A junction current printed as below 0.001 nA lies at the resolution of the two operating points, and some of those came out slightly negative. After the release RWL stays within 4.4 mV of ground, and the held rows move by at most 2.3 mV.
+
+The driver meets its sizing aim at the slow read point of SKY130 (sf, -40 °C), where RWL sits 8.0 mV under VRWL when the far RBL crosses VDD/2, and on SG13G2 at its slow read point (fs, 85 °C) with 8.1 mV. At the hot SKY130 points the row draws several times more read current and the drop reaches 78 mV at fs and 85 °C, but there the RBL crosses VDD/2 within 1.66 ns to 2.78 ns, far inside the read window. The largest oxide stress of the driver is 1.730 V at sf and -40 °C on SKY130, where the rail is highest. It comes from the wrong-way glitch of the taper outputs as the select falls, which lifts d 48 mV over VRWL while nout holds RWL. RWL overshoots VRWL by up to 58 mV at the release on SKY130, as d rises and couples through pout into RWL before nout turns on.
+
+The crossings were run once, at the slow PMOS corners at -40 °C with 1.32 V and at ff and 85 °C with 1.08 V, by `python3 benches/rwl_driver_study.py --kit <kit> --extracted --jobs 2 --point ss:-40:1.32 --point sf:-40:1.32 --point ff:85:1.08 at 51ebbb2`. Their figures are given in the table below. On SKY130 the replica rule puts the rail at its 1.70 V ceiling at both cold crossings, and the driver's oxide stress reaches 1.755 V, 45 mV inside the limit.
+
+| kit | point | VRWL (V) | delay VDD/2 (ps) | drop (mV) | RBL at VDD/2 (ns) | overshoot (mV) | driver oxide_v (V) | hold VRWL (nA) | junction, row (nA) |
+|--------|------------------|-------|-------|-------|-------|------|-------|-------|--------|
+| SKY130 | ss, -40 °C, 1.32 V | 1.700 | 362.5 | 3.76  | 15.85 | 58.3 | 1.755 | 0.003 | below 0.001 |
+| SKY130 | sf, -40 °C, 1.32 V | 1.700 | 307.1 | 1.18  | 40.37 | 53.2 | 1.751 | 0.006 | below 0.001 |
+| SKY130 | ff, 85 °C, 1.08 V  | 1.342 | 420.0 | 92.87 | 1.37  | 26.2 | 1.383 | 25.8  | 3.36   |
+| SG13G2 | ss, -40 °C, 1.32 V | 1.338 | 203.5 | 10.38 | 5.33  | 19.8 | 1.486 | 0.038 | below 0.001 |
+| SG13G2 | sf, -40 °C, 1.32 V | 1.275 | 182.0 | 10.69 | 4.48  | 15.8 | 1.470 | 0.158 | below 0.001 |
+| SG13G2 | ff, 85 °C, 1.08 V  | 1.189 | 193.9 | 15.64 | 3.06  | 8.2  | 1.269 | 57.2  | 0.035  |
+
+### 3.3 Hand checks
+
+The rise of RWL was compared with a hand RC estimate, 2.2 times the on-resistance of pout times the row's capacitance, both taken from the column at the point with RWL held at VRWL/2. The output pair alone, its gate stepped in 10 ps into the same row, gives the second figure. The junction current was compared with a hand diode estimate from the model card of the PMOS, with the area and perimeter of PR's terminal on RWL from the extracted cell and the saturation current scaled to the temperature. On SG13G2 the estimate includes the card's gate-edge recombination term, because the ideal term alone is far below the simulated current there. The pairs are given in the table below, from `python3 benches/rwl_driver_study.py --kit <kit> --extracted --hand <point> at 9a3636a`.
+
+| kit | point | hand 10-90% rise (ps) | stepped pair (ps) | whole column (ps) | V(RWL) - VDD (V) | junction hand (nA) | junction simulated (nA) |
+|--------|-------------|------|------|------|-------|---------|---------|
+| SKY130 | sf, -40 °C  | 39.5 | 24.3 | 45.4 | 0.482 | 0.01451 | 0.01451 |
+| SKY130 | ss, 85 °C   | 44.2 | 30.5 | 75.2 | 0.394 | 77.61   | 77.60   |
+| SG13G2 | fs, 85 °C   | 30.0 | 19.8 | 39.2 | 0.079 | 0.01793 | 0.01665 |
+
+The whole column rises 1.15 to 1.70 times slower than the estimate, because d reaches the wide pout as a ramp from the taper, and the stepped pair comes within 0.86 to 1.01 of the pair's own estimate. The diode estimates agree with the simulated junction current within 8%.
