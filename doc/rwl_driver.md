@@ -127,7 +127,7 @@ The figures of the extracted column at the ten points are given in the tables be
 
 A junction current printed as below 0.001 nA lies at the resolution of the two operating points, and some of those came out slightly negative. After the release RWL stays within 4.4 mV of ground, and the held rows move by at most 2.3 mV.
 
-The driver meets its sizing aim at the slow read point of SKY130 (sf, -40 °C), where RWL sits 8.0 mV under VRWL when the far RBL crosses VDD/2, and on SG13G2 at its slow read point (fs, 85 °C) with 8.1 mV. At the hot SKY130 points the row draws several times more read current and the drop reaches 78 mV at fs and 85 °C, but there the RBL crosses VDD/2 within 1.66 ns to 2.78 ns, far inside the read window. The largest oxide stress of the driver is 1.730 V at sf and -40 °C on SKY130, where the rail is highest. It comes from the wrong-way glitch of the taper outputs as the select falls, which lifts d 48 mV over VRWL while nout holds RWL. RWL overshoots VRWL by up to 58 mV at the release on SKY130, as d rises and couples through pout into RWL before nout turns on.
+The driver meets its sizing aim at the slow read point of SKY130 (sf, -40 °C), where RWL sits 8.0 mV under VRWL when the far RBL crosses VDD/2, and on SG13G2 at its slow read point (fs, 85 °C) with 8.1 mV. At the hot SKY130 points the row draws several times more read current and the drop reaches 78 mV at fs and 85 °C, but there the RBL crosses VDD/2 within 1.66 ns to 2.78 ns, far inside the read window. The largest oxide stress of the driver is 1.730 V at sf and -40 °C on SKY130, where the rail is highest. It comes from the wrong-way glitch of the last taper stage as the select rises. c rises through the gate-drain capacitance of p4 and n4 and lifts d 48 mV over VRWL before n4 pulls it down, while nout still holds RWL at ground. RWL overshoots VRWL by up to 58 mV at the release on SKY130, as d rises and couples through pout into RWL before nout turns on.
 
 The crossings were run once, at the slow PMOS corners at -40 °C with 1.32 V and at ff and 85 °C with 1.08 V, by `python3 benches/rwl_driver_study.py --kit <kit> --extracted --jobs 2 --point ss:-40:1.32 --point sf:-40:1.32 --point ff:85:1.08 at 51ebbb2`. Their figures are given in the table below. On SKY130 the replica rule puts the rail at its 1.70 V ceiling at both cold crossings, and the driver's oxide stress reaches 1.755 V, 45 mV inside the limit.
 
