@@ -38,7 +38,8 @@ vwwl_rest wwl_rest 0 pwl({{wwl_rest}})
 
 vwbl wbl 0 pwl({{wbl}})
 vpc  pc  0 pwl({{pc}})
-vrwl rwl 0 pwl({{rwl}})
+
+{{read_word_line}}
 
 * ------------------------------------------------------------------------------
 *  Column of 16 extracted cells on one RBL
@@ -50,7 +51,7 @@ vrwl rwl 0 pwl({{rwl}})
 * which is not drawn yet, taken as the RBL wiring of one extracted cell
 * ({{rbl_cell_ff}} fF) times 16, plus {{rbl_margin_percent}}%.
 crbl_route rbl 0 {{rbl_route_ff}}f
-
+{{row}}
 * ------------------------------------------------------------------------------
 *  Pre-discharge and sense inverter with 3-bit trim
 * ------------------------------------------------------------------------------
@@ -91,22 +92,58 @@ print end_s steps
 *  Read window from RWL at VDD/2
 * ------------------------------------------------------------------------------
 
-meas tran out_window_min_v min v(out) from={{rwl_half}} to={{window_end}}
-meas tran rbl_window_max_v max v(rbl) from={{rwl_half}} to={{window_end}}
-meas tran out_read_min_v min v(out) from={{rwl_half}} to={{tstop}}
-meas tran sn_read_v find v(xcell.sn) at={{rwl_half}}
-meas tran sn_before_read_v find v(xcell.sn) at={{pc_fall}}
-meas tran sn_neighbour_v find v(xrow1.sn) at={{rwl_half}}
-print out_window_min_v rbl_window_max_v out_read_min_v sn_read_v sn_before_read_v sn_neighbour_v
-
 * The output may never fall inside the read transient, and then the crossing
 * is not measured at all, which the runner tells from a missing crossing.
-if out_read_min_v < {{half}}
-  meas tran out_fall_s when v(out)={{half}} fall=1 from={{rwl_half}}
-  meas tran sn_cross_v find v(xcell.sn) at=out_fall_s
-  meas tran rbl_cross_v find v(rbl) at=out_fall_s
-  let t_read_ns = (out_fall_s - {{rwl_half}}) * 1e9
-  print t_read_ns sn_cross_v rbl_cross_v
+if {{driven}} = 0
+  meas tran out_window_min_v min v(out) from={{rwl_half}} to={{window_end}}
+  meas tran rbl_window_max_v max v(rbl) from={{rwl_half}} to={{window_end}}
+  meas tran out_read_min_v min v(out) from={{rwl_half}} to={{tstop}}
+  meas tran sn_read_v find v(xcell.sn) at={{rwl_half}}
+  meas tran sn_before_read_v find v(xcell.sn) at={{pc_fall}}
+  meas tran sn_neighbour_v find v(xrow1.sn) at={{rwl_half}}
+  print out_window_min_v rbl_window_max_v out_read_min_v sn_read_v sn_before_read_v sn_neighbour_v
+
+  if out_read_min_v < {{half}}
+    meas tran out_fall_s when v(out)={{half}} fall=1 from={{rwl_half}}
+    meas tran sn_cross_v find v(xcell.sn) at=out_fall_s
+    meas tran rbl_cross_v find v(rbl) at=out_fall_s
+    let t_read_ns = (out_fall_s - {{rwl_half}}) * 1e9
+    print t_read_ns sn_cross_v rbl_cross_v
+  end
+end
+
+* The driver sets its own RWL edge, so its crossing is measured. meas keeps
+* seven digits of a time, which is 0.1 ns at 0.5 ms, so the delays are taken
+* with trig and targ, the window is cut from the time vector and the levels
+* at a crossing are found with when.
+if {{driven}} = 1
+  meas tran t_driver_s trig v(sel0) val={{half}} rise=1 td={{select_rise}} targ v(rwl) val={{half}} rise=1 td={{select_rise}}
+  let t_driver_ns = t_driver_s * 1e9
+  let rwl_half_s = {{select_half}} + t_driver_s
+  let before_read = time lt rwl_half_s
+  let outside_window = before_read + (time gt (rwl_half_s + {{read_window}}))
+  let out_window_min_v = vecmin(v(out) + 10 * outside_window)
+  let rbl_window_max_v = vecmax(v(rbl) - 10 * outside_window)
+  let out_read_min_v = vecmin(v(out) + 10 * before_read)
+  meas tran sn_read_v find v(xcell.sn) when v(rwl)={{half}} rise=1 from={{select_rise}}
+  meas tran sn_before_read_v find v(xcell.sn) at={{pc_fall}}
+  meas tran sn_neighbour_v find v(xrow1.sn) when v(rwl)={{half}} rise=1 from={{select_rise}}
+  print out_window_min_v rbl_window_max_v out_read_min_v sn_read_v sn_before_read_v sn_neighbour_v
+
+  * unselected driver rows
+  let idle_rwl_v = 0
+{{idle_rows}}
+  print t_driver_ns idle_rwl_v
+
+  if out_read_min_v < {{half}}
+    meas tran t_read_s trig v(rwl) val={{half}} rise=1 td={{select_rise}} targ v(out) val={{half}} fall=1 td={{select_rise}}
+    meas tran sn_cross_v find v(xcell.sn) when v(out)={{half}} fall=1 from={{select_rise}}
+    meas tran rbl_cross_v find v(rbl) when v(out)={{half}} fall=1 from={{select_rise}}
+    meas tran rwl_cross_v find v(rwl) when v(out)={{half}} fall=1 from={{select_rise}}
+    let t_read_ns = t_read_s * 1e9
+    let rwl_drop_v = {{vrwl}} - rwl_cross_v
+    print t_read_ns sn_cross_v rbl_cross_v rwl_drop_v
+  end
 end
 
 * ------------------------------------------------------------------------------

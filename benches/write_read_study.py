@@ -28,12 +28,15 @@ from rhomemtile.benches import (
     write_timing,
 )
 from rhomemtile.kits import get_kit
-from rhomemtile.sizing import read_path
+from rhomemtile.sizing import read_path, rwl_driver
 from rhomemtile.sizing.read_path import LOAD_FF, MID_CODE, TRIM_WEIGHTS
+from rhomemtile.sizing.rwl_driver import ROW_CELLS
 
 TEMPLATE = ROOT / "benches" / "write_read.cir"
 CELL = "gc4t_bitcell"
 PORTS = ["WBL", "WWL", "RBL", "RWL", "VDD", "GND", "WWLP"]
+DRIVER = "rwl_driver"
+PREDISCHARGE = "rbl_predischarge"
 
 # ------------------------------------------------------------------------------
 #  Points
@@ -82,9 +85,19 @@ SPARE_STEPS    = 20000
 
 RBL_MARGIN = 0.25
 
+# ------------------------------------------------------------------------------
+#  Drawn read word-line driver and pre-discharge
+# ------------------------------------------------------------------------------
+
+DRIVER_ROWS       = 4
+SLICE_COLUMNS     = 4
+SELECT_EDGE       = 100e-12
+LOAD_RBL_FRACTION = 0.25
+
 FIGURES = ("end_s", "steps", "out_window_min_v", "rbl_window_max_v",
            "out_read_min_v", "sn_read_v", "sn_before_read_v", "sn_neighbour_v", "rwl_forward_v",
            "rbl_forward_v", "oxide_v")
+DRIVEN_FIGURES = FIGURES + ("t_driver_ns", "idle_rwl_v")
 
 
 class StudyError(RuntimeError):
@@ -177,6 +190,119 @@ def check_ports(text):
 
 
 # ------------------------------------------------------------------------------
+#  Drawn row
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class DrawnRow:
+    """Netlists of the driver column and the pre-discharge, and the load of every other RBL in fF."""
+    driver: str
+    predischarge: str
+    load_ff: float = None
+
+
+def drawn_netlist(kit_name, name, signoff=ROOT / "build" / "signoff", path=None):
+    """The netlist given, or the extraction of the last signoff run."""
+    hint = ""
+    if path is None:
+        path = Path(signoff) / f"gc_{kit_name}" / "netlists" / f"{name}.spice"
+        hint = f"; run signoff on gc_{kit_name} with --only lvs,pex first"
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no {name} netlist{hint}")
+    return path.read_text()
+
+
+def subcircuit_nets(kit, text, name, wanted):
+    """Deck net of every port of a flat subcircuit of kit devices, in its own port order."""
+    ports, devices = cell_devices(text, name)
+    if sorted(ports) != sorted(wanted):
+        raise StudyError(f"{name} has ports {' '.join(ports)}, expected {' '.join(wanted)}")
+    foreign = [device for device, _, model in devices if model not in (kit.PMOS, kit.NMOS)]
+    if foreign:
+        raise StudyError(f"{name}: {' '.join(foreign[:5])} not a {kit.TITLE} MOS, and a flat netlist "
+                         f"is expected")
+    return tuple(wanted[port] for port in ports)
+
+
+def rbl_net(column):
+    return "rbl" if column == 0 else f"rbl{column}"
+
+
+def driver_nets():
+    """Deck net of every port of the driver column, as the sizing module lists them.
+
+    The write word lines that pass through the column follow the column's
+    rows: the even track of row 0 is the WWL of the cell under test, the
+    even tracks of rows 1 to 3 are the WWL of the other rows, and every odd
+    track is the passing track at VDD.
+    """
+    nets = {"VDD": "vdd", "VRWL": "vrwl", "GND": "0"}
+    for row in range(DRIVER_ROWS):
+        nets.update({f"SEL{row}": f"sel{row}", f"RWL{row}": "rwl" if row == 0 else f"rwl{row}",
+                     f"WWLE{row}": "wwl_cell" if row == 0 else "wwl_rest", f"WWLO{row}": "vdd"})
+    ports = rwl_driver.column_ports(DRIVER_ROWS)
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise StudyError(f"{DRIVER}: no bench net for port {', '.join(unknown)}")
+    return {port: nets[port] for port in ports}
+
+
+def predischarge_instances():
+    """Four-column slices for every column of the row, the spare slices on ground."""
+    instances = []
+    for index in range(math.ceil(ROW_CELLS / SLICE_COLUMNS)):
+        nets = {"PC": "pc", "GND": "0"}
+        for slot in range(SLICE_COLUMNS):
+            column = index * SLICE_COLUMNS + slot
+            nets[f"RBL{slot}"] = rbl_net(column) if column < ROW_CELLS else "0"
+        instances.append((f"xpredischarge{index}", nets))
+    return instances
+
+
+def row_instances():
+    """The other cells of row 0, each on its own RBL."""
+    return [(f"xcolumn{column}", ("wbl_row", "wwl_cell", rbl_net(column), "rwl", "vdd", "0", "vdd"))
+            for column in range(1, ROW_CELLS)]
+
+
+def placed_subcircuits(kit, drawn):
+    """(text, name, instances) of the driver column and the pre-discharge slices."""
+    driver = [("xdriver", subcircuit_nets(kit, drawn.driver, DRIVER, driver_nets()))]
+    slices = [(name, subcircuit_nets(kit, drawn.predischarge, PREDISCHARGE, nets))
+              for name, nets in predischarge_instances()]
+    return [(drawn.driver, DRIVER, driver), (drawn.predischarge, PREDISCHARGE, slices)]
+
+
+def load_deck(kit, cell_text, corner, vdd, temp, design):
+    """Small-signal capacitance on RBL of the other rows of the column and of the sense input."""
+    sizes = design.sense_sizes(kit)
+    terminals, model, parameters = pr_line(cell_text)
+    lines = [f"* RBL load of the other rows and the sense input at {kit.TITLE}, {corner}, {temp} C",
+             *kit.model_lines(corner), f".temp {temp}", f"vdd vdd 0 {vdd:.2f}", "vsn sn 0 0",
+             f"vrbl rbl 0 dc {vdd * LOAD_RBL_FRACTION:.4f} ac 1"]
+    lines += [f"v{name} {name} 0 {level}" for name, level in trim_levels(design.code, f"{vdd:.2f}").items()]
+    nets = {"RWL": "0", "RBL": "rbl", "sn": "sn", "VDD": "vdd"}
+    lines += [f"xpr{row} {' '.join(nets[t] for t in terminals)} {model} {parameters}" for row in range(1, ROWS)]
+    lines += [sense_lines(kit, sizes), ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
+              "let c_devices_ff = abs(imag(i(vrbl))) / (2 * pi * 1e6) * 1e15", "print c_devices_ff",
+              ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def row_load(kit, cell_text, folder, corner, vdd, temp, design):
+    """Capacitor in fF that brings the RBL of a column with one cell to the total of the study's RBL.
+
+    The other rows' PR are taken with SN at ground, as cells holding '0', and
+    RBL at a quarter of VDD, about half its level when the output falls.
+    """
+    stdout = ngspice(kit, load_deck(kit, cell_text, corner, vdd, temp, design), folder)
+    devices = parse(stdout, ("c_devices_ff",))["c_devices_ff"]
+    wiring = wiring_capacitance_ff(cell_text, CELL, "RBL")
+    return wiring * (ROWS - 1) + wiring * ROWS * (1 + RBL_MARGIN) * design.route_scale + devices
+
+
+# ------------------------------------------------------------------------------
 #  Timing
 # ------------------------------------------------------------------------------
 
@@ -234,6 +360,8 @@ def sources(times, bit):
         "wbl":      pwl(wbl),
         "pc":       pwl([(0, "{vdd}"), (times["pc_fall"], "{vdd}"), (times["pc_low"], "0")]),
         "rwl":      pwl([(0, "0"), (times["rwl_rise"], "0"), (times["rwl_high"], "{vrwl}")]),
+        "select":   pwl([(0, "0"), (times["rwl_rise"], "0"), (times["rwl_rise"] + SELECT_EDGE, "{vdd}")]),
+        "wbl_row":  pwl([(0, "0"), (times["hold"], "0"), (times["hold_end"], "{vdd}")]),
     }
 
 
@@ -288,9 +416,9 @@ def node(net):
     return "0" if net in ("0", "gnd", "GND") else net.lower()
 
 
-def oxide_pairs(kit, cell_text, instances, sizes=None):
-    """Gate and other terminal of every MOS in the bench, as node pairs."""
-    ports, devices = cell_devices(cell_text)
+def instance_pairs(text, name, instances):
+    """Gate and other terminal of every MOS in the instances of one subcircuit."""
+    ports, devices = cell_devices(text, name)
     pairs = set()
     for instance, nets in instances:
         mapping = dict(zip(ports, nets))
@@ -298,7 +426,21 @@ def oxide_pairs(kit, cell_text, instances, sizes=None):
             drain, gate, source, body = (mapping.get(net, f"{instance}.{net}") for net in terminals)
             for other in (drain, source, body):
                 pairs.add((node(gate), node(other)))
-    for _, (drain, gate, source, body), _, _, _ in sense_devices(kit, sizes):
+    return pairs
+
+
+def oxide_pairs(kit, cell_text, instances, sizes=None, subcircuits=(), predischarge=True):
+    """Gate and other terminal of every MOS in the bench, as node pairs.
+
+    subcircuits holds (text, name, instances) of the drawn cells, whose
+    pre-discharge then replaces the bench's own device.
+    """
+    pairs = instance_pairs(cell_text, CELL, instances)
+    for text, name, placed in subcircuits:
+        pairs |= instance_pairs(text, name, placed)
+    for name, (drain, gate, source, body), _, _, _ in sense_devices(kit, sizes):
+        if name == "predischarge" and not predischarge:
+            continue
         for other in (drain, source, body):
             pairs.add((node(gate), node(other)))
     return sorted((gate, other) for gate, other in pairs if gate != other)
@@ -319,24 +461,75 @@ def oxide_lines(pairs):
 #  Deck
 # ------------------------------------------------------------------------------
 
-def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None):
-    """One run's deck; vrwl is the rail in V, and only a rule on VDD may leave it out."""
+def instance_line(name, nets, cell):
+    return f"{name} {' '.join(nets)} {cell}"
+
+
+def driven_lines(drawn, times, subcircuits):
+    """Read word line, rest of row 0 and pre-discharge of a bench on the drawn cells."""
+    points = sources(times, 0)
+    (_, _, driver), (_, _, slices) = subcircuits
+    word_line = ["* Drawn driver column, row 0 selected and rows 1 to 3 held by it",
+                 "vrail vrwl 0 {vrwl}",
+                 f"vsel0 sel0 0 pwl({points['select']})",
+                 *(f"vsel{select} sel{select} 0 0" for select in range(1, DRIVER_ROWS)),
+                 instance_line(*driver[0], DRIVER)]
+
+    rest = ["", "* " + "-" * 78, "*  Rest of row 0, one cell per column on its own RBL", "* " + "-" * 78, "",
+            "* Every other cell of the row is written '0' with the column, so every PR",
+            "* on RWL conducts in the read. crbl1 and the rest stand for the other rows,",
+            "* the route and the sense input of the column under test.",
+            f"vwbl_row wbl_row 0 pwl({points['wbl_row']})", ""]
+    rest += [instance_line(name, nets, CELL) for name, nets in row_instances()]
+    rest += [""] + [f"crbl{column} {rbl_net(column)} 0 {drawn.load_ff:.2f}f" for column in range(1, ROW_CELLS)]
+
+    predischarge = ["* Drawn pre-discharge, four columns to an instance, spare slices on ground"]
+    predischarge += [instance_line(name, nets, PREDISCHARGE) for name, nets in slices]
+    return "\n".join(word_line), "\n".join(rest) + "\n", "\n".join(predischarge)
+
+
+def idle_lines():
+    lines = []
+    for select in range(1, DRIVER_ROWS):
+        lines += [f"  let line_v = vecmax(abs(v(rwl{select})))", "  if line_v > idle_rwl_v",
+                  "    let idle_rwl_v = line_v", "  end"]
+    return "\n".join(lines)
+
+
+def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None, drawn=None):
+    """One run's deck; vrwl is the rail in V, and only a rule on VDD may leave it out.
+
+    With drawn, a DrawnRow, RWL comes from the drawn driver column with the
+    whole of row 0 on it, and RBL is pre-discharged by the drawn cell.
+    """
     design = design or default_design(kit)
     if vrwl is None:
         if design.vrwl == "replica":
             raise StudyError("the replica rail is found by rail() before the deck")
         vrwl = vdd + (design.boost if design.vrwl == "boost" else 0.0)
+    if drawn is not None and drawn.load_ff is None:
+        raise StudyError("the load of the other RBLs is found by row_load() before the deck")
     sizes = design.sense_sizes(kit)
     times = timing(pulse)
     instances = [("xcell", ("wbl", "wwl_cell", "rbl", "rwl", "vdd", "0", "vdd"))]
     instances += [(f"xrow{row}", ("wbl", "wwl_rest", "rbl", "0", "vdd", "0", "vdd")) for row in range(1, ROWS)]
     check_ports(cell_text)
-    pairs = oxide_pairs(kit, cell_text, instances, sizes)
+    subcircuits = placed_subcircuits(kit, drawn) if drawn is not None else []
+    cells = instances + (row_instances() if drawn is not None else [])
+    pairs = oxide_pairs(kit, cell_text, cells, sizes, subcircuits, predischarge=drawn is None)
     probed = {n for pair in pairs for n in pair if n != "0"}
-    saved = sorted(probed | {"rwl", "rbl", "out", "vdd", "xcell.sn"})
+    saved = {"rwl", "rbl", "out", "vdd", "xcell.sn"}
+    if drawn is not None:
+        saved |= {f"rwl{select}" for select in range(1, DRIVER_ROWS)} | {"sel0"}
+    saved = sorted(probed | saved)
 
     rbl_cell = wiring_capacitance_ff(cell_text, CELL, "RBL")
     rwl_half = times["rwl_rise"] + RWL_EDGE * (vdd / 2) / vrwl
+    if drawn is None:
+        word_line = f"vrwl rwl 0 pwl({sources(times, bit)['rwl']})"
+        rest, predischarge = "", predischarge_line(kit, sizes)
+    else:
+        word_line, rest, predischarge = driven_lines(drawn, times, subcircuits)
     write_start = times["first_fall"] - 0.1e-9
     read_start = times["refresh_wbl"] - 0.1e-9
     period = PACE_PERIOD
@@ -354,10 +547,12 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None):
         "vneg_margin":        f"{design.vneg_margin:g}",
         "vrwl":               f"{vrwl:.4f}",
         "instances":          "\n".join(f"{name} {' '.join(nets)} {CELL}" for name, nets in instances),
+        "read_word_line":     word_line,
+        "row":                rest,
         "rbl_cell_ff":        f"{rbl_cell:.3f}",
         "rbl_margin_percent": f"{RBL_MARGIN * 100:.0f}",
         "rbl_route_ff":       f"{rbl_cell * ROWS * (1 + RBL_MARGIN) * design.route_scale:.2f}",
-        "predischarge":       predischarge_line(kit, sizes),
+        "predischarge":       predischarge,
         "sense":              sense_lines(kit, sizes),
         "pace_step_ps":       f"{PACE_EDGE * 1e12:.0f}",
         "pace_edge":          instant(PACE_EDGE),
@@ -377,6 +572,11 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None):
         "rwl_half":           exact(rwl_half),
         "window_end":         exact(rwl_half + READ_WINDOW),
         "pc_fall":            exact(times["pc_fall"]),
+        "driven":             int(drawn is not None),
+        "select_rise":        exact(times["rwl_rise"]),
+        "select_half":        exact(times["rwl_rise"] + SELECT_EDGE / 2),
+        "read_window":        exact(READ_WINDOW),
+        "idle_rows":          idle_lines() if drawn is not None else "",
         "oxide":              oxide_lines(pairs),
     }
     values.update(trim_levels(design.code, f"{vdd:.2f}"))
@@ -432,9 +632,9 @@ def parse(stdout, required=FIGURES):
     return figures
 
 
-def read_figures(stdout, vdd, stop):
+def read_figures(stdout, vdd, stop, required=FIGURES):
     """Figures of one run, with the aged '0' delay, or None when the output never fell."""
-    figures = parse(stdout)
+    figures = parse(stdout, required)
     if not math.isclose(figures["end_s"], stop, rel_tol=1e-6):
         raise StudyError(f"transient ended at {figures['end_s']:g} s, before {stop:g} s")
     fell = figures["out_read_min_v"] < vdd / 2
@@ -446,10 +646,16 @@ def read_figures(stdout, vdd, stop):
     return figures
 
 
-def run(kit, cell_text, folder, corner, vdd, temp, bit, pulse, design=None, vrwl=None):
-    text = deck(kit, cell_text, corner, vdd, temp, bit, pulse, design, vrwl)
-    stdout = ngspice(kit, text, folder, cell_text)
-    return read_figures(stdout, vdd, timing(pulse)["stop"])
+def run(kit, cell_text, folder, corner, vdd, temp, bit, pulse, design=None, vrwl=None, drawn=None):
+    text = deck(kit, cell_text, corner, vdd, temp, bit, pulse, design, vrwl, drawn)
+    if drawn is None:
+        stdout = ngspice(kit, text, folder, cell_text)
+        return read_figures(stdout, vdd, timing(pulse)["stop"])
+    stdout = ngspice(kit, text, folder, "\n".join((cell_text, drawn.driver, drawn.predischarge)))
+    figures = read_figures(stdout, vdd, timing(pulse)["stop"], DRIVEN_FIGURES)
+    if (figures["t_read_ns"] is None) != ("rwl_drop_v" not in figures):
+        raise StudyError("the RWL drop at the output crossing was not measured with the crossing")
+    return figures
 
 
 def read_correct(figures, bit):
@@ -667,8 +873,12 @@ def point_name(corner, temp, vdd=None):
     return name if vdd is None or vdd == dict(CORNERS)[corner] else f"{name}_{vdd:.2f}v"
 
 
-def study(kit, cell_text, out, jobs, points, design, writes=True):
-    """Rows of figures at the points; without writes, only the reads after the one pulse."""
+def study(kit, cell_text, out, jobs, points, design, writes=True, drawn=None):
+    """Rows of figures at the points; without writes, only the reads after the one pulse.
+
+    With drawn, a DrawnRow, every run reads through the drawn driver and
+    pre-discharge, and the load of the other RBLs is found at each point.
+    """
     rails = {}
     with ThreadPoolExecutor(jobs) as pool:
         found = pool.map(lambda point: rail(kit, cell_text,
@@ -677,18 +887,27 @@ def study(kit, cell_text, out, jobs, points, design, writes=True):
         for point, value in zip(points, found):
             rails[point] = value
 
+    rows_drawn = {point: None for point in points}
+    if drawn is not None:
+        with ThreadPoolExecutor(jobs) as pool:
+            loads = pool.map(lambda point: row_load(kit, cell_text,
+                                                    out / point_name(point[0], point[2], point[1]) / "load",
+                                                    *point, design), points)
+            for point, load in zip(points, loads):
+                rows_drawn[point] = replace(drawn, load_ff=load)
+
     def fixed(job):
         corner, vdd, temp, bit = job
         folder = out / point_name(corner, temp, vdd) / f"read_{bit}"
         return run(kit, cell_text, folder, corner, vdd, temp, bit, WRITE_PULSE, design,
-                   rails[corner, vdd, temp][0])
+                   rails[corner, vdd, temp][0], rows_drawn[corner, vdd, temp])
 
     def chain(job):
         corner, vdd, temp, bit = job
         def passes(pulse):
             folder = out / point_name(corner, temp, vdd) / f"write_{bit}_{pulse * 1e12:.0f}ps"
             figures = run(kit, cell_text, folder, corner, vdd, temp, bit, pulse, design,
-                          rails[corner, vdd, temp][0])
+                          rails[corner, vdd, temp][0], rows_drawn[corner, vdd, temp])
             return read_correct(figures, bit)
         return bisect(passes)
 
@@ -721,6 +940,12 @@ def study(kit, cell_text, out, jobs, points, design, writes=True):
             "rbl_forward_v": max(zero["rbl_forward_v"], one["rbl_forward_v"]),
             "zero": zero, "one": one,
         })
+        if drawn is not None:
+            row.update({
+                "row_load_ff": rows_drawn[corner, vdd, temp].load_ff,
+                "t_driver_ns": zero["t_driver_ns"], "rwl_drop_v": zero.get("rwl_drop_v"),
+                "idle_rwl_v": max(zero["idle_rwl_v"], one["idle_rwl_v"]),
+            })
         rows.append(row)
     return rows
 
@@ -750,6 +975,21 @@ def table(rows):
                      f"{direction} | {t_read} | {row['one_margin_v']:+.3f} | "
                      f"{row['sn_zero_v']:.3f} | {row['sn_one_v']:.3f} | {row['oxide_v']:.3f} | "
                      f"{row['rwl_forward_v']:+.3f} | {row['rbl_forward_v']:+.3f} |")
+    return "\n".join(lines)
+
+
+def drawn_table(rows):
+    lines = ["| corner | temp (°C) | VDD (V) | VRWL (V) | t_read_ns | t_driver_ns | '1' margin (V) | "
+             "oxide_v | RWL fwd (V) | RBL fwd (V) | RWL drop (V) | idle RWL (V) | RBL load (fF) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        t_read = "no fall in 1 us" if row["t_read_ns"] is None else f"{row['t_read_ns']:.2f}"
+        drop = "-" if row["rwl_drop_v"] is None else f"{row['rwl_drop_v']:.3f}"
+        vrwl = f"{row['vrwl_v']:.3f}" + (" (ceiling)" if row["vrwl_clamped"] else "")
+        lines.append(f"| {row['corner']} | {row['temp']} | {row['vdd']:.2f} | {vrwl} | {t_read} | "
+                     f"{row['t_driver_ns']:.3f} | {row['one_margin_v']:+.3f} | {row['oxide_v']:.3f} | "
+                     f"{row['rwl_forward_v']:+.3f} | {row['rbl_forward_v']:+.3f} | {drop} | "
+                     f"{row['idle_rwl_v']:.3f} | {row['row_load_ff']:.2f} |")
     return "\n".join(lines)
 
 
@@ -849,6 +1089,14 @@ def main(argv):
                         help="size of one sense device in um")
     parser.add_argument("--code", help="trim code as three bits, 100 by default")
     parser.add_argument("--route-scale", type=float, help="crbl_route times this, 1 by default")
+    parser.add_argument("--drawn", action="store_true",
+                        help="read through the drawn rwl_driver and rbl_predischarge with the whole row 0")
+    parser.add_argument("--driver-netlist", metavar="FILE",
+                        help="rwl_driver netlist, the extraction of the last signoff run by default")
+    parser.add_argument("--driver-schematic", action="store_true",
+                        help="the rwl_driver of the sizing module instead of a drawn one")
+    parser.add_argument("--predischarge-netlist", metavar="FILE",
+                        help="rbl_predischarge netlist, the extraction of the last signoff run by default")
     args = parser.parse_args(argv)
 
     kit = get_kit(args.kit)
@@ -860,6 +1108,13 @@ def main(argv):
             points = [parse_point(point) for point in args.point]
         trips = [parse_point(point) for point in args.trip or ()]
         hand = parse_point(args.hand) if args.hand else None
+        drawn_options = args.driver_netlist or args.driver_schematic or args.predischarge_netlist
+        if drawn_options and not args.drawn:
+            raise StudyError("the driver and pre-discharge netlists are options of --drawn")
+        if args.driver_netlist and args.driver_schematic:
+            raise StudyError("--driver-netlist and --driver-schematic are two drivers; give one")
+        if args.drawn and (args.hand or args.trip):
+            raise StudyError("--drawn applies to the study runs, not to --hand or --trip")
     except StudyError as error:
         parser.error(str(error))
 
@@ -868,6 +1123,17 @@ def main(argv):
         cell_text = cell_netlist(kit.NAME, args.signoff).read_text()
         if design.pr is not None:
             cell_text = resize_pr(cell_text, *design.pr)
+        drawn, sources_used = None, None
+        if args.drawn:
+            if args.driver_schematic:
+                driver, driver_source = rwl_driver.schematic(kit), "rhomemtile.sizing.rwl_driver.schematic"
+            else:
+                driver = drawn_netlist(kit.NAME, DRIVER, args.signoff, args.driver_netlist)
+                driver_source = args.driver_netlist or f"{args.signoff}/gc_{kit.NAME}/netlists/{DRIVER}.spice"
+            predischarge = drawn_netlist(kit.NAME, PREDISCHARGE, args.signoff, args.predischarge_netlist)
+            drawn = DrawnRow(driver, predischarge)
+            sources_used = {DRIVER: driver_source, PREDISCHARGE: args.predischarge_netlist
+                            or f"{args.signoff}/gc_{kit.NAME}/netlists/{PREDISCHARGE}.spice"}
         if args.trip:
             print(f"run: {run_name}")
             sizes = design.sense_sizes(kit)
@@ -893,16 +1159,21 @@ def main(argv):
             print(json.dumps(hand, indent=1))
             (folder / "hand.json").write_text(json.dumps(hand, indent=1))
             return 0
-        rows = study(kit, cell_text, out, args.jobs, points, design, writes=not args.reads)
+        rows = study(kit, cell_text, out, args.jobs, points, design, writes=not args.reads, drawn=drawn)
     except (StudyError, BenchError) as error:
         print(f"write_read_study: {error}", file=sys.stderr)
         return 1
 
     out.mkdir(parents=True, exist_ok=True)
-    (out / "figures.json").write_text(json.dumps({"run": run_name, "design": design.describe(kit),
-                                                  "rows": rows}, indent=1))
+    record = {"run": run_name, "design": design.describe(kit), "rows": rows}
+    if drawn is not None:
+        record["drawn"] = sources_used
+    (out / "figures.json").write_text(json.dumps(record, indent=1))
     print(f"run: {run_name}")
     print(design.describe(kit))
+    if drawn is not None:
+        print(f"driver {sources_used[DRIVER]}, pre-discharge {sources_used[PREDISCHARGE]}")
+        print(drawn_table(rows))
     print(table(rows))
     return 0
 

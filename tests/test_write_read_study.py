@@ -12,8 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import write_read_study as study
 from conftest import stand_in_cell
+from rhomemtile.benches import wiring_capacitance_ff
 from rhomemtile.kits import model_library
-from rhomemtile.sizing import read_path
+from rhomemtile.sizing import read_path, rwl_driver
 
 # ------------------------------------------------------------------------------
 #  Stand-in extracted cell
@@ -407,3 +408,202 @@ def test_chosen_design_follows_the_sizing_module(kit):
 def test_read_path_of_unknown_kit_fails(function):
     with pytest.raises(ValueError, match="nokit"):
         function("nokit")
+
+
+# ------------------------------------------------------------------------------
+#  Read through the drawn driver and pre-discharge
+# ------------------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+LOAD_FF = 33.0
+
+
+def predischarge_text(kit):
+    return (CASES / f"rbl_predischarge_{kit.NAME}.spice").read_text()
+
+
+def drawn_row(kit, driver=None, predischarge=None, load_ff=LOAD_FF):
+    return study.DrawnRow(driver or rwl_driver.schematic(kit), predischarge or predischarge_text(kit), load_ff)
+
+
+def drawn_deck(kit, bit=0, row=None):
+    return study.deck(kit, cell_text(kit), "sf", 1.2, -40, bit, 2e-9, vrwl=1.68, drawn=row or drawn_row(kit))
+
+
+def lines_of(text, name):
+    return re.findall(rf"^{name}\S* .*$", text, re.M)
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_drawn_deck_places_driver_and_predischarge(kit, bit):
+    text = drawn_deck(kit, bit)
+    assert "{{" not in text and "}}" not in text
+    assert "if 1 = 1" in text and "if 1 = 0" in text
+    assert not lines_of(text, "vrwl ")
+    assert not lines_of(text, f"{kit.DEVICE_PREFIX}predischarge")
+    assert lines_of(text, "xdriver") == [
+        "xdriver sel0 sel1 sel2 sel3 rwl rwl1 rwl2 rwl3 wwl_cell wwl_rest wwl_rest wwl_rest "
+        "vdd vdd vdd vdd vdd vrwl 0 rwl_driver"]
+    assert "\nvrail vrwl 0 {vrwl}\n" in text
+    selects = lines_of(text, "vsel")
+    assert selects[0].startswith("vsel0 sel0 0 pwl(") and selects[0].endswith("{vdd})")
+    assert selects[1:] == [f"vsel{select} sel{select} 0 0" for select in (1, 2, 3)]
+
+    slices = lines_of(text, "xpredischarge")
+    assert len(slices) == 5
+    assert slices[0] == "xpredischarge0 rbl rbl1 rbl2 rbl3 pc 0 rbl_predischarge"
+    assert slices[-1] == "xpredischarge4 rbl16 rbl17 0 0 pc 0 rbl_predischarge"
+
+
+def test_drawn_deck_carries_the_whole_row(kit):
+    text = drawn_deck(kit)
+    row = lines_of(text, "xcolumn")
+    assert len(row) + 1 == study.ROW_CELLS == 18
+    assert row[0] == "xcolumn1 wbl_row wwl_cell rbl1 rwl vdd 0 vdd gc4t_bitcell"
+    assert {line.split()[4] for line in row} == {"rwl"}
+    assert len({line.split()[3] for line in row}) == study.ROW_CELLS - 1
+    loads = lines_of(text, "crbl")
+    assert loads[0].startswith("crbl_route rbl 0 ")
+    assert loads[1:] == [f"crbl{column} rbl{column} 0 {LOAD_FF:.2f}f" for column in range(1, 18)]
+
+
+def test_row_written_zero_with_the_column(kit):
+    times = study.timing(2e-9)
+    source = study.sources(times, 1)["wbl_row"]
+    assert source.startswith("0.0000n 0 ")
+    assert source.endswith(f"{study.instant(times['hold_end'])} {{vdd}}")
+    assert times["hold"] > times["second_high"]
+
+
+def test_drawn_deck_saves_and_measures_the_driver(kit):
+    text = drawn_deck(kit)
+    assert "trig v(sel0)" in text and "targ v(rwl)" in text
+    for select in (1, 2, 3):
+        assert f"vecmax(abs(v(rwl{select})))" in text
+        assert f"v(rwl{select})" in re.search(r"^save (.*)$", text, re.M).group(1)
+
+
+def test_driver_nets_follow_the_sizing_ports():
+    nets = study.driver_nets()
+    assert list(nets) == rwl_driver.column_ports(study.DRIVER_ROWS)
+    assert nets["RWL0"] == "rwl" and nets["SEL0"] == "sel0" and nets["GND"] == "0"
+
+
+@pytest.mark.parametrize("change", [("RWL3 ", ""), ("VRWL", "VRWLX"), ("GND\n", "GND VNEG\n"),
+                                    ("SEL0 SEL1", "SEL1 SEL1")])
+def test_driver_with_other_ports_fails(kit, change):
+    driver = rwl_driver.schematic(kit).replace(*change, 1)
+    with pytest.raises(study.StudyError, match="rwl_driver has ports"):
+        drawn_deck(kit, row=drawn_row(kit, driver=driver))
+
+
+@pytest.mark.parametrize("change", [("RBL3 PC", "PC"), ("PC GND", "PC VDD GND"), ("RBL0", "rbl0")])
+def test_predischarge_with_other_ports_fails(kit, change):
+    predischarge = predischarge_text(kit).replace(*change, 1)
+    with pytest.raises(study.StudyError, match="rbl_predischarge has ports"):
+        drawn_deck(kit, row=drawn_row(kit, predischarge=predischarge))
+
+
+def test_hierarchical_driver_fails(kit):
+    driver = rwl_driver.schematic(kit).replace(".ends", "Xslice SEL0 RWL0 VDD VRWL GND rwl_driver_slice\n.ends")
+    with pytest.raises(study.StudyError, match="flat netlist"):
+        drawn_deck(kit, row=drawn_row(kit, driver=driver))
+
+
+def test_driver_without_its_subcircuit_fails(kit):
+    with pytest.raises(study.StudyError, match="no devices in rwl_driver"):
+        drawn_deck(kit, row=drawn_row(kit, driver=predischarge_text(kit)))
+
+
+def test_drawn_deck_needs_the_row_load(kit):
+    with pytest.raises(study.StudyError, match="row_load"):
+        drawn_deck(kit, row=drawn_row(kit, load_ff=None))
+
+
+def test_oxide_pairs_include_driver_and_predischarge(kit):
+    text = drawn_deck(kit)
+    probes = set(re.findall(r"^let gate_v = vecmax\(abs\((.*)\)\)$", text, re.M))
+    assert "v(xdriver.d0) - v(vrwl)" in probes
+    assert "v(xdriver.d0) - v(rwl)" in probes
+    assert "v(xdriver.a0) - v(xdriver.c0)" in probes
+    assert "v(xdriver.selb3) - v(vdd)" in probes
+    assert "v(pc) - v(rbl)" in probes and "v(pc) - v(rbl17)" in probes
+    assert "v(xcolumn17.sn) - v(rwl)" in probes
+    assert "v(xcell.sn) - v(rwl)" in probes
+
+
+def test_oxide_pairs_without_drawn_cells_keep_the_bench_predischarge(kit):
+    sizes = read_path.sense_sizes(kit.NAME)
+    instances = [("xcell", ("wbl", "wwl_cell", "rbl", "rwl", "vdd", "0", "vdd"))]
+    alone = study.oxide_pairs(kit, cell_text(kit), instances, sizes)
+    assert ("pc", "rbl") in alone
+    drawn = study.oxide_pairs(kit, cell_text(kit), instances, sizes, predischarge=False)
+    assert ("pc", "rbl") not in drawn
+
+
+def test_missing_drawn_netlist_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="no rwl_driver netlist; run signoff on gc_sky130"):
+        study.drawn_netlist("sky130", study.DRIVER, tmp_path)
+    with pytest.raises(study.StudyError, match="no rbl_predischarge netlist"):
+        study.drawn_netlist("sky130", study.PREDISCHARGE, tmp_path, tmp_path / "absent.spice")
+
+
+def signoff_with_cell(kit, folder):
+    netlists = folder / f"gc_{kit.NAME}" / "netlists"
+    netlists.mkdir(parents=True)
+    (netlists / "gc4t_bitcell.spice").write_text(cell_text(kit))
+    return netlists
+
+
+def test_study_without_drawn_netlists_fails(kit, tmp_path, capsys):
+    signoff_with_cell(kit, tmp_path)
+    argv = ["--kit", kit.NAME, "--signoff", str(tmp_path), "--out", str(tmp_path / "out"), "--drawn"]
+    assert study.main(argv) == 1
+    assert "no rwl_driver netlist" in capsys.readouterr().err
+    assert study.main(argv + ["--driver-schematic"]) == 1
+    assert "no rbl_predischarge netlist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [["--driver-schematic"], ["--predischarge-netlist", "x.spice"],
+                                  ["--drawn", "--driver-schematic", "--driver-netlist", "x.spice"],
+                                  ["--drawn", "--hand", "tt:85"], ["--drawn", "--trip", "tt:85"]])
+def test_drawn_options_out_of_place_fail(kit, argv):
+    with pytest.raises(SystemExit):
+        study.main(["--kit", kit.NAME, *argv])
+
+
+DRIVEN = GOOD + "t_driver_ns = 2.235e-01\nidle_rwl_v = 4.3e-10\nrwl_drop_v = 6.96e-03\n"
+
+
+def test_drawn_figures_read(kit, tmp_path, monkeypatch):
+    assert study.timing(2e-9)["stop"] == pytest.approx(STOP)
+    monkeypatch.setattr(study, "ngspice", lambda *args: DRIVEN)
+    figures = study.run(kit, cell_text(kit), tmp_path, "sf", 1.2, -40, 0, 2e-9, vrwl=1.68, drawn=drawn_row(kit))
+    assert figures["t_driver_ns"] == pytest.approx(0.2235)
+    assert figures["rwl_drop_v"] == pytest.approx(0.00696)
+
+
+@pytest.mark.parametrize("name", ["t_driver_ns", "idle_rwl_v", "rwl_drop_v"])
+def test_drawn_figure_missing_fails(kit, tmp_path, monkeypatch, name):
+    stdout = "\n".join(line for line in DRIVEN.splitlines() if not line.startswith(f"{name} ="))
+    monkeypatch.setattr(study, "ngspice", lambda *args: stdout)
+    with pytest.raises(study.StudyError, match="t_driver_ns|idle_rwl_v|RWL drop"):
+        study.run(kit, cell_text(kit), tmp_path, "sf", 1.2, -40, 0, 2e-9, vrwl=1.68, drawn=drawn_row(kit))
+
+
+def test_row_load_on_the_kit_models(kit, tmp_path):
+    model_library(kit)
+    design = study.default_design(kit)
+    load = study.row_load(kit, extracted_cell(kit), tmp_path, "tt", 1.2, 85, design)
+    wiring = wiring_capacitance_ff(extracted_cell(kit), study.CELL, "RBL")
+    passive = wiring * (study.ROWS - 1) + wiring * study.ROWS * (1 + study.RBL_MARGIN)
+    assert passive + 1.0 < load < passive + 30.0
+
+
+def test_driver_ports_in_another_order_are_wired_by_name(kit):
+    ports = rwl_driver.column_ports(study.DRIVER_ROWS)
+    shuffled = ports[::-1]
+    driver = rwl_driver.schematic(kit).replace(" ".join(ports), " ".join(shuffled), 1)
+    text = drawn_deck(kit, row=drawn_row(kit, driver=driver))
+    nets = study.driver_nets()
+    assert lines_of(text, "xdriver") == [f"xdriver {' '.join(nets[port] for port in shuffled)} rwl_driver"]
