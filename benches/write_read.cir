@@ -113,11 +113,12 @@ if {{driven}} = 0
 end
 
 * The driver sets its own RWL edge, so its crossing is measured. meas keeps
-* seven digits of a time, which is 0.1 ns at 0.5 ms, so the delays are taken
-* with trig and targ, the window is cut from the time vector and the levels
-* at a crossing are found with when.
+* seven digits of a time, in its result and in its from, to and td, which is
+* 0.1 ns at 0.5 ms. The delays are therefore taken with trig and targ from
+* the end of the PC edge, the window is cut from the time vector and the
+* levels at a crossing are found with when.
 if {{driven}} = 1
-  meas tran t_driver_s trig v(sel0) val={{half}} rise=1 td={{select_rise}} targ v(rwl) val={{half}} rise=1 td={{select_rise}}
+  meas tran t_driver_s trig v(sel0) val={{half}} rise=1 td={{read_from}} targ v(rwl) val={{half}} rise=1 td={{read_from}}
   let t_driver_ns = t_driver_s * 1e9
   let rwl_half_s = {{select_half}} + t_driver_s
   let before_read = time lt rwl_half_s
@@ -125,9 +126,9 @@ if {{driven}} = 1
   let out_window_min_v = vecmin(v(out) + 10 * outside_window)
   let rbl_window_max_v = vecmax(v(rbl) - 10 * outside_window)
   let out_read_min_v = vecmin(v(out) + 10 * before_read)
-  meas tran sn_read_v find v(xcell.sn) when v(rwl)={{half}} rise=1 from={{select_rise}}
+  meas tran sn_read_v find v(xcell.sn) when v(rwl)={{half}} rise=1 from={{read_from}}
   meas tran sn_before_read_v find v(xcell.sn) at={{pc_fall}}
-  meas tran sn_neighbour_v find v(xrow1.sn) when v(rwl)={{half}} rise=1 from={{select_rise}}
+  meas tran sn_neighbour_v find v(xrow1.sn) when v(rwl)={{half}} rise=1 from={{read_from}}
   print out_window_min_v rbl_window_max_v out_read_min_v sn_read_v sn_before_read_v sn_neighbour_v
 
   * unselected driver rows
@@ -136,10 +137,10 @@ if {{driven}} = 1
   print t_driver_ns idle_rwl_v
 
   if out_read_min_v < {{half}}
-    meas tran t_read_s trig v(rwl) val={{half}} rise=1 td={{select_rise}} targ v(out) val={{half}} fall=1 td={{select_rise}}
-    meas tran sn_cross_v find v(xcell.sn) when v(out)={{half}} fall=1 from={{select_rise}}
-    meas tran rbl_cross_v find v(rbl) when v(out)={{half}} fall=1 from={{select_rise}}
-    meas tran rwl_cross_v find v(rwl) when v(out)={{half}} fall=1 from={{select_rise}}
+    meas tran t_read_s trig v(rwl) val={{half}} rise=1 td={{read_from}} targ v(out) val={{half}} fall=1 td={{read_from}}
+    meas tran sn_cross_v find v(xcell.sn) when v(out)={{half}} fall=1 from={{read_from}}
+    meas tran rbl_cross_v find v(rbl) when v(out)={{half}} fall=1 from={{read_from}}
+    meas tran rwl_cross_v find v(rwl) when v(out)={{half}} fall=1 from={{read_from}}
     let t_read_ns = t_read_s * 1e9
     let rwl_drop_v = {{vrwl}} - rwl_cross_v
     print t_read_ns sn_cross_v rbl_cross_v rwl_drop_v
