@@ -240,3 +240,17 @@ The chosen read path was run once at the crossings of the SKY130 note ("Write an
 ff at 85 °C with 1.08 V reads both data. The aged '1' there is at 0.532 V, and the rail at 1.189 V keeps its output within 63 mV of VDD inside the window. The slow-PMOS crossings at -40 °C with 1.32 V fail, ss with either route and sf with the heavier one, and they are listed on `signoff/pending` under the crossings row. The replica rail hardly moves with VDD (1.338 V at ss with 1.32 V against 1.301 V with 1.08 V), while the '0', written through a VNEG that tracks VDD, is 0.23 V higher. At ss with 1.32 V oxide_v is also 1.597 V, 47 mV above VDD - VNEG, the largest bootstrap seen on this kit, which the VNEG margin of 0.1 V still covers.
 
 Unlike SKY130, the rail has room here, 0.21 V below its 1.55 V ceiling. A probe with the gate of the replica at 0.82 V, which is VDD - 0.5 V at 1.32 V, raised the rail to 1.439 V and 1.376 V and read in 12.47 ns at ss and 6.27 ns at sf, with the heavier route (run `python3 benches/write_read_study.py --kit sg13g2 --reads --jobs 4 --tag probe_vdd_gate --vrwl-replica 0.82:0.4:4 --route-scale 1.2 --point ss:-40:1.32 --point sf:-40:1.32 at 0f0c674-dirty`). A replica reference that follows VDD is therefore the lever for these crossings. It was not chosen here, because it also raises the rail at ff and 85 °C with 1.32 V, where the aged '1' sets the upper end, and its ten-point run, crossings and lever sweep have not been made.
+
+## 8 Read through the drawn driver and pre-discharge
+
+The bench of the SKY130 note reads the column through the drawn rwl_driver column and rbl_predischarge slices, with the whole of row 0 on RWL ("Write and Read Path on SKY130", Section 9). The slowest read point of Section 1 was run on the ideal bench and on two drawn rows, one with the schematic of `rhomemtile/sizing/rwl_driver.py` and the stand-in pre-discharge `tests/cases/rbl_predischarge_sg13g2.spice`, and one with the rwl_driver and rbl_predischarge extracted by the signoff run in the main tree, copied at 06:34 UTC. The figures are given in the table below. They come from the runs `python3 benches/write_read_study.py --kit sg13g2 --point fs:85 --jobs 2 --out build/study/readpath_drawn --tag ideal`, the same with `--tag standin --drawn --driver-schematic --predischarge-netlist tests/cases/rbl_predischarge_sg13g2.spice`, and the same with `--tag extracted --drawn --driver-netlist build/study/readpath_drawn/sg13g2/netlists/rwl_driver.spice --predischarge-netlist build/study/readpath_drawn/sg13g2/netlists/rbl_predischarge.spice`, all at 1d42296.
+
+| row         | VRWL (V) | t_write_ns | t_read_ns | t_driver_ns | '1' margin (V) | oxide_v | V(RWL) - VDD (V) | V(RBL) - VDD (V) | rwl_drop_v | idle_rwl_v | crbl1 (fF) |
+|-------------|----------|------------|-----------|-------------|----------------|---------|------------------|------------------|------------|------------|------------|
+| ideal       | 1.279    | 1.09       | 7.97      |             | +0.600         | 1.550   | +0.079           | -0.405           |            |            |            |
+| schematic   | 1.279    | 1.21       | 8.23      | 0.152       | +0.600         | 1.550   | +0.079           | -0.405           | 0.005      | 0.000      | 31.83      |
+| extracted   | 1.279    | 1.21       | 8.30      | 0.201       | +0.600         | 1.550   | +0.079           | -0.405           | 0.005      | 0.004      | 31.83      |
+
+Both drawn rows meet write_delay (at most 2 ns) and read_delay (at most 10 ns), and the aged '1' leaves the output at VDD through the window. The extracted row reads 0.33 ns slower than the ideal bench, with RWL 5 mV under the rail when the output falls. The read depends less on the rail here than at the cold SKY130 point. On the ideal bench a rail 5 mV lower (1.274 V) reads in 8.17 ns and one 15 mV lower (1.264 V) in 8.67 ns, from the runs `python3 benches/write_read_study.py --kit sg13g2 --point fs:85 --reads --jobs 2 --out build/study/readpath_drawn --tag boost_0.074 --vrwl-boost 0.074` and the same with 0.064, at 1d42296. oxide_v stays at VDD - VNEG, 1.550 V, because VRWL is only 1.279 V.
+
+The ideal bench at 1d42296 reads this point in 7.97 ns and writes it in 1.09 ns, against 8.27 ns and 1.21 ns in Section 1, which was run at 2782810. The extracted cell has changed since then (55b31a1), and Section 1 was not rerun.

@@ -322,3 +322,49 @@ The chosen read path was run once at the crossings that the specification's rang
 | ff     | 85        | 1.08    | 1.2 x      | 1.342           | 0.22       | 1.28      | +0.506         | 0.213      | met         | met        |
 
 ff at 85 °C with 1.08 V reads both data, with the aged '1' output dipping by 0.27 V inside the window when the route is light. The slow-PMOS crossings at -40 °C with 1.32 V fail both rows, and they are listed on `signoff/pending` under the crossings row. VNEG tracks the supply, so at 1.32 V it is only 0.38 V below ground and the '0' is written 0.12 V to 0.23 V higher than at the corner supply. The rail that this '0' needs lies above the 1.70 V ceiling, which is the same oxide limit that bounds VDD - VNEG, so neither rail can be moved further. Of the levers of Section 6, a smaller VNEG margin lowers the '0' by up to 0.08 V, and the lowest trim code gains about 0.2 ns, which together fall far short of the 8 ns to 22 ns missing here. The case is left open for the periphery issues, with these figures.
+
+## 9 Read through the drawn driver and pre-discharge
+
+### 9.1 Bench
+
+With `--drawn` the runner reads the column through the drawn rwl_driver column and rbl_predischarge slices instead of the ideal vrwl source and the bench's own pre-discharge NMOS. Every other part of the bench of Section 2 is kept. RWL of row 0 carries the whole row, which is the cell under test and 17 other cells (`ROW_CELLS` in `rhomemtile/sizing/rwl_driver.py`). Each of the other cells is an extracted gc4t_bitcell on the WWL of row 0 and on an RBL of its own. Its WBL is held at ground through both write pulses and rises to VDD when the hold starts, so every cell of the row holds an aged '0' and every PR on RWL conducts in the read, which is the worst load for the driver. The connections of the drawn cells are given in the table below.
+
+| port                      | connection                                                                                    |
+|---------------------------|-----------------------------------------------------------------------------------------------|
+| SEL0                      | vsel0, from ground to VDD in 100 ps, starting when the ideal vrwl source starts to rise        |
+| SEL1 to SEL3              | ground                                                                                        |
+| RWL0                      | the cell under test and the other 17 cells of row 0                                           |
+| RWL1 to RWL3              | open, held at ground by the driver                                                            |
+| WWLE0, WWLE1 to WWLE3     | WWL of row 0, WWL of rows 1 to 15                                                             |
+| WWLO0 to WWLO3            | VDD, as the passing track of the bench                                                        |
+| VRWL                      | vrail, at the replica rail of the point                                                        |
+| RBL0 to RBL3, PC          | five four-column instances, the column under test on the first slice, PC from vpc              |
+| spare slices              | RBL on ground                                                                                 |
+
+Each RBL of the other columns carries its cell, its pre-discharge slice and a capacitor (crbl1 to crbl17) that brings it to the load of the column under test. The capacitor is the RBL wiring of 15 extracted cells, plus crbl_route, plus the device capacitance of 15 PR and the sense input found by a small-signal point at 1 MHz at the run's corner and temperature, with RBL at VDD/4, RWL of those rows at ground and SN at ground.
+
+The driver sets its own RWL edge, so the read is timed from the measured RWL crossing. The figures added to those of Section 2.5 are defined in the table below. The drawn bench measures its delays with trig and targ, because meas keeps seven significant digits of a time, which is 0.1 ns at 0.5 ms. The t_read_ns of the ideal bench is therefore printed on a grid of 0.1 ns.
+
+| figure          | definition                                                                 |
+|-----------------|----------------------------------------------------------------------------|
+| t_read_ns       | RWL crossing VDD/2 to the sense output falling through VDD/2, aged '0'     |
+| t_driver_ns     | SEL0 crossing VDD/2 to RWL crossing VDD/2, aged '0'                        |
+| rwl_drop_v      | VRWL less V(RWL) when the sense output crosses VDD/2, aged '0'             |
+| idle_rwl_v      | largest excursion of RWL1 to RWL3 from ground, both runs                   |
+| oxide_v         | as in Section 2.5, with every device of the driver and the slices          |
+
+The driver netlist is the extraction of the last signoff run by default (`build/signoff/gc_sky130/netlists/rwl_driver.spice`), or a file given with `--driver-netlist`, or the schematic of the sizing module with `--driver-schematic`. The pre-discharge is found in the same way, or given with `--predischarge-netlist`. The runner stops with an error if a netlist is missing, if its ports differ from those in the table above, or if one of its devices is not a MOS of the kit, as the subcircuit calls of a hierarchical netlist would be.
+
+### 9.2 Figures
+
+The slowest read point of Section 1 was run on the ideal bench and on two drawn rows, one with the schematic of `rhomemtile/sizing/rwl_driver.py` and the stand-in pre-discharge `tests/cases/rbl_predischarge_sky130.spice`, and one with the rwl_driver and rbl_predischarge extracted by the signoff run in the main tree, copied at 06:34 UTC. The figures are given in the table below. They come from the runs `python3 benches/write_read_study.py --kit sky130 --point sf:-40 --jobs 2 --out build/study/readpath_drawn --tag ideal`, the same with `--tag standin --drawn --driver-schematic --predischarge-netlist tests/cases/rbl_predischarge_sky130.spice`, and the same with `--tag extracted --drawn --driver-netlist build/study/readpath_drawn/sky130/netlists/rwl_driver.spice --predischarge-netlist build/study/readpath_drawn/sky130/netlists/rbl_predischarge.spice`, all at 1d42296.
+
+| row         | VRWL (V) | t_write_ns | t_read_ns | t_driver_ns | '1' margin (V) | oxide_v | V(RWL) - VDD (V) | V(RBL) - VDD (V) | rwl_drop_v | idle_rwl_v | crbl1 (fF) |
+|-------------|----------|------------|-----------|-------------|----------------|---------|------------------|------------------|------------|------------|------------|
+| ideal       | 1.682    | 1.09       | 6.98      |             | +0.600         | 1.706   | +0.482           | +0.160           |            |            |            |
+| schematic   | 1.682    | 1.33       | 8.05      | 0.224       | +0.600         | 1.737   | +0.483           | +0.163           | 0.007      | 0.000      | 33.01      |
+| extracted   | 1.682    | 1.46       | 8.34      | 0.341       | +0.600         | 1.726   | +0.483           | +0.164           | 0.008      | 0.006      | 33.01      |
+
+Both drawn rows meet write_delay (at most 2 ns) and read_delay (at most 10 ns), and the aged '1' leaves the output at VDD through the window. The extracted row reads 1.36 ns slower than the ideal bench. Its RWL falls to 21 mV under the rail just after the edge, while every RBL of the row is still low, and is 8 mV under it when the output falls, which is the drop the driver was sized for. This point is 18 mV under its ceiling, where the read is steep in the rail. On the ideal bench a rail 8 mV lower (1.674 V) reads in 7.78 ns and one 18 mV lower (1.664 V) in 8.78 ns, so the drop accounts for the slower read. These two come from the runs `python3 benches/write_read_study.py --kit sky130 --point sf:-40 --reads --jobs 2 --out build/study/readpath_drawn --tag boost_0.474 --vrwl-boost 0.474` and the same with 0.464, at 1d42296. The longer read also asks for a lower '0', so t_write_ns rises from 1.09 ns to 1.46 ns.
+
+oxide_v rises from 1.706 V to 1.726 V, 74 mV under the 1.8 V limit. The largest gate voltage is inside the driver at the select edge, where the output-stage gate d of row 0 rises 44 mV above VRWL and the level-shifter node b and the taper node c fall about 40 mV below ground. The write word lines that pass through the driver couple up to 6 mV onto RWL1 to RWL3 at their edges (idle_rwl_v), and up to 33 mV onto the internal nodes of those rows. The node levels come from the deck of the extracted aged '0' run (`build/study/readpath_drawn/sky130/extracted/sf_m40/read_0/run.cir`) run again with meas lines added on those nodes.
