@@ -119,6 +119,16 @@ $(addprefix write-read-crossings-,$(KITS)): write-read-crossings-%: build
 	$(PY) benches/write_read_study.py --kit $* --jobs $(NPROC) --tag crossings_route_high \
 	    --route-scale 1.2 $(CROSSING_POINTS)
 
+# The slowest read of each kit through the extracted rwl_driver and rbl_predischarge
+DRAWN_POINT_sky130 := sf:-40
+DRAWN_POINT_sg13g2 := fs:85
+
+.PHONY: write-read-drawn $(addprefix write-read-drawn-,$(KITS))
+write-read-drawn: $(addprefix write-read-drawn-,$(KITS))
+
+$(addprefix write-read-drawn-,$(KITS)): write-read-drawn-%: build
+	$(PY) benches/write_read_study.py --kit $* --jobs 2 --tag drawn --drawn --point $(DRAWN_POINT_$*)
+
 $(addprefix pf-sweep-,$(KITS)): pf-sweep-%: build
 	$(PY) benches/pf_sweep.py --kit $* --out $(STUDY)/pf_sweep_$* --report doc/pf_sweep_$*.md \
 	    --jobs $(NPROC) --run-name "make pf-sweep at $(COMMIT)"
