@@ -249,13 +249,19 @@ def driver_nets():
 
 
 def predischarge_instances():
-    """Four-column slices for every column of the row, the spare slices on ground."""
+    """Four-column slices for every column of the row, the spare slices on ground.
+
+    Each column's WBL passes through its slice on the way to the write
+    driver below, so the slice carries the column's own WBL.
+    """
     instances = []
     for index in range(math.ceil(ROW_CELLS / SLICE_COLUMNS)):
         nets = {"PC": "pc", "GND": "0"}
         for slot in range(SLICE_COLUMNS):
             column = index * SLICE_COLUMNS + slot
-            nets[f"RBL{slot}"] = rbl_net(column) if column < ROW_CELLS else "0"
+            spare = column >= ROW_CELLS
+            nets[f"RBL{slot}"] = "0" if spare else rbl_net(column)
+            nets[f"WBL{slot}"] = "0" if spare else "wbl" if column == 0 else "wbl_row"
         instances.append((f"xpredischarge{index}", nets))
     return instances
 

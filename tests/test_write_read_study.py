@@ -451,8 +451,8 @@ def test_drawn_deck_places_driver_and_predischarge(kit, bit):
 
     slices = lines_of(text, "xpredischarge")
     assert len(slices) == 5
-    assert slices[0] == "xpredischarge0 rbl rbl1 rbl2 rbl3 pc 0 rbl_predischarge"
-    assert slices[-1] == "xpredischarge4 rbl16 rbl17 0 0 pc 0 rbl_predischarge"
+    assert slices[0] == "xpredischarge0 rbl rbl1 rbl2 rbl3 wbl wbl_row wbl_row wbl_row pc 0 rbl_predischarge"
+    assert slices[-1] == "xpredischarge4 rbl16 rbl17 0 0 wbl_row wbl_row 0 0 pc 0 rbl_predischarge"
 
 
 def test_drawn_deck_carries_the_whole_row(kit):
@@ -497,7 +497,8 @@ def test_driver_with_other_ports_fails(kit, change):
         drawn_deck(kit, row=drawn_row(kit, driver=driver))
 
 
-@pytest.mark.parametrize("change", [("RBL3 PC", "PC"), ("PC GND", "PC VDD GND"), ("RBL0", "rbl0")])
+@pytest.mark.parametrize("change", [("RBL3 WBL0", "WBL0"), ("WBL0 WBL1 WBL2 WBL3 ", ""),
+                                    ("PC GND", "PC VDD GND"), ("RBL0", "rbl0")])
 def test_predischarge_with_other_ports_fails(kit, change):
     predischarge = predischarge_text(kit).replace(*change, 1)
     with pytest.raises(study.StudyError, match="rbl_predischarge has ports"):
