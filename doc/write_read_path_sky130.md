@@ -339,7 +339,8 @@ With `--drawn` the runner reads the column through the drawn rwl_driver column a
 | WWLO0 to WWLO3            | VDD, as the passing track of the bench                                                        |
 | VRWL                      | vrail, at the replica rail of the point                                                        |
 | RBL0 to RBL3, PC          | five four-column instances, the column under test on the first slice, PC from vpc              |
-| spare slices              | RBL on ground                                                                                 |
+| WBL0 to WBL3              | the WBL of the slice's column, which passes through the slice                                 |
+| spare slices              | RBL and WBL on ground                                                                         |
 
 Each RBL of the other columns carries its cell, its pre-discharge slice and a capacitor (crbl1 to crbl17) that brings it to the load of the column under test. The capacitor is the RBL wiring of 15 extracted cells, plus crbl_route, plus the device capacitance of 15 PR and the sense input found by a small-signal point at 1 MHz at the run's corner and temperature, with RBL at VDD/4, RWL of those rows at ground and SN at ground.
 
