@@ -151,3 +151,18 @@ The rise of RWL was compared with a hand RC estimate, 2.2 times the on-resistanc
 | SG13G2 | fs, 85 °C   | 30.0 | 19.8 | 39.2 | 0.079 | 0.01793 | 0.01665 |
 
 The whole column rises 1.15 to 1.70 times slower than the estimate, because d reaches the wide pout as a ramp from the taper, and the stepped pair comes within 0.86 to 1.01 of the pair's own estimate. The diode estimates agree with the simulated junction current within 8%.
+
+## 4 Read through the drawn driver
+
+The slowest read point of the write and read path study was run again with the extracted column driving RWL of the cell under test and 17 more extracted cells, all holding an aged '0', and with the extracted `rbl_predischarge` slices on every RBL ("Write and Read Path on SKY130", Section 9, and "on SG13G2", Section 8). The figures are given in the table below, from `python3 benches/write_read_study.py --kit <kit> --point <point> --jobs 2 --out build/study/readpath_main --tag drawn --drawn` and the same with `--tag ideal` and without `--drawn`, at ce7f39e. t_read_ns is taken from RWL crossing VDD/2, and t_driver_ns from the select to that crossing.
+
+| kit | point | VRWL (V) | t_read_ns, ideal RWL | t_read_ns, drawn | t_driver_ns | RWL drop at the output crossing (mV) | oxide_v, drawn (V) |
+|--------|-------------|-------|------|------|-------|---|-------|
+| SKY130 | sf, -40 °C  | 1.682 | 6.98 | 8.36 | 0.341 | 8 | 1.726 |
+| SG13G2 | fs, 85 °C   | 1.279 | 7.97 | 8.31 | 0.201 | 5 | 1.550 |
+
+Both reads stay within the 10 ns of read_delay. On SKY130 the drop costs 1.38 ns, because the read at this point is steep in the rail. On the ideal bench a rail 8 mV lower reads in 7.78 ns. The study's own figure at the SG13G2 point was 8.27 ns, from a run on the earlier cell, and the ideal bench on the array cell reads it in 7.97 ns.
+
+## 5 Checks
+
+drc, lvs and pex pass on `rwl_driver` and `rbl_predischarge` on both kits in the signoff run of `.ci/run` on a clean clone at 1aaa25d, and the own tap-ring check finds every one of the 56 device regions of the column ringed on both kits. `tests/test_rwl_driver.py` holds the slice to the row pitch and the schematic nets, the RWL and WWL tracks to the bitcell's, the wells to their spacing, and places the column beside `gc_core_4x4` to check the seam. The study's own parsing and picking of worst values is tested in `tests/test_rwl_driver_study.py`.

@@ -243,7 +243,7 @@ Unlike SKY130, the rail has room here, 0.21 V below its 1.55 V ceiling. A probe 
 
 ## 8 Read through the drawn driver and pre-discharge
 
-The bench of the SKY130 note reads the column through the drawn rwl_driver column and rbl_predischarge slices, with the whole of row 0 on RWL ("Write and Read Path on SKY130", Section 9). The slowest read point of Section 1 was run on the ideal bench and on two drawn rows, one with the schematic of `rhomemtile/sizing/rwl_driver.py` and the stand-in pre-discharge `tests/cases/rbl_predischarge_sg13g2.spice`, and one with the rwl_driver and rbl_predischarge extracted by the signoff run in the main tree, as written there at 06:50 UTC and copied at 07:22 UTC. The figures are given in the table below. They come from the runs `python3 benches/write_read_study.py --kit sg13g2 --point fs:85 --jobs 2 --out build/study/readpath_drawn --tag ideal_66e`, the same with `--tag standin_wbl --drawn --driver-schematic --predischarge-netlist tests/cases/rbl_predischarge_sg13g2.spice`, and the same with `--tag extracted_0650 --drawn --driver-netlist build/study/readpath_drawn/sg13g2/netlists_0650/rwl_driver.spice --predischarge-netlist build/study/readpath_drawn/sg13g2/netlists_0650/rbl_predischarge.spice`, all at 66e6456.
+The bench of the SKY130 note reads the column through the drawn rwl_driver column and rbl_predischarge slices, with the whole of row 0 on RWL ("Write and Read Path on SKY130", Section 9). The slowest read point of Section 1 was run on the ideal bench and on two drawn rows, one with the schematic of `rhomemtile/sizing/rwl_driver.py` and the stand-in pre-discharge `tests/cases/rbl_predischarge_sg13g2.spice`, and one with the rwl_driver and rbl_predischarge extracted by `signoff run signoff/gc_sg13g2.toml --only lvs,pex` at ce7f39e. The figures are given in the table below. They come from the runs `python3 benches/write_read_study.py --kit sg13g2 --point fs:85 --jobs 2 --out build/study/readpath_main --tag ideal`, the same with `--tag standin --drawn --driver-schematic --predischarge-netlist tests/cases/rbl_predischarge_sg13g2.spice`, and the same with `--tag drawn --drawn`, which reads the extracted netlists of that signoff run, all at ce7f39e.
 
 | row         | VRWL (V) | t_write_ns | t_read_ns | t_driver_ns | '1' margin (V) | oxide_v | V(RWL) - VDD (V) | V(RBL) - VDD (V) | rwl_drop_v | idle_rwl_v | crbl1 (fF) |
 |-------------|----------|------------|-----------|-------------|----------------|---------|------------------|------------------|------------|------------|------------|
@@ -251,6 +251,6 @@ The bench of the SKY130 note reads the column through the drawn rwl_driver colum
 | schematic   | 1.279    | 1.21       | 8.23      | 0.152       | +0.600         | 1.550   | +0.079           | -0.405           | 0.005      | 0.000      | 31.83      |
 | extracted   | 1.279    | 1.21       | 8.31      | 0.201       | +0.600         | 1.550   | +0.079           | -0.405           | 0.005      | 0.004      | 31.83      |
 
-Both drawn rows meet write_delay (at most 2 ns) and read_delay (at most 10 ns), and the aged '1' leaves the output at VDD through the window. The extracted row reads 0.34 ns slower than the ideal bench, with RWL 5 mV under the rail when the output falls. The read depends less on the rail here than at the cold SKY130 point. On the ideal bench a rail 5 mV lower (1.274 V) reads in 8.17 ns and one 15 mV lower (1.264 V) in 8.67 ns, from the runs `python3 benches/write_read_study.py --kit sg13g2 --point fs:85 --reads --jobs 2 --out build/study/readpath_drawn --tag boost_0.074 --vrwl-boost 0.074` and the same with 0.064, at 1d42296. oxide_v stays at VDD - VNEG, 1.550 V, set by the cell as on the ideal bench, since the driver swings only to 1.279 V.
+Both drawn rows meet write_delay (at most 2 ns) and read_delay (at most 10 ns), and the aged '1' leaves the output at VDD through the window. The extracted row reads 0.34 ns slower than the ideal bench, with RWL 5 mV under the rail when the output falls. The read depends less on the rail here than at the cold SKY130 point. On the ideal bench a rail 5 mV lower (1.274 V) reads in 8.17 ns and one 15 mV lower (1.264 V) in 8.67 ns, from the runs `python3 benches/write_read_study.py --kit sg13g2 --point fs:85 --reads --jobs 1 --out build/study/readpath_main --tag boost_0.074 --vrwl-boost 0.074` and the same with 0.064, at ce7f39e. oxide_v stays at VDD - VNEG, 1.550 V, set by the cell as on the ideal bench, since the driver swings only to 1.279 V.
 
-The ideal bench at 66e6456 reads this point in 7.97 ns and writes it in 1.09 ns, against 8.27 ns and 1.21 ns in Section 1, which was run at 2782810. The extracted cell has changed since then (55b31a1), and Section 1 was not rerun.
+The ideal bench at ce7f39e reads this point in 7.97 ns and writes it in 1.09 ns, against 8.27 ns and 1.21 ns in Section 1, which was run at 2782810. The extracted cell has changed since then (55b31a1), and Section 1 was not rerun.

@@ -358,7 +358,7 @@ The driver netlist is the extraction of the last signoff run by default (`build/
 
 ### 9.2 Figures
 
-The slowest read point of Section 1 was run on the ideal bench and on two drawn rows, one with the schematic of `rhomemtile/sizing/rwl_driver.py` and the stand-in pre-discharge `tests/cases/rbl_predischarge_sky130.spice`, and one with the rwl_driver and rbl_predischarge extracted by the signoff run in the main tree, as written there at 06:50 UTC and copied at 07:22 UTC. The figures are given in the table below. They come from the runs `python3 benches/write_read_study.py --kit sky130 --point sf:-40 --jobs 2 --out build/study/readpath_drawn --tag ideal_66e`, the same with `--tag standin_wbl --drawn --driver-schematic --predischarge-netlist tests/cases/rbl_predischarge_sky130.spice`, and the same with `--tag extracted_0650 --drawn --driver-netlist build/study/readpath_drawn/sky130/netlists_0650/rwl_driver.spice --predischarge-netlist build/study/readpath_drawn/sky130/netlists_0650/rbl_predischarge.spice`, all at 66e6456.
+The slowest read point of Section 1 was run on the ideal bench and on two drawn rows, one with the schematic of `rhomemtile/sizing/rwl_driver.py` and the stand-in pre-discharge `tests/cases/rbl_predischarge_sky130.spice`, and one with the rwl_driver and rbl_predischarge extracted by `signoff run signoff/gc_sky130.toml --only lvs,pex` at ce7f39e. The figures are given in the table below. They come from the runs `python3 benches/write_read_study.py --kit sky130 --point sf:-40 --jobs 2 --out build/study/readpath_main --tag ideal`, the same with `--tag standin --drawn --driver-schematic --predischarge-netlist tests/cases/rbl_predischarge_sky130.spice`, and the same with `--tag drawn --drawn`, which reads the extracted netlists of that signoff run, all at ce7f39e.
 
 | row         | VRWL (V) | t_write_ns | t_read_ns | t_driver_ns | '1' margin (V) | oxide_v | V(RWL) - VDD (V) | V(RBL) - VDD (V) | rwl_drop_v | idle_rwl_v | crbl1 (fF) |
 |-------------|----------|------------|-----------|-------------|----------------|---------|------------------|------------------|------------|------------|------------|
@@ -366,6 +366,6 @@ The slowest read point of Section 1 was run on the ideal bench and on two drawn 
 | schematic   | 1.682    | 1.33       | 8.05      | 0.224       | +0.600         | 1.737   | +0.483           | +0.163           | 0.007      | 0.000      | 33.01      |
 | extracted   | 1.682    | 1.46       | 8.36      | 0.341       | +0.600         | 1.726   | +0.483           | +0.164           | 0.008      | 0.006      | 33.01      |
 
-Both drawn rows meet write_delay (at most 2 ns) and read_delay (at most 10 ns), and the aged '1' leaves the output at VDD through the window. The extracted row reads 1.38 ns slower than the ideal bench. Its RWL falls to 21 mV under the rail just after the edge, while every RBL of the row is still low, and is 8 mV under it when the output falls, which is the drop the driver was sized for. This point is 18 mV under its ceiling, where the read is steep in the rail. On the ideal bench a rail 8 mV lower (1.674 V) reads in 7.78 ns and one 18 mV lower (1.664 V) in 8.78 ns, so the drop accounts for the slower read. These two come from the runs `python3 benches/write_read_study.py --kit sky130 --point sf:-40 --reads --jobs 2 --out build/study/readpath_drawn --tag boost_0.474 --vrwl-boost 0.474` and the same with 0.464, at 1d42296. The longer read also asks for a lower '0', so t_write_ns rises from 1.09 ns to 1.46 ns.
+Both drawn rows meet write_delay (at most 2 ns) and read_delay (at most 10 ns), and the aged '1' leaves the output at VDD through the window. The extracted row reads 1.38 ns slower than the ideal bench. Its RWL falls to 21 mV under the rail just after the edge, while every RBL of the row is still low, and is 8 mV under it when the output falls, which is the drop the driver was sized for. This point is 18 mV under its ceiling, where the read is steep in the rail. On the ideal bench a rail 8 mV lower (1.674 V) reads in 7.78 ns and one 18 mV lower (1.664 V) in 8.78 ns, so the drop accounts for the slower read. These two come from the runs `python3 benches/write_read_study.py --kit sky130 --point sf:-40 --reads --jobs 1 --out build/study/readpath_main --tag boost_0.474 --vrwl-boost 0.474` and the same with 0.464, at ce7f39e. The longer read also asks for a lower '0', so t_write_ns rises from 1.09 ns to 1.46 ns.
 
-oxide_v rises from 1.706 V to 1.726 V, 74 mV under the 1.8 V limit. The largest gate voltage is inside the driver at the select edge, where the output-stage gate d of row 0 rises 44 mV above VRWL and the level-shifter node b and the taper node c fall about 40 mV below ground. The write word lines that pass through the driver couple up to 6 mV onto RWL1 to RWL3 at their edges (idle_rwl_v), and up to 33 mV onto the internal nodes of those rows. The node levels come from the deck of the extracted aged '0' run (`build/study/readpath_drawn/sky130/extracted_0650/sf_m40/read_0/run.cir`) run again with meas lines added on those nodes.
+oxide_v rises from 1.706 V to 1.726 V, 74 mV under the 1.8 V limit. The largest gate voltage is inside the driver at the select edge, where the output-stage gate d of row 0 rises 44 mV above VRWL and the level-shifter node b and the taper node c fall about 40 mV below ground. The write word lines that pass through the driver couple up to 6 mV onto RWL1 to RWL3 at their edges (idle_rwl_v), and up to 33 mV onto the internal nodes of those rows. The node levels come from the deck of the extracted aged '0' run of the same netlists, made on the branch where the bench was written and run again there with meas lines added on those nodes. That run is not part of the repository.
