@@ -110,7 +110,7 @@ The write and read path study ran on the earlier cell, and its notes give the co
 
 ## 7 Read bit-line pre-discharge
 
-The `rbl_predischarge` slice pulls the RBL of one column to GND while PC is asserted. It holds one NMOS of the size in `SENSE[kit]["predischarge"]` (`rhomemtile/sizing/read_path.py`), drawn as two fingers with RBL on the shared drain and GND on both sources, between two p-tap strips on GND. The slice is placed below the core with its top edge on the core's bottom edge, and the signed-off cell is four slices side by side, unmirrored, between a left cap and its mirror image. Each cap holds a vertical p-tap strip that joins the two horizontal strips, so the strips of the whole row close one ring round the four devices. The sizes at 2b11d5e are given in the table below, those of the signed-off cell as `make` prints them.
+The `rbl_predischarge` slice pulls the RBL of one column to GND while PC is asserted. It holds one NMOS of the size in `SENSE[kit]["predischarge"]` (`rhomemtile/sizing/read_path.py`), drawn as two fingers with RBL on the shared drain and GND on both sources, between two p-tap strips on GND. The slice is placed below the core with its top edge on the core's bottom edge, and the signed-off cell is four slices side by side, unmirrored, between a left cap and its mirror image. Each cap holds a vertical p-tap strip that joins the two horizontal strips, so the strips of the whole row close one ring round the four devices. The sizes are given in the table below, those of the signed-off cell as `make` prints them.
 
 | kit    | device, W x L (um) | slice (um)    | cap (um)      | signed-off cell (um) |
 |--------|--------------------|---------------|---------------|----------------------|
@@ -130,4 +130,4 @@ The ports of the signed-off cell are listed in the table below.
 
 At the seam the core's bottom edge carries the GND rail of its dummy row on metal 1, its n-well and its p+ implant, and the WBL and RBL tracks on metal 2. The slice's GND line merges with the core's rail, and its p+ implant runs up to the edge and merges with the core's. RBL continues the core's track, so that the sense_trim below can take it from the slice's bottom edge. WBL passes through the slice on the core's track, because the write driver is placed further down.
 
-drc, lvs and pex pass on `rbl_predischarge` on both kits (`signoff run signoff/gc_<kit>.toml --only drc,lvs,pex -j 4` at 2b11d5e, and again with the WBL pass-through in a signoff configuration of `rwl_driver` and `rbl_predischarge` alone at 1966529 with the change applied). `tests/test_rbl_predischarge.py` places the cell under the four core columns of `gc_core_4x4` and checks the spacing of shapes of different nets across the seam, the spacing of the taps and devices from the core's n-well, and the implants. That placement, written from `core_with_predischarge()` of the test at d3dd81b, was also run once outside signoff through the kit decks as signoff runs them (on SKY130 `sky130A_mr.drc` with feol, beol and offgrid, and Magic's full rules, on SG13G2 `ihp-sg13g2.drc` in its front and back runs and `sg13g2_maximal.drc`), and none reported an item.
+drc, lvs and pex pass on `rbl_predischarge` on both kits, the WBL pass-through included (the signoff run of `.ci/run` on a clean clone at 1aaa25d). `tests/test_rbl_predischarge.py` places the cell under the four core columns of `gc_core_4x4` and checks the spacing of shapes of different nets across the seam, the spacing of the taps and devices from the core's n-well, and the implants. That placement, written from `core_with_predischarge()` of the test at d3dd81b before the WBL pass-through was added, was also run once outside signoff through the kit decks as signoff runs them (on SKY130 `sky130A_mr.drc` with feol, beol and offgrid, and Magic's full rules, on SG13G2 `ihp-sg13g2.drc` in its front and back runs and `sg13g2_maximal.drc`), and none reported an item.
