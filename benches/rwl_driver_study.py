@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import write_read_study as column
+from wwl_driver_study import own_ground as ground_renamed
 from rhomemtile.benches import (GAP, WBL_EDGE, WRITE_PULSE, BenchError, render, wiring_capacitance_ff,
                                 write_pulse_times)
 from rhomemtile.kits import get_kit
@@ -140,20 +141,7 @@ def column_netlist(kit, signoff, source):
 
 
 def own_ground(text):
-    """The column netlist with its GND port renamed, because ngspice takes a node called GND as ground
-    and the column's ground current would not be read apart."""
-    out = []
-    inside = False
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:2] == [".subckt", DRIVER]:
-            inside = True
-        if inside:
-            line = re.sub(r"(?<![\w#])GND(?![\w#])", "VSSD", line)
-        if fields[:1] == [".ends"]:
-            inside = False
-        out.append(line)
-    return "\n".join(out) + "\n"
+    return ground_renamed(text, DRIVER)
 
 
 def column_nets(driver_text):

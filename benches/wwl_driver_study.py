@@ -65,14 +65,14 @@ def column_netlist(kit_name, signoff, extracted):
     return own_ground(path.read_text())
 
 
-def own_ground(text):
+def own_ground(text, driver=DRIVER):
     """The column netlist with its GND port renamed, because ngspice takes a node called GND as ground
     and the column's ground current would not be read apart."""
     out = []
     inside = False
     for line in text.splitlines():
         fields = line.split()
-        if fields[:2] == [".subckt", DRIVER]:
+        if fields[:2] == [".subckt", driver]:
             inside = True
         if inside:
             line = re.sub(r"(?<![\w#])GND(?![\w#])", "VSSD", line)
