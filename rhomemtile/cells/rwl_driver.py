@@ -20,7 +20,7 @@ REGIONS = (("vdd_left", "vdd_right", "n", "VDD", "psdm"), ("sub_left", "sub_righ
 # Four metal 2 slots, the lowest shared with the select on metal 3. Each
 # slot holds two nets whose spans never overlap, and every pad that stands
 # over a column with a landing of its own reaches a higher slot.
-SLOTS = {"sel": 0, "a": 0, "seld": 1, "b": 1, "selb": 2, "c": 2, "VDD": 3, "d": 3}
+SLOTS = {"SEL": 0, "a": 0, "seld": 1, "b": 1, "selb": 2, "c": 2, "VDD": 3, "d": 3}
 
 
 # ------------------------------------------------------------------------------
@@ -108,9 +108,7 @@ class _RowPlan(_Plan):
 
         # metal 2 slots from the rail up
         end = max(self.m1_via_end, self.m1_mcon_end)
-        low = snap_up(max(self.rail_m1 + rule["met1.space"] + end,
-                          rule["met3.space"] / 2 + self.met3_half,
-                          self.met3_half), grid)
+        low = snap_up(max(self.rail_m1 + rule["met1.space"] + end, rule["met3.space"] / 2 + self.met3_half), grid)
         landing = max(self.m2_via_side, self.m2_via2_side, self.track)
         pitch = snap_up(2 * landing + rule["met2.space"], grid)
         self.slots = [snap(low + index * pitch, grid) for index in range(4)]
@@ -124,7 +122,7 @@ class _RowPlan(_Plan):
         self.selects = ("SEL",)
         self.landing_low = True
         self.stub_outward = True
-        self.tracks["SEL"] = self.tracks.pop("sel")
+        self.fill_li_area = True
 
 
 # ------------------------------------------------------------------------------
@@ -266,8 +264,7 @@ def rwl_driver_slice(kit):
         for other, second in shared[index + 1:]:
             if second != slot:
                 continue
-            names = [name if name in spans else name.upper() for name in (one, other)]
-            low, high = sorted((min(spans[name]), max(spans[name])) for name in names)
+            low, high = sorted((min(spans[name]), max(spans[name])) for name in (one, other))
             if low[1] + 2 * plan.m2_across + rule["met2.space"] > high[0] + 1e-9:
                 raise DescriptionError(f"rwl_driver: the {one} and {other} tracks overlap")
 

@@ -176,6 +176,13 @@ class _Plan:
         self.tracks["SELO"] = snap((self.tracks["selbE"] + self.tracks["selbO"]) / 2, grid)
         self.selects = ("SELE", "SELO")
 
+        # Landings and short stubs grow towards the row's middle, and an
+        # interconnect column that reaches a track is taken as large enough.
+        # A plan with more tracks than this one turns these round.
+        self.landing_low = False
+        self.stub_outward = False
+        self.fill_li_area = False
+
         # tap strips
         self.tap = rule["tap.height"]
         self.to_tap = max(rule["diff.space"], rule["implant.enclose.diff"]
@@ -275,7 +282,7 @@ def _landing(cell, plan, x, y, net):
     _via1(cell, plan, x, y, net, metal=not flat)
     along = snap_up(max(2 * end, rule["met1.area"] / (2 * side)), grid)
     low, high = (y - end, y - end + along) if y < plan.height / 2 else (y + end - along, y + end)
-    if getattr(plan, "landing_low", False) and y < plan.height / 2:
+    if plan.landing_low and y < plan.height / 2:
         low = snap_up(max(plan.rail_m1 + rule["met1.space"], y + end - along), grid)
         high = max(y + end, low + along)
     cell.box("met1", x - side, low, x + side, high, net=net)
@@ -446,7 +453,7 @@ def _draw_device(cell, plan, device, y0, spans, climbs):
             reach(index, y, net)
             end = max(plan.licon, plan.mcon + rule["li.enclose.mcon.end"])
             low, high = min(y1, y - end), max(y2, y + end)
-            if getattr(plan, "landing_low", False) and (high - low) * (x2 - x1) < rule["li.area"]:
+            if plan.fill_li_area and (high - low) * (x2 - x1) < rule["li.area"]:
                 cell.box("li", x1, low, x2, snap_up(low + rule["li.area"] / (x2 - x1), grid), net=net)
             _landing(cell, plan, x, y, net)
             spans.setdefault(net, []).append(x)
@@ -482,7 +489,7 @@ def _draw_device(cell, plan, device, y0, spans, climbs):
             low, high = min(y, target), max(y, target)
             end = max(plan.m1_via_end, plan.m1_mcon_end)
             short = rule["met1.area"] / (2 * plan.stub) - (high - low + 2 * end)
-            if short > 0 and getattr(plan, "stub_outward", False):
+            if short > 0 and plan.stub_outward:
                 length = rule["met1.area"] / (2 * plan.stub)
                 if max(y, target) > plan.height / 2:
                     low = low - end
