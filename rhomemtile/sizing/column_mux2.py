@@ -1,0 +1,84 @@
+# ==============================================================================
+#  column_mux2.py   hand sizing of the 2:1 column mux and read latch
+# ==============================================================================
+
+from rhomemtile.sizing.wwl_driver import table_fingers, table_sizes
+
+# ------------------------------------------------------------------------------
+#  Topology
+# ------------------------------------------------------------------------------
+
+# Two transmission gates pass the sense output of the even (SOE) or the odd
+# column (SOO) to y, the odd one while CS is asserted. A transmission gate
+# passes y to z while RE is asserted, and z drives the inverter q. When RE
+# falls the input gate opens and a clocked inverter from q closes the loop,
+# so z holds the read bit however the sense output drifts afterwards. The
+# output inverter drives Q, which equals the selected sense output.
+#
+# The sense outputs are logic levels, and the transmission gates pass full
+# swings. No RBL level reaches this cell.
+#
+#   name   kind    drain   gate   source  body
+DEVICES = (
+    ("pcs",  "pmos", "csb",  "CS",   "VDD",  "VDD"),
+    ("ncs",  "nmos", "csb",  "CS",   "GND",  "GND"),
+    ("pre",  "pmos", "reb",  "RE",   "VDD",  "VDD"),
+    ("nre",  "nmos", "reb",  "RE",   "GND",  "GND"),
+    ("ne",   "nmos", "y",    "csb",  "SOE",  "GND"),
+    ("pe",   "pmos", "y",    "CS",   "SOE",  "VDD"),
+    ("no",   "nmos", "y",    "CS",   "SOO",  "GND"),
+    ("po",   "pmos", "y",    "csb",  "SOO",  "VDD"),
+    ("nl",   "nmos", "z",    "RE",   "y",    "GND"),
+    ("pl",   "pmos", "z",    "reb",  "y",    "VDD"),
+    ("pq",   "pmos", "q",    "z",    "VDD",  "VDD"),
+    ("nq",   "nmos", "q",    "z",    "GND",  "GND"),
+    ("pf1",  "pmos", "f1",   "q",    "VDD",  "VDD"),
+    ("pf2",  "pmos", "z",    "RE",   "f1",   "VDD"),
+    ("nf2",  "nmos", "z",    "reb",  "f2",   "GND"),
+    ("nf1",  "nmos", "f2",   "q",    "GND",  "GND"),
+    ("pout", "pmos", "Q",    "q",    "VDD",  "VDD"),
+    ("nout", "nmos", "Q",    "q",    "GND",  "GND"),
+)
+
+PORTS = ("SOE", "SOO", "CS", "RE", "Q", "VDD", "GND")
+
+# ------------------------------------------------------------------------------
+#  Sizes, total W and L in um, and fingers as drawn
+# ------------------------------------------------------------------------------
+
+# Every NMOS of a slice has one W and every PMOS another, because they share
+# diffusion strips. Nothing here fights: the feedback is open while the input
+# gate conducts.
+SIZES = {
+    "sky130": {name: ((0.84 if kind == "pmos" else 0.42), 0.15, 1) for name, kind, *_ in DEVICES},
+    "sg13g2": {name: ((0.60 if kind == "pmos" else 0.30), 0.13, 1) for name, kind, *_ in DEVICES},
+}
+
+
+def mux_sizes(kit_name):
+    return table_sizes(SIZES, kit_name)
+
+
+def mux_fingers(kit_name):
+    return table_fingers(SIZES, kit_name)
+
+
+def row_ports(pairs=4):
+    """The drawn row's ports. The write data of each pair passes through to both write drivers."""
+    return [f"{name}{pair}" for name in ("SOE", "SOO", "D", "Q") for pair in range(pairs)] + \
+           ["CS", "RE", "VDD", "GND"]
+
+
+def schematic(kit, pairs=4):
+    """Subcircuit of a mux row from the sizing table, with the ports of the drawn row."""
+    sizes = SIZES[kit.NAME]
+    lines = [f".subckt column_mux2 {' '.join(row_ports(pairs))}"]
+    rails = ("CS", "RE", "VDD", "GND")
+    for pair in range(pairs):
+        for name, kind, *nets in DEVICES:
+            w, l, fingers = sizes[name]
+            mapped = [net if net in rails else f"{net}{pair}" for net in nets]
+            model = kit.PMOS if kind == "pmos" else kit.NMOS
+            lines.append(f"X{name}{pair} {' '.join(mapped)} {model} {kit.device_sizes(w / fingers, l, fingers)}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
