@@ -7,9 +7,11 @@ from pathlib import Path
 from rhomemtile.benches import retention_deck
 from rhomemtile.cells.bitcells import (gc2t_bitcell, gc4t_bitcell, gc4t_bitcell_odd, gc4t_dummy_column,
                                       gc4t_dummy_column_odd, gc4t_dummy_corner, gc4t_dummy_row)
+from rhomemtile.cells.column_mux2 import column_mux2, column_mux2_slice
 from rhomemtile.cells.core import gc_core_4x4
 from rhomemtile.cells.rbl_predischarge import rbl_predischarge, rbl_predischarge_slice
 from rhomemtile.cells.rwl_driver import rwl_driver, rwl_driver_slice
+from rhomemtile.cells.wbl_driver import wbl_driver, wbl_driver_slice
 from rhomemtile.cells.wwl_driver import wwl_driver, wwl_driver_slice
 from rhomemtile.description import netlist, write_gds
 from rhomemtile.kits import get_kit
@@ -30,6 +32,8 @@ PERIPHERY = {
     "wwl_driver":       wwl_driver,
     "rwl_driver":       rwl_driver,
     "rbl_predischarge": rbl_predischarge,
+    "wbl_driver":       wbl_driver,
+    "column_mux2":      column_mux2,
 }
 
 CELLS = {**BITCELLS, **PERIPHERY}
@@ -39,6 +43,8 @@ SLICE_CELLS = {
     "wwl_driver":       wwl_driver_slice,
     "rwl_driver":       rwl_driver_slice,
     "rbl_predischarge": rbl_predischarge_slice,
+    "wbl_driver":       wbl_driver_slice,
+    "column_mux2":      column_mux2_slice,
 }
 
 

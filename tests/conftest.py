@@ -94,3 +94,40 @@ def check_devices_match_drawing(cell):
                 break
         assert found is not None, f"gate at {gate} (W={width}, L={length}, nets {poly_nets} {left} {right}) has no device"
         unmatched.remove(found)
+
+
+# ------------------------------------------------------------------------------
+#  Spacing probes
+# ------------------------------------------------------------------------------
+
+def apart(box, other):
+    dx = max(other[0] - box[2], box[0] - other[2], 0)
+    dy = max(other[1] - box[3], box[1] - other[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def clashes(shapes, others, rule, same_net_too=False):
+    """Pairs of shapes, one from each list, of different nets closer than `rule` or touching.
+
+    With `same_net_too` shapes of one net that do not touch must keep the
+    rule as well, as cuts must.
+    """
+    found = []
+    for shape in shapes:
+        for other in others:
+            if shape is other:
+                continue
+            distance = apart(shape.box, other.box)
+            if shape.net != other.net and distance < rule - 1e-9:
+                found.append((shape, other))
+            elif same_net_too and 0 < distance < rule - 1e-9:
+                found.append((shape, other))
+    return found
+
+
+def merged_region(cell, layer):
+    layout, top = draw(cell)
+    gds = cell.kit.LAYERS[layer]
+    if gds is None:
+        return kdb.Region(), layout.dbu
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*gds))).merged(), layout.dbu

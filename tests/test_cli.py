@@ -56,7 +56,7 @@ def test_build_writes_every_view(tmp_path):
     assert sorted(path.name for path in (root / "gds").iterdir()) == sorted(
         f"{name}.gds" for name in ("gc4t_bitcell", "gc4t_bitcell_odd", "gc4t_dummy_row", "gc4t_dummy_column",
                                    "gc4t_dummy_column_odd", "gc4t_dummy_corner", "gc2t_bitcell", "gc_core_4x4",
-                                   "wwl_driver", "rwl_driver", "rbl_predischarge"))
+                                   "wwl_driver", "rwl_driver", "rbl_predischarge", "wbl_driver", "column_mux2"))
     assert (root / "benches" / "retention.cir").is_file()
 
 

@@ -2,10 +2,9 @@
 #  test_rbl_predischarge.py   pre-discharge slices, caps and seam with the core
 # ==============================================================================
 
-import klayout.db as kdb
 import pytest
 
-from conftest import check_devices_match_drawing
+from conftest import check_devices_match_drawing, clashes, merged_region
 from rhomemtile.build import build
 from rhomemtile.cells.bitcells import gc4t_bitcell
 from rhomemtile.cells.core import gc_core_4x4
@@ -23,39 +22,6 @@ CUTS = ("licon", "mcon", "via1", "via2")
 @pytest.fixture
 def block(kit):
     return rbl_predischarge(kit)
-
-
-def _apart(box, other):
-    dx = max(other[0] - box[2], box[0] - other[2], 0)
-    dy = max(other[1] - box[3], box[1] - other[3], 0)
-    return (dx * dx + dy * dy) ** 0.5
-
-
-def _clashes(shapes, others, rule, same_net_too=False):
-    """Pairs of shapes, one from each list, of different nets closer than `rule` or touching.
-
-    With `same_net_too` shapes of one net that do not touch must keep the
-    rule as well, as cuts must.
-    """
-    found = []
-    for shape in shapes:
-        for other in others:
-            if shape is other:
-                continue
-            apart = _apart(shape.box, other.box)
-            if shape.net != other.net and apart < rule - 1e-9:
-                found.append((shape, other))
-            elif same_net_too and 0 < apart < rule - 1e-9:
-                found.append((shape, other))
-    return found
-
-
-def _region(cell, layer):
-    layout, top = draw(cell)
-    gds = cell.kit.LAYERS[layer]
-    if gds is None:
-        return kdb.Region(), layout.dbu
-    return kdb.Region(top.begin_shapes_rec(layout.layer(*gds))).merged(), layout.dbu
 
 
 def core_with_predischarge(kit):
@@ -144,7 +110,7 @@ def test_rbl_pins_sit_on_the_bitcell_track_at_the_top_edge(kit, block):
 def test_lines_run_edge_to_edge(kit, block):
     width, _ = block.anchors["size"]
     for net in ("PC", "GND"):
-        region, dbu = _region(Cell("lines", kit, shapes=[s for s in block.shapes if s.net == net]), "met1")
+        region, dbu = merged_region(Cell("lines", kit, shapes=[s for s in block.shapes if s.net == net]), "met1")
         assert any(polygon.bbox().left == 0 and polygon.bbox().right == round(width / dbu)
                    for polygon in region.each()), net
 
@@ -152,21 +118,21 @@ def test_lines_run_edge_to_edge(kit, block):
 def test_block_keeps_nets_apart(kit, block):
     for layer in CONDUCTORS:
         shapes = [s for s in block.shapes if s.layer == layer]
-        assert not _clashes(shapes, shapes, kit.RULES[f"{layer}.space"]), layer
+        assert not clashes(shapes, shapes, kit.RULES[f"{layer}.space"]), layer
 
 
 def test_cuts_keep_their_spacing_across_the_seams(kit, block):
     """Cuts of one net too, where the strips of two slices or a slice and a cap meet."""
     for cut in CUTS:
         shapes = [s for s in block.shapes if s.layer == cut]
-        assert not _clashes(shapes, shapes, kit.RULES[f"{cut}.space"], same_net_too=True), cut
+        assert not clashes(shapes, shapes, kit.RULES[f"{cut}.space"], same_net_too=True), cut
 
 
 def test_diffusion_keeps_its_spacing(kit, block):
     tap = kit.RULES["diff.space"]
-    region, dbu = _region(block, "diff")
+    region, dbu = merged_region(block, "diff")
     if kit.LAYERS["tap"] != kit.LAYERS["diff"]:
-        region = (region + _region(block, "tap")[0]).merged()
+        region = (region + merged_region(block, "tap")[0]).merged()
     assert region.space_check(round(tap / dbu)).is_empty()
 
 
@@ -199,7 +165,7 @@ def test_seam_with_the_core_keeps_nets_apart(kit):
         space = kit.RULES[f"{layer}.space"]
         near = [s for s in above if s.layer == layer and s.box[1] < 2 * space]
         lower = [s for s in below if s.layer == layer]
-        assert not _clashes(lower, near, space), layer
+        assert not clashes(lower, near, space), layer
 
 
 def test_seam_joins_rbl_and_gnd(kit):
@@ -207,26 +173,26 @@ def test_seam_joins_rbl_and_gnd(kit):
     whole, _, _ = core_with_predischarge(kit)
     lines = [(f"{name}{index}", "met2") for name in ("RBL", "WBL") for index in range(SLICES)]
     for net, layer in lines + [("GND", "met1")]:
-        region, _ = _region(Cell(net, kit, shapes=[s for s in whole.shapes if s.net == net]), layer)
+        region, _ = merged_region(Cell(net, kit, shapes=[s for s in whole.shapes if s.net == net]), layer)
         assert any(polygon.bbox().bottom < 0 < polygon.bbox().top for polygon in region.each()), net
 
 
 def test_seam_keeps_wells_and_implants_apart(kit):
     whole, _, _ = core_with_predischarge(kit)
     rule = kit.RULES
-    nwell, dbu = _region(whole, "nwell")
-    psdm, _ = _region(whole, "psdm")
-    diff, _ = _region(whole, "diff")
-    tap = _region(whole, "tap")[0] if kit.LAYERS["tap"] != kit.LAYERS["diff"] else diff.not_overlapping(
-        _region(whole, "poly")[0])
+    nwell, dbu = merged_region(whole, "nwell")
+    psdm, _ = merged_region(whole, "psdm")
+    diff, _ = merged_region(whole, "diff")
+    tap = merged_region(whole, "tap")[0] if kit.LAYERS["tap"] != kit.LAYERS["diff"] else diff.not_overlapping(
+        merged_region(whole, "poly")[0])
     substrate_taps = (tap & psdm) - nwell
-    devices = diff.overlapping(_region(whole, "poly")[0]) - nwell
+    devices = diff.overlapping(merged_region(whole, "poly")[0]) - nwell
 
     # p-taps and NMOS clear of the core's n-well, implants apart or merged
     assert nwell.separation_check(substrate_taps, round(rule["nwell.space.ptap"] / dbu)).is_empty()
     assert nwell.separation_check(devices, round(rule["nwell.space.ndiff"] / dbu)).is_empty()
     assert psdm.space_check(round(rule["implant.space"] / dbu)).is_empty()
     if kit.LAYERS["nsdm"] is not None:
-        nsdm, _ = _region(whole, "nsdm")
+        nsdm, _ = merged_region(whole, "nsdm")
         assert (nsdm & psdm).is_empty()
         assert nsdm.space_check(round(rule["implant.space"] / dbu)).is_empty()

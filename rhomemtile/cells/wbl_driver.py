@@ -1,0 +1,262 @@
+# ==============================================================================
+#  wbl_driver.py   write bit-line driver slices at the column pitch
+# ==============================================================================
+
+from types import SimpleNamespace
+
+from rhomemtile.cells.column_slice import (bit_line_tracks, check_fit, first_row, gate_pad, geometry, jog,
+                                           mirrored, ring_cap, row_pitch, strip, track, via1, bands)
+from rhomemtile.description import Cell, DescriptionError, snap, snap_up
+from rhomemtile.floorplan import slice_pitch
+from rhomemtile.primitives.array import stack
+from rhomemtile.primitives.mos import mos_stack
+from rhomemtile.primitives.via import via_stack
+from rhomemtile.sizing.wbl_driver import SIZES, row_ports
+
+SLICE_PORTS = ("D", "WBL", "SO", "WE", "VDD", "GND")
+SLICES      = 4
+
+# Both strips run from WBL on the left to db on the right, so their gates
+# line up: db, WE, D.
+GATES = ("db", "WE", "D")
+STRIPS = {
+    #         nodes                          names
+    "nmos": (("WBL", "m", "GND", "db"),      ("nd", "nwe", "nin")),
+    "pmos": (("VDD", "WBL", "VDD", "db"),    ("pd", "pwe", "pin")),
+}
+
+
+# ------------------------------------------------------------------------------
+#  Plan of the slice
+# ------------------------------------------------------------------------------
+
+def _strip_size(kit, kind):
+    sizes = SIZES[kit.NAME]
+    found = {(sizes[name][0], sizes[name][1]) for name in STRIPS[kind][1]}
+    if len(found) != 1 or any(sizes[name][2] != 1 for name in STRIPS[kind][1]):
+        raise DescriptionError(f"wbl_driver: the {kind} devices share one strip and need one W and L "
+                               f"in one finger, not {sorted(found)}")
+    return found.pop()
+
+
+def _plan(kit):
+    """Positions shared by the slice and its end caps, in um from the slice's lower left corner."""
+    width = slice_pitch(kit, "wbl_driver")[1]
+    g = geometry(kit, width)
+    rule, grid, tap = g.rule, g.grid, g.tap
+    plan = SimpleNamespace(g=g, width=width)
+
+    # devices
+    plan.devices = {}
+    for kind, (nodes, names) in STRIPS.items():
+        w, l = _strip_size(kit, kind)
+        plan.devices[kind] = mos_stack(kit, kind, w, l, list(GATES), list(nodes), list(names),
+                                       "GND" if kind == "nmos" else "VDD", implant=False,
+                                       name=f"wbl_driver_{kind}")
+    nmos, pmos = plan.devices["nmos"], plan.devices["pmos"]
+    length = max(nmos.anchors["end"][0], pmos.anchors["end"][0])
+    plan.x = snap(width - g.edge - length, grid)
+
+    def gate_x(index):
+        return snap(plan.x + nmos.anchors[f"gate{index}"][0], grid)
+
+    def node_x(index):
+        return snap(plan.x + nmos.anchors[f"node{index}"][0], grid)
+
+    plan.gate_x = [gate_x(index) for index in range(len(GATES))]
+    plan.node_x = [node_x(index) for index in range(len(GATES) + 1)]
+    pitch = plan.gate_x[1] - plan.gate_x[0]
+
+    # metal 2 tracks: WBL and the sense output on the bitcell's tracks, D
+    # right of WBL, db over the db nodes
+    tracks = bit_line_tracks(kit)
+    plan.wbl = tracks["WBL"]
+    plan.so = tracks["RBL"]
+    plan.wbl_x = snap((plan.wbl[0] + plan.wbl[1]) / 2, grid)
+    plan.d_x = snap_up(plan.wbl[1] + rule["met2.space"] + g.track, grid)
+    plan.db_x = plan.node_x[3]
+    check_fit("wbl_driver", kit, plan.d_x + g.track + rule["met2.space"], plan.so[0])
+    check_fit("wbl_driver", kit, plan.so[1] + rule["met2.space"] + g.track, plan.db_x)
+    if plan.x < g.edge - 1e-9:
+        raise DescriptionError(f"wbl_driver: the strips need {length + 2 * g.edge:.3f} um, the column is "
+                               f"{width:.3f} um wide on {kit.TITLE}")
+    if pitch - g.pad_x - min(_strip_size(kit, kind)[1] for kind in STRIPS) / 2 < rule["poly.space"] - 1e-9:
+        raise DescriptionError(f"wbl_driver: a gate contact is closer than poly.space to the next gate on "
+                               f"{kit.TITLE}")
+
+    # NMOS strip and its contact rows above it: db, D, WE
+    wn = nmos.anchors["end"][1]
+    plan.p_low = g.edge
+    plan.n_y = snap_up(plan.p_low + tap + g.to_ptap, grid)
+    reach = max(nmos.anchors[f"li{index}_top"][1] for index in range(len(GATES) + 1)) - wn
+    near = row_pitch(g, 2 * pitch, neighbours=False)
+    far = row_pitch(g, pitch, neighbours=True)
+    plan.row_db = snap(plan.n_y + wn + first_row(g, "nmos", reach), grid)
+    plan.row_d = snap(plan.row_db + near, grid)
+    plan.row_we = snap(plan.row_d + far, grid)
+
+    # lower n tap of the PMOS ring, over which WE crosses on metal 1
+    strip_li_low = tap / 2 - g.strip_li
+    licon_low = tap / 2 - g.licon / 2
+    plan.n_low = snap_up(max(plan.n_y + wn + rule["nwell.space.ndiff"] + rule["nwell.enclose.ntap"],
+                             plan.row_we + g.pad_y + rule["poly.space.tap"],
+                             plan.row_we + g.licon / 2 + rule["polylicon.space.diff"],
+                             plan.row_we + g.li_y + rule["li.space"] - strip_li_low,
+                             plan.row_we + g.licon / 2 + rule["licon.space"] - licon_low), grid)
+    clear = max(rule["poly.space.tap"] + g.pad_y, rule["polylicon.space.diff"] + g.licon / 2,
+                g.li_y + rule["li.space"] - strip_li_low,
+                g.licon / 2 + rule["licon.space"] - licon_low)
+
+    # PMOS contact rows below its strip: WE, D, db
+    wp = pmos.anchors["end"][1]
+    below = -min(pmos.anchors[f"li{index}_bottom"][1] for index in range(len(GATES) + 1))
+    plan.prow_we = snap_up(plan.n_low + tap + clear, grid)
+    plan.prow_d = snap(plan.prow_we + far, grid)
+    plan.prow_db = snap(plan.prow_d + near, grid)
+    plan.p_y = snap_up(plan.prow_db + first_row(g, "pmos", below), grid)
+
+    # upper n tap, n-well, upper p tap
+    plan.n_high = snap_up(plan.p_y + wp + g.to_ntap, grid)
+    plan.well_low = snap(plan.n_low - rule["nwell.enclose.ntap"], grid)
+    plan.well_high = snap_up(plan.n_high + tap + rule["nwell.enclose.ntap"], grid)
+    plan.p_high = snap_up(plan.well_high + rule["nwell.space.ptap"], grid)
+    plan.height = snap_up(plan.p_high + tap + g.edge, grid)
+    plan.n_net = "VDD"
+
+    # node contact heights, implant bands and metal 1 lines
+    plan.n_mid = snap(plan.n_y + wn / 2, grid)
+    plan.p_mid = snap(plan.p_y + wp / 2, grid)
+    plan.band_edges = [0.0, snap(plan.p_low + tap + g.grow, grid), snap(plan.n_low + tap + g.grow, grid),
+                       snap(plan.n_high - g.grow, grid), snap(plan.n_high + tap + g.grow, grid), plan.height]
+    rail = snap_up(max(rule["mcon.size"] / 2 + rule["met1.enclose.mcon"], rule["met1.width"] / 2), grid)
+    low_rail = snap(plan.p_low + tap / 2, grid)
+    vdd_rail = snap(plan.n_high + tap / 2, grid)
+    high_rail = snap(plan.p_high + tap / 2, grid)
+    plan.lines = [(low_rail - rail, low_rail + rail, "GND"), (plan.row_we - g.jog, plan.row_we + g.jog, "WE"),
+                  (vdd_rail - rail, vdd_rail + rail, "VDD"), (high_rail - rail, high_rail + rail, "GND")]
+    return plan
+
+
+# ------------------------------------------------------------------------------
+#  Slice
+# ------------------------------------------------------------------------------
+
+def wbl_driver_slice(kit):
+    """One column: db = not D, WBL = not (WE and db), between a p ring and an n ring."""
+    plan = _plan(kit)
+    g = plan.g
+    rule, grid, tap = g.rule, g.grid, g.tap
+    width, height = plan.width, plan.height
+    cell = Cell("wbl_driver_slice", kit)
+
+    # rings, n-well and implants
+    strip(cell, g, "p", plan.p_low, "GND", rail=True)
+    strip(cell, g, "n", plan.n_low, "VDD", rail=False)
+    strip(cell, g, "n", plan.n_high, "VDD", rail=True)
+    strip(cell, g, "p", plan.p_high, "GND", rail=True)
+    cell.box("nwell", 0, plan.well_low, width, plan.well_high)
+    bands(cell, g, plan.band_edges)
+
+    # devices
+    nmos, pmos = plan.devices["nmos"], plan.devices["pmos"]
+    cell.place(nmos, plan.x, plan.n_y)
+    cell.place(pmos, plan.x, plan.p_y)
+    n_top = plan.n_y + nmos.anchors["end"][1]
+    p_bottom = plan.p_y
+
+    # gates out to their contact rows
+    rows = {"nmos": (plan.row_db, plan.row_we, plan.row_d), "pmos": (plan.prow_db, plan.prow_we, plan.prow_d)}
+    lengths = {kind: _strip_size(kit, kind)[1] for kind in STRIPS}
+    for kind, edge in (("nmos", n_top), ("pmos", p_bottom)):
+        half = lengths[kind] / 2
+        for gx, net, y in zip(plan.gate_x, GATES, rows[kind]):
+            cell.box("poly", gx - half, min(edge, y), gx + half, max(edge, y), net=net)
+            gate_pad(cell, g, gx, y, net)
+        if rule["npc.enclose.polylicon"] > 0:
+            grow = g.licon / 2 + rule["npc.enclose.polylicon"]
+            ys = rows[kind]
+            cell.box("npc", min(plan.gate_x) - grow, min(ys) - grow, max(plan.gate_x) + grow, max(ys) + grow)
+
+    # rails from the source nodes
+    node_li = g.licon / 2
+    x = plan.node_x[2]
+    cell.box("li", x - node_li, plan.p_low + tap / 2, x + node_li, plan.n_y + nmos.anchors["li2_bottom"][1],
+             net="GND")
+    for index in (0, 2):
+        x = plan.node_x[index]
+        cell.box("li", x - node_li, plan.p_y + pmos.anchors[f"li{index}_top"][1], x + node_li,
+                 plan.n_high + tap / 2, net="VDD")
+
+    # WBL: NMOS drain on interconnect, PMOS drain on metal 1, both to the track
+    x = plan.node_x[0]
+    cell.box("li", plan.wbl_x - g.strip_li, plan.n_mid - g.strip_li, x, plan.n_mid + g.strip_li, net="WBL")
+    cell.place(via_stack(kit, "li", "met2", "WBL", vertical=True), plan.wbl_x, plan.n_mid)
+    x = plan.node_x[1]
+    cell.place(via_stack(kit, "li", "met1", "WBL", vertical=True), x, plan.p_mid)
+    jog(cell, g, plan.wbl_x, x, plan.p_mid, "WBL")
+    via1(cell, g, plan.wbl_x, plan.p_mid, "WBL")
+    x1, x2 = plan.wbl
+    cell.box("met2", x1, plan.n_mid - g.track_end, x2, height, net="WBL")
+
+    # db: both outputs on a metal 2 track, out to the db gates on metal 1
+    for y in (plan.n_mid, plan.p_mid):
+        cell.place(via_stack(kit, "li", "met2", "db", vertical=True), plan.db_x, y)
+    track(cell, g, plan.db_x, plan.n_mid, plan.p_mid, "db")
+    for y in (plan.row_db, plan.prow_db):
+        jog(cell, g, plan.gate_x[0], plan.db_x, y, "db")
+        via1(cell, g, plan.db_x, y, "db")
+
+    # D up from the bottom edge to both D gates
+    track(cell, g, plan.d_x, g.track_end, plan.prow_d, "D")
+    for y in (plan.row_d, plan.prow_d):
+        jog(cell, g, plan.d_x, plan.gate_x[2], y, "D")
+        via1(cell, g, plan.d_x, y, "D")
+
+    # WE line across the slice, and up to the PMOS gate
+    y1, y2, _ = plan.lines[1]
+    cell.box("met1", 0, y1, width, y2, net="WE")
+    jog(cell, g, plan.gate_x[1], plan.gate_x[1], plan.prow_we, "WE")
+    cell.box("met1", plan.gate_x[1] - g.jog, plan.row_we, plan.gate_x[1] + g.jog, plan.prow_we, net="WE")
+
+    # the sense output passes through
+    x1, x2 = plan.so
+    cell.box("met2", x1, 0, x2, height, net="SO")
+
+    # pins
+    cell.pin("D", "met2", plan.d_x - g.track, 0, plan.d_x + g.track, 2 * g.track)
+    x1, x2 = plan.wbl
+    cell.pin("WBL", "met2", x1, height - (x2 - x1), x2, height)
+    x1, x2 = plan.so
+    cell.pin("SO", "met2", x1, height - (x2 - x1), x2, height)
+    for (y1, y2, net), name in zip(plan.lines[:3], ("GND", "WE", "VDD")):
+        cell.box("met1", 0, y1, width, y2, net=net)
+        cell.pin(name, "met1", 0, y1, width, y2)
+    y1, y2, _ = plan.lines[3]
+    cell.box("met1", 0, y1, width, y2, net="GND")
+
+    cell.box("boundary", 0, 0, width, height)
+    cell.ports = list(SLICE_PORTS)
+    cell.anchors["size"] = (width, height)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+#  Signed-off row of four slices
+# ------------------------------------------------------------------------------
+
+def wbl_driver_cap(kit):
+    return ring_cap(kit, "wbl_driver_cap", wbl_driver_slice(kit), _plan(kit))
+
+
+def wbl_driver(kit, count=SLICES):
+    """`count` slices side by side, none mirrored, between the left cap and its mirror image."""
+    piece = wbl_driver_slice(kit)
+    low = wbl_driver_cap(kit)
+    high = mirrored(kit, low, "wbl_driver_cap_right")
+    rails = {"WE": "WE", "VDD": "VDD", "GND": "GND"}
+
+    def nets(index):
+        return {**rails, "D": f"D{index}", "WBL": f"WBL{index}", "SO": f"SO{index}"}
+
+    return stack(kit, "wbl_driver", piece, count, low, high, nets=nets, direction="horizontal",
+                 ports=row_ports(count), cap_nets=(rails, rails), mirror=False)
