@@ -19,6 +19,7 @@ STUDY   := build/study
 .PHONY: $(addprefix write-read-levers-,$(KITS)) $(addprefix write-read-crossings-,$(KITS))
 .PHONY: wwl-driver-study $(addprefix wwl-driver-study-,$(KITS)) check-taps
 .PHONY: rwl-driver-study $(addprefix rwl-driver-study-,$(KITS))
+.PHONY: wbl-driver-study $(addprefix wbl-driver-study-,$(KITS))
 
 all: build
 
@@ -129,6 +130,16 @@ write-read-drawn: $(addprefix write-read-drawn-,$(KITS))
 $(addprefix write-read-drawn-,$(KITS)): write-read-drawn-%: build
 	$(PY) benches/write_read_study.py --kit $* --jobs 2 --tag drawn --drawn --point $(DRAWN_POINT_$*)
 
+# The same points written through the extracted wbl_driver, alone and with the
+# drawn read path
+.PHONY: write-read-wbl $(addprefix write-read-wbl-,$(KITS))
+write-read-wbl: $(addprefix write-read-wbl-,$(KITS))
+
+$(addprefix write-read-wbl-,$(KITS)): write-read-wbl-%: build
+	$(PY) benches/write_read_study.py --kit $* --jobs 2 --tag wbl --wbl-drawn --point $(DRAWN_POINT_$*)
+	$(PY) benches/write_read_study.py --kit $* --jobs 2 --tag drawn_wbl --drawn --wbl-drawn \
+	    --point $(DRAWN_POINT_$*)
+
 $(addprefix pf-sweep-,$(KITS)): pf-sweep-%: build
 	$(PY) benches/pf_sweep.py --kit $* --out $(STUDY)/pf_sweep_$* --report doc/pf_sweep_$*.md \
 	    --jobs $(NPROC) --run-name "make pf-sweep at $(COMMIT)"
@@ -151,6 +162,17 @@ RWL_HAND_sg13g2 := fs:85
 $(addprefix rwl-driver-study-,$(KITS)): rwl-driver-study-%: build
 	$(PY) benches/rwl_driver_study.py --kit $* --jobs $(NPROC)
 	$(PY) benches/rwl_driver_study.py --kit $* --hand $(RWL_HAND_$*)
+
+# The write bit-line driver, from its netlist into a column of extracted cells.
+# The hand check runs at the point where its pull-up is weakest.
+wbl-driver-study: $(addprefix wbl-driver-study-,$(KITS))
+
+WBL_HAND_sky130 := ss:-40
+WBL_HAND_sg13g2 := ss:85
+
+$(addprefix wbl-driver-study-,$(KITS)): wbl-driver-study-%: build
+	$(PY) benches/wbl_driver_study.py --kit $* --jobs $(NPROC)
+	$(PY) benches/wbl_driver_study.py --kit $* --hand $(WBL_HAND_$*)
 
 # The own tap-ring check on every periphery cell of the last build
 check-taps:

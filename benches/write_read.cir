@@ -36,7 +36,7 @@ vwwl_cell wwl_cell 0 pwl({{wwl_cell}})
 * Rows 1 to 15: the same two writes, then the rewrite of '0' before an aged '0' is read
 vwwl_rest wwl_rest 0 pwl({{wwl_rest}})
 
-vwbl wbl 0 pwl({{wbl}})
+{{write_bit_line}}
 vpc  pc  0 pwl({{pc}})
 
 {{read_word_line}}
@@ -145,6 +145,19 @@ if {{driven}} = 1
     let rwl_drop_v = {{vrwl}} - rwl_cross_v
     print t_read_ns sn_cross_v rbl_cross_v rwl_drop_v
   end
+end
+
+* The drawn WBL driver sets its own WBL edge. Its delay is taken at the swap
+* to the data, and its distance from the data when the pulse under test
+* starts. The WWL edges of all 16 rows at once kick WBL past the rails.
+if {{wbl_driven}} = 1
+  meas tran t_wbl_s trig v(wbl_data) val={{half}} cross=1 td={{swap_from}} targ v(wbl) val={{half}} cross=1 td={{swap_from}}
+  meas tran wbl_at_pulse find v(wbl) at={{pulse_start}}
+  let t_wbl_ns = t_wbl_s * 1e9
+  let wbl_lag_v = abs(wbl_at_pulse - {{data_level}})
+  let wbl_under_v = -vecmin(v(wbl))
+  let wbl_over_v = vecmax(v(wbl) - v(vdd))
+  print t_wbl_ns wbl_lag_v wbl_under_v wbl_over_v
 end
 
 * ------------------------------------------------------------------------------

@@ -28,7 +28,7 @@ from rhomemtile.benches import (
     write_timing,
 )
 from rhomemtile.kits import get_kit
-from rhomemtile.sizing import read_path, rwl_driver
+from rhomemtile.sizing import read_path, rwl_driver, wbl_driver
 from rhomemtile.sizing.read_path import LOAD_FF, MID_CODE, TRIM_WEIGHTS
 from rhomemtile.sizing.rwl_driver import ROW_CELLS
 
@@ -37,6 +37,7 @@ CELL = "gc4t_bitcell"
 PORTS = ["WBL", "WWL", "RBL", "RWL", "VDD", "GND", "WWLP"]
 DRIVER = "rwl_driver"
 PREDISCHARGE = "rbl_predischarge"
+WBL_DRIVER = "wbl_driver"
 
 # ------------------------------------------------------------------------------
 #  Points
@@ -98,6 +99,7 @@ FIGURES = ("end_s", "steps", "out_window_min_v", "rbl_window_max_v",
            "out_read_min_v", "sn_read_v", "sn_before_read_v", "sn_neighbour_v", "rwl_forward_v",
            "rbl_forward_v", "oxide_v")
 DRIVEN_FIGURES = FIGURES + ("t_driver_ns", "idle_rwl_v")
+WBL_FIGURES = ("t_wbl_ns", "wbl_lag_v", "wbl_under_v", "wbl_over_v")
 
 
 class StudyError(RuntimeError):
@@ -201,6 +203,13 @@ class DrawnRow:
     load_ff: float = None
 
 
+@dataclass(frozen=True)
+class DrawnWbl:
+    """Netlists of the write bit-line driver row and of the pre-discharge that WBL runs through."""
+    driver: str
+    predischarge: str
+
+
 def drawn_netlist(kit_name, name, signoff=ROOT / "build" / "signoff", path=None):
     """The netlist given, or the extraction of the last signoff run."""
     hint = ""
@@ -264,6 +273,41 @@ def predischarge_instances():
             nets[f"WBL{slot}"] = "0" if spare else "wbl" if column == 0 else "wbl_row"
         instances.append((f"xpredischarge{index}", nets))
     return instances
+
+
+def wbl_driver_nets():
+    """Deck net of every port of the WBL driver row, as the sizing module lists them.
+
+    Column 0 drives WBL of the column under test, and its sense output
+    passes through on SO0. The other columns have D on VDD and their WBL
+    open.
+    """
+    nets = {"D0": "wbl_data", "WBL0": "wbl", "SO0": "out", "WE": "we", "VDD": "vdd", "GND": "0"}
+    for slot in range(1, SLICE_COLUMNS):
+        nets.update({f"D{slot}": "vdd", f"WBL{slot}": f"wbl_open{slot}", f"SO{slot}": "0"})
+    ports = wbl_driver.row_ports(SLICE_COLUMNS)
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise StudyError(f"{WBL_DRIVER}: no bench net for port {', '.join(unknown)}")
+    return {port: nets[port] for port in ports}
+
+
+def column_predischarge_nets():
+    """One pre-discharge slice for the column alone, the other slots on ground."""
+    nets = {"PC": "pc", "GND": "0", "RBL0": "rbl", "WBL0": "wbl"}
+    for slot in range(1, SLICE_COLUMNS):
+        nets.update({f"RBL{slot}": "0", f"WBL{slot}": "0"})
+    return nets
+
+
+def wbl_subcircuits(kit, wbl, drawn):
+    """(text, name, instances) of the WBL driver row, and of the column's own slice without a drawn row."""
+    placed = [(wbl.driver, WBL_DRIVER, [("xwbl_driver", subcircuit_nets(kit, wbl.driver, WBL_DRIVER,
+                                                                         wbl_driver_nets()))])]
+    if drawn is None:
+        nets = subcircuit_nets(kit, wbl.predischarge, PREDISCHARGE, column_predischarge_nets())
+        placed.append((wbl.predischarge, PREDISCHARGE, [("xpredischarge0", nets)]))
+    return placed
 
 
 def row_instances():
@@ -369,6 +413,31 @@ def sources(times, bit):
         "select":   pwl([(0, "0"), (times["rwl_rise"], "0"), (times["rwl_rise"] + SELECT_EDGE, "{vdd}")]),
         "wbl_row":  pwl([(0, "0"), (times["hold"], "0"), (times["hold_end"], "{vdd}")]),
     }
+
+
+def write_enable(times, bit):
+    """WE of the drawn WBL driver: asserted around every write and wherever WBL is held at ground.
+
+    An aged '1' holds WBL at ground through the hold and the read, so WE
+    stays asserted with D at ground. An aged '0' holds WBL at VDD, which is
+    the driver's rest level, so WE falls between the writes. WE rises for
+    the rewrite with the data edge, because earlier it would fall in the
+    hold, where the step is 5 us.
+    """
+    points = [(0, "{vdd}")]
+    if bit == 0:
+        for time, level, after in ((times["hold_end"] + GAP / 2, "{vdd}", "0"),
+                                   (times["refresh_wbl"], "0", "{vdd}"),
+                                   (times["restore_end"] + GAP / 2, "{vdd}", "0")):
+            points += [(time, level), (time + WBL_EDGE, after)]
+    return pwl(points)
+
+
+def wbl_lines(wbl_points, enable, nets):
+    return "\n".join(["* Drawn WBL driver row, column 0 on WBL, D from the data and WE around the writes",
+                      f"vwbl_data wbl_data 0 pwl({wbl_points})",
+                      f"vwe we 0 pwl({enable})",
+                      instance_line("xwbl_driver", nets, WBL_DRIVER)])
 
 
 # ------------------------------------------------------------------------------
@@ -502,11 +571,13 @@ def idle_lines():
     return "\n".join(lines)
 
 
-def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None, drawn=None):
+def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None, drawn=None, wbl=None):
     """One run's deck; vrwl is the rail in V, and only a rule on VDD may leave it out.
 
     With drawn, a DrawnRow, RWL comes from the drawn driver column with the
-    whole of row 0 on it, and RBL is pre-discharged by the drawn cell.
+    whole of row 0 on it, and RBL is pre-discharged by the drawn cell. With
+    wbl, a DrawnWbl, WBL comes from the drawn WBL driver through the drawn
+    pre-discharge slice.
     """
     design = design or default_design(kit)
     if vrwl is None:
@@ -521,12 +592,16 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None, 
     instances += [(f"xrow{row}", ("wbl", "wwl_rest", "rbl", "0", "vdd", "0", "vdd")) for row in range(1, ROWS)]
     check_ports(cell_text)
     subcircuits = placed_subcircuits(kit, drawn) if drawn is not None else []
+    written = wbl_subcircuits(kit, wbl, drawn) if wbl is not None else []
     cells = instances + (row_instances() if drawn is not None else [])
-    pairs = oxide_pairs(kit, cell_text, cells, sizes, subcircuits, predischarge=drawn is None)
+    pairs = oxide_pairs(kit, cell_text, cells, sizes, subcircuits + written,
+                        predischarge=drawn is None and wbl is None)
     probed = {n for pair in pairs for n in pair if n != "0"}
     saved = {"rwl", "rbl", "out", "vdd", "xcell.sn"}
     if drawn is not None:
         saved |= {f"rwl{select}" for select in range(1, DRIVER_ROWS)} | {"sel0"}
+    if wbl is not None:
+        saved |= {"wbl", "wbl_data", "we"}
     saved = sorted(probed | saved)
 
     rbl_cell = wiring_capacitance_ff(cell_text, CELL, "RBL")
@@ -536,6 +611,13 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None, 
         rest, predischarge = "", predischarge_line(kit, sizes)
     else:
         word_line, rest, predischarge = driven_lines(drawn, times, subcircuits)
+    points = sources(times, bit)
+    write_bit_line = f"vwbl wbl 0 pwl({points['wbl']})"
+    if wbl is not None:
+        write_bit_line = wbl_lines(points["wbl"], write_enable(times, bit), written[0][2][0][1])
+        if drawn is None:
+            predischarge = "\n".join(["* Drawn pre-discharge slice, the column on its first slot, the others on ground",
+                                      instance_line(*written[1][2][0], PREDISCHARGE)])
     write_start = times["first_fall"] - 0.1e-9
     read_start = times["refresh_wbl"] - 0.1e-9
     period = PACE_PERIOD
@@ -583,10 +665,15 @@ def deck(kit, cell_text, corner, vdd, temp, bit, pulse, design=None, vrwl=None, 
         "select_half":        exact(times["rwl_rise"] + SELECT_EDGE / 2),
         "read_window":        exact(READ_WINDOW),
         "idle_rows":          idle_lines() if drawn is not None else "",
+        "write_bit_line":     write_bit_line,
+        "wbl_driven":         int(wbl is not None),
+        "swap_from":          exact(times["swap"]),
+        "pulse_start":        exact(times["second_fall"]),
+        "data_level":         f"{vdd:.2f}" if bit else "0",
         "oxide":              oxide_lines(pairs),
     }
     values.update(trim_levels(design.code, f"{vdd:.2f}"))
-    values.update(sources(times, bit))
+    values.update(points)
     return render(TEMPLATE.read_text(), values)
 
 
@@ -652,14 +739,18 @@ def read_figures(stdout, vdd, stop, required=FIGURES):
     return figures
 
 
-def run(kit, cell_text, folder, corner, vdd, temp, bit, pulse, design=None, vrwl=None, drawn=None):
-    text = deck(kit, cell_text, corner, vdd, temp, bit, pulse, design, vrwl, drawn)
-    if drawn is None:
-        stdout = ngspice(kit, text, folder, cell_text)
-        return read_figures(stdout, vdd, timing(pulse)["stop"])
-    stdout = ngspice(kit, text, folder, "\n".join((cell_text, drawn.driver, drawn.predischarge)))
-    figures = read_figures(stdout, vdd, timing(pulse)["stop"], DRIVEN_FIGURES)
-    if (figures["t_read_ns"] is None) != ("rwl_drop_v" not in figures):
+def run(kit, cell_text, folder, corner, vdd, temp, bit, pulse, design=None, vrwl=None, drawn=None, wbl=None):
+    text = deck(kit, cell_text, corner, vdd, temp, bit, pulse, design, vrwl, drawn, wbl)
+    included = [cell_text]
+    required = FIGURES if drawn is None else DRIVEN_FIGURES
+    if drawn is not None:
+        included += [drawn.driver, drawn.predischarge]
+    if wbl is not None:
+        included += [wbl.driver] + ([wbl.predischarge] if drawn is None else [])
+        required += WBL_FIGURES
+    stdout = ngspice(kit, text, folder, "\n".join(included))
+    figures = read_figures(stdout, vdd, timing(pulse)["stop"], required)
+    if drawn is not None and (figures["t_read_ns"] is None) != ("rwl_drop_v" not in figures):
         raise StudyError("the RWL drop at the output crossing was not measured with the crossing")
     return figures
 
@@ -879,7 +970,7 @@ def point_name(corner, temp, vdd=None):
     return name if vdd is None or vdd == dict(CORNERS)[corner] else f"{name}_{vdd:.2f}v"
 
 
-def study(kit, cell_text, out, jobs, points, design, writes=True, drawn=None):
+def study(kit, cell_text, out, jobs, points, design, writes=True, drawn=None, wbl=None):
     """Rows of figures at the points; without writes, only the reads after the one pulse.
 
     With drawn, a DrawnRow, every run reads through the drawn driver and
@@ -906,14 +997,14 @@ def study(kit, cell_text, out, jobs, points, design, writes=True, drawn=None):
         corner, vdd, temp, bit = job
         folder = out / point_name(corner, temp, vdd) / f"read_{bit}"
         return run(kit, cell_text, folder, corner, vdd, temp, bit, WRITE_PULSE, design,
-                   rails[corner, vdd, temp][0], rows_drawn[corner, vdd, temp])
+                   rails[corner, vdd, temp][0], rows_drawn[corner, vdd, temp], wbl)
 
     def chain(job):
         corner, vdd, temp, bit = job
         def passes(pulse):
             folder = out / point_name(corner, temp, vdd) / f"write_{bit}_{pulse * 1e12:.0f}ps"
             figures = run(kit, cell_text, folder, corner, vdd, temp, bit, pulse, design,
-                          rails[corner, vdd, temp][0], rows_drawn[corner, vdd, temp])
+                          rails[corner, vdd, temp][0], rows_drawn[corner, vdd, temp], wbl)
             return read_correct(figures, bit)
         return bisect(passes)
 
@@ -952,6 +1043,9 @@ def study(kit, cell_text, out, jobs, points, design, writes=True, drawn=None):
                 "t_driver_ns": zero["t_driver_ns"], "rwl_drop_v": zero.get("rwl_drop_v"),
                 "idle_rwl_v": max(zero["idle_rwl_v"], one["idle_rwl_v"]),
             })
+        if wbl is not None:
+            row.update({"t_wbl_fall_ns": zero["t_wbl_ns"], "t_wbl_rise_ns": one["t_wbl_ns"],
+                        **{name: max(zero[name], one[name]) for name in WBL_FIGURES[1:]}})
         rows.append(row)
     return rows
 
@@ -996,6 +1090,18 @@ def drawn_table(rows):
                      f"{row['t_driver_ns']:.3f} | {row['one_margin_v']:+.3f} | {row['oxide_v']:.3f} | "
                      f"{row['rwl_forward_v']:+.3f} | {row['rbl_forward_v']:+.3f} | {drop} | "
                      f"{row['idle_rwl_v']:.3f} | {row['row_load_ff']:.2f} |")
+    return "\n".join(lines)
+
+
+def wbl_table(rows):
+    lines = ["| corner | temp (°C) | VDD (V) | t_write_ns | WBL fall (ns) | WBL rise (ns) | WBL lag at the pulse (V) | "
+             "WBL under ground (V) | WBL over VDD (V) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        t_write = "not run" if row["t_write_ns"] is None else f"{row['t_write_ns']:.2f}"
+        lines.append(f"| {row['corner']} | {row['temp']} | {row['vdd']:.2f} | {t_write} | "
+                     f"{row['t_wbl_fall_ns']:.3f} | {row['t_wbl_rise_ns']:.3f} | {row['wbl_lag_v']:.3f} | "
+                     f"{row['wbl_under_v']:.3f} | {row['wbl_over_v']:.3f} |")
     return "\n".join(lines)
 
 
@@ -1103,6 +1209,12 @@ def main(argv):
                         help="the rwl_driver of the sizing module instead of a drawn one")
     parser.add_argument("--predischarge-netlist", metavar="FILE",
                         help="rbl_predischarge netlist, the extraction of the last signoff run by default")
+    parser.add_argument("--wbl-drawn", action="store_true",
+                        help="write through the drawn wbl_driver and the rbl_predischarge pass-through")
+    parser.add_argument("--wbl-driver-netlist", metavar="FILE",
+                        help="wbl_driver netlist, the extraction of the last signoff run by default")
+    parser.add_argument("--wbl-driver-schematic", action="store_true",
+                        help="the wbl_driver of the sizing module instead of a drawn one")
     args = parser.parse_args(argv)
 
     kit = get_kit(args.kit)
@@ -1114,13 +1226,19 @@ def main(argv):
             points = [parse_point(point) for point in args.point]
         trips = [parse_point(point) for point in args.trip or ()]
         hand = parse_point(args.hand) if args.hand else None
-        drawn_options = args.driver_netlist or args.driver_schematic or args.predischarge_netlist
+        drawn_options = args.driver_netlist or args.driver_schematic
         if drawn_options and not args.drawn:
-            raise StudyError("the driver and pre-discharge netlists are options of --drawn")
+            raise StudyError("the driver netlists are options of --drawn")
+        if args.predischarge_netlist and not (args.drawn or args.wbl_drawn):
+            raise StudyError("the pre-discharge netlist is an option of --drawn and --wbl-drawn")
+        if (args.wbl_driver_netlist or args.wbl_driver_schematic) and not args.wbl_drawn:
+            raise StudyError("the WBL driver netlists are options of --wbl-drawn")
         if args.driver_netlist and args.driver_schematic:
             raise StudyError("--driver-netlist and --driver-schematic are two drivers; give one")
-        if args.drawn and (args.hand or args.trip):
-            raise StudyError("--drawn applies to the study runs, not to --hand or --trip")
+        if args.wbl_driver_netlist and args.wbl_driver_schematic:
+            raise StudyError("--wbl-driver-netlist and --wbl-driver-schematic are two drivers; give one")
+        if (args.drawn or args.wbl_drawn) and (args.hand or args.trip):
+            raise StudyError("--drawn and --wbl-drawn apply to the study runs, not to --hand or --trip")
     except StudyError as error:
         parser.error(str(error))
 
@@ -1129,17 +1247,30 @@ def main(argv):
         cell_text = cell_netlist(kit.NAME, args.signoff).read_text()
         if design.pr is not None:
             cell_text = resize_pr(cell_text, *design.pr)
-        drawn, sources_used = None, None
+        drawn, wbl, sources_used = None, None, {}
         if args.drawn:
             if args.driver_schematic:
                 driver, driver_source = rwl_driver.schematic(kit), "rhomemtile.sizing.rwl_driver.schematic"
             else:
                 driver = drawn_netlist(kit.NAME, DRIVER, args.signoff, args.driver_netlist)
                 driver_source = args.driver_netlist or f"{args.signoff}/gc_{kit.NAME}/netlists/{DRIVER}.spice"
+            sources_used[DRIVER] = driver_source
+        if args.wbl_drawn:
+            if args.wbl_driver_schematic:
+                writer, writer_source = wbl_driver.schematic(kit), "rhomemtile.sizing.wbl_driver.schematic"
+            else:
+                writer = drawn_netlist(kit.NAME, WBL_DRIVER, args.signoff, args.wbl_driver_netlist)
+                writer_source = (args.wbl_driver_netlist
+                                 or f"{args.signoff}/gc_{kit.NAME}/netlists/{WBL_DRIVER}.spice")
+            sources_used[WBL_DRIVER] = writer_source
+        if args.drawn or args.wbl_drawn:
             predischarge = drawn_netlist(kit.NAME, PREDISCHARGE, args.signoff, args.predischarge_netlist)
+            sources_used[PREDISCHARGE] = (args.predischarge_netlist
+                                          or f"{args.signoff}/gc_{kit.NAME}/netlists/{PREDISCHARGE}.spice")
+        if args.drawn:
             drawn = DrawnRow(driver, predischarge)
-            sources_used = {DRIVER: driver_source, PREDISCHARGE: args.predischarge_netlist
-                            or f"{args.signoff}/gc_{kit.NAME}/netlists/{PREDISCHARGE}.spice"}
+        if args.wbl_drawn:
+            wbl = DrawnWbl(writer, predischarge)
         if args.trip:
             print(f"run: {run_name}")
             sizes = design.sense_sizes(kit)
@@ -1165,14 +1296,14 @@ def main(argv):
             print(json.dumps(hand, indent=1))
             (folder / "hand.json").write_text(json.dumps(hand, indent=1))
             return 0
-        rows = study(kit, cell_text, out, args.jobs, points, design, writes=not args.reads, drawn=drawn)
+        rows = study(kit, cell_text, out, args.jobs, points, design, writes=not args.reads, drawn=drawn, wbl=wbl)
     except (StudyError, BenchError) as error:
         print(f"write_read_study: {error}", file=sys.stderr)
         return 1
 
     out.mkdir(parents=True, exist_ok=True)
     record = {"run": run_name, "design": design.describe(kit), "rows": rows}
-    if drawn is not None:
+    if sources_used:
         record["drawn"] = sources_used
     (out / "figures.json").write_text(json.dumps(record, indent=1))
     print(f"run: {run_name}")
@@ -1180,6 +1311,9 @@ def main(argv):
     if drawn is not None:
         print(f"driver {sources_used[DRIVER]}, pre-discharge {sources_used[PREDISCHARGE]}")
         print(drawn_table(rows))
+    if wbl is not None:
+        print(f"WBL driver {sources_used[WBL_DRIVER]}, pre-discharge {sources_used[PREDISCHARGE]}")
+        print(wbl_table(rows))
     print(table(rows))
     return 0
 
