@@ -14,7 +14,7 @@ import write_read_study as study
 from conftest import stand_in_cell
 from rhomemtile.benches import wiring_capacitance_ff
 from rhomemtile.kits import model_library
-from rhomemtile.sizing import read_path, rwl_driver
+from rhomemtile.sizing import read_path, rwl_driver, wbl_driver
 
 # ------------------------------------------------------------------------------
 #  Stand-in extracted cell
@@ -608,3 +608,153 @@ def test_driver_ports_in_another_order_are_wired_by_name(kit):
     text = drawn_deck(kit, row=drawn_row(kit, driver=driver))
     nets = study.driver_nets()
     assert lines_of(text, "xdriver") == [f"xdriver {' '.join(nets[port] for port in shuffled)} rwl_driver"]
+
+
+# ------------------------------------------------------------------------------
+#  Write through the drawn WBL driver
+# ------------------------------------------------------------------------------
+
+def wbl_row(kit, driver=None, predischarge=None):
+    return study.DrawnWbl(driver or wbl_driver.schematic(kit), predischarge or predischarge_text(kit))
+
+
+def wbl_deck(kit, bit=0, wbl=None, drawn=None):
+    return study.deck(kit, cell_text(kit), "sf", 1.2, -40, bit, 2e-9, vrwl=1.68, drawn=drawn,
+                      wbl=wbl or wbl_row(kit))
+
+
+def pwl_levels(text, source):
+    match = re.search(rf"^{source}\s+\S+\s+0 pwl\((.*?)\)$", text, re.M | re.S)
+    fields = match.group(1).replace("\n+", " ").split()
+    return [(float(value.rstrip("n")) * 1e-9, level) for value, level in zip(fields[::2], fields[1::2])]
+
+
+def held(points, time):
+    return [level for at, level in points if at <= time][-1]
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_wbl_deck_places_driver_and_slice(kit, bit):
+    text = wbl_deck(kit, bit)
+    assert "{{" not in text and "}}" not in text
+    assert not lines_of(text, "vwbl ")
+    assert not lines_of(text, f"{kit.DEVICE_PREFIX}predischarge")
+    assert lines_of(text, "xwbl_driver") == [
+        "xwbl_driver wbl_data vdd vdd vdd wbl wbl_open1 wbl_open2 wbl_open3 out 0 0 0 we vdd 0 wbl_driver"]
+    assert lines_of(text, "xpredischarge") == ["xpredischarge0 rbl 0 0 0 wbl 0 0 0 pc 0 rbl_predischarge"]
+    points = study.sources(study.timing(2e-9), bit)["wbl"]
+    assert f"vwbl_data wbl_data 0 pwl({points})" in text
+    assert text.count("if 1 = 1") == 1 and text.count("if 0 = 1") == 1
+    assert "meas tran t_wbl_s trig v(wbl_data)" in text
+
+
+def test_default_deck_keeps_the_ideal_wbl_source(kit):
+    text = study.deck(kit, cell_text(kit), "sf", 1.2, -40, 0, 2e-9, vrwl=1.68)
+    points = study.sources(study.timing(2e-9), 0)["wbl"]
+    assert f"\nvwbl wbl 0 pwl({points})\n" in text
+    assert not lines_of(text, "xwbl_driver") and not lines_of(text, "xpredischarge")
+    assert text.count("if 0 = 1") == 2
+
+
+def test_wbl_with_the_drawn_row_shares_its_slices(kit):
+    text = wbl_deck(kit, drawn=drawn_row(kit))
+    slices = lines_of(text, "xpredischarge")
+    assert len(slices) == 5
+    assert slices[0] == "xpredischarge0 rbl rbl1 rbl2 rbl3 wbl wbl_row wbl_row wbl_row pc 0 rbl_predischarge"
+    assert len(lines_of(text, "xwbl_driver")) == 1 and len(lines_of(text, "xdriver")) == 1
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_driver_gives_the_study_wbl_level_away_from_edges(kit, bit):
+    text = wbl_deck(kit, bit)
+    times = study.timing(2e-9)
+    ideal = pwl_levels(study.deck(kit, cell_text(kit), "sf", 1.2, -40, bit, 2e-9, vrwl=1.68), "vwbl")
+    data, enable = pwl_levels(text, "vwbl_data"), pwl_levels(text, "vwe")
+    edges = sorted({time for time, _ in ideal + enable})
+    probes = [(one + other) / 2 for one, other in zip(edges, edges[1:])] + [times["stop"]]
+    for time in probes:
+        driven = held(data, time) if held(enable, time) == "{vdd}" else "{vdd}"
+        assert driven == held(ideal, time), time
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_enable_asserted_through_every_write(kit, bit):
+    enable = pwl_levels(wbl_deck(kit, bit), "vwe")
+    times = study.timing(2e-9)
+    pulses = ("first", "second", "refresh") if bit == 0 else ("first", "second")
+    for pulse in pulses:
+        for time in (times[f"{pulse}_fall"] - 1e-12, times[f"{pulse}_high"] + 1e-12):
+            assert held(enable, time) == "{vdd}"
+
+
+def test_aged_one_holds_wbl_at_ground_with_enable(kit):
+    text = wbl_deck(kit, 1)
+    times = study.timing(2e-9)
+    data, enable = pwl_levels(text, "vwbl_data"), pwl_levels(text, "vwe")
+    for time in (times["hold_end"] + 1e-9, times["rwl_rise"], times["stop"]):
+        assert held(enable, time) == "{vdd}" and held(data, time) == "0"
+
+
+def test_aged_zero_rests_with_enable_low_in_the_hold_and_read(kit):
+    enable = pwl_levels(wbl_deck(kit, 0), "vwe")
+    times = study.timing(2e-9)
+    assert held(enable, times["hold_end"] + 1.5e-9) == "0"
+    assert held(enable, times["pc_fall"]) == "0" and held(enable, times["stop"]) == "0"
+    assert held(enable, times["refresh_wbl"] + study.WBL_EDGE + 1e-12) == "{vdd}"
+
+
+def test_wbl_driver_ports_in_another_order_are_wired_by_name(kit):
+    ports = wbl_driver.row_ports()
+    shuffled = ports[::-1]
+    driver = wbl_driver.schematic(kit).replace(" ".join(ports), " ".join(shuffled), 1)
+    text = wbl_deck(kit, wbl=wbl_row(kit, driver=driver))
+    nets = study.wbl_driver_nets()
+    assert lines_of(text, "xwbl_driver") == [f"xwbl_driver {' '.join(nets[port] for port in shuffled)} wbl_driver"]
+
+
+@pytest.mark.parametrize("change", [("SO3 ", ""), (" WE ", " WEN "), ("D0 D1", "D1 D1")])
+def test_wbl_driver_with_other_ports_fails(kit, change):
+    driver = wbl_driver.schematic(kit).replace(*change, 1)
+    with pytest.raises(study.StudyError, match="wbl_driver has ports"):
+        wbl_deck(kit, wbl=wbl_row(kit, driver=driver))
+
+
+def test_oxide_pairs_include_the_wbl_driver(kit):
+    probes = set(re.findall(r"^let gate_v = vecmax\(abs\((.*)\)\)$", wbl_deck(kit), re.M))
+    assert "v(xwbl_driver.db0) - v(wbl)" in probes
+    assert "v(we) - v(xwbl_driver.m0)" in probes
+    assert "v(pc) - v(rbl)" in probes
+
+
+def test_study_without_wbl_netlists_fails(kit, tmp_path, capsys):
+    signoff_with_cell(kit, tmp_path)
+    argv = ["--kit", kit.NAME, "--signoff", str(tmp_path), "--out", str(tmp_path / "out"), "--wbl-drawn"]
+    assert study.main(argv) == 1
+    assert "no wbl_driver netlist" in capsys.readouterr().err
+    assert study.main(argv + ["--wbl-driver-schematic"]) == 1
+    assert "no rbl_predischarge netlist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [["--wbl-driver-schematic"], ["--wbl-driver-netlist", "x.spice"],
+                                  ["--wbl-drawn", "--wbl-driver-schematic", "--wbl-driver-netlist", "x.spice"],
+                                  ["--wbl-drawn", "--hand", "tt:85"], ["--wbl-drawn", "--trip", "tt:85"]])
+def test_wbl_options_out_of_place_fail(kit, argv):
+    with pytest.raises(SystemExit):
+        study.main(["--kit", kit.NAME, *argv])
+
+
+WRITTEN = GOOD + "t_wbl_ns = 1.008e+00\nwbl_lag_v = 1.58e-01\nwbl_under_v = 3.2e-01\nwbl_over_v = 3.16e-01\n"
+
+
+def test_wbl_figures_read(kit, tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "ngspice", lambda *args: WRITTEN)
+    figures = study.run(kit, cell_text(kit), tmp_path, "sf", 1.2, -40, 1, 2e-9, vrwl=1.68, wbl=wbl_row(kit))
+    assert figures["t_wbl_ns"] == pytest.approx(1.008) and figures["wbl_lag_v"] == pytest.approx(0.158)
+
+
+@pytest.mark.parametrize("name", study.WBL_FIGURES)
+def test_wbl_figure_missing_fails(kit, tmp_path, monkeypatch, name):
+    stdout = "\n".join(line for line in WRITTEN.splitlines() if not line.startswith(f"{name} ="))
+    monkeypatch.setattr(study, "ngspice", lambda *args: stdout)
+    with pytest.raises(study.StudyError, match=name):
+        study.run(kit, cell_text(kit), tmp_path, "sf", 1.2, -40, 1, 2e-9, vrwl=1.68, wbl=wbl_row(kit))
