@@ -79,6 +79,11 @@ SLOWEST = {
 }
 WORST = tuple((name, max) for name in SLOWEST) + (("oxide_v", max),)
 
+# A written '0' leaves SN well above ground, up to 0.54 VDD at sf and -40 C
+# on SKY130, because WWL couples into SN as it returns to VDD. A '1' leaves it
+# at VDD or above. Three quarters of VDD tells them apart.
+STATE_LEVEL = 0.75
+
 # ------------------------------------------------------------------------------
 #  Output stage for the hand estimate
 # ------------------------------------------------------------------------------
@@ -92,10 +97,6 @@ STAGES = {
 }
 EDGE_STAGE = {"we_start": "pull_down", "data_rise": "pull_data", "data_fall": "pull_down",
               "we_release": "pull_rest"}
-# A written '0' leaves SN well above ground, up to 0.54 VDD at sf and -40 C
-# on SKY130, because WWL couples into SN as it returns to VDD. A '1' leaves it
-# at VDD or above. Three quarters of VDD tells them apart.
-STATE_LEVEL = 0.75
 
 PROBE = ("i_on_ua", "c_driver_ff", "c_cell_devices_ff")
 

@@ -254,3 +254,5 @@ The bench of the SKY130 note reads the column through the drawn rwl_driver colum
 Both drawn rows meet write_delay (at most 2 ns) and read_delay (at most 10 ns), and the aged '1' leaves the output at VDD through the window. The extracted row reads 0.34 ns slower than the ideal bench, with RWL 5 mV under the rail when the output falls. The read depends less on the rail here than at the cold SKY130 point. On the ideal bench a rail 5 mV lower (1.274 V) reads in 8.17 ns and one 15 mV lower (1.264 V) in 8.67 ns, from the runs `python3 benches/write_read_study.py --kit sg13g2 --point fs:85 --reads --jobs 1 --out build/study/readpath_main --tag boost_0.074 --vrwl-boost 0.074` and the same with 0.064, at ce7f39e. oxide_v stays at VDD - VNEG, 1.550 V, set by the cell as on the ideal bench, since the driver swings only to 1.279 V.
 
 The ideal bench at ce7f39e reads this point in 7.97 ns and writes it in 1.09 ns, against 8.27 ns and 1.21 ns in Section 1, which was run at 2782810. The extracted cell has changed since then (55b31a1), and Section 1 was not rerun.
+
+The write through the drawn WBL driver (`--wbl-drawn`) uses the bench of the SKY130 note ("Write and Read Path on SKY130", Section 9.3).

@@ -369,3 +369,32 @@ The slowest read point of Section 1 was run on the ideal bench and on two drawn 
 Both drawn rows meet write_delay (at most 2 ns) and read_delay (at most 10 ns), and the aged '1' leaves the output at VDD through the window. The extracted row reads 1.38 ns slower than the ideal bench. Its RWL falls to 21 mV under the rail just after the edge, while every RBL of the row is still low, and is 8 mV under it when the output falls, which is the drop the driver was sized for. This point is 18 mV under its ceiling, where the read is steep in the rail. On the ideal bench a rail 8 mV lower (1.674 V) reads in 7.78 ns and one 18 mV lower (1.664 V) in 8.78 ns, so the drop accounts for the slower read. These two come from the runs `python3 benches/write_read_study.py --kit sky130 --point sf:-40 --reads --jobs 1 --out build/study/readpath_main --tag boost_0.474 --vrwl-boost 0.474` and the same with 0.464, at ce7f39e. The longer read also asks for a lower '0', so t_write_ns rises from 1.09 ns to 1.46 ns.
 
 oxide_v rises from 1.706 V to 1.726 V, 74 mV under the 1.8 V limit. The largest gate voltage is inside the driver at the select edge, where the output-stage gate d of row 0 rises 44 mV above VRWL and the level-shifter node b and the taper node c fall about 40 mV below ground. The write word lines that pass through the driver couple up to 6 mV onto RWL1 to RWL3 at their edges (idle_rwl_v), and up to 33 mV onto the internal nodes of those rows. The node levels come from the deck of the extracted aged '0' run of the same netlists, made on the branch where the bench was written and run again there with meas lines added on those nodes. That run is not part of the repository.
+
+### 9.3 Write through the drawn WBL driver
+
+With `--wbl-drawn` the ideal vwbl source is replaced by column 0 of the drawn `wbl_driver` row, and WBL runs through the WBL0 pass-through of the drawn `rbl_predischarge`. The option can be given alone or with `--drawn`. Alone, one pre-discharge slice carries the column on its first slot, with its other slots on ground, and it replaces the bench's own pre-discharge NMOS. With `--drawn` the column's WBL already passes through the first of the row's slices. Every other part of the bench, the sequence of Section 2.2 and the bisection of t_write_ns included, is kept, and without the option the deck is the one of Section 2. The connections of the driver are given in the table below.
+
+| port            | connection                                                                |
+|-----------------|---------------------------------------------------------------------------|
+| D0              | vwbl_data, the PWL that drives WBL on the ideal bench                     |
+| WE              | vwe, as described below                                                   |
+| WBL0            | WBL of the column                                                         |
+| SO0             | the sense output, which passes through the driver                         |
+| D1 to D3        | VDD                                                                       |
+| WBL1 to WBL3    | open                                                                      |
+| SO1 to SO3      | ground                                                                    |
+
+WE is asserted from the start through both writes. The hold holds WBL opposite the stored bit, as the retention worst case that the read of the specification requires. An aged '1' therefore needs WBL at ground through the hold and the read, which the driver gives with D at ground and WE asserted, so WE stays asserted to the end of that run. An aged '0' needs WBL at VDD, which is the driver's rest level, so WE falls 1 ns after the hold starts, rises with D for the rewrite of rows 1 to 15, and falls 1 ns after WBL returns to VDD. Away from its edges the driven WBL then equals the ideal source of Section 2 at every time, and `tests/test_write_read_study.py` checks this on the rendered decks.
+
+The driver sets its own WBL edges. The figures added to those of Section 2.5 are defined in the table below.
+
+| figure       | definition                                                                                   |
+|--------------|----------------------------------------------------------------------------------------------|
+| t_wbl_ns     | D crossing VDD/2 to WBL crossing VDD/2 at the swap to the data, a fall for the aged '0' and a rise for the aged '1' |
+| wbl_lag_v    | distance of WBL from the data level when the pulse under test starts, the larger of both runs |
+| wbl_under_v, wbl_over_v | largest excursion of WBL below ground and above VDD, the larger of both runs     |
+
+Note that the 16 rows of the column are written by the same two pulses, and rows 1 to 15 are rewritten together. Their WWL edges couple into WBL at once, and the driver charges the storage nodes of all 16 cells in one pulse. A column in the array writes one row at a time, so this bench loads the driver more heavily than a write does.
+
+The driver netlist is the extraction of the last signoff run by default (`build/signoff/gc_sky130/netlists/wbl_driver.spice`), or a file given with `--wbl-driver-netlist`, or the schematic of `rhomemtile/sizing/wbl_driver.py` with `--wbl-driver-schematic`. The runner stops with an error if the netlist is missing, if its ports differ from those of `row_ports()` in that module, matched by name, or if one of its devices is not a MOS of the kit.
+
