@@ -39,14 +39,16 @@ COLUMN_CELLS = 18
 # ------------------------------------------------------------------------------
 
 # The NMOS share one diffusion strip and the PMOS another, so each strip has
-# one W. The series pull-down of 2 x 1 um matches one 1 um PMOS roughly, and
-# either moves about 20 fF of column in a few hundred picoseconds.
+# one W. On SKY130 a 1 um pfet_01v8 carried about a quarter of the current of
+# the series pull-down at ss and -40 C, and WBL rose to 90% in 2.8 ns, so
+# the PMOS strip is three times as wide there. On SG13G2 the two pulls
+# differ by about 10% at 1 um.
 SIZES = {
     "sky130": {
-        "pin": (1.00, 0.15, 1),
+        "pin": (3.00, 0.15, 1),
         "nin": (1.00, 0.15, 1),
-        "pwe": (1.00, 0.15, 1),
-        "pd":  (1.00, 0.15, 1),
+        "pwe": (3.00, 0.15, 1),
+        "pd":  (3.00, 0.15, 1),
         "nwe": (1.00, 0.15, 1),
         "nd":  (1.00, 0.15, 1),
     },

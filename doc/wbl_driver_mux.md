@@ -8,10 +8,10 @@ An inverter makes db from D, and a NAND of the write enable WE and db drives WBL
 
 | device | type | drain | gate | source | body | SKY130 W x L (um) | SG13G2 W x L (um) |
 |--------|------|-------|------|--------|------|-------------------|-------------------|
-| pin    | PMOS | db    | D    | VDD    | VDD  | 1.00 x 0.15       | 1.00 x 0.13       |
+| pin    | PMOS | db    | D    | VDD    | VDD  | 3.00 x 0.15       | 1.00 x 0.13       |
 | nin    | NMOS | db    | D    | GND    | GND  | 1.00 x 0.15       | 1.00 x 0.13       |
-| pwe    | PMOS | WBL   | WE   | VDD    | VDD  | 1.00 x 0.15       | 1.00 x 0.13       |
-| pd     | PMOS | WBL   | db   | VDD    | VDD  | 1.00 x 0.15       | 1.00 x 0.13       |
+| pwe    | PMOS | WBL   | WE   | VDD    | VDD  | 3.00 x 0.15       | 1.00 x 0.13       |
+| pd     | PMOS | WBL   | db   | VDD    | VDD  | 3.00 x 0.15       | 1.00 x 0.13       |
 | nwe    | NMOS | m     | WE   | GND    | GND  | 1.00 x 0.15       | 1.00 x 0.13       |
 | nd     | NMOS | WBL   | db   | m      | GND  | 1.00 x 0.15       | 1.00 x 0.13       |
 
@@ -43,7 +43,7 @@ A column slice is one column pitch wide (two for the mux), and its tap strips, n
 
 | kit | driver slice (um) | driver cell (um) | mux slice (um) | mux cell (um) | cap (um) |
 |-----|-------------------|------------------|----------------|---------------|----------|
-| SKY130 | 2.330 x 7.785 | 12.190 x 7.785 | 4.660 x 12.770 | 21.510 x 12.770 | 1.435 wide |
+| SKY130 | 2.330 x 9.785 | 12.190 x 9.785 | 4.660 x 12.770 | 21.510 x 12.770 | 1.435 wide |
 | SG13G2 | 3.280 x 7.600 | 16.300 x 7.600 | 6.560 x 12.190 | 29.420 x 12.190 | 1.590 wide |
 
 The driver sits below the sense_trim of its column and the mux below two drivers. The vertical tracks that carry signals through these blocks are given in the table below, with centres from the left edge of the column on SKY130 and SG13G2.
