@@ -17,7 +17,7 @@ An inverter makes db from D, and a NAND of the write enable WE and db drives WBL
 
 WBL rests at VDD, the level at which WWL also rests, for two reasons. A cell that holds '1' then has its SN, BN and WBL all near VDD, so PW carries no drain current into BN. A cell that holds '0' has PF on, which pulls BN towards ground whatever WBL does, so the current that PW passes from a WBL at VDD ends in PF rather than in SN. The rest level is therefore the one of the two at which one stored value sees no leakage drive through PW. The retention bench still holds every WBL opposite its stored bit ("rhomemtile Architecture", Section 3.3), which is the worst case of any data pattern, and the figures of the specification come from that bench. The retention of cells holding '1' under a WBL at VDD was not simulated.
 
-The NMOS pull-down is two devices of 1 um in series and the pull-up one PMOS of 1 um. Both move the column's load of about 20 fF in a few hundred picoseconds (Section 4). The NMOS of the slice share one diffusion strip, and the PMOS another, so each strip has one W.
+The NMOS of the slice share one diffusion strip, and the PMOS another, so each strip has one W. The pull-down is two NMOS of 1 um in series. With a PMOS strip of 1 um the pull-up carried about a quarter of the pull-down's current on SKY130 at ss and -40 °C, and WBL rose to 90% of VDD 2.8 ns after D (the study of Section 4 on the first drawn slice, made before 2ff0f2e). The SKY130 PMOS strip is therefore 3 um wide, and the pull-up then carries 17.6 uA against 30.6 uA at VDD/2 at that point. On SG13G2 the two pulls differ by about 10% at 1 um.
 
 ## 2 Column mux and read latch
 
