@@ -68,3 +68,38 @@ On SG13G2 every metal is one level higher, as for the bitcell ("Floorplan and Pi
 | column_mux2 | CS, RE, VDD, GND | met1 | lines from edge to edge |
 
 drc, lvs and pex pass on both signed-off cells on both kits, and the tap-ring check passes with 8 device regions in `wbl_driver` and 32 in `column_mux2` (signoff run of `.ci/run` on a clean clone, Section 5). `tests/test_column_slices.py` holds the pitches, the devices against the sizing tables, the drawn gates against the netlists, the spacing of shapes of different nets in the rows and across the seam of two driver slices on one mux slice, the tracks against the bitcell's and the tap rings with and without the caps. The seam of the driver with the sense_trim above it is not checked, because the sense_trim is not drawn.
+
+## 4 Characterisation
+
+### 4.1 Write bit-line driver
+
+`benches/wbl_driver_study.py` drives WBL0 of the extracted four-slice row into a column of 18 extracted `gc4t_bitcell` cells (16 rows and the two dummy rows), with WBL through the WBL0 pass-through of the extracted `rbl_predischarge` row. The cells hold '0', written through the driver before the measured edges. The other three slices have D on VDD and no load. The delays run from the input crossing VDD/2 to the far cell's WBL crossing VDD/2 and 90% of its swing, for D with WE asserted (data rise and fall) and for WE with D at ground (start of a write of '0' and release to the rest level). The worst over the ten points of each kit is given in the table below, in ps, from `python3 benches/wbl_driver_study.py --kit <kit> --extracted --jobs 3 --out build/study/wbl_driver_main at 2ff0f2e` (`make wbl-driver-study` runs the same on the built netlist).
+
+| kit | data rise, VDD/2 / 90% | data fall, VDD/2 / 90% | WE start, VDD/2 / 90% | WE release, VDD/2 / 90% | oxide_v of the driver (limit) |
+|-----|------------------------|------------------------|-----------------------|-------------------------|-------------------------------|
+| SKY130 | 709 / 1424 (ss, -40 °C) | 922 / 1264 (ss, -40 °C) | 421 / 762 (ss, -40 °C) | 572 / 1288 (ss, -40 °C) | 1.498 V at ff, 85 °C (1.8) |
+| SG13G2 | 136 / 249 (ss, 85 °C) | 166 / 258 (ss, 85 °C) | 107 / 200 (ss, 85 °C) | 107 / 222 (ss, 85 °C) | 1.423 V at ff, -40 °C (1.65) |
+
+At tt and 85 °C the SKY130 row takes 180 / 290 ps for the data rise and 294 / 483 ps for the data fall. The data path holds two stages, and the slow SKY130 points are those where the pfet_01v8 is weakest at 1.08 V. D and WE must therefore be valid 1.5 ns (SKY130) and 0.3 ns (SG13G2) before WWL opens. The crossings (ss at -40 °C with 1.32 V, ff at 85 °C with 1.08 V, `--point ss:-40:1.32 --point ff:85:1.08 at e61a26a`) are faster than the worst of the ten points on both kits, with data falls of 543 ps (SKY130) and 175 ps (SG13G2) to 90% at ff, 85 °C, 1.08 V, and the driver's oxide_v is at most 1.489 V and 1.469 V.
+
+The edges were compared with an RC estimate at the slowest point of each kit (`--extracted --hand ss:-40` on SKY130 and `--hand ss:85` on SG13G2, at 2ff0f2e). R is the on-resistance of the conducting stage at VDD/2 from an operating point, and C is the extracted wiring on WBL of the cells and the pre-discharge slice, plus the devices on WBL from a small-signal run, 21.2 fF to 21.8 fF on SKY130. The ratios are given in the table below. The study's band is 0.72 to 1.40, so an estimate off by a factor of 2 lies outside it. An estimate with the pull-up and pull-down swapped lies outside it on the falling edges of SKY130, so a swapped edge is caught there. On SG13G2 the two pulls are within about 10% of each other, and no such band can tell them apart.
+
+| kit | 10-90% edge, simulated over estimate | WE delay at VDD/2, simulated over estimate | estimate taken from the opposite stage |
+|-----|--------------------------------------|--------------------------------------------|----------------------------------------|
+| SKY130 | 0.76 to 0.80 | 1.09 (start) and 0.88 (release) | 0.45 and 0.46 (falls), 1.34 and 1.37 (rises) |
+| SG13G2 | 0.81 to 0.85 | 1.17 and 1.02 | 0.70 to 0.95 |
+
+The write of the farthest cell through the drawn driver is the bench of "Write and Read Path on SKY130", Section 9.3, which keeps the 2 ns pulse and the read-back of the study. The runs are given in the table below, all from `python3 benches/write_read_study.py --kit <kit> --point <point> --jobs 3 --out build/study/wr_main --tag wbl --wbl-drawn at 2ff0f2e`, with `--drawn` added for the rows with both drivers and the ideal rows from Sections 9 and 8 of the write and read path notes.
+
+| kit | point | bench | t_write_ns | t_read_ns | '1' SN (V) | WBL short of its level at the pulse (V) |
+|-----|-------|-------|------------|-----------|------------|-----------------------------------------|
+| SKY130 | sf, -40 °C | ideal WBL and RWL | 1.09 | 6.98 | 1.397 | |
+| SKY130 | sf, -40 °C | WBL driver | 1.21 | 7.48 | 1.381 | 0.000 |
+| SKY130 | sf, -40 °C | WBL and RWL drivers | 1.58 | 8.72 | 1.381 | 0.000 |
+| SKY130 | ss, -40 °C | WBL driver | 0.59 | 3.89 | 1.047 | 0.003 |
+| SG13G2 | fs, 85 °C | ideal WBL and RWL | 1.09 | 7.97 | 0.988 | |
+| SG13G2 | fs, 85 °C | WBL driver | 1.21 | 8.07 | 0.988 | 0.000 |
+| SG13G2 | fs, 85 °C | WBL and RWL drivers | 1.33 | 8.39 | 0.988 | 0.000 |
+| SG13G2 | ss, 85 °C | WBL driver | 0.72 | 6.28 | 0.959 | 0.000 |
+
+Every write is set by '0' over '1' and stays within write_delay (2 ns), and every read within read_delay (10 ns). The bench writes its 16 rows with the same two pulses, so the driver charges 16 cells and takes 16 WWL edges at once, which loads it more than a write of one row does. WBL moves up to 0.26 V (SKY130) and 0.19 V (SG13G2) below ground and 0.33 V and 0.29 V above VDD at those edges. With a 1 um PMOS strip on SKY130 the '1' reached only 1.091 V at sf, -40 °C and WBL was still 0.25 V short of VDD when the pulse started at ss, -40 °C (runs on the first drawn slice, made before 2ff0f2e). Those figures led to the wider strip.
