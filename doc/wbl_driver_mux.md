@@ -89,7 +89,7 @@ The edges were compared with an RC estimate at the slowest point of each kit (`-
 | SKY130 | 0.76 to 0.80 | 1.09 (start) and 0.88 (release) | 0.45 and 0.46 (falls), 1.34 and 1.37 (rises) |
 | SG13G2 | 0.81 to 0.85 | 1.17 and 1.02 | 0.70 to 0.95 |
 
-The write of the farthest cell through the drawn driver is the bench of "Write and Read Path on SKY130", Section 9.3, which keeps the 2 ns pulse and the read-back of the study. The runs are given in the table below, all from `python3 benches/write_read_study.py --kit <kit> --point <point> --jobs 3 --out build/study/wr_main --tag wbl --wbl-drawn at 2ff0f2e`, with `--drawn` added for the rows with both drivers and the ideal rows from Sections 9 and 8 of the write and read path notes.
+The write of the farthest cell through the drawn driver is the bench of "Write and Read Path on SKY130", Section 9.3, which keeps the 2 ns pulse and the read-back of the study. The runs are given in the table below, all from `python3 benches/write_read_study.py --kit <kit> --point <point> --jobs 3 --out build/study/wr_main --tag wbl --wbl-drawn at 2ff0f2e`, with `--drawn` added for the rows with both drivers, and for the ideal rows the same command with `--tag ideal` and neither option, at fd39d47.
 
 | kit | point | bench | t_write_ns | t_read_ns | '1' SN (V) | WBL short of its level at the pulse (V) |
 |-----|-------|-------|------------|-----------|------------|-----------------------------------------|
