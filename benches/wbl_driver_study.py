@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -18,7 +19,10 @@ import write_read_study as column
 from rwl_driver_study import worst
 from wwl_driver_study import own_ground as ground_renamed
 from rhomemtile.benches import GAP, WRITE_PULSE, BenchError, render, wiring_capacitance_ff, write_pulse_times
+from rhomemtile.benches import retention_deck as retention_bench
+from rhomemtile.cells.bitcells import gc2t_bitcell, gc4t_bitcell
 from rhomemtile.kits import get_kit
+from rhomemtile.retention import RetentionError, read_run, run_figures
 from rhomemtile.sizing.wbl_driver import COLUMN_CELLS, row_ports, schematic
 from rhomemtile.sizing.wwl_driver import edge_estimate_ps
 
@@ -59,10 +63,10 @@ SPARE_STEPS  = 5000
 #
 #   name          input  input   WBL
 EDGES = (
-    ("we_start",   "we", "rise", "fall"),
-    ("data_rise",  "d0", "rise", "rise"),
+    ("we_start",   "we", "rise", "rise"),
     ("data_fall",  "d0", "fall", "fall"),
-    ("we_release", "we", "fall", "rise"),
+    ("data_rise",  "d0", "rise", "rise"),
+    ("we_release", "we", "fall", "fall"),
 )
 INPUTS = {name: source for name, source, *_ in EDGES}
 LEVELS = {"rise": (0.1, 0.5, 0.9), "fall": (0.9, 0.5, 0.1)}
@@ -89,10 +93,11 @@ STATE_LEVEL = 0.75
 # ------------------------------------------------------------------------------
 
 # D and WE as fractions of VDD, and the sign of the current into WBL held at
-# VDD/2: pd pulls up with D high, pwe with WE low, and nd with nwe pulls down.
+# VDD/2: pout pulls up with D and WE high, and nout pulls down with either
+# low, to the data or to the rest level.
 STAGES = {
     "pull_data": (1, 1, +1),
-    "pull_rest": (0, 0, +1),
+    "pull_rest": (1, 0, -1),
     "pull_down": (0, 1, -1),
 }
 EDGE_STAGE = {"we_start": "pull_down", "data_rise": "pull_data", "data_fall": "pull_down",
@@ -153,7 +158,7 @@ def driver_wiring():
     """Bench net of every port of the driver row, the renamed ground included."""
     nets = {"D0": "d0", "WBL0": "wbl0", "WE": "we", "VDD": "vdd", "VSSD": "vss"}
     for slot in range(1, SLICES):
-        nets.update({f"D{slot}": "vdd", f"WBL{slot}": f"wbl{slot}"})
+        nets.update({f"D{slot}": "0", f"WBL{slot}": f"wbl{slot}"})
     for slot in range(SLICES):
         nets[f"SO{slot}"] = "0"
     ports = [port if port != "GND" else "VSSD" for port in row_ports(SLICES)]
@@ -235,8 +240,8 @@ def step(times, name, before, after):
 def sources(times, stored):
     """PWL points of D, WE and WWL: the write of the cells, then the four measured edges."""
     level = "{vdd}" if stored else "0"
-    data = [(0, level), *step(times, "clear", level, "0"), *step(times, "data_rise", "0", "{vdd}"),
-            *step(times, "data_fall", "{vdd}", "0")]
+    data = [(0, level), *step(times, "clear", level, "{vdd}"), *step(times, "data_fall", "{vdd}", "0"),
+            *step(times, "data_rise", "0", "{vdd}")]
     enable = [(0, "0"), *step(times, "enable", "0", "{vdd}"), *step(times, "rest", "{vdd}", "0"),
               *step(times, "we_start", "0", "{vdd}"), *step(times, "we_release", "{vdd}", "0")]
     wwl = [(0, "{vdd}"), *column.pulse_points(times, "write")]
@@ -452,6 +457,63 @@ def hand(kit, netlists, folder, corner, vdd, temp, figures):
 
 
 # ------------------------------------------------------------------------------
+#  Retention at the rest level
+# ------------------------------------------------------------------------------
+
+# The retention bench holds every WBL opposite its stored bit. A WBL that
+# rests at VDD leaves that worst case to the 4T '0' cells alone, and one that
+# rests at ground to the 4T '1' cells. The 2T cells keep the opposite level,
+# so that the run still stops at their crossing.
+#
+#   hold        4T cells whose WBL moves   level in hold
+HOLDS = {
+    "opposite": (None,                      None),
+    "vdd":      ("one",                     "{vdd}"),
+    "ground":   ("zero",                    "0"),
+}
+
+
+def retention_deck(kit, corner, vdd, temp, hold):
+    """The retention bench of signoff as built, with the WBL of one 4T group moved to `hold`'s level."""
+    if hold not in HOLDS:
+        raise column.StudyError(f"no hold '{hold}': the holds are {', '.join(HOLDS)}")
+    text = retention_bench(kit, {"4t": gc4t_bitcell(kit), "2t": gc2t_bitcell(kit)})
+    data, level = HOLDS[hold]
+    if data is not None:
+        source = re.search(rf"^vwbl_{data}\s+wbl_{data}\s+0\s+pwl\((.*\s)(\S+)\)$", text, re.M)
+        if source is None:
+            raise column.StudyError(f"the retention deck has no vwbl_{data} source")
+        moved = f"vwbl_{data} wbl_{data} 0 pwl({source.group(1)}{level})"
+        kept = f"vwbl_{data}2t wbl_{data}2t 0 pwl({source.group(1)}{source.group(2)})"
+        text = text.replace(source.group(0), f"{moved}\n{kept}")
+        text, count = re.subn(rf"^(x2t_{data}\d+ )wbl_{data} ", rf"\1wbl_{data}2t ", text, flags=re.M)
+        if count == 0:
+            raise column.StudyError(f"the retention deck has no 2T cell on wbl_{data}")
+    title, rest = text.split("\n", 1)
+    setup = [*kit.model_lines(corner), f".temp {temp}", f".param vdd={vdd}", ".include cells.spice"]
+    return "\n".join([title, *setup, rest])
+
+
+def rest_retention(kit, signoff, out, corner, vdd, temp):
+    """t_ret_4t_ms and t_ret_2t_ms of both holds at one point, on the extracted cells of the last signoff run."""
+    cells = []
+    for name in ("gc4t_bitcell", "gc2t_bitcell"):
+        path = Path(signoff) / f"gc_{kit.NAME}" / "netlists" / f"{name}.spice"
+        if not path.is_file():
+            raise column.StudyError(f"{path}: no extracted {name}; run signoff on gc_{kit.NAME} first")
+        cells.append(path.read_text())
+    found = {}
+    for hold in HOLDS:
+        folder = Path(out) / f"rest_{column.point_name(corner, temp, vdd)}" / hold
+        column.ngspice(kit, retention_deck(kit, corner, vdd, temp, hold), folder, "\n".join(cells))
+        try:
+            found[hold] = run_figures(read_run(folder))
+        except RetentionError as error:
+            raise column.StudyError(str(error)) from None
+    return found
+
+
+# ------------------------------------------------------------------------------
 #  Command line
 # ------------------------------------------------------------------------------
 
@@ -493,6 +555,8 @@ def main(argv):
     parser.add_argument("--point", action="append", metavar="CORNER:TEMP[:VDD]")
     parser.add_argument("--stored", type=int, choices=(0, 1), default=0, help="bit written into every cell first")
     parser.add_argument("--hand", metavar="CORNER:TEMP", help="hand RC estimate of the four edges at one point")
+    parser.add_argument("--rest", metavar="CORNER:TEMP[:VDD]", action="append",
+                        help="retention with WBL opposite the data, at VDD and at ground, at one point")
     source = parser.add_mutually_exclusive_group()
     source.add_argument("--extracted", action="store_true",
                         help="the extracted row of the last signoff run, not the built netlist")
@@ -511,6 +575,18 @@ def main(argv):
     try:
         if args.point:
             points = [column.parse_point(text) for text in args.point]
+        if args.rest:
+            print(f"run: {run_name}")
+            print("| corner | temp (°C) | VDD (V) | hold | t_ret_4t_ms | t_ret_2t_ms | lower limit |")
+            print("|---|---|---|---|---|---|---|")
+            for text in args.rest:
+                corner, vdd, temp = column.parse_point(text)
+                found = rest_retention(kit, args.signoff, out, corner, vdd, temp)
+                for hold in HOLDS:
+                    row = found[hold]
+                    print(f"| {corner} | {temp} | {vdd:.2f} | {hold} | {row['t_ret_4t_ms']:.4g} | "
+                          f"{row['t_ret_2t_ms']:.4g} | {'yes' if row['lower_limit'] else 'no'} |")
+            return 0
         netlists = load_netlists(kit, args.signoff, source_name)
         if args.hand:
             corner, vdd, temp = column.parse_point(args.hand)

@@ -279,12 +279,12 @@ def wbl_driver_nets():
     """Deck net of every port of the WBL driver row, as the sizing module lists them.
 
     Column 0 drives WBL of the column under test, and its sense output
-    passes through on SO0. The other columns have D on VDD and their WBL
-    open.
+    passes through on SO0. The other columns have D on ground, so their WBL
+    stays at ground, and it is left open.
     """
     nets = {"D0": "wbl_data", "WBL0": "wbl", "SO0": "out", "WE": "we", "VDD": "vdd", "GND": "0"}
     for slot in range(1, SLICE_COLUMNS):
-        nets.update({f"D{slot}": "vdd", f"WBL{slot}": f"wbl_open{slot}", f"SO{slot}": "0"})
+        nets.update({f"D{slot}": "0", f"WBL{slot}": f"wbl_open{slot}", f"SO{slot}": "0"})
     ports = wbl_driver.row_ports(SLICE_COLUMNS)
     unknown = [port for port in ports if port not in nets]
     if unknown:
@@ -416,20 +416,17 @@ def sources(times, bit):
 
 
 def write_enable(times, bit):
-    """WE of the drawn WBL driver: asserted around every write and wherever WBL is held at ground.
+    """WE of the drawn WBL driver: asserted around every write and wherever WBL is held at VDD.
 
-    An aged '1' holds WBL at ground through the hold and the read, so WE
-    stays asserted with D at ground. An aged '0' holds WBL at VDD, which is
-    the driver's rest level, so WE falls between the writes. WE rises for
-    the rewrite with the data edge, because earlier it would fall in the
-    hold, where the step is 5 us.
+    An aged '0' holds WBL at VDD through the hold and at ground for the
+    rewrite, so WE stays asserted and D carries the levels. An aged '1'
+    holds WBL at ground, which is the driver's rest level, so WE falls once
+    the hold has started.
     """
     points = [(0, "{vdd}")]
-    if bit == 0:
-        for time, level, after in ((times["hold_end"] + GAP / 2, "{vdd}", "0"),
-                                   (times["refresh_wbl"], "0", "{vdd}"),
-                                   (times["restore_end"] + GAP / 2, "{vdd}", "0")):
-            points += [(time, level), (time + WBL_EDGE, after)]
+    if bit == 1:
+        time = times["hold_end"] + GAP / 2
+        points += [(time, "{vdd}"), (time + WBL_EDGE, "0")]
     return pwl(points)
 
 

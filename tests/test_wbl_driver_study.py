@@ -65,7 +65,7 @@ def test_deck_fields_filled(kit):
     assert "{{" not in text and "}}" not in text
     assert "set num_threads=1" in text and ".option seed=1" in text
     assert ".ic" not in text and "uic" not in text
-    assert re.search(r"^xcolumn d0 vdd vdd vdd wbl0 wbl1 wbl2 wbl3 0 0 0 0 we vdd vss wbl_driver$", text, re.M)
+    assert re.search(r"^xcolumn d0 0 0 0 wbl0 wbl1 wbl2 wbl3 0 0 0 0 we vdd vss wbl_driver$", text, re.M)
     assert re.search(r"^stop after \d+$", text, re.M)
     assert re.search(r"^tran 0\.0010n \S+ 0 0\.0050n$", text, re.M)
 
@@ -103,8 +103,8 @@ def test_cells_written_then_four_edges_with_wwl_idle(kit, stored):
     assert wwl[-1][1] == "{vdd}" and wwl[-1][0] < times["we_start"]
 
     # D and WE before and after each measured edge
-    expected = {"we_start": (("0", "0"), ("0", "{vdd}")), "data_rise": (("0", "{vdd}"), ("{vdd}", "{vdd}")),
-                "data_fall": (("{vdd}", "{vdd}"), ("0", "{vdd}")), "we_release": (("0", "{vdd}"), ("0", "0"))}
+    expected = {"we_start": (("{vdd}", "0"), ("{vdd}", "{vdd}")), "data_fall": (("{vdd}", "{vdd}"), ("0", "{vdd}")),
+                "data_rise": (("0", "{vdd}"), ("{vdd}", "{vdd}")), "we_release": (("{vdd}", "{vdd}"), ("{vdd}", "0"))}
     for name, (before, after) in expected.items():
         assert (level_at(data, times[name] - 1e-12), level_at(enable, times[name] - 1e-12)) == before
         assert (level_at(data, times[name] + 21e-12), level_at(enable, times[name] + 21e-12)) == after
@@ -127,14 +127,15 @@ def test_ninety_percent_levels_follow_the_direction(kit):
     text = render(kit)
     assert "meas tran data_rise_90 when v(wblc17)=0.9720 rise=1" in text
     assert "meas tran data_fall_90 when v(wblc17)=0.1080 fall=1" in text
-    assert "meas tran we_start_10 when v(wblc17)=0.9720 fall=1" in text
+    assert "meas tran we_start_90 when v(wblc17)=0.9720 rise=1" in text
+    assert "meas tran we_release_90 when v(wblc17)=0.1080 fall=1" in text
 
 
 def test_oxide_probe_is_the_driver_over_the_measured_edges(kit):
     text = render(kit)
     probes = re.findall(r"^let gate_v = (.*)$", text, re.M)
     assert probes and all(probe.startswith("vecmax(measured * abs(") for probe in probes)
-    assert "vecmax(measured * abs(v(xcolumn.db0) - v(wbl0)))" in probes
+    assert "vecmax(measured * abs(v(xcolumn.wblb0) - v(wbl0)))" in probes
     assert not any("xcell" in probe for probe in probes)
     assert re.search(rf"^let measured = time ge {study.timing()['we_start']:.12e}$", text, re.M)
 
@@ -153,7 +154,7 @@ def test_state_read_at_the_first_edge(kit):
 def test_driver_wiring_follows_the_sizing_ports():
     nets = study.driver_wiring()
     assert list(nets) == [port if port != "GND" else "VSSD" for port in sizing.row_ports()]
-    assert nets["D0"] == "d0" and nets["WBL0"] == "wbl0" and nets["D3"] == "vdd" and nets["SO2"] == "0"
+    assert nets["D0"] == "d0" and nets["WBL0"] == "wbl0" and nets["D3"] == "0" and nets["SO2"] == "0"
 
 
 def test_driver_ports_in_another_order_are_wired_by_name(kit):
@@ -263,8 +264,8 @@ def run_with(monkeypatch, tmp_path, kit, text, stored=0, vdd=1.08):
 
 def test_figures_parsed(monkeypatch, tmp_path, kit):
     figures = run_with(monkeypatch, tmp_path, kit, stdout())
-    assert figures["data_rise_half_ps"] == 301.0 and figures["we_release_90_ps"] == 603.0
-    assert figures["data_half_ps"] == 302.0 and figures["data_half_edge"] == "data_fall"
+    assert figures["data_rise_half_ps"] == 302.0 and figures["we_release_90_ps"] == 603.0
+    assert figures["data_half_ps"] == 302.0 and figures["data_half_edge"] == "data_rise"
     assert figures["we_90_ps"] == 603.0 and figures["we_90_edge"] == "we_release"
 
 
@@ -409,7 +410,7 @@ def test_probe_deck_holds_wbl_and_the_cells_apart(kit):
     devices = re.findall(r"^xpw\d+ (.*)$", text, re.M)
     assert len(devices) == 18
     assert set(devices) == {f"inner vdd wblcells vdd {kit.PMOS} w=0.42 l=0.15"}
-    assert re.search(r"^xcolumn d0 vdd vdd vdd wbl0 ", text, re.M)
+    assert re.search(r"^xcolumn d0 0 0 0 wbl0 ", text, re.M)
 
 
 def fake_probe(currents):
@@ -421,10 +422,10 @@ def fake_probe(currents):
 
 def test_hand_current_with_the_wrong_sign_fails(kit, tmp_path, monkeypatch):
     figures = dict(edge_figures(), inner_far_v=0.64)
-    monkeypatch.setattr(study.column, "ngspice", fake_probe({"pull_data": 7.3, "pull_rest": 7.3, "pull_down": 30.6}))
+    monkeypatch.setattr(study.column, "ngspice", fake_probe({"pull_data": 7.3, "pull_rest": -7.3, "pull_down": 30.6}))
     with pytest.raises(StudyError, match="pull_down: output current 30.6 uA has the wrong sign"):
         study.hand(kit, netlists(kit), tmp_path, "ss", 1.08, -40, figures)
-    monkeypatch.setattr(study.column, "ngspice", fake_probe({"pull_data": 7.3, "pull_rest": 7.3, "pull_down": -30.6}))
+    monkeypatch.setattr(study.column, "ngspice", fake_probe({"pull_data": 7.3, "pull_rest": -7.3, "pull_down": -30.6}))
     found = study.hand(kit, netlists(kit), tmp_path, "ss", 1.08, -40, figures)
     assert found["c_slice_wiring_ff"] == pytest.approx(0.26)
     assert found["c_cells_wiring_ff"] == pytest.approx(18 * 0.21)
@@ -432,7 +433,7 @@ def test_hand_current_with_the_wrong_sign_fails(kit, tmp_path, monkeypatch):
 
 def test_hand_needs_the_slice_wiring(kit, tmp_path, monkeypatch):
     figures = dict(edge_figures(), inner_far_v=0.64)
-    monkeypatch.setattr(study.column, "ngspice", fake_probe({"pull_data": 7.3, "pull_rest": 7.3, "pull_down": -30.6}))
+    monkeypatch.setattr(study.column, "ngspice", fake_probe({"pull_data": 7.3, "pull_rest": -7.3, "pull_down": -30.6}))
     bare = (CASES / f"rbl_predischarge_{kit.NAME}.spice").read_text()
     with pytest.raises(study.BenchError, match="no wiring capacitance on WBL0"):
         study.hand(kit, netlists(kit, predischarge=bare), tmp_path, "ss", 1.08, -40, figures)
@@ -440,7 +441,7 @@ def test_hand_needs_the_slice_wiring(kit, tmp_path, monkeypatch):
 
 def test_probe_on_the_kit_models(kit, tmp_path):
     model_library(kit)
-    length = sizing.SIZES[kit.NAME]["pin"][1]
+    length = sizing.SIZES[kit.NAME]["pd"][1]
     cell = cell_text(kit).replace("w=0.42 l=0.15", kit.device_sizes(0.42, length))
     stages = {}
     for stage in ("pull_data", "pull_down"):
@@ -450,3 +451,46 @@ def test_probe_on_the_kit_models(kit, tmp_path):
     assert stages["pull_data"]["i_on_ua"] > 1 and stages["pull_down"]["i_on_ua"] < -1
     for values in stages.values():
         assert 0.1 < values["c_driver_ff"] < 10 and 0.1 < values["c_cell_devices_ff"] < 20
+
+
+# ------------------------------------------------------------------------------
+#  Retention at the rest level
+# ------------------------------------------------------------------------------
+
+def source_line(text, name):
+    return re.search(rf"^{name}\s+\S+\s+0 pwl\(.*\)$", text, re.M).group(0)
+
+
+def test_opposite_hold_is_the_retention_bench(kit):
+    text = study.retention_deck(kit, "fs", 1.2, 85, "opposite")
+    assert source_line(text, "vwbl_one").endswith(" 0)") and source_line(text, "vwbl_zero").endswith(" {vdd})")
+    assert ".include cells.spice" in text and ".temp 85" in text and ".param vdd=1.2" in text
+    assert text.splitlines()[0].startswith("* Retention")
+    assert "wbl_one2t" not in text and "wbl_zero2t" not in text
+
+
+@pytest.mark.parametrize("hold, data, level, kept", [("vdd", "one", "{vdd}", "0"), ("ground", "zero", "0", "{vdd}")])
+def test_rest_hold_moves_only_the_4t_group(kit, hold, data, level, kept):
+    text = study.retention_deck(kit, "tt", 1.2, 85, hold)
+    assert source_line(text, f"vwbl_{data}").endswith(f" {level})")
+    assert source_line(text, f"vwbl_{data}2t").endswith(f" {kept})")
+    assert len(re.findall(rf"^x2t_{data}\d+ wbl_{data}2t ", text, re.M)) == 4
+    assert len(re.findall(rf"^x4t_{data}\d+ wbl_{data} ", text, re.M)) == 4
+    other = "zero" if data == "one" else "one"
+    assert f"wbl_{other}2t" not in text
+
+
+def test_unknown_hold_fails(kit):
+    with pytest.raises(StudyError, match="no hold 'float'"):
+        study.retention_deck(kit, "tt", 1.2, 85, "float")
+
+
+def test_retention_deck_without_its_source_fails(kit, monkeypatch):
+    monkeypatch.setattr(study, "retention_bench", lambda kit, cells: "* title\nvdd vdd 0 1.2\n.end\n")
+    with pytest.raises(StudyError, match="no vwbl_one source"):
+        study.retention_deck(kit, "tt", 1.2, 85, "vdd")
+
+
+def test_rest_retention_without_extracted_cells_fails(kit, tmp_path):
+    with pytest.raises(StudyError, match="no extracted gc4t_bitcell"):
+        study.rest_retention(kit, tmp_path, tmp_path / "out", "tt", 1.2, 85)

@@ -640,7 +640,7 @@ def test_wbl_deck_places_driver_and_slice(kit, bit):
     assert not lines_of(text, "vwbl ")
     assert not lines_of(text, f"{kit.DEVICE_PREFIX}predischarge")
     assert lines_of(text, "xwbl_driver") == [
-        "xwbl_driver wbl_data vdd vdd vdd wbl wbl_open1 wbl_open2 wbl_open3 out 0 0 0 we vdd 0 wbl_driver"]
+        "xwbl_driver wbl_data 0 0 0 wbl wbl_open1 wbl_open2 wbl_open3 out 0 0 0 we vdd 0 wbl_driver"]
     assert lines_of(text, "xpredischarge") == ["xpredischarge0 rbl 0 0 0 wbl 0 0 0 pc 0 rbl_predischarge"]
     points = study.sources(study.timing(2e-9), bit)["wbl"]
     assert f"vwbl_data wbl_data 0 pwl({points})" in text
@@ -673,7 +673,7 @@ def test_driver_gives_the_study_wbl_level_away_from_edges(kit, bit):
     edges = sorted({time for time, _ in ideal + enable})
     probes = [(one + other) / 2 for one, other in zip(edges, edges[1:])] + [times["stop"]]
     for time in probes:
-        driven = held(data, time) if held(enable, time) == "{vdd}" else "{vdd}"
+        driven = held(data, time) if held(enable, time) == "{vdd}" else "0"
         assert driven == held(ideal, time), time
 
 
@@ -687,20 +687,21 @@ def test_enable_asserted_through_every_write(kit, bit):
             assert held(enable, time) == "{vdd}"
 
 
-def test_aged_one_holds_wbl_at_ground_with_enable(kit):
-    text = wbl_deck(kit, 1)
+def test_aged_zero_holds_wbl_at_vdd_with_enable(kit):
+    text = wbl_deck(kit, 0)
     times = study.timing(2e-9)
     data, enable = pwl_levels(text, "vwbl_data"), pwl_levels(text, "vwe")
     for time in (times["hold_end"] + 1e-9, times["rwl_rise"], times["stop"]):
-        assert held(enable, time) == "{vdd}" and held(data, time) == "0"
+        assert held(enable, time) == "{vdd}" and held(data, time) == "{vdd}"
+    assert held(data, times["refresh_wbl"] + study.WBL_EDGE + 1e-12) == "0"
 
 
-def test_aged_zero_rests_with_enable_low_in_the_hold_and_read(kit):
-    enable = pwl_levels(wbl_deck(kit, 0), "vwe")
+def test_aged_one_rests_with_enable_low_in_the_hold_and_read(kit):
+    enable = pwl_levels(wbl_deck(kit, 1), "vwe")
     times = study.timing(2e-9)
+    assert held(enable, times["hold_end"] + 1e-12) == "{vdd}"
     assert held(enable, times["hold_end"] + 1.5e-9) == "0"
     assert held(enable, times["pc_fall"]) == "0" and held(enable, times["stop"]) == "0"
-    assert held(enable, times["refresh_wbl"] + study.WBL_EDGE + 1e-12) == "{vdd}"
 
 
 def test_wbl_driver_ports_in_another_order_are_wired_by_name(kit):
@@ -721,7 +722,7 @@ def test_wbl_driver_with_other_ports_fails(kit, change):
 
 def test_oxide_pairs_include_the_wbl_driver(kit):
     probes = set(re.findall(r"^let gate_v = vecmax\(abs\((.*)\)\)$", wbl_deck(kit), re.M))
-    assert "v(xwbl_driver.db0) - v(wbl)" in probes
+    assert "v(xwbl_driver.wblb0) - v(wbl)" in probes
     assert "v(we) - v(xwbl_driver.m0)" in probes
     assert "v(pc) - v(rbl)" in probes
 

@@ -16,13 +16,13 @@ from rhomemtile.sizing.wbl_driver import SIZES, row_ports
 SLICE_PORTS = ("D", "WBL", "SO", "WE", "VDD", "GND")
 SLICES      = 4
 
-# Both strips run from WBL on the left to db on the right, so their gates
-# line up: db, WE, D.
-GATES = ("db", "WE", "D")
+# Both strips run from WBL on the left to wblb or VDD on the right, so their
+# gates line up: wblb, D, WE.
+GATES = ("wblb", "D", "WE")
 STRIPS = {
     #         nodes                          names
-    "nmos": (("WBL", "m", "GND", "db"),      ("nd", "nwe", "nin")),
-    "pmos": (("VDD", "WBL", "VDD", "db"),    ("pd", "pwe", "pin")),
+    "nmos": (("WBL", "GND", "m", "wblb"),    ("nout", "nd", "nwe")),
+    "pmos": (("WBL", "VDD", "wblb", "VDD"),  ("pout", "pd", "pwe")),
 }
 
 
@@ -68,15 +68,15 @@ def _plan(kit):
     pitch = plan.gate_x[1] - plan.gate_x[0]
 
     # metal 2 tracks: WBL and the sense output on the bitcell's tracks, D
-    # right of WBL, db over the db nodes
+    # right of WBL, wblb over the NMOS wblb node
     tracks = bit_line_tracks(kit)
     plan.wbl = tracks["WBL"]
     plan.so = tracks["RBL"]
     plan.wbl_x = snap((plan.wbl[0] + plan.wbl[1]) / 2, grid)
     plan.d_x = snap_up(plan.wbl[1] + rule["met2.space"] + g.track, grid)
-    plan.db_x = plan.node_x[3]
+    plan.wblb_x = plan.node_x[3]
     check_fit("wbl_driver", kit, plan.d_x + g.track + rule["met2.space"], plan.so[0])
-    check_fit("wbl_driver", kit, plan.so[1] + rule["met2.space"] + g.track, plan.db_x)
+    check_fit("wbl_driver", kit, plan.so[1] + rule["met2.space"] + g.track, plan.wblb_x)
     if plan.x < g.edge - 1e-9:
         raise DescriptionError(f"wbl_driver: the strips need {length + 2 * g.edge:.3f} um, the column is "
                                f"{width:.3f} um wide on {kit.TITLE}")
@@ -84,15 +84,14 @@ def _plan(kit):
         raise DescriptionError(f"wbl_driver: a gate contact is closer than poly.space to the next gate on "
                                f"{kit.TITLE}")
 
-    # NMOS strip and its contact rows above it: db, D, WE
+    # NMOS strip and its contact rows above it: wblb, D, WE
     wn = nmos.anchors["end"][1]
     plan.p_low = g.edge
     plan.n_y = snap_up(plan.p_low + tap + g.to_ptap, grid)
     reach = max(nmos.anchors[f"li{index}_top"][1] for index in range(len(GATES) + 1)) - wn
-    near = row_pitch(g, 2 * pitch, neighbours=False)
     far = row_pitch(g, pitch, neighbours=True)
-    plan.row_db = snap(plan.n_y + wn + first_row(g, "nmos", reach), grid)
-    plan.row_d = snap(plan.row_db + near, grid)
+    plan.row_wblb = snap(plan.n_y + wn + first_row(g, "nmos", reach), grid)
+    plan.row_d = snap(plan.row_wblb + far, grid)
     plan.row_we = snap(plan.row_d + far, grid)
 
     # lower n tap of the PMOS ring, over which WE crosses on metal 1
@@ -107,13 +106,13 @@ def _plan(kit):
                 g.li_y + rule["li.space"] - strip_li_low,
                 g.licon / 2 + rule["licon.space"] - licon_low)
 
-    # PMOS contact rows below its strip: WE, D, db
+    # PMOS contact rows below its strip: WE, D, wblb
     wp = pmos.anchors["end"][1]
     below = -min(pmos.anchors[f"li{index}_bottom"][1] for index in range(len(GATES) + 1))
     plan.prow_we = snap_up(plan.n_low + tap + clear, grid)
     plan.prow_d = snap(plan.prow_we + far, grid)
-    plan.prow_db = snap(plan.prow_d + near, grid)
-    plan.p_y = snap_up(plan.prow_db + first_row(g, "pmos", below), grid)
+    plan.prow_wblb = snap(plan.prow_d + far, grid)
+    plan.p_y = snap_up(plan.prow_wblb + first_row(g, "pmos", below), grid)
 
     # upper n tap, n-well, upper p tap
     plan.n_high = snap_up(plan.p_y + wp + g.to_ntap, grid)
@@ -142,7 +141,7 @@ def _plan(kit):
 # ------------------------------------------------------------------------------
 
 def wbl_driver_slice(kit):
-    """One column: db = not D, WBL = not (WE and db), between a p ring and an n ring."""
+    """One column: WBL = WE and D, through a NAND and an inverter, between a p ring and an n ring."""
     plan = _plan(kit)
     g = plan.g
     rule, grid, tap = g.rule, g.grid, g.tap
@@ -165,7 +164,7 @@ def wbl_driver_slice(kit):
     p_bottom = plan.p_y
 
     # gates out to their contact rows
-    rows = {"nmos": (plan.row_db, plan.row_we, plan.row_d), "pmos": (plan.prow_db, plan.prow_we, plan.prow_d)}
+    rows = {"nmos": (plan.row_wblb, plan.row_d, plan.row_we), "pmos": (plan.prow_wblb, plan.prow_d, plan.prow_we)}
     lengths = {kind: _strip_size(kit, kind)[1] for kind in STRIPS}
     for kind, edge in (("nmos", n_top), ("pmos", p_bottom)):
         half = lengths[kind] / 2
@@ -179,44 +178,43 @@ def wbl_driver_slice(kit):
 
     # rails from the source nodes
     node_li = g.licon / 2
-    x = plan.node_x[2]
-    cell.box("li", x - node_li, plan.p_low + tap / 2, x + node_li, plan.n_y + nmos.anchors["li2_bottom"][1],
+    x = plan.node_x[1]
+    cell.box("li", x - node_li, plan.p_low + tap / 2, x + node_li, plan.n_y + nmos.anchors["li1_bottom"][1],
              net="GND")
-    for index in (0, 2):
+    for index in (1, 3):
         x = plan.node_x[index]
         cell.box("li", x - node_li, plan.p_y + pmos.anchors[f"li{index}_top"][1], x + node_li,
                  plan.n_high + tap / 2, net="VDD")
 
-    # WBL: NMOS drain on interconnect, PMOS drain on metal 1, both to the track
+    # WBL: both drains on interconnect out to the track
     x = plan.node_x[0]
-    cell.box("li", plan.wbl_x - g.strip_li, plan.n_mid - g.strip_li, x, plan.n_mid + g.strip_li, net="WBL")
-    cell.place(via_stack(kit, "li", "met2", "WBL", vertical=True), plan.wbl_x, plan.n_mid)
-    x = plan.node_x[1]
-    cell.place(via_stack(kit, "li", "met1", "WBL", vertical=True), x, plan.p_mid)
-    jog(cell, g, plan.wbl_x, x, plan.p_mid, "WBL")
-    via1(cell, g, plan.wbl_x, plan.p_mid, "WBL")
+    for mid in (plan.n_mid, plan.p_mid):
+        cell.box("li", plan.wbl_x - g.strip_li, mid - g.strip_li, x, mid + g.strip_li, net="WBL")
+        cell.place(via_stack(kit, "li", "met2", "WBL", vertical=True), plan.wbl_x, mid)
     x1, x2 = plan.wbl
     cell.box("met2", x1, plan.n_mid - g.track_end, x2, height, net="WBL")
 
-    # db: both outputs on a metal 2 track, out to the db gates on metal 1
-    for y in (plan.n_mid, plan.p_mid):
-        cell.place(via_stack(kit, "li", "met2", "db", vertical=True), plan.db_x, y)
-    track(cell, g, plan.db_x, plan.n_mid, plan.p_mid, "db")
-    for y in (plan.row_db, plan.prow_db):
-        jog(cell, g, plan.gate_x[0], plan.db_x, y, "db")
-        via1(cell, g, plan.db_x, y, "db")
+    # wblb: the NAND's output on a metal 2 track, out to the inverter's gates
+    cell.place(via_stack(kit, "li", "met2", "wblb", vertical=True), plan.wblb_x, plan.n_mid)
+    cell.place(via_stack(kit, "li", "met1", "wblb", vertical=True), plan.node_x[2], plan.p_mid)
+    jog(cell, g, plan.node_x[2], plan.wblb_x, plan.p_mid, "wblb")
+    via1(cell, g, plan.wblb_x, plan.p_mid, "wblb")
+    track(cell, g, plan.wblb_x, plan.n_mid, plan.p_mid, "wblb")
+    for y in (plan.row_wblb, plan.prow_wblb):
+        jog(cell, g, plan.gate_x[0], plan.wblb_x, y, "wblb")
+        via1(cell, g, plan.wblb_x, y, "wblb")
 
     # D up from the bottom edge to both D gates
     track(cell, g, plan.d_x, g.track_end, plan.prow_d, "D")
     for y in (plan.row_d, plan.prow_d):
-        jog(cell, g, plan.d_x, plan.gate_x[2], y, "D")
+        jog(cell, g, plan.d_x, plan.gate_x[1], y, "D")
         via1(cell, g, plan.d_x, y, "D")
 
     # WE line across the slice, and up to the PMOS gate
     y1, y2, _ = plan.lines[1]
     cell.box("met1", 0, y1, width, y2, net="WE")
-    jog(cell, g, plan.gate_x[1], plan.gate_x[1], plan.prow_we, "WE")
-    cell.box("met1", plan.gate_x[1] - g.jog, plan.row_we, plan.gate_x[1] + g.jog, plan.prow_we, net="WE")
+    jog(cell, g, plan.gate_x[2], plan.gate_x[2], plan.prow_we, "WE")
+    cell.box("met1", plan.gate_x[2] - g.jog, plan.row_we, plan.gate_x[2] + g.jog, plan.prow_we, net="WE")
 
     # the sense output passes through
     x1, x2 = plan.so

@@ -8,20 +8,19 @@ from rhomemtile.sizing.wwl_driver import table_fingers, table_sizes
 #  Topology
 # ------------------------------------------------------------------------------
 
-# An inverter makes db from the write data D, and a NAND of WE and db drives
-# WBL. While WE is asserted WBL follows D. Between writes WE is low and WBL
-# rests at VDD, the level at which WWL also rests, so PW of an unselected
-# cell holding '1' sees no drain to source voltage. A held '0' keeps BN near
-# ground through PF, whatever WBL does.
+# A NAND of WE and D makes wblb, and an inverter drives WBL from it. While
+# WE is asserted WBL follows D. Between writes WE is low and WBL rests at
+# ground, because the extracted cells hold far longer with WBL at ground than
+# at VDD in the retention bench, on both kits.
 #
 #   name   kind    drain   gate   source  body
 DEVICES = (
-    ("pin",  "pmos", "db",   "D",   "VDD",  "VDD"),
-    ("nin",  "nmos", "db",   "D",   "GND",  "GND"),
-    ("pwe",  "pmos", "WBL",  "WE",  "VDD",  "VDD"),
-    ("pd",   "pmos", "WBL",  "db",  "VDD",  "VDD"),
-    ("nwe",  "nmos", "m",    "WE",  "GND",  "GND"),
-    ("nd",   "nmos", "WBL",  "db",  "m",    "GND"),
+    ("pwe",  "pmos", "wblb", "WE",   "VDD",  "VDD"),
+    ("pd",   "pmos", "wblb", "D",    "VDD",  "VDD"),
+    ("nwe",  "nmos", "wblb", "WE",   "m",    "GND"),
+    ("nd",   "nmos", "m",    "D",    "GND",  "GND"),
+    ("pout", "pmos", "WBL",  "wblb", "VDD",  "VDD"),
+    ("nout", "nmos", "WBL",  "wblb", "GND",  "GND"),
 )
 
 PORTS = ("D", "WE", "WBL", "VDD", "GND")
@@ -39,26 +38,24 @@ COLUMN_CELLS = 18
 # ------------------------------------------------------------------------------
 
 # The NMOS share one diffusion strip and the PMOS another, so each strip has
-# one W. On SKY130 a 1 um pfet_01v8 carried about a quarter of the current of
-# the series pull-down at ss and -40 C, and WBL rose to 90% in 2.8 ns, so
-# the PMOS strip is three times as wide there. On SG13G2 the two pulls
-# differ by about 10% at 1 um.
+# one W. On SKY130 the pfet_01v8 is the weak side at ss and -40 C, so the
+# PMOS strip is three times as wide there.
 SIZES = {
     "sky130": {
-        "pin": (3.00, 0.15, 1),
-        "nin": (1.00, 0.15, 1),
-        "pwe": (3.00, 0.15, 1),
-        "pd":  (3.00, 0.15, 1),
-        "nwe": (1.00, 0.15, 1),
-        "nd":  (1.00, 0.15, 1),
+        "pwe":  (3.00, 0.15, 1),
+        "pd":   (3.00, 0.15, 1),
+        "nwe":  (1.00, 0.15, 1),
+        "nd":   (1.00, 0.15, 1),
+        "pout": (3.00, 0.15, 1),
+        "nout": (1.00, 0.15, 1),
     },
     "sg13g2": {
-        "pin": (1.00, 0.13, 1),
-        "nin": (1.00, 0.13, 1),
-        "pwe": (1.00, 0.13, 1),
-        "pd":  (1.00, 0.13, 1),
-        "nwe": (1.00, 0.13, 1),
-        "nd":  (1.00, 0.13, 1),
+        "pwe":  (1.00, 0.13, 1),
+        "pd":   (1.00, 0.13, 1),
+        "nwe":  (1.00, 0.13, 1),
+        "nd":   (1.00, 0.13, 1),
+        "pout": (1.00, 0.13, 1),
+        "nout": (1.00, 0.13, 1),
     },
 }
 
