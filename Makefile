@@ -174,6 +174,13 @@ $(addprefix wbl-driver-study-,$(KITS)): wbl-driver-study-%: build
 	$(PY) benches/wbl_driver_study.py --kit $* --jobs $(NPROC)
 	$(PY) benches/wbl_driver_study.py --kit $* --hand $(WBL_HAND_$*)
 
+# The column mux and read latch row, from its netlist and the read path's sense inverters
+.PHONY: column-mux2-study $(addprefix column-mux2-study-,$(KITS))
+column-mux2-study: $(addprefix column-mux2-study-,$(KITS))
+
+$(addprefix column-mux2-study-,$(KITS)): column-mux2-study-%: build
+	$(PY) benches/column_mux2_study.py --kit $* --jobs $(NPROC)
+
 # The own tap-ring check on every periphery cell of the last build
 check-taps:
 	@cells=$$($(PY) -c "from rhomemtile.build import PERIPHERY; print(' '.join(PERIPHERY))"); \
