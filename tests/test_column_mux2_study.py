@@ -467,3 +467,26 @@ def test_held_verdict_lists_every_point_that_lost_a_bit():
              {"held_one": False, "held_zero": True}]
     assert study.held_verdict(rows_) == rows_[1:]
     assert study.held_verdict(rows_[:1]) == []
+
+
+def test_latch_figures_come_from_each_search_s_own_passing_run(monkeypatch, tmp_path, kit):
+    thresholds = {0: 0.05e-9, 1: -0.2e-9, 2: -1.5e-9, 3: -0.3e-9}
+
+    def simulate(kit, text, folder, corner, vdd, temp, run, required, offsets):
+        Path(folder).mkdir(parents=True)
+        values = {"re_fall": 20e-9}
+        for pair, offset in offsets.items():
+            start, late = study.first_level(pair), offset >= thresholds[pair]
+            moved = not late
+            level = (1 - start) * vdd if moved else start * vdd
+            values.update({f"so_{pair}": 20e-9 + offset, f"q_max_{pair}": max(level, start * vdd),
+                           f"q_min_{pair}": min(level, start * vdd), f"q_end_{pair}": level})
+        return values
+
+    monkeypatch.setattr(study, "simulate", simulate)
+    result, offsets = study.latch_figures(kit, row_text(kit), tmp_path, "tt", 1.2, 27)
+    step = (study.OFFSET_BOUND - study.OFFSET_LEAST) / 2 ** study.BISECTION_STEPS * 1e12
+    assert 50 <= result["hold_zero_ps"] < 50 + step and -200 <= result["hold_one_ps"] < -200 + step
+    assert 1500 < result["setup_one_ps"] <= 1500 + step and 300 < result["setup_zero_ps"] <= 300 + step
+    assert offsets[0] == pytest.approx(result["hold_zero_ps"] * 1e-12)
+    assert result["latch_runs"] == 2 + study.BISECTION_STEPS
