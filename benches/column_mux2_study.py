@@ -79,7 +79,11 @@ BISECTION_STEPS = 11
 HOLD_GUARD    = 50e-12
 RETAIN        = 1e-6
 TOGGLE_PERIOD = 50e-9
-TMAX_RETAIN   = 97e-12
+
+# The retain run keeps the short step of the other runs. With the bit latched
+# just after its hold time the latch resolves slowly, and at sf and -40 C on
+# SKY130 a step of 97 ps let a held '0' resolve to '1' that holds with 19 ps.
+TMAX_RETAIN   = TMAX
 
 # A Q that stays within 0.1 VDD of its rail has not changed, and a held bit
 # must stay there, that is 0.4 VDD on its side of VDD/2.

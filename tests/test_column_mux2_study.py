@@ -179,7 +179,7 @@ def test_retain_holds_the_unselected_output_at_the_held_level(kit):
     cs = pwl_points(text, "vcs")
     assert len(cs) == 1 + 2 * 19 and cs[-1][0] < 20e-9 + 1e-6
     assert len(pwl_points(text, "vd")) == 1 + 2 * 19
-    assert re.search(r"^tran 0\.0010n 1\.02\d*e-06 0 0\.0970n$", text, re.M)
+    assert re.search(r"^tran 0\.0010n 1\.02\d*e-06 0 0\.0190n$", text, re.M)
 
 
 def test_unknown_run_fails(kit):
