@@ -104,7 +104,7 @@ PAIR = ("i_rise_ua", "i_fall_ua", "c_rise_ff", "c_fall_ff", "step_rise_ps", "ste
 def row_netlist(kit, signoff, source, root=ROOT):
     """The mux row: 'schematic' from the sizing, 'built' by make, 'extracted' by signoff."""
     if source == "schematic":
-        return apart_from_ports(own_ground(schematic(kit)))
+        return case_checked(own_ground(schematic(kit)))
     if source == "extracted":
         path = Path(signoff) / f"gc_{kit.NAME}" / "netlists" / f"{CELL}.spice"
         hint = f"run signoff on gc_{kit.NAME} first"
@@ -115,21 +115,19 @@ def row_netlist(kit, signoff, source, root=ROOT):
         raise column.StudyError(f"no {CELL} netlist source {source}")
     if not path.is_file():
         raise column.StudyError(f"{path}: no {CELL} netlist; {hint}")
-    return apart_from_ports(own_ground(path.read_text()))
+    return case_checked(own_ground(path.read_text()))
 
 
 def own_ground(text):
     return ground_renamed(text, CELL)
 
 
-def apart_from_ports(text):
-    """The row with every inner net that differs from a port only in case renamed.
+def case_checked(text):
+    """The row unchanged, or an error if an inner net differs from a port only in case.
 
-    ngspice folds case, so the inner net q0 of the sizing's schematic would
-    otherwise be the port Q0 and short the output inverter's input to its
-    output.
+    ngspice folds case, so such a net would be the port itself, as the
+    output inverter's input once was Q in the schematic.
     """
-    out = []
     ports = {}
     inside = False
     for line in text.splitlines():
@@ -141,11 +139,11 @@ def apart_from_ports(text):
             inside = False
         elif inside and fields and fields[0][0] in "xXmMcCrR":
             end = 5 if fields[0][0] in "xXmM" else 3
-            nets = [f"{net}_inner" if net.lower() in ports and net != ports[net.lower()] else net
-                    for net in fields[1:end]]
-            line = " ".join([fields[0], *nets, *fields[end:]])
-        out.append(line)
-    return "\n".join(out) + "\n"
+            clashes = [net for net in fields[1:end] if net.lower() in ports and net != ports[net.lower()]]
+            if clashes:
+                raise column.StudyError(f"{CELL}: net {clashes[0]} differs from the port "
+                                        f"{ports[clashes[0].lower()]} only in case")
+    return text
 
 
 def row_nets(kit, text):

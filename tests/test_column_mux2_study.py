@@ -72,19 +72,19 @@ def test_ground_port_is_renamed_in_the_row_only(kit):
     assert text.splitlines()[0].endswith(" VDD VSSD")
 
 
-def test_inner_net_that_differs_from_a_port_in_case_is_renamed():
+def test_inner_net_that_differs_from_a_port_in_case_fails():
     text = (".subckt column_mux2 Q0 VDD GND\nXpq0 q0 z0 VDD VDD pmos w=1 l=1\nXpout0 Q0 q0 VDD VDD pmos w=1 l=1\n"
-            "Cw0 q0 Q0 1e-16\n.ends\n.subckt other Q0\nX0 q0 q0 q0 q0 nmos\n.ends\n")
-    renamed = study.apart_from_ports(text)
-    assert "Xpq0 q0_inner z0 VDD VDD pmos w=1 l=1" in renamed
-    assert "Xpout0 Q0 q0_inner VDD VDD" in renamed and "Cw0 q0_inner Q0 1e-16" in renamed
-    assert "X0 q0 q0 q0 q0 nmos" in renamed
+            ".ends\n")
+    with pytest.raises(StudyError, match="net q0 differs from the port Q0 only in case"):
+        study.case_checked(text)
+    other = ".subckt column_mux2 Q0\nXpout0 Q0 zb0 VDD VDD pmos\n.ends\n.subckt other Q0\nX0 q0 q0 q0 q0 nmos\n.ends\n"
+    assert study.case_checked(other) == other
 
 
 def test_schematic_output_inverter_reaches_q_through_its_own_net(kit):
     lines = row_text(kit).splitlines()
     pout = next(line for line in lines if line.startswith("Xpout2 "))
-    assert pout.split()[1:3] == ["Q2", "q2_inner"]
+    assert pout.split()[1:3] == ["Q2", "zb2"]
 
 
 def test_missing_netlists_fail(kit, tmp_path):

@@ -227,3 +227,12 @@ def test_mux_too_long_for_the_pair_fails(monkeypatch, sky130):
     monkeypatch.setattr(mux_cell, "SIZES", sizes)
     with pytest.raises(DescriptionError, match="column_mux2"):
         column_mux2_slice(sky130)
+
+
+def test_no_net_differs_from_another_only_in_case(kit, name):
+    """SPICE ignores case, so two such nets would be one node in every simulation."""
+    row, _, _, _, sizing = CELLS[name]
+    for text in (netlist(row(kit)), sizing.schematic(kit)):
+        nets = {net for line in text.splitlines()[1:] if line.startswith("X") for net in line.split()[1:5]}
+        nets |= set(text.splitlines()[0].split()[2:])
+        assert len({net.lower() for net in nets}) == len(nets), sorted(nets)

@@ -31,9 +31,9 @@ SHARED = ("CS", "CSB", "RE", "REB", "VDD", "GND")
 # device names).
 BLOCKS = {
     "B": (
-        ("latch",  ("y", "z", "f", "RAIL", "q"), ("RE", "REB", "q", "z"), ("REB", "RE", "q", "z"),
+        ("latch",  ("y", "z", "f", "RAIL", "zb"), ("RE", "REB", "zb", "z"), ("REB", "RE", "zb", "z"),
          (("nl", "nf2", "nf1", "nq"), ("pl", "pf2", "pf1", "pq"))),
-        ("out",    ("RAIL", "Q"), ("q",), ("q",), (("nout",), ("pout",))),
+        ("out",    ("RAIL", "Q"), ("zb",), ("zb",), (("nout",), ("pout",))),
     ),
     "A": (
         ("select", ("csb", "RAIL", "reb"), ("CS", "RE"), ("CS", "RE"), (("ncs", "nre"), ("pcs", "pre"))),
@@ -152,7 +152,7 @@ def _plan(kit):
     v["reb"] = node("A", "select", 2)
     v["y"] = node("A", "mux", 1)
     v["z"] = node("B", "latch", 1)
-    v["q"] = node("B", "latch", 4)
+    v["zb"] = node("B", "latch", 4)
     v["Q"] = node("B", "out", 1)
     v["RE"] = node("B", "latch", 2)
     v["CS"] = snap(v["RE"] + (gate("B", "latch", 1) - gate("B", "latch", 0)), grid)
@@ -162,12 +162,12 @@ def _plan(kit):
     latch, out, select, mux = (lambda index: gate("B", "latch", index)), gate("B", "out", 0), \
         (lambda index: gate("A", "select", index)), (lambda index: gate("A", "mux", index))
     plan.rows = {
-        "NB": [("RE", [latch(0)]), ("z", [latch(3)]), ("REB", [latch(1)]), ("q", [out, latch(2)])],
-        "PB": [("REB", [latch(0)]), ("z", [latch(3)]), ("RE", [latch(1)]), ("q", [out, latch(2)])],
+        "NB": [("RE", [latch(0)]), ("z", [latch(3)]), ("REB", [latch(1)]), ("zb", [out, latch(2)])],
+        "PB": [("REB", [latch(0)]), ("z", [latch(3)]), ("RE", [latch(1)]), ("zb", [out, latch(2)])],
         "PA": [("CS", [select(0), mux(0)]), ("RE", [select(1)]), ("CSB", [mux(1)])],
         "NA": [("CS", [select(0), mux(1)]), ("RE", [select(1)]), ("CSB", [mux(0)])],
     }
-    plan.jog_to = {"z": v["z"], "q": v["q"]}
+    plan.jog_to = {"z": v["z"], "zb": v["zb"]}
     plan.lines_of = ("RE", "REB", "CS", "CSB")
 
     # heights, bottom to top
@@ -254,7 +254,7 @@ def _plan(kit):
         "reb": (min(rows_of("REB")), mid["NA"]),
         "y":   (mid["NB"], mid["NA"]),
         "z":   (mid["NB"], mid["PB"]),
-        "q":   (mid["NB"], mid["PB"]),
+        "zb":  (mid["NB"], mid["PB"]),
         "Q":   (g.track_end, mid["PB"]),
         "RE":  (min(rows_of("RE")), max(rows_of("RE"))),
         "CS":  (min(rows_of("CS")), max(rows_of("CS"))),
@@ -314,7 +314,7 @@ def column_mux2_slice(kit):
 
     # strips, rails and node contacts
     rails = {"NB": y["p_low"], "PB": y["n_mid"], "PA": y["n_mid"], "NA": y["p_high"]}
-    stacked = {"B": ("y", "z", "q", "Q"), "A": ("CSB", "REB", "y")}
+    stacked = {"B": ("y", "z", "zb", "Q"), "A": ("CSB", "REB", "y")}
     node_li = g.licon / 2
     for side, (block, kind, above) in STRIPS.items():
         for piece in BLOCKS[block]:

@@ -10,8 +10,8 @@ from rhomemtile.sizing.wwl_driver import table_fingers, table_sizes
 
 # Two transmission gates pass the sense output of the even (SOE) or the odd
 # column (SOO) to y, the odd one while CS is asserted. A transmission gate
-# passes y to z while RE is asserted, and z drives the inverter q. When RE
-# falls the input gate opens and a clocked inverter from q closes the loop,
+# passes y to z while RE is asserted, and z drives the inverter zb. When RE
+# falls the input gate opens and a clocked inverter from zb closes the loop,
 # so z holds the read bit however the sense output drifts afterwards. The
 # output inverter drives Q, which equals the selected sense output.
 #
@@ -30,14 +30,14 @@ DEVICES = (
     ("po",   "pmos", "y",    "csb",  "SOO",  "VDD"),
     ("nl",   "nmos", "z",    "RE",   "y",    "GND"),
     ("pl",   "pmos", "z",    "reb",  "y",    "VDD"),
-    ("pq",   "pmos", "q",    "z",    "VDD",  "VDD"),
-    ("nq",   "nmos", "q",    "z",    "GND",  "GND"),
-    ("pf1",  "pmos", "f1",   "q",    "VDD",  "VDD"),
+    ("pq",   "pmos", "zb",   "z",    "VDD",  "VDD"),
+    ("nq",   "nmos", "zb",   "z",    "GND",  "GND"),
+    ("pf1",  "pmos", "f1",   "zb",   "VDD",  "VDD"),
     ("pf2",  "pmos", "z",    "RE",   "f1",   "VDD"),
     ("nf2",  "nmos", "z",    "reb",  "f2",   "GND"),
-    ("nf1",  "nmos", "f2",   "q",    "GND",  "GND"),
-    ("pout", "pmos", "Q",    "q",    "VDD",  "VDD"),
-    ("nout", "nmos", "Q",    "q",    "GND",  "GND"),
+    ("nf1",  "nmos", "f2",   "zb",   "GND",  "GND"),
+    ("pout", "pmos", "Q",    "zb",   "VDD",  "VDD"),
+    ("nout", "nmos", "Q",    "zb",   "GND",  "GND"),
 )
 
 PORTS = ("SOE", "SOO", "CS", "RE", "Q", "VDD", "GND")

@@ -21,7 +21,7 @@ The NMOS of the slice share one diffusion strip, and the PMOS another, so each s
 
 ## 2 Column mux and read latch
 
-The mux is two transmission gates that pass the sense output of the even column (SOE) or the odd column (SOO) to y, the odd one while CS is asserted. The sense outputs are logic levels, because on SKY130 no pass gate conducts at the RBL levels where the sense inverter trips ("Design Review of the Architecture", Section 4, R17). A transmission gate passes y to z while RE is asserted, and z drives the inverter q. When RE falls the input gate opens and a clocked inverter from q closes the loop, so z holds the bit that was read while the sense output drifts. A sensed aged '1' turns to a wrong value some tens of nanoseconds after the read window (34.6 ns at fs and 85 °C on SKY130, "Write and Read Path on SKY130", Section 1). The output inverter drives Q, which equals the chosen sense output. The devices are given in the table below. Every NMOS is 0.42 x 0.15 um on SKY130 and 0.30 x 0.13 um on SG13G2, and every PMOS 0.84 x 0.15 um and 0.60 x 0.13 um.
+The mux is two transmission gates that pass the sense output of the even column (SOE) or the odd column (SOO) to y, the odd one while CS is asserted. The sense outputs are logic levels, because on SKY130 no pass gate conducts at the RBL levels where the sense inverter trips ("Design Review of the Architecture", Section 4, R17). A transmission gate passes y to z while RE is asserted, and z drives the inverter zb. When RE falls the input gate opens and a clocked inverter from zb closes the loop, so z holds the bit that was read while the sense output drifts. A sensed aged '1' turns to a wrong value some tens of nanoseconds after the read window (34.6 ns at fs and 85 °C on SKY130, "Write and Read Path on SKY130", Section 1). The output inverter drives Q, which equals the chosen sense output. The devices are given in the table below. Every NMOS is 0.42 x 0.15 um on SKY130 and 0.30 x 0.13 um on SG13G2, and every PMOS 0.84 x 0.15 um and 0.60 x 0.13 um.
 
 | device | type | drain | gate | source | function |
 |--------|------|-------|------|--------|----------|
@@ -30,10 +30,10 @@ The mux is two transmission gates that pass the sense output of the even column 
 | ne, pe | NMOS, PMOS | y | CSB, CS | SOE | even column |
 | no, po | NMOS, PMOS | y | CS, CSB | SOO | odd column |
 | nl, pl | NMOS, PMOS | z | RE, REB | y | latch input |
-| pq, nq | PMOS, NMOS | q | z | VDD, GND | latch inverter |
-| pf1, pf2 | PMOS | f1, z | q, RE | VDD, f1 | latch feedback, pull-up |
-| nf2, nf1 | NMOS | z, f2 | REB, q | f2, GND | latch feedback, pull-down |
-| pout, nout | PMOS, NMOS | Q | q | VDD, GND | output |
+| pq, nq | PMOS, NMOS | zb | z | VDD, GND | latch inverter |
+| pf1, pf2 | PMOS | f1, z | zb, RE | VDD, f1 | latch feedback, pull-up |
+| nf2, nf1 | NMOS | z, f2 | REB, zb | f2, GND | latch feedback, pull-down |
+| pout, nout | PMOS, NMOS | Q | zb | VDD, GND | output |
 
 CSB and REB run across the row like CS and RE, and the inverters of every slice drive them in parallel. They are nets of the signed-off cell but not its ports. Nothing in the latch fights, because its feedback is open while the input gate conducts.
 
