@@ -4,20 +4,20 @@ Below the core every column has a write bit-line driver, and every pair of colum
 
 ## 1 Write bit-line driver
 
-An inverter makes db from D, and a NAND of the write enable WE and db drives WBL. While WE is asserted WBL follows D. Between writes WE is low and WBL rests at VDD. The devices are given in the table below.
+A NAND of the write enable WE and D makes wblb, and an inverter drives WBL from it. While WE is asserted WBL follows D. Between writes WE is low and WBL rests at ground. The devices are given in the table below.
 
 | device | type | drain | gate | source | body | SKY130 W x L (um) | SG13G2 W x L (um) |
 |--------|------|-------|------|--------|------|-------------------|-------------------|
-| pin    | PMOS | db    | D    | VDD    | VDD  | 3.00 x 0.15       | 1.00 x 0.13       |
-| nin    | NMOS | db    | D    | GND    | GND  | 1.00 x 0.15       | 1.00 x 0.13       |
-| pwe    | PMOS | WBL   | WE   | VDD    | VDD  | 3.00 x 0.15       | 1.00 x 0.13       |
-| pd     | PMOS | WBL   | db   | VDD    | VDD  | 3.00 x 0.15       | 1.00 x 0.13       |
-| nwe    | NMOS | m     | WE   | GND    | GND  | 1.00 x 0.15       | 1.00 x 0.13       |
-| nd     | NMOS | WBL   | db   | m      | GND  | 1.00 x 0.15       | 1.00 x 0.13       |
+| pwe    | PMOS | wblb  | WE   | VDD    | VDD  | 3.00 x 0.15       | 1.00 x 0.13       |
+| pd     | PMOS | wblb  | D    | VDD    | VDD  | 3.00 x 0.15       | 1.00 x 0.13       |
+| nwe    | NMOS | wblb  | WE   | m      | GND  | 1.00 x 0.15       | 1.00 x 0.13       |
+| nd     | NMOS | m     | D    | GND    | GND  | 1.00 x 0.15       | 1.00 x 0.13       |
+| pout   | PMOS | WBL   | wblb | VDD    | VDD  | 3.00 x 0.15       | 1.00 x 0.13       |
+| nout   | NMOS | WBL   | wblb | GND    | GND  | 1.00 x 0.15       | 1.00 x 0.13       |
 
-WBL rests at VDD, the level at which WWL also rests, for two reasons. A cell that holds '1' then has its SN, BN and WBL all near VDD, so PW carries no drain current into BN. A cell that holds '0' has PF on, which pulls BN towards ground whatever WBL does, so the current that PW passes from a WBL at VDD ends in PF rather than in SN. The rest level is therefore the one of the two at which one stored value sees no leakage drive through PW. The retention bench still holds every WBL opposite its stored bit ("rhomemtile Architecture", Section 3.3), which is the worst case of any data pattern, and the figures of the specification come from that bench. The retention of cells holding '1' under a WBL at VDD was not simulated.
+The rest level was chosen on the retention bench of the specification ("rhomemtile Architecture", Section 3.3), which holds every WBL opposite its stored bit. `benches/wbl_driver_study.py --rest` runs that bench on the extracted cells in two more ways, once with the WBL of the 4T cells holding '1' at VDD, as a WBL resting at VDD leaves them, and once with the WBL of the 4T cells holding '0' at ground, as a WBL resting at ground leaves them. The 2T cells keep the opposite level, so that the run still stops at their crossing. The figures are given in Section 4.1. On both kits the cells hold longest with WBL at ground, because the '0' that rises through PW and PB from a WBL at VDD sets the crossing, not the '1' that falls towards a WBL at ground. The figures of the specification still come from the bench with every WBL opposite its bit, which is the worst case of any data pattern.
 
-The NMOS of the slice share one diffusion strip, and the PMOS another, so each strip has one W. The pull-down is two NMOS of 1 um in series. With a PMOS strip of 1 um the pull-up carried about a quarter of the pull-down's current on SKY130 at ss and -40 °C, and WBL rose to 90% of VDD 2.8 ns after D (the study of Section 4 on the first drawn slice, made before 2ff0f2e). The SKY130 PMOS strip is therefore 3 um wide, and the pull-up then carries 17.6 uA against 30.6 uA at VDD/2 at that point. On SG13G2 the two pulls differ by about 10% at 1 um.
+The NMOS of the slice share one diffusion strip, and the PMOS another, so each strip has one W. On SKY130 the pfet_01v8 is the weak side at ss and -40 °C. In the first drawn driver, an inverter followed by a NAND with a PMOS strip of 1 um, WBL rose to 90% of VDD 2.8 ns after D there (the study of Section 4 on that slice, before 2ff0f2e). The SKY130 PMOS strip is therefore 3 um wide. On SG13G2 the two pulls are close at 1 um.
 
 ## 2 Column mux and read latch
 
@@ -43,7 +43,7 @@ A column slice is one column pitch wide (two for the mux), and its tap strips, n
 
 | kit | driver slice (um) | driver cell (um) | mux slice (um) | mux cell (um) | cap (um) |
 |-----|-------------------|------------------|----------------|---------------|----------|
-| SKY130 | 2.330 x 9.785 | 12.190 x 9.785 | 4.660 x 12.770 | 21.510 x 12.770 | 1.435 wide |
+| SKY130 | 2.330 x 10.065 | 12.190 x 10.065 | 4.660 x 12.770 | 21.510 x 12.770 | 1.435 wide |
 | SG13G2 | 3.280 x 7.600 | 16.300 x 7.600 | 6.560 x 12.190 | 29.420 x 12.190 | 1.590 wide |
 
 The driver sits below the sense_trim of its column and the mux below two drivers. The vertical tracks that carry signals through these blocks are given in the table below, with centres from the left edge of the column on SKY130 and SG13G2.
@@ -52,7 +52,7 @@ The driver sits below the sense_trim of its column and the mux below two drivers
 |-----|-------|-------------|-------------|---------------|------------|
 | WBL | met2 | 0.260 | 0.355 | from the output to the top edge, on the bitcell's WBL track | not present |
 | SO (SOE, SOO) | met2 | 1.640 | 2.145 | passes from the bottom to the top edge, on the bitcell's RBL track | from the top edge to the mux's input |
-| D | met2 | 0.670 | 0.765 | from the bottom edge to the gates of pin and nin | both columns' tracks from the top edge, joined on metal 3 near the top and taken down to the bottom edge on metal 3 |
+| D | met2 | 0.670 | 0.765 | from the bottom edge to the gates of pd and nd | both columns' tracks from the top edge, joined on metal 3 near the top and taken down to the bottom edge on metal 3 |
 | Q | met2 | | | not present | from the output inverter to the bottom edge of the pair (SKY130 0.690, SG13G2 0.765) |
 
 On SG13G2 every metal is one level higher, as for the bitcell ("Floorplan and Pitches", Section 2). The ports of the signed-off cells are listed in the table below.

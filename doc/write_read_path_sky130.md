@@ -380,11 +380,11 @@ With `--wbl-drawn` the ideal vwbl source is replaced by column 0 of the drawn `w
 | WE              | vwe, as described below                                                   |
 | WBL0            | WBL of the column                                                         |
 | SO0             | the sense output, which passes through the driver                         |
-| D1 to D3        | VDD                                                                       |
+| D1 to D3        | ground                                                                    |
 | WBL1 to WBL3    | open                                                                      |
 | SO1 to SO3      | ground                                                                    |
 
-WE is asserted from the start through both writes. The hold holds WBL opposite the stored bit, as the retention worst case that the read of the specification requires. An aged '1' therefore needs WBL at ground through the hold and the read, which the driver gives with D at ground and WE asserted, so WE stays asserted to the end of that run. An aged '0' needs WBL at VDD, which is the driver's rest level, so WE falls 1 ns after the hold starts, rises with D for the rewrite of rows 1 to 15, and falls 1 ns after WBL returns to VDD. Away from its edges the driven WBL then equals the ideal source of Section 2 at every time, and `tests/test_write_read_study.py` checks this on the rendered decks.
+WE is asserted from the start through both writes. The hold holds WBL opposite the stored bit, as the retention worst case that the read of the specification requires. An aged '0' therefore needs WBL at VDD through the hold and the read, which the driver gives with D at VDD and WE asserted, so WE stays asserted to the end of that run, and D carries the rewrite of rows 1 to 15. An aged '1' needs WBL at ground, which is the driver's rest level, so WE falls 1 ns after the hold starts. Away from its edges the driven WBL then equals the ideal source of Section 2 at every time, and `tests/test_write_read_study.py` checks this on the rendered decks.
 
 The driver sets its own WBL edges. The figures added to those of Section 2.5 are defined in the table below.
 
