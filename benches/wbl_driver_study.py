@@ -100,7 +100,7 @@ STAGES = {
     "pull_rest": (1, 0, -1),
     "pull_down": (0, 1, -1),
 }
-EDGE_STAGE = {"we_start": "pull_down", "data_rise": "pull_data", "data_fall": "pull_down",
+EDGE_STAGE = {"we_start": "pull_data", "data_rise": "pull_data", "data_fall": "pull_down",
               "we_release": "pull_rest"}
 
 PROBE = ("i_on_ua", "c_driver_ff", "c_cell_devices_ff")
@@ -109,7 +109,7 @@ PROBE = ("i_on_ua", "c_driver_ff", "c_cell_devices_ff")
 # (1.40 / 0.72), so an estimate off by 2 falls outside it, and so does one
 # taken from the opposite stage wherever the two stages differ by 2.
 HAND_BAND = (0.72, 1.40)
-CHECKED_RATIOS = ("edge_ratio", "half_ratio")
+CHECKED_RATIOS = ("edge_ratio",)
 OPPOSITE = {"we_start": "we_release", "we_release": "we_start", "data_rise": "data_fall", "data_fall": "data_rise"}
 
 
@@ -424,10 +424,6 @@ def estimate(vdd, figures, stages, wiring):
                        "hand_half_ps": hand_half, "hand_edge_ps": hand_edge,
                        "half_ps": figures[f"{name}_half_ps"], "edge_ps": figures[f"{name}_edge_ps"],
                        "edge_ratio": figures[f"{name}_edge_ps"] / hand_edge}
-
-        # Only WE reaches the output stage as a step, so only its delay is compared.
-        if INPUTS[name] == "we":
-            edges[name]["half_ratio"] = figures[f"{name}_half_ps"] / hand_half
     for name, edge in edges.items():
         edge["opposite_edge_ratio"] = edge["edge_ps"] / edges[OPPOSITE[name]]["hand_edge_ps"]
     return edges

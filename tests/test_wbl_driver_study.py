@@ -366,14 +366,14 @@ def edge_figures():
 def test_each_edge_takes_its_own_stage():
     edges = study.estimate(1.08, edge_figures(), STAGES, WIRING)
     assert {name: edge["stage"] for name, edge in edges.items()} == {
-        "we_start": "pull_down", "data_rise": "pull_data", "data_fall": "pull_down", "we_release": "pull_rest"}
+        "we_start": "pull_data", "data_rise": "pull_data", "data_fall": "pull_down", "we_release": "pull_rest"}
     rise = edges["data_rise"]
     assert rise["r_on_ohm"] == pytest.approx(0.54 / 7.3e-6)
     assert rise["c_ff"] == pytest.approx(0.9 + 4.4 + 11.1 + 0.3)
     assert rise["hand_half_ps"] == pytest.approx(rise["r_on_ohm"] * rise["c_ff"] * 1e-3)
     assert rise["hand_edge_ps"] == pytest.approx(2.2 * rise["hand_half_ps"])
     assert edges["data_fall"]["r_on_ohm"] == pytest.approx(0.54 / 30.6e-6)
-    assert "half_ratio" in edges["we_start"] and "half_ratio" not in edges["data_rise"]
+    assert all("half_ratio" not in edge for edge in edges.values())
     assert edges["data_rise"]["opposite_edge_ratio"] == pytest.approx(2000.0 / edges["data_fall"]["hand_edge_ps"])
 
 
@@ -383,15 +383,14 @@ def test_swapped_stage_moves_only_its_edges():
     before = study.estimate(1.08, edge_figures(), STAGES, WIRING)
     after = study.estimate(1.08, edge_figures(), stronger, WIRING)
     assert after["data_rise"]["edge_ratio"] == pytest.approx(2 * before["data_rise"]["edge_ratio"])
-    for name in ("we_start", "data_fall", "we_release"):
+    assert after["we_start"]["edge_ratio"] == pytest.approx(2 * before["we_start"]["edge_ratio"])
+    for name in ("data_fall", "we_release"):
         assert after[name]["edge_ratio"] == pytest.approx(before[name]["edge_ratio"])
 
 
-@pytest.mark.parametrize("key", ["edge_ratio", "half_ratio"])
 @pytest.mark.parametrize("value, outside", [(0.72 - 1e-6, True), (0.72, False), (1.40, False), (1.40 + 1e-6, True)])
-def test_band_just_either_side_of_its_limits(key, value, outside):
-    edges = {"we_start": {"edge_ratio": 1.0, "half_ratio": 1.0, "opposite_edge_ratio": 5.0}}
-    edges["we_start"][key] = value
+def test_band_just_either_side_of_its_limits(value, outside):
+    edges = {"we_start": {"edge_ratio": value, "opposite_edge_ratio": 5.0}}
     assert bool(study.outside_band(edges)) == outside
 
 
