@@ -175,13 +175,26 @@ def sense_input(output):
     return output.replace("so", "rb", 1)
 
 
-def sense_devices(kit, output):
-    """The read path's trimmed sense inverter driving one sense output, as (name, nets, model, W, L)."""
+def sense_devices(kit, output, buffered=False):
+    """The read path's trimmed sense inverter driving one sense output, as (name, nets, model, W, L).
+
+    With `buffered` the inverter drives two inverters in series, the first of
+    the mux's own sizes and the second twice as wide, and the second drives
+    the sense output.
+    """
     devices = []
+    node = f"sx_{output}" if buffered else output
     for name, nets, model, w, l in column.sense_devices(kit)[1:]:
-        mapped = {"out": output, "rbl": sense_input(output)}
+        mapped = {"out": node, "rbl": sense_input(output)}
         mapped.update({f"leg{bit}": f"leg{bit}_{output}" for bit in range(len(TRIM_WEIGHTS))})
         devices.append((f"{name}_{output}", tuple(mapped.get(net, net) for net in nets), model, w, l))
+    if buffered:
+        sizes = mux_sizes(kit.NAME)
+        for stage, (into, out, scale) in enumerate(((node, f"sb_{output}", 1), (f"sb_{output}", output, 2))):
+            for kind, device, supply in (("pmos", "pout", "vdd"), ("nmos", "nout", "0")):
+                w, l = sizes[device]
+                model = kit.PMOS if kind == "pmos" else kit.NMOS
+                devices.append((f"buffer{stage}_{kind}_{output}", (out, into, supply, supply), model, scale * w, l))
     return devices
 
 
@@ -189,16 +202,16 @@ def sense_outputs():
     return [f"{name}{pair}" for pair in range(PAIRS) for name in COLUMNS]
 
 
-def sense_pairs(kit):
+def sense_pairs(kit, buffered=False):
     pairs = set()
     for output in sense_outputs():
-        for _, (drain, gate, source, body), _, _, _ in sense_devices(kit, output):
+        for _, (drain, gate, source, body), _, _, _ in sense_devices(kit, output, buffered):
             pairs.update((column.node(gate), column.node(other)) for other in (drain, source, body))
     return pairs
 
 
-def oxide_pairs(kit, text, nets):
-    pairs = column.instance_pairs(text, CELL, [("xrow", nets)]) | sense_pairs(kit)
+def oxide_pairs(kit, text, nets, buffered=False):
+    pairs = column.instance_pairs(text, CELL, [("xrow", nets)]) | sense_pairs(kit, buffered)
     return sorted((gate, other) for gate, other in pairs if gate != other)
 
 
@@ -388,7 +401,7 @@ def stimulus(run, offsets=None):
     return levels, cs, re, data, stop, tmax
 
 
-def deck(kit, text, corner, vdd, temp, run, offsets=None, tmax_scale=1.0):
+def deck(kit, text, corner, vdd, temp, run, offsets=None, tmax_scale=1.0, buffered=False):
     """The deck of one run: 'delay', 'latch' or 'retain' with one input offset per pair, or the circuit of
     the 'probe' operating point."""
     nets = row_nets(kit, text)
@@ -398,8 +411,9 @@ def deck(kit, text, corner, vdd, temp, run, offsets=None, tmax_scale=1.0):
 
     sense = []
     for output in sense_outputs():
-        sense += [f"* {output.upper()}"] + [column.device_line(kit, *device) for device in sense_devices(kit, output)]
-    pairs = oxide_pairs(kit, text, nets) if run == "delay" else []
+        sense += [f"* {output.upper()}"] + [column.device_line(kit, *device)
+                                             for device in sense_devices(kit, output, buffered)]
+    pairs = oxide_pairs(kit, text, nets, buffered) if run == "delay" else []
     watched = {"cs", "re"} | {f"q{pair}" for pair in range(PAIRS)} | set(sense_outputs())
     saved = sorted({node for pair in pairs for node in pair if node != "0"} | watched)
 
@@ -454,10 +468,10 @@ def stop_of(run):
     return stimulus(run, {pair: 0.0 for pair in range(PAIRS)})[4]
 
 
-def probe_deck(kit, text, corner, vdd, temp):
+def probe_deck(kit, text, corner, vdd, temp, buffered=False):
     """Operating point after the edge event with one rising and one falling Q held at VDD/2, for the
     output devices' on-current and the load on Q by AC."""
-    full = deck(kit, text, corner, vdd, temp, "probe")
+    full = deck(kit, text, corner, vdd, temp, "probe", buffered=buffered)
     states = {pair: delay_states(pair)[EDGE_EVENT + 1] for pair in range(PAIRS)}
     rising, falling = [next(pair for pair in range(PAIRS) if selected(*states[pair]) == bit) for bit in (1, 0)]
     lines = [full[:full.index(".control")].rstrip(), "", "* Q held at half swing",
@@ -605,7 +619,7 @@ def bisect_together(trial, searches, least=OFFSET_LEAST, bound=OFFSET_BOUND, ste
     return {name: passing for name, (passing, _) in ends.items()}
 
 
-def latch_figures(kit, text, folder, corner, vdd, temp):
+def latch_figures(kit, text, folder, corner, vdd, temp, buffered=False):
     """Hold and setup time of each bit in ps, from the input's VDD/2 crossing to RE's, and the stimulus
     offset of each hold boundary in s."""
     runs, passed_in = {}, {}
@@ -620,7 +634,8 @@ def latch_figures(kit, text, folder, corner, vdd, temp):
         key = tuple(round(by_pair[pair] * 1e15) for pair in range(PAIRS))
         if key not in runs:
             run_folder = Path(folder) / f"latch_{len(runs):02d}"
-            runs[key] = simulate(kit, text, run_folder, corner, vdd, temp, "latch", LATCH, offsets=by_pair)
+            runs[key] = simulate(kit, text, run_folder, corner, vdd, temp, "latch", LATCH, offsets=by_pair,
+                                 buffered=buffered)
             (run_folder / "offsets_ps").write_text(" ".join(f"{by_pair[pair] * 1e12:+.1f}"
                                                             for pair in range(PAIRS)) + "\n")
         figures = runs[key]
@@ -647,10 +662,10 @@ def retain_figures(figures, vdd):
     return result
 
 
-def hand_figures(kit, text, folder, corner, vdd, temp, figures):
+def hand_figures(kit, text, folder, corner, vdd, temp, figures, buffered=False):
     """Q edges against 2.2 R C, R from the on-current at half swing and C from the load on Q by AC, in the
     row and for the output pair alone."""
-    deck_text, rising, falling = probe_deck(kit, text, corner, vdd, temp)
+    deck_text, rising, falling = probe_deck(kit, text, corner, vdd, temp, buffered)
     probe = column.parse(column.ngspice(kit, deck_text, Path(folder) / "probe", text), PROBE)
     pair = column.parse(column.ngspice(kit, pair_deck(kit, corner, vdd, temp), Path(folder) / "pair"), PAIR)
     for name, value in (*probe.items(), *pair.items()):
@@ -666,18 +681,18 @@ def hand_figures(kit, text, folder, corner, vdd, temp, figures):
     return result
 
 
-def point(kit, text, source, out, corner, vdd, temp):
+def point(kit, text, source, out, corner, vdd, temp, buffered=False):
     folder = Path(out) / column.point_name(corner, temp, vdd)
     delay = simulate(kit, text, folder / "delay", corner, vdd, temp, "delay",
                      [event[0] for event in delay_events()] + [f"edge_{pair}" for pair in range(PAIRS)]
-                     + ["oxide_v"])
+                     + ["oxide_v"], buffered=buffered)
     figures = delay_figures(delay)
-    latched, offsets = latch_figures(kit, text, folder, corner, vdd, temp)
+    latched, offsets = latch_figures(kit, text, folder, corner, vdd, temp, buffered)
     figures.update(latched)
     swing = {pair: offsets[first_level(pair)] + HOLD_GUARD for pair in range(PAIRS)}
     figures.update(retain_figures(simulate(kit, text, folder / "retain", corner, vdd, temp, "retain",
-                                           RETAIN_FIGURES, offsets=swing), vdd))
-    figures.update(hand_figures(kit, text, folder / "hand", corner, vdd, temp, delay))
+                                           RETAIN_FIGURES, offsets=swing, buffered=buffered), vdd))
+    figures.update(hand_figures(kit, text, folder / "hand", corner, vdd, temp, delay, buffered))
     wire = q_wire_ff(text, source)
     if wire is not None:
         figures["q_wire_ff"] = wire
@@ -747,6 +762,8 @@ def main(argv):
     source.add_argument("--extracted", action="store_true",
                         help="the extracted row of the last signoff run, not the built netlist")
     source.add_argument("--schematic", action="store_true", help="the row written from the sizing table")
+    parser.add_argument("--buffered", action="store_true",
+                        help="each sense inverter drives its output through two inverters")
     args = parser.parse_args(argv)
 
     try:
@@ -755,7 +772,7 @@ def main(argv):
         print(f"column_mux2_study: {error}", file=sys.stderr)
         return 1
     source_name = "extracted" if args.extracted else "schematic" if args.schematic else "built"
-    out = Path(args.out) / kit.NAME / source_name
+    out = Path(args.out) / kit.NAME / (source_name + ("_buffered" if args.buffered else ""))
     points = [(corner, vdd, temp) for corner, vdd in column.CORNERS for temp in column.TEMPERATURES]
     run_name = f"python3 benches/column_mux2_study.py {' '.join(argv)} at {column.commit()}"
     try:
@@ -763,7 +780,7 @@ def main(argv):
             points = [column.parse_point(text) for text in args.point]
         text = row_netlist(kit, args.signoff, source_name)
         with ThreadPoolExecutor(args.jobs) as pool:
-            found = list(pool.map(lambda p: point(kit, text, source_name, out, *p), points))
+            found = list(pool.map(lambda p: point(kit, text, source_name, out, *p, args.buffered), points))
     except (column.StudyError, BenchError) as error:
         print(f"column_mux2_study: {error}", file=sys.stderr)
         return 1

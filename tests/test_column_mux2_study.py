@@ -472,7 +472,7 @@ def test_held_verdict_lists_every_point_that_lost_a_bit():
 def test_latch_figures_come_from_each_search_s_own_passing_run(monkeypatch, tmp_path, kit):
     thresholds = {0: 0.05e-9, 1: -0.2e-9, 2: -1.5e-9, 3: -0.3e-9}
 
-    def simulate(kit, text, folder, corner, vdd, temp, run, required, offsets):
+    def simulate(kit, text, folder, corner, vdd, temp, run, required, offsets, buffered=False):
         Path(folder).mkdir(parents=True)
         values = {"re_fall": 20e-9}
         for pair, offset in offsets.items():
@@ -490,3 +490,29 @@ def test_latch_figures_come_from_each_search_s_own_passing_run(monkeypatch, tmp_
     assert 1500 < result["setup_one_ps"] <= 1500 + step and 300 < result["setup_zero_ps"] <= 300 + step
     assert offsets[0] == pytest.approx(result["hold_zero_ps"] * 1e-12)
     assert result["latch_runs"] == 2 + study.BISECTION_STEPS
+
+
+# ------------------------------------------------------------------------------
+#  Buffered sense outputs
+# ------------------------------------------------------------------------------
+
+def test_bare_sense_inverter_drives_the_output(kit):
+    devices = {name: nets for name, nets, *_ in study.sense_devices(kit, "soe0")}
+    assert devices["sense_up_soe0"][0] == "soe0" and not any(name.startswith("buffer") for name in devices)
+
+
+def test_buffer_of_two_inverters_drives_the_output(kit):
+    devices = {name: (nets, w) for name, nets, _, w, _ in study.sense_devices(kit, "soo2", buffered=True)}
+    assert devices["sense_up_soo2"][0][0] == "sx_soo2"
+    assert devices["buffer0_pmos_soo2"][0] == ("sb_soo2", "sx_soo2", "vdd", "vdd")
+    assert devices["buffer1_nmos_soo2"][0] == ("soo2", "sb_soo2", "0", "0")
+    w, _ = sizing.mux_sizes(kit.NAME)["nout"]
+    assert devices["buffer0_nmos_soo2"][1] == pytest.approx(w)
+    assert devices["buffer1_nmos_soo2"][1] == pytest.approx(2 * w)
+
+
+def test_buffered_deck_places_and_probes_the_buffers(kit):
+    text = render(kit, buffered=True)
+    assert len(re.findall(r"^\S*buffer\d_(pmos|nmos)_so[eo]\d ", text, re.M)) == 4 * 8
+    assert "v(sb_soe0) - v(soe0)" in text
+    assert not re.search(r"^\S*buffer", render(kit), re.M)
