@@ -103,19 +103,7 @@ PAIR = ("i_rise_ua", "i_fall_ua", "c_rise_ff", "c_fall_ff", "step_rise_ps", "ste
 
 def row_netlist(kit, signoff, source, root=ROOT):
     """The mux row: 'schematic' from the sizing, 'built' by make, 'extracted' by signoff."""
-    if source == "schematic":
-        return case_checked(own_ground(schematic(kit)))
-    if source == "extracted":
-        path = Path(signoff) / f"gc_{kit.NAME}" / "netlists" / f"{CELL}.spice"
-        hint = f"run signoff on gc_{kit.NAME} first"
-    elif source == "built":
-        path = Path(root) / "build" / kit.NAME / "spice" / f"{CELL}.spice"
-        hint = "run make first"
-    else:
-        raise column.StudyError(f"no {CELL} netlist source {source}")
-    if not path.is_file():
-        raise column.StudyError(f"{path}: no {CELL} netlist; {hint}")
-    return case_checked(own_ground(path.read_text()))
+    return case_checked(own_ground(column.source_netlist(kit, signoff, source, CELL, schematic, root)))
 
 
 def own_ground(text):

@@ -129,19 +129,7 @@ class Netlists:
 
 def driver_netlist(kit, signoff, source):
     """The driver row: 'schematic' from the sizing, 'built' by make, 'extracted' by signoff."""
-    if source == "schematic":
-        return own_ground(schematic(kit))
-    if source == "extracted":
-        path = Path(signoff) / f"gc_{kit.NAME}" / "netlists" / f"{DRIVER}.spice"
-        hint = f"run signoff on gc_{kit.NAME} first"
-    elif source == "built":
-        path = ROOT / "build" / kit.NAME / "spice" / f"{DRIVER}.spice"
-        hint = "run make first"
-    else:
-        raise column.StudyError(f"no driver netlist source {source}")
-    if not path.is_file():
-        raise column.StudyError(f"{path}: no {DRIVER} netlist; {hint}")
-    return own_ground(path.read_text())
+    return own_ground(column.source_netlist(kit, signoff, source, DRIVER, schematic, ROOT))
 
 
 def own_ground(text):

@@ -222,6 +222,23 @@ def drawn_netlist(kit_name, name, signoff=ROOT / "build" / "signoff", path=None)
     return path.read_text()
 
 
+def source_netlist(kit, signoff, source, name, schematic, root=ROOT):
+    """A periphery cell's netlist: 'schematic' from its sizing, 'built' by make, 'extracted' by signoff."""
+    if source == "schematic":
+        return schematic(kit)
+    if source == "extracted":
+        path = Path(signoff) / f"gc_{kit.NAME}" / "netlists" / f"{name}.spice"
+        hint = f"run signoff on gc_{kit.NAME} first"
+    elif source == "built":
+        path = Path(root) / "build" / kit.NAME / "spice" / f"{name}.spice"
+        hint = "run make first"
+    else:
+        raise StudyError(f"no {name} netlist source {source}")
+    if not path.is_file():
+        raise StudyError(f"{path}: no {name} netlist; {hint}")
+    return path.read_text()
+
+
 def subcircuit_nets(kit, text, name, wanted):
     """Deck net of every port of a flat subcircuit of kit devices, in its own port order."""
     ports, devices = cell_devices(text, name)

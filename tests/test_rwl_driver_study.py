@@ -143,7 +143,7 @@ def test_column_with_other_ports_fails(kit):
 def test_missing_netlists_fail(kit, tmp_path):
     with pytest.raises(study.column.StudyError, match="run signoff"):
         study.column_netlist(kit, tmp_path, "extracted")
-    with pytest.raises(study.column.StudyError, match="no driver netlist source"):
+    with pytest.raises(study.column.StudyError, match="no rwl_driver netlist source"):
         study.column_netlist(kit, tmp_path, "drawn")
 
 

@@ -198,7 +198,7 @@ def test_missing_netlists_fail(kit, tmp_path, monkeypatch):
     monkeypatch.setattr(study, "ROOT", tmp_path)
     with pytest.raises(StudyError, match="no wbl_driver netlist; run make"):
         study.driver_netlist(kit, tmp_path, "built")
-    with pytest.raises(StudyError, match="no driver netlist source"):
+    with pytest.raises(StudyError, match="no wbl_driver netlist source"):
         study.driver_netlist(kit, tmp_path, "drawn")
 
 

@@ -5,6 +5,7 @@
 from types import SimpleNamespace
 
 from rhomemtile.cells.bitcells import gc4t_bitcell
+from rhomemtile.cells.column_slice import mirrored
 from rhomemtile.description import Cell, DescriptionError, snap, snap_up
 from rhomemtile.floorplan import slice_pitch
 from rhomemtile.primitives.array import stack
@@ -243,14 +244,6 @@ def rbl_predischarge_cap(kit):
     return cell
 
 
-def _mirrored(kit, cell, name):
-    flipped = Cell(name, kit)
-    width = cell.anchors["size"][0]
-    flipped.place(cell, width, 0, mirror_y=True)
-    flipped.anchors = {"size": cell.anchors["size"]}
-    return flipped
-
-
 # ------------------------------------------------------------------------------
 #  Signed-off row of four slices
 # ------------------------------------------------------------------------------
@@ -263,7 +256,7 @@ def rbl_predischarge(kit, count=SLICES):
     """`count` slices side by side, none mirrored, between the left cap and its mirror image."""
     piece = rbl_predischarge_slice(kit)
     low = rbl_predischarge_cap(kit)
-    high = _mirrored(kit, low, "rbl_predischarge_cap_right")
+    high = mirrored(kit, low, "rbl_predischarge_cap_right")
     rails = {"PC": "PC", "GND": "GND"}
 
     def nets(index):

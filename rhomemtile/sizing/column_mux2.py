@@ -2,7 +2,7 @@
 #  column_mux2.py   hand sizing of the 2:1 column mux and read latch
 # ==============================================================================
 
-from rhomemtile.sizing.wwl_driver import table_fingers, table_sizes
+from rhomemtile.sizing.wwl_driver import row_schematic, table_fingers, table_sizes
 
 # ------------------------------------------------------------------------------
 #  Topology
@@ -71,14 +71,4 @@ def row_ports(pairs=4):
 
 def schematic(kit, pairs=4):
     """Subcircuit of a mux row from the sizing table, with the ports of the drawn row."""
-    sizes = SIZES[kit.NAME]
-    lines = [f".subckt column_mux2 {' '.join(row_ports(pairs))}"]
-    rails = ("CS", "RE", "VDD", "GND")
-    for pair in range(pairs):
-        for name, kind, *nets in DEVICES:
-            w, l, fingers = sizes[name]
-            mapped = [net if net in rails else f"{net}{pair}" for net in nets]
-            model = kit.PMOS if kind == "pmos" else kit.NMOS
-            lines.append(f"X{name}{pair} {' '.join(mapped)} {model} {kit.device_sizes(w / fingers, l, fingers)}")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    return row_schematic(kit, "column_mux2", DEVICES, SIZES[kit.NAME], row_ports(pairs), ("CS", "RE", "VDD", "GND"), pairs)

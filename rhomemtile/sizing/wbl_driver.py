@@ -2,7 +2,7 @@
 #  wbl_driver.py   hand sizing of the write bit-line driver
 # ==============================================================================
 
-from rhomemtile.sizing.wwl_driver import table_fingers, table_sizes
+from rhomemtile.sizing.wwl_driver import row_schematic, table_fingers, table_sizes
 
 # ------------------------------------------------------------------------------
 #  Topology
@@ -75,14 +75,5 @@ def row_ports(columns=4):
 
 def schematic(kit, columns=4):
     """Subcircuit of a driver row from the sizing table, with the ports of the drawn row."""
-    sizes = SIZES[kit.NAME]
-    lines = [f".subckt wbl_driver {' '.join(row_ports(columns))}"]
-    rails = ("WE", "VDD", "GND")
-    for column in range(columns):
-        for name, kind, *nets in DEVICES:
-            w, l, fingers = sizes[name]
-            mapped = [net if net in rails else f"{net}{column}" for net in nets]
-            model = kit.PMOS if kind == "pmos" else kit.NMOS
-            lines.append(f"X{name}{column} {' '.join(mapped)} {model} {kit.device_sizes(w / fingers, l, fingers)}")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    return row_schematic(kit, "wbl_driver", DEVICES, SIZES[kit.NAME], row_ports(columns), ("WE", "VDD", "GND"),
+                         columns)

@@ -87,6 +87,19 @@ def table_fingers(table, kit_name):
     return {name: fingers for name, (_, _, fingers) in table[kit_name].items()}
 
 
+def row_schematic(kit, name, devices, sizes, ports, shared, count):
+    """Subcircuit of `count` slices from a sizing table, every net but the shared ones taking the slice index."""
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for index in range(count):
+        for device, kind, *nets in devices:
+            w, l, fingers = sizes[device]
+            mapped = [net if net in shared else f"{net}{index}" for net in nets]
+            model = kit.PMOS if kind == "pmos" else kit.NMOS
+            lines.append(f"X{device}{index} {' '.join(mapped)} {model} {kit.device_sizes(w / fingers, l, fingers)}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def driver_sizes(kit_name):
     return table_sizes(SIZES, kit_name)
 

@@ -73,33 +73,42 @@ drc, lvs and pex pass on both signed-off cells on both kits, and the tap-ring ch
 
 ### 4.1 Write bit-line driver
 
-`benches/wbl_driver_study.py` drives WBL0 of the extracted four-slice row into a column of 18 extracted `gc4t_bitcell` cells (16 rows and the two dummy rows), with WBL through the WBL0 pass-through of the extracted `rbl_predischarge` row. The cells hold '0', written through the driver before the measured edges. The other three slices have D on VDD and no load. The delays run from the input crossing VDD/2 to the far cell's WBL crossing VDD/2 and 90% of its swing, for D with WE asserted (data rise and fall) and for WE with D at ground (start of a write of '0' and release to the rest level). The worst over the ten points of each kit is given in the table below, in ps, from `python3 benches/wbl_driver_study.py --kit <kit> --extracted --jobs 3 --out build/study/wbl_driver_main at 2ff0f2e` (`make wbl-driver-study` runs the same on the built netlist).
+`benches/wbl_driver_study.py` drives WBL0 of the extracted four-slice row into a column of 18 extracted `gc4t_bitcell` cells (16 rows and the two dummy rows), with WBL through the WBL0 pass-through of the extracted `rbl_predischarge` row. The cells hold '0', written through the driver before the measured edges. The other three slices have D on ground and no load. The delays run from the input crossing VDD/2 to the far cell's WBL crossing VDD/2 and 90% of its swing, for D with WE asserted (data rise and fall) and for WE with D at VDD (start of a write of '1' and release to the rest level). The worst over the ten points of each kit is given in the table below, in ps. The runs were `python3 benches/wbl_driver_study.py --kit <kit> --extracted --jobs 2 --out build/study/wbl_driver_main`, at c83aa7b on SKY130 and at 800c763 on SG13G2 (`make wbl-driver-study` runs the same on the built netlist).
 
 | kit | data rise, VDD/2 / 90% | data fall, VDD/2 / 90% | WE start, VDD/2 / 90% | WE release, VDD/2 / 90% | oxide_v of the driver (limit) |
 |-----|------------------------|------------------------|-----------------------|-------------------------|-------------------------------|
-| SKY130 | 709 / 1424 (ss, -40 °C) | 922 / 1264 (ss, -40 °C) | 421 / 762 (ss, -40 °C) | 572 / 1288 (ss, -40 °C) | 1.498 V at ff, 85 °C (1.8) |
-| SG13G2 | 136 / 249 (ss, 85 °C) | 166 / 258 (ss, 85 °C) | 107 / 200 (ss, 85 °C) | 107 / 222 (ss, 85 °C) | 1.423 V at ff, -40 °C (1.65) |
+| SKY130 | 919 / 1614 (ss, -40 °C) | 810 / 990 (ss, -40 °C) | 909 / 1604 (ss, -40 °C) | 777 / 956 (ss, -40 °C) | 1.504 V at ff, 85 °C (1.8) |
+| SG13G2 | 170 / 280 (ss, 85 °C) | 138 / 189 (ss, 85 °C) | 164 / 274 (ss, 85 °C) | 128 / 180 (ss, 85 °C) | 1.417 V at ff, -40 °C (1.65) |
 
-At tt and 85 °C the SKY130 row takes 180 / 290 ps for the data rise and 294 / 483 ps for the data fall. The data path holds two stages, and the slow SKY130 points are those where the pfet_01v8 is weakest at 1.08 V. D and WE must therefore be valid 1.5 ns (SKY130) and 0.3 ns (SG13G2) before WWL opens. The crossings (ss at -40 °C with 1.32 V, ff at 85 °C with 1.08 V, `--point ss:-40:1.32 --point ff:85:1.08 at e61a26a`) are faster than the worst of the ten points on both kits, with data falls of 543 ps (SKY130) and 175 ps (SG13G2) to 90% at ff, 85 °C, 1.08 V, and the driver's oxide_v is at most 1.489 V and 1.469 V.
+At tt and 85 °C the SKY130 row takes 278 / 389 ps for the data rise and 207 / 302 ps for the data fall. Both inputs reach WBL through two stages, and the rise is the slower edge on SKY130, where the pfet_01v8 is weakest at 1.08 V and -40 °C. D and WE must therefore be valid 1.7 ns (SKY130) and 0.3 ns (SG13G2) before WWL opens. The crossings (ss at -40 °C with 1.32 V, ff at 85 °C with 1.08 V, `--point ss:-40:1.32 --point ff:85:1.08 --out build/study/wbl_driver_cross at df39ef4`) are faster than the worst of the ten points on both kits, with rises to 90% of 448 ps (SKY130) and 177 ps (SG13G2), and the driver's oxide_v is at most 1.463 V and 1.454 V.
 
-The edges were compared with an RC estimate at the slowest point of each kit (`--extracted --hand ss:-40` on SKY130 and `--hand ss:85` on SG13G2, at 2ff0f2e). R is the on-resistance of the conducting stage at VDD/2 from an operating point, and C is the extracted wiring on WBL of the cells and the pre-discharge slice, plus the devices on WBL from a small-signal run, 21.2 fF to 21.8 fF on SKY130. The ratios are given in the table below. The study's band is 0.72 to 1.40, so an estimate off by a factor of 2 lies outside it. An estimate with the pull-up and pull-down swapped lies outside it on the falling edges of SKY130, so a swapped edge is caught there. On SG13G2 the two pulls are within about 10% of each other, and no such band can tell them apart.
+The edges were compared with an RC estimate at the slowest point of each kit (`--extracted --hand ss:-40` on SKY130 and `--hand ss:85` on SG13G2, `--out build/study/wbl_driver_main at 47c8a49`). R is the on-resistance of the output stage at VDD/2 from an operating point, 17.6 uA up and 63.3 uA down on SKY130 and 99.9 uA and 196.7 uA on SG13G2. C is the extracted wiring on WBL of the cells and the pre-discharge slice, plus the devices on WBL from a small-signal run, 20.8 fF to 22.0 fF on SKY130 and 17.8 fF to 18.7 fF on SG13G2. The ratios are given in the table below. The study's band is 0.72 to 1.40, so an estimate off by a factor of 2 lies outside it, and so does an estimate taken from the opposite stage, which catches a swapped edge on both kits.
 
-| kit | 10-90% edge, simulated over estimate | WE delay at VDD/2, simulated over estimate | estimate taken from the opposite stage |
-|-----|--------------------------------------|--------------------------------------------|----------------------------------------|
-| SKY130 | 0.76 to 0.80 | 1.09 (start) and 0.88 (release) | 0.45 and 0.46 (falls), 1.34 and 1.37 (rises) |
-| SG13G2 | 0.81 to 0.85 | 1.17 and 1.02 | 0.70 to 0.95 |
+| kit | 10-90% edge, simulated over estimate | estimate taken from the opposite stage |
+|-----|--------------------------------------|----------------------------------------|
+| SKY130 | 0.79 to 0.89 | 2.69 (rises), 0.26 (falls) |
+| SG13G2 | 0.85 to 0.87 | 1.61 (rises), 0.45 and 0.46 (falls) |
 
-The write of the farthest cell through the drawn driver is the bench of "Write and Read Path on SKY130", Section 9.3, which keeps the 2 ns pulse and the read-back of the study. The runs are given in the table below, all from `python3 benches/write_read_study.py --kit <kit> --point <point> --jobs 3 --out build/study/wr_main --tag wbl --wbl-drawn at 2ff0f2e`, with `--drawn` added for the rows with both drivers, and for the ideal rows the same command with `--tag ideal` and neither option, at fd39d47.
+The write of the farthest cell through the drawn driver is the bench of "Write and Read Path on SKY130", Section 9.3, which keeps the 2 ns pulse and the read-back of the study. The runs are given in the table below, from `python3 benches/write_read_study.py --kit <kit> --point <point> --jobs 2 --out build/study/wr_main --tag wbl --wbl-drawn`, at df39ef4 on SKY130 and at 47c8a49 on SG13G2, with `--drawn` added and `--tag drawn_wbl` for the rows with both drivers. The ideal rows are the same command with `--tag ideal` and neither option, at fd39d47.
 
 | kit | point | bench | t_write_ns | t_read_ns | '1' SN (V) | WBL short of its level at the pulse (V) |
 |-----|-------|-------|------------|-----------|------------|-----------------------------------------|
 | SKY130 | sf, -40 °C | ideal WBL and RWL | 1.09 | 6.98 | 1.397 | |
-| SKY130 | sf, -40 °C | WBL driver | 1.21 | 7.48 | 1.381 | 0.000 |
-| SKY130 | sf, -40 °C | WBL and RWL drivers | 1.58 | 8.72 | 1.381 | 0.000 |
-| SKY130 | ss, -40 °C | WBL driver | 0.59 | 3.89 | 1.047 | 0.003 |
+| SKY130 | sf, -40 °C | WBL driver | 1.21 | 7.48 | 1.382 | 0.000 |
+| SKY130 | sf, -40 °C | WBL and RWL drivers | 1.58 | 8.69 | 1.382 | 0.000 |
+| SKY130 | ss, -40 °C | WBL driver | 0.47 | 3.79 | 1.044 | 0.008 |
 | SG13G2 | fs, 85 °C | ideal WBL and RWL | 1.09 | 7.97 | 0.988 | |
 | SG13G2 | fs, 85 °C | WBL driver | 1.21 | 8.07 | 0.988 | 0.000 |
-| SG13G2 | fs, 85 °C | WBL and RWL drivers | 1.33 | 8.39 | 0.988 | 0.000 |
+| SG13G2 | fs, 85 °C | WBL and RWL drivers | 1.33 | 8.38 | 0.988 | 0.000 |
 | SG13G2 | ss, 85 °C | WBL driver | 0.72 | 6.28 | 0.959 | 0.000 |
 
-Every write is set by '0' over '1' and stays within write_delay (2 ns), and every read within read_delay (10 ns). The bench writes its 16 rows with the same two pulses, so the driver charges 16 cells and takes 16 WWL edges at once, which loads it more than a write of one row does. WBL moves up to 0.26 V (SKY130) and 0.19 V (SG13G2) below ground and 0.33 V and 0.29 V above VDD at those edges. With a 1 um PMOS strip on SKY130 the '1' reached only 1.091 V at sf, -40 °C and WBL was still 0.25 V short of VDD when the pulse started at ss, -40 °C (runs on the first drawn slice, made before 2ff0f2e). Those figures led to the wider strip.
+Every write is set by '0' over '1' and stays within write_delay (2 ns), and every read within read_delay (10 ns). The bench writes its 16 rows with the same two pulses, so the driver charges 16 cells and takes 16 WWL edges at once, which loads it more than a write of one row does. WBL moves up to 0.24 V (SKY130) and 0.16 V (SG13G2) below ground and 0.34 V and 0.30 V above VDD at those edges.
+
+The rest level of Section 1 comes from the runs in the table below, `python3 benches/wbl_driver_study.py --kit <kit> --rest <point> ... --out build/study/wbl_rest at 47c8a49`, at the corner of each kit's shortest retention and at two more. The first column repeats the retention study's figures on the same cells (3.629 ms and 2.346 ms, "Floorplan and Pitches", Section 6), which checks the runner against signoff's bench. A 1000 ms entry is the bench's bound of 1 s without a crossing, a lower limit.
+
+| kit | point | 4T retention, WBL opposite (ms) | '1' cells' WBL at VDD (ms) | '0' cells' WBL at ground (ms) |
+|-----|-------|---------------------------------|----------------------------|-------------------------------|
+| SKY130 | fs, 85 °C | 3.629 | 3.869 | 6.232 |
+| SKY130 | tt, 85 °C | 4.032 | 4.939 | 6.482 |
+| SKY130 | ss, 85 °C | 4.031 | 5.061 | 7.187 |
+| SG13G2 | ff, 85 °C | 2.346 | 12.61 | 1000, no crossing |
