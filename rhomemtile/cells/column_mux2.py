@@ -4,12 +4,11 @@
 
 from types import SimpleNamespace
 
-from rhomemtile.cells.column_slice import (bands, bit_line_tracks, first_row, gate_pad, geometry, jog, mirrored,
+from rhomemtile.cells.column_slice import (bands, bit_line_tracks, column_row, first_row, gate_pad, geometry, jog,
                                            ring_cap, stack_reach, strip, track, via1)
 from rhomemtile.cells.wbl_driver import _plan as wbl_plan
 from rhomemtile.description import Cell, DescriptionError, snap, snap_up
 from rhomemtile.floorplan import pitches, slice_pitch
-from rhomemtile.primitives.array import stack
 from rhomemtile.primitives.mos import mos_stack
 from rhomemtile.primitives.via import via_stack
 from rhomemtile.sizing.column_mux2 import SIZES, row_ports
@@ -431,14 +430,6 @@ def column_mux2_cap(kit):
 
 
 def column_mux2(kit, count=SLICES):
-    """`count` slices side by side, none mirrored, between the left cap and its mirror image."""
-    piece = column_mux2_slice(kit)
-    low = column_mux2_cap(kit)
-    high = mirrored(kit, low, "column_mux2_cap_right")
-    rails = {net: net for net in SHARED}
-
-    def nets(index):
-        return {**rails, "SOE": f"SOE{index}", "SOO": f"SOO{index}", "D": f"D{index}", "Q": f"Q{index}"}
-
-    return stack(kit, "column_mux2", piece, count, low, high, nets=nets, direction="horizontal",
-                 ports=row_ports(count), cap_nets=(rails, rails), mirror=False)
+    """`count` slices side by side between the left cap and its mirror image."""
+    return column_row(kit, "column_mux2", column_mux2_slice(kit), column_mux2_cap(kit), SHARED,
+                      ("SOE", "SOO", "D", "Q"), row_ports(count), count)

@@ -6,6 +6,7 @@ from types import SimpleNamespace
 
 from rhomemtile.cells.bitcells import gc4t_bitcell
 from rhomemtile.description import Cell, DescriptionError, snap, snap_up
+from rhomemtile.primitives.array import stack
 from rhomemtile.primitives.tap import tap_strip
 from rhomemtile.primitives.via import via_stack
 
@@ -241,6 +242,22 @@ def ring_cap(kit, name, piece, plan):
     cell.box("boundary", 0, 0, width, height)
     cell.anchors["size"] = (width, height)
     return cell
+
+
+def column_row(kit, name, piece, low, shared, indexed, ports, count):
+    """`count` slices side by side, none mirrored as the core's columns, between `low` and its mirror image.
+
+    shared nets run across the row, and each net in indexed takes the
+    slice's index.
+    """
+    high = mirrored(kit, low, f"{name}_cap_right")
+    rails = {net: net for net in shared}
+
+    def nets(index):
+        return {**rails, **{net: f"{net}{index}" for net in indexed}}
+
+    return stack(kit, name, piece, count, low, high, nets=nets, direction="horizontal", ports=ports,
+                 cap_nets=(rails, rails), mirror=False)
 
 
 def mirrored(kit, cell, name):

@@ -5,10 +5,9 @@
 from types import SimpleNamespace
 
 from rhomemtile.cells.bitcells import gc4t_bitcell
-from rhomemtile.cells.column_slice import mirrored
+from rhomemtile.cells.column_slice import column_row
 from rhomemtile.description import Cell, DescriptionError, snap, snap_up
 from rhomemtile.floorplan import slice_pitch
-from rhomemtile.primitives.array import stack
 from rhomemtile.primitives.mos import mos_stack
 from rhomemtile.primitives.tap import tap_strip
 from rhomemtile.primitives.via import via_stack
@@ -253,14 +252,6 @@ def rbl_predischarge_ports(count=SLICES):
 
 
 def rbl_predischarge(kit, count=SLICES):
-    """`count` slices side by side, none mirrored, between the left cap and its mirror image."""
-    piece = rbl_predischarge_slice(kit)
-    low = rbl_predischarge_cap(kit)
-    high = mirrored(kit, low, "rbl_predischarge_cap_right")
-    rails = {"PC": "PC", "GND": "GND"}
-
-    def nets(index):
-        return {**rails, "RBL": f"RBL{index}", "WBL": f"WBL{index}"}
-
-    return stack(kit, "rbl_predischarge", piece, count, low, high, nets=nets, direction="horizontal",
-                 ports=rbl_predischarge_ports(count), cap_nets=(rails, rails), mirror=False)
+    """`count` slices side by side between the left cap and its mirror image."""
+    return column_row(kit, "rbl_predischarge", rbl_predischarge_slice(kit), rbl_predischarge_cap(kit),
+                      ("PC", "GND"), ("RBL", "WBL"), rbl_predischarge_ports(count), count)

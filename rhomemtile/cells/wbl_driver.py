@@ -4,11 +4,10 @@
 
 from types import SimpleNamespace
 
-from rhomemtile.cells.column_slice import (bit_line_tracks, check_fit, first_row, gate_pad, geometry, jog,
-                                           mirrored, ring_cap, row_pitch, strip, track, via1, bands)
+from rhomemtile.cells.column_slice import (bands, bit_line_tracks, check_fit, column_row, first_row, gate_pad,
+                                           geometry, jog, ring_cap, row_pitch, strip, track, via1)
 from rhomemtile.description import Cell, DescriptionError, snap, snap_up
 from rhomemtile.floorplan import slice_pitch
-from rhomemtile.primitives.array import stack
 from rhomemtile.primitives.mos import mos_stack
 from rhomemtile.primitives.via import via_stack
 from rhomemtile.sizing.wbl_driver import SIZES, row_ports
@@ -247,14 +246,6 @@ def wbl_driver_cap(kit):
 
 
 def wbl_driver(kit, count=SLICES):
-    """`count` slices side by side, none mirrored, between the left cap and its mirror image."""
-    piece = wbl_driver_slice(kit)
-    low = wbl_driver_cap(kit)
-    high = mirrored(kit, low, "wbl_driver_cap_right")
-    rails = {"WE": "WE", "VDD": "VDD", "GND": "GND"}
-
-    def nets(index):
-        return {**rails, "D": f"D{index}", "WBL": f"WBL{index}", "SO": f"SO{index}"}
-
-    return stack(kit, "wbl_driver", piece, count, low, high, nets=nets, direction="horizontal",
-                 ports=row_ports(count), cap_nets=(rails, rails), mirror=False)
+    """`count` slices side by side between the left cap and its mirror image."""
+    return column_row(kit, "wbl_driver", wbl_driver_slice(kit), wbl_driver_cap(kit), ("WE", "VDD", "GND"),
+                      ("D", "WBL", "SO"), row_ports(count), count)
