@@ -48,9 +48,11 @@ PORTS = ("SOE", "SOO", "CS", "RE", "Q", "VDD", "GND")
 
 # Every NMOS of a slice has one W and every PMOS another, because they share
 # diffusion strips. Nothing here fights: the feedback is open while the input
-# gate conducts.
+# gate conducts. On SKY130 the extracted row at the least widths took 5.2 ns
+# from CS to Q at ss and -40 C, where the pfet_01v8 has little overdrive at
+# 1.08 V, so both widths are doubled there.
 SIZES = {
-    "sky130": {name: ((0.84 if kind == "pmos" else 0.42), 0.15, 1) for name, kind, *_ in DEVICES},
+    "sky130": {name: ((1.68 if kind == "pmos" else 0.84), 0.15, 1) for name, kind, *_ in DEVICES},
     "sg13g2": {name: ((0.60 if kind == "pmos" else 0.30), 0.13, 1) for name, kind, *_ in DEVICES},
 }
 

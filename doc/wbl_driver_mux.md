@@ -112,3 +112,15 @@ The rest level of Section 1 comes from the runs in the table below, `python3 ben
 | SKY130 | tt, 85 °C | 4.032 | 4.939 | 6.482 |
 | SKY130 | ss, 85 °C | 4.031 | 5.061 | 7.187 |
 | SG13G2 | ff, 85 °C | 2.346 | 12.61 | 1000, no crossing |
+| SG13G2 | tt, 85 °C | 6.459 | 1000, no crossing | 1000, no crossing |
+| SG13G2 | fs, 85 °C | 9.329 | 1000, no crossing | 1000, no crossing |
+
+### 4.2 Column mux and read latch
+
+MUX_PLACEHOLDER
+
+## 5 Open items
+
+- The seams of the driver with the sense_trim above it and of the mux with the blocks below it are not checked, because the sense_trim and the array are not drawn. The seam of two driver slices on one mux slice is checked by `tests/test_column_slices.py` only, not by the kit decks.
+- The slices are 7.6 um to 12.8 um high, several times the height of the pre-discharge, because every gate contact sits in a row of its own beside its strip and the tap rings need a strip on each side of every device strip.
+- No figure of the specification is measured through the mux yet. read_delay is defined at the sense output, and the read bench on the extracted array is not built.
