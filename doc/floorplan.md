@@ -23,7 +23,7 @@ The pitch that each slice kind must meet is given in the table below. A slice is
 | wbl_driver       | width              | 1 column | 2.330      | 3.280       |
 | column_mux2      | width              | 2 columns | 4.660     | 6.560       |
 
-The `wwl_driver` slice holds the even and the odd half-row driver of one row, 30.93 x 2.535 um on SKY130 and 29.315 x 2.635 um on SG13G2 ("Write Word-Line Driver", Section 2), and the signed-off cell is four slices with their end caps. The `rwl_driver` slice holds the read word-line driver of one row, 32.000 x 2.535 um on SKY130 and 33.035 x 2.635 um on SG13G2 ("Read Word-Line Driver", Section 2), and its signed-off cell is also four slices with their end caps. The `rbl_predischarge` slice is described in Section 7. The `wbl_driver` slice, 2.330 x 10.065 um on SKY130 and 3.280 x 7.600 um on SG13G2, and the `column_mux2` slice, 4.660 x 12.770 um and 6.560 x 12.190 um, are described in "Write Bit-Line Driver and Column Mux", Section 3, and each signed-off cell is four slices with their end caps. The row_decoder and sense_trim are not drawn yet and stand on `signoff/pending`.
+The `wwl_driver` slice holds the even and the odd half-row driver of one row, 30.93 x 2.535 um on SKY130 and 29.315 x 2.635 um on SG13G2 ("Write Word-Line Driver", Section 2), and the signed-off cell is four slices with their end caps. The `rwl_driver` slice holds the read word-line driver of one row, 32.000 x 2.535 um on SKY130 and 33.035 x 2.635 um on SG13G2 ("Read Word-Line Driver", Section 2), and its signed-off cell is also four slices with their end caps. The `rbl_predischarge` slice is described in Section 7. The `wbl_driver` slice, 2.330 x 10.065 um on SKY130 and 3.280 x 7.600 um on SG13G2, and the `column_mux2` slice, 4.660 x 15.290 um and 6.560 x 12.190 um, are described in "Write Bit-Line Driver and Column Mux", Section 3, and each signed-off cell is four slices with their end caps. The row_decoder and sense_trim are not drawn yet and stand on `signoff/pending`.
 
 ## 2 Track plan
 

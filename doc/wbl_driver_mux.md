@@ -21,7 +21,7 @@ The NMOS of the slice share one diffusion strip, and the PMOS another, so each s
 
 ## 2 Column mux and read latch
 
-The mux is two transmission gates that pass the sense output of the even column (SOE) or the odd column (SOO) to y, the odd one while CS is asserted. The sense outputs are logic levels, because on SKY130 no pass gate conducts at the RBL levels where the sense inverter trips ("Design Review of the Architecture", Section 4, R17). A transmission gate passes y to z while RE is asserted, and z drives the inverter zb. When RE falls the input gate opens and a clocked inverter from zb closes the loop, so z holds the bit that was read while the sense output drifts. A sensed aged '1' turns to a wrong value some tens of nanoseconds after the read window (34.6 ns at fs and 85 °C on SKY130, "Write and Read Path on SKY130", Section 1). The output inverter drives Q, which equals the chosen sense output. The devices are given in the table below. Every NMOS is 0.42 x 0.15 um on SKY130 and 0.30 x 0.13 um on SG13G2, and every PMOS 0.84 x 0.15 um and 0.60 x 0.13 um.
+The mux is two transmission gates that pass the sense output of the even column (SOE) or the odd column (SOO) to y, the odd one while CS is asserted. The sense outputs are logic levels, because on SKY130 no pass gate conducts at the RBL levels where the sense inverter trips ("Design Review of the Architecture", Section 4, R17). A transmission gate passes y to z while RE is asserted, and z drives the inverter zb. When RE falls the input gate opens and a clocked inverter from zb closes the loop, so z holds the bit that was read while the sense output drifts. A sensed aged '1' turns to a wrong value some tens of nanoseconds after the read window (34.6 ns at fs and 85 °C on SKY130, "Write and Read Path on SKY130", Section 1). The output inverter drives Q, which equals the chosen sense output. The devices are given in the table below. Every NMOS is 0.84 x 0.15 um on SKY130 and 0.30 x 0.13 um on SG13G2, and every PMOS 1.68 x 0.15 um and 0.60 x 0.13 um. The SKY130 widths are twice the least ones for the speed at ss and -40 °C (Section 4.2).
 
 | device | type | drain | gate | source | function |
 |--------|------|-------|------|--------|----------|
@@ -43,7 +43,7 @@ A column slice is one column pitch wide (two for the mux), and its tap strips, n
 
 | kit | driver slice (um) | driver cell (um) | mux slice (um) | mux cell (um) | cap (um) |
 |-----|-------------------|------------------|----------------|---------------|----------|
-| SKY130 | 2.330 x 10.065 | 12.190 x 10.065 | 4.660 x 12.770 | 21.510 x 12.770 | 1.435 wide |
+| SKY130 | 2.330 x 10.065 | 12.190 x 10.065 | 4.660 x 15.290 | 21.510 x 15.290 | 1.435 wide |
 | SG13G2 | 3.280 x 7.600 | 16.300 x 7.600 | 6.560 x 12.190 | 29.420 x 12.190 | 1.590 wide |
 
 The driver sits below the sense_trim of its column and the mux below two drivers. The vertical tracks that carry signals through these blocks are given in the table below, with centres from the left edge of the column on SKY130 and SG13G2.
@@ -117,10 +117,33 @@ The rest level of Section 1 comes from the runs in the table below, `python3 ben
 
 ### 4.2 Column mux and read latch
 
-MUX_PLACEHOLDER
+`benches/column_mux2_study.py` runs the extracted four-slice row with every sense output driven by the read path's trimmed sense inverter at code 100, whose RBL input is stepped between ground and VDD in 100 ps, with 1 fF of route on each sense output and 5 fF on each Q for the read data register and its route. With `--buffered` each sense inverter drives its output through two inverters, the first of the mux's own sizes and the second twice as wide. A buffer of that kind is what the sense_trim must give (Section 5). The figures are defined in the table below. Every delay and hold figure is the worst over the four pairs and both directions of Q.
+
+| figure | definition |
+|--------|------------|
+| select rise, fall | CS crossing VDD/2 to Q crossing VDD/2, with RE asserted and the pair's two sense outputs at opposite levels |
+| data rise, fall | the chosen sense output crossing VDD/2 to Q crossing VDD/2, with RE asserted |
+| setup '1', '0' | the latest time before RE falls at which the chosen sense output may reach the bit and Q still ends within 0.1 VDD of it, by bisection over 11 steps (9.8 ps) |
+| hold '1', '0' | the earliest time after RE falls at which the chosen sense output may leave the bit and Q stays within 0.1 VDD of it, by the same bisection (negative: before RE falls) |
+| retain '1', '0' | largest excursion of Q over 1 us after RE falls, while the chosen sense output swings to the wrong level just after the hold time, the other one stays, and CS and D toggle every 50 ns |
+
+The worst over the ten points of each kit is given in the table below, in ps and mV. The runs were `python3 benches/column_mux2_study.py --kit <kit> --extracted [--buffered] --jobs <n> --out build/study/mux_main`, at 6f77640 for SKY130, at c83aa7b for SG13G2 and at 800c763 for SG13G2 with `--buffered`, with the extracted row of the signoff run of the same tree.
+
+| kit | inputs | select rise / fall | data rise / fall | setup '1' / '0' | hold '1' / '0' | retain '1' / '0' (mV) | oxide_v (V) |
+|-----|--------|--------------------|------------------|-----------------|----------------|-----------------------|-------------|
+| SKY130 | buffered | 4117 / 2414 | 3952 / 1762 | 2867 / 647 | -156 / -182 | 16.9 / 15.7 | 1.471 |
+| SKY130 | sense inverter | undecided, see below | | | | | |
+| SG13G2 | buffered | 609 / 576 | 496 / 492 | 212 / 228 | -82 / -61 | 4.2 / 23.8 | 1.395 |
+| SG13G2 | sense inverter | 930 / 564 | 811 / 466 | 496 / 214 | -78 / -162 | 4.2 / 33.6 | 1.409 |
+
+With the bare sense inverter the SKY130 row is undecided. At ss and -40 °C Q does not follow a rising sense output within the 20 ns between events, so the delay measures fail, and elsewhere the slowest delay is 12.9 ns at sf and -40 °C and 5.7 ns at tt and -40 °C. The run (`--extracted --jobs 2` over the other nine points, and `--point ss:-40` alone, `--out build/study/mux_main` and `build/study/mux_main_ss` at 6f77640) stopped when a hold search for '0' passed at both ends of its range, -16 ns and +4 ns, because the rising input never reached z, and it printed no table. The delays above are read from its delay runs. Every bit held for 1 us at every point of the other runs, with Q within 34 mV of its rail, so a sensed aged '1' that drifts after the read window cannot change Q once RE has fallen. The hold times are negative, so nothing constrains the sense output after RE falls. On SKY130 every worst delay and setup falls at ss and -40 °C, where the pfet_01v8 has little overdrive at 1.08 V. At tt and 85 °C the buffered SKY130 row takes 674 ps and 595 ps from CS and from the data to Q. At the first, least widths (0.42 um and 0.84 um) the buffered SKY130 row took 5212 ps from CS to Q and 3520 ps of setup for a '1' at ss and -40 °C (the same command at 800c763), which led to the doubled widths. The crossings (`--point ss:-40:1.32 --point ff:85:1.08 --out build/study/mux_cross --buffered at 6f77640`) are faster than the worst of the ten points on both kits, with select rises of 922 ps (SKY130) and 358 ps (SG13G2), and every bit held.
+
+The output edge was compared with an estimate in every run. The output pair alone, its gate stepped in 10 ps into the 5 fF load, gives a 10-90% edge of 0.77 to 0.92 times 2.2 R C on SKY130 and 0.79 to 0.88 on SG13G2, with R from its on-current at VDD/2 and C from a small-signal run. In the row the same ratio is 0.79 to 1.73 on SKY130 and 0.89 to 1.41 on SG13G2, slower where zb reaches the pair as a ramp. The extracted wire on each Q adds 1.84 fF (SKY130) and 1.42 fF (SG13G2).
 
 ## 5 Open items
 
+- The sense_trim must drive its output through a buffer. The bare sense inverter's pull-up (0.42 x 0.30 um on SKY130) charges the two transmission gates, y and z of the mux so slowly that the extracted SKY130 row does not pass a rising sense output within 20 ns at ss and -40 °C (Section 4.2). On SG13G2 the bare inverter makes the rising delays half as long again.
+- On SKY130 the mux is slow at ss and -40 °C even with buffered inputs, 4.1 ns from CS to Q and 2.9 ns of setup for a '1'. Wider strips were tried once (Section 4.2). A read at that point must hold RE at least that long after the sense output settles.
 - The seams of the driver with the sense_trim above it and of the mux with the blocks below it are not checked, because the sense_trim and the array are not drawn. The seam of two driver slices on one mux slice is checked by `tests/test_column_slices.py` only, not by the kit decks.
-- The slices are 7.6 um to 12.8 um high, several times the height of the pre-discharge, because every gate contact sits in a row of its own beside its strip and the tap rings need a strip on each side of every device strip.
+- The slices are 7.6 um to 15.3 um high, several times the height of the pre-discharge, because every gate contact sits in a row of its own beside its strip and the tap rings need a strip on each side of every device strip.
 - No figure of the specification is measured through the mux yet. read_delay is defined at the sense output, and the read bench on the extracted array is not built.
