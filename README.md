@@ -13,7 +13,7 @@ The two commands below are the whole interface for a new checkout.
 
 CI runs `.ci/run`, which installs what it needs, runs both commands and prints `signoff/pending`.
 
-Several studies are run by hand and not in CI, each on every kit. `make retention-study` runs the retention bench at every corner and over 40 mismatch samples and writes `doc/retention_<kit>.md` with its plot. `make pf-sweep` sweeps the length of PF and writes `doc/pf_sweep_<kit>.md`. `make write-read-study` runs the write and read path of one column at the ten points on the extracted cells of the last signoff run, `make write-read-levers` moves one lever at a time and writes `doc/write_read_levers_<kit>.md`, and `make write-read-crossings` runs the crossings. The notes `doc/write_read_path_<kit>.md` record their figures. `make wwl-driver-study` runs the four-slice write word-line driver column, as built, into four rows of extracted cells, `benches/wwl_driver_study.py --extracted` runs the column of the last signoff run, and `doc/wwl_driver.md` records its figures. `make rwl-driver-study` runs the four-slice read word-line driver column, as built, into a row of 18 extracted cells at the ten points and then its hand checks, `--extracted` takes the column of the last signoff run and `--schematic` the column written from `rhomemtile/sizing/rwl_driver.py`, and `doc/rwl_driver.md` records its figures. `make wbl-driver-study` runs one column of the four-slice write bit-line driver, as built, into a column of 18 extracted cells at the ten points and then its hand check, with `--extracted` and `--schematic` as for the read word-line driver. `make write-read-wbl` writes and reads the slowest point of each kit with WBL from the extracted driver, alone and with the drawn read path. `benches/wbl_driver_study.py --rest CORNER:TEMP` runs the retention bench with WBL at either rest level. `make column-mux2-study` runs the four-slice column mux and read latch, as built, behind the read path's sense inverters at the ten points, with `--extracted` and `--schematic` as above. `doc/wbl_driver_mux.md` records the figures of both cells. The retention study installs matplotlib, the `study` extra of the package, for its plot.
+Several studies are run by hand and not in CI, each on every kit. `make retention-study` runs the retention bench at every corner and over 40 mismatch samples and writes `doc/retention_<kit>.md` with its plot. `make pf-sweep` sweeps the length of PF and writes `doc/pf_sweep_<kit>.md`. `make write-read-study` runs the write and read path of one column at the ten points on the extracted cells of the last signoff run, `make write-read-levers` moves one lever at a time and writes `doc/write_read_levers_<kit>.md`, and `make write-read-crossings` runs the crossings. The notes `doc/write_read_path_<kit>.md` record their figures. `make wwl-driver-study` runs the four-slice write word-line driver column, as built, into four rows of extracted cells, `benches/wwl_driver_study.py --extracted` runs the column of the last signoff run, and `doc/wwl_driver.md` records its figures. `make rwl-driver-study` runs the four-slice read word-line driver column, as built, into a row of 18 extracted cells at the ten points and then its hand checks, `--extracted` takes the column of the last signoff run and `--schematic` the column written from `rhomemtile/sizing/rwl_driver.py`, and `doc/rwl_driver.md` records its figures. `make wbl-driver-study` runs one column of the four-slice write bit-line driver, as built, into a column of 18 extracted cells at the ten points and then its hand check, with `--extracted` and `--schematic` as for the read word-line driver. `make write-read-wbl` writes and reads the slowest point of each kit with WBL from the extracted driver, alone and with the drawn read path. `benches/wbl_driver_study.py --rest CORNER:TEMP` runs the retention bench with WBL at either rest level. `make column-mux2-study` runs the four-slice column mux and read latch, as built, behind the read path's sense inverters at the ten points, with `--extracted` and `--schematic` as above and `--buffered` for a buffer after each sense inverter. `doc/wbl_driver_mux.md` records the figures of both cells. The retention study installs matplotlib, the `study` extra of the package, for its plot.
 
 ## 2 Required tools
 

@@ -22,7 +22,7 @@ Each finding of the design review of the architecture is answered by a test, a b
 | R14 | Measured against the level that a 1 us write reaches, write_delay cannot pass for any design. | t_write_ns redefined as the shortest pulse after which the data reads back within the read window after the 0.5 ms hold, found by bisection up to an 8 ns bound ("Bench Definitions", Section 4), the write and read path study, whose Attempt 1 applies it on both kits, and the write bench | definition and study bench exist. At the chosen read paths the study's t_write_ns is at most 1.09 ns on SKY130 and 1.21 ns on SG13G2 ("Write and Read Path on SKY130" and "Write and Read Path on SG13G2", Section 1). Write bench not yet |
 | R15 | No VRWL rule based on VDD alone reads both the cold '0' and the hot aged '1'. | the write and read path study, which prints the forward bias on RWL and RBL at all ten points, and the read bench ("Bench Definitions", Section 5). The rail regulated against a replica of PR is chosen on both kits, and the bench computes it at its own corner and temperature. On SKY130 it forward-biases the PR source on RWL by up to 0.561 V and RBL by up to 0.201 V at ss and -40 °C. On SG13G2 the figures are 0.221 V and none. | VRWL rule chosen by the study. Junction current and read bench not yet |
 | R16 | Aiming the trim at the meeting level is out of reach, and a code found at 27 °C is unsafe at 85 °C. | the calibration routine, which finds the code at 85 °C and the corner supply and moves the trip away from whichever decayed level reaches it first ("Bench Definitions", Section 6), and its tests | definition exists. Routine not yet |
-| R17 | On SKY130 a 2:1 mux ahead of the sense inverter cannot pass the RBL levels at which the inverter trips. | a sense_trim per column at the column pitch and column_mux2 on logic levels at twice it, whose pitches `rhomemtile/floorplan.py` holds ("Floorplan and Pitches", Section 1), and the read bench | pitches fixed. column_mux2 is drawn at twice the column pitch and selects between two sensed logic bits, with a latch that holds the bit after RE falls. drc, lvs and pex pass on both kits ("Write Bit-Line Driver and Column Mux", Sections 2 and 3). sense_trim and the read bench not yet |
+| R17 | On SKY130 a 2:1 mux ahead of the sense inverter cannot pass the RBL levels at which the inverter trips. | a sense_trim per column at the column pitch and column_mux2 on logic levels at twice it, whose pitches `rhomemtile/floorplan.py` holds ("Floorplan and Pitches", Section 1), and the read bench | pitches fixed. column_mux2 is drawn at twice the column pitch and selects between two sensed logic bits, with a latch that holds the bit after RE falls. drc, lvs and pex pass on both kits ("Write Bit-Line Driver and Column Mux", Sections 2 and 3). The sense_trim must buffer its output, because the bare sense inverter cannot pass a rising output through the extracted SKY130 mux within 20 ns at ss and -40 °C (Section 4.2 of that note). sense_trim and the read bench not yet |
 | R18 | A ring of dummy cells with WWL tied to VDD and RWL tied to ground shorts every active word line. | the dummy variants of the array bitcell, where only the dummy rows tie their word lines to the rails and the dummy columns connect like core cells with WBL on VDD and RBL on GND ("Floorplan and Pitches", Section 3), lvs of `gc_core_4x4` on both kits, and `tests/test_core.py`, which holds each half-row WWL on its own three columns and the ties of the ring | answered by the core tile on both kits. lvs of both arrays not yet |
 | R19 | The slices would be drawn to a pitch that is not fixed, and on SG13G2 the second WWL track changes it. | the array bitcell with both WWL tracks on metal 3 and its variants, `rhomemtile/floorplan.py` and `tests/test_floorplan.py`. The row pitch is 2.535 um on SKY130 and 2.635 um on SG13G2, and the column pitch 2.330 um and 3.280 um ("Floorplan and Pitches", Sections 1 and 2). | done on both kits. The wwl_driver slice meets the row pitch on both kits |
 | R20 | The rwl_driver carries the read current of the whole row, and the chosen SKY130 rail has no headroom at sf and -40 °C. | rwl_driver characterisation with a full row | The extracted four-slice column drives a row of 18 extracted cells, all reading '0'. At the slow read points RWL sits 8.0 mV (SKY130, sf, -40 °C) and 8.1 mV (SG13G2, fs, 85 °C) under VRWL when the far RBL crosses VDD/2, and the driver's oxide stress is at most 1.730 V over the ten points and 1.755 V at the crossings on SKY130 ("Read Word-Line Driver", Section 3, runs at 51ebbb2). Through the drawn, extracted driver and pre-discharge the slowest read point reads in 8.36 ns on SKY130 (6.98 ns with the ideal rail) and 8.31 ns on SG13G2 (7.97 ns), within read_delay (Section 4 of that note, runs at ce7f39e) |
