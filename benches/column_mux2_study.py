@@ -2,7 +2,6 @@
 #  column_mux2_study.py   column mux and read latch row over ten points
 # ==============================================================================
 
-import argparse
 import json
 import math
 import sys
@@ -740,16 +739,7 @@ def table(rows):
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="column_mux2_study")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--out", default=str(ROOT / "build" / "study" / "column_mux2"))
-    parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"))
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--point", action="append", metavar="CORNER:TEMP[:VDD]")
-    source = parser.add_mutually_exclusive_group()
-    source.add_argument("--extracted", action="store_true",
-                        help="the extracted row of the last signoff run, not the built netlist")
-    source.add_argument("--schematic", action="store_true", help="the row written from the sizing table")
+    parser = column.cell_parser("column_mux2_study", ROOT / "build" / "study" / "column_mux2", "row")
     parser.add_argument("--buffered", action="store_true",
                         help="each sense inverter drives its output through two inverters")
     args = parser.parse_args(argv)
@@ -759,7 +749,7 @@ def main(argv):
     except ValueError as error:
         print(f"column_mux2_study: {error}", file=sys.stderr)
         return 1
-    source_name = "extracted" if args.extracted else "schematic" if args.schematic else "built"
+    source_name = column.source_name(args)
     out = Path(args.out) / kit.NAME / (source_name + ("_buffered" if args.buffered else ""))
     points = [(corner, vdd, temp) for corner, vdd in column.CORNERS for temp in column.TEMPERATURES]
     run_name = f"python3 benches/column_mux2_study.py {' '.join(argv)} at {column.commit()}"

@@ -2,7 +2,6 @@
 #  rwl_driver_study.py   read word-line driver column over ten points
 # ==============================================================================
 
-import argparse
 import json
 import math
 import re
@@ -682,17 +681,8 @@ def current_table(rows):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="rwl_driver_study")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--out", default=str(ROOT / "build" / "study" / "rwl_driver"))
-    parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"))
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--point", action="append", metavar="CORNER:TEMP[:VDD]")
+    parser = column.cell_parser("rwl_driver_study", ROOT / "build" / "study" / "rwl_driver", "column")
     parser.add_argument("--hand", metavar="CORNER:TEMP", help="hand RC estimate of the rise and hand diode estimate")
-    source = parser.add_mutually_exclusive_group()
-    source.add_argument("--extracted", action="store_true",
-                        help="the extracted column of the last signoff run, not the built netlist")
-    source.add_argument("--schematic", action="store_true", help="the column written from the sizing table")
     args = parser.parse_args(argv)
 
     try:
@@ -700,7 +690,7 @@ def main(argv):
     except ValueError as error:
         print(f"rwl_driver_study: {error}", file=sys.stderr)
         return 1
-    source_name = "extracted" if args.extracted else "schematic" if args.schematic else "built"
+    source_name = column.source_name(args)
     out = Path(args.out) / kit.NAME / source_name
     points = [(corner, vdd, temp) for corner, vdd in column.CORNERS for temp in column.TEMPERATURES]
     run_name = f"python3 benches/rwl_driver_study.py {' '.join(argv)} at {column.commit()}"

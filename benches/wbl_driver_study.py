@@ -2,7 +2,6 @@
 #  wbl_driver_study.py   write bit-line driver column over ten points
 # ==============================================================================
 
-import argparse
 import json
 import math
 import re
@@ -531,20 +530,11 @@ def summary(rows):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="wbl_driver_study")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--out", default=str(ROOT / "build" / "study" / "wbl_driver"))
-    parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"))
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--point", action="append", metavar="CORNER:TEMP[:VDD]")
+    parser = column.cell_parser("wbl_driver_study", ROOT / "build" / "study" / "wbl_driver", "row")
     parser.add_argument("--stored", type=int, choices=(0, 1), default=0, help="bit written into every cell first")
     parser.add_argument("--hand", metavar="CORNER:TEMP", help="hand RC estimate of the four edges at one point")
     parser.add_argument("--rest", metavar="CORNER:TEMP[:VDD]", action="append",
                         help="retention with WBL opposite the data, at VDD and at ground, at one point")
-    source = parser.add_mutually_exclusive_group()
-    source.add_argument("--extracted", action="store_true",
-                        help="the extracted row of the last signoff run, not the built netlist")
-    source.add_argument("--schematic", action="store_true", help="the row written from the sizing table")
     args = parser.parse_args(argv)
 
     try:
@@ -552,7 +542,7 @@ def main(argv):
     except ValueError as error:
         print(f"wbl_driver_study: {error}", file=sys.stderr)
         return 1
-    source_name = "extracted" if args.extracted else "schematic" if args.schematic else "built"
+    source_name = column.source_name(args)
     out = Path(args.out) / kit.NAME / source_name / f"cells_{args.stored}"
     points = [(corner, vdd, temp) for corner, vdd in column.CORNERS for temp in column.TEMPERATURES]
     run_name = f"python3 benches/wbl_driver_study.py {' '.join(argv)} at {column.commit()}"

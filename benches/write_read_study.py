@@ -222,6 +222,25 @@ def drawn_netlist(kit_name, name, signoff=ROOT / "build" / "signoff", path=None)
     return path.read_text()
 
 
+def cell_parser(prog, out, what):
+    """Options shared by the studies of one drawn periphery cell; `what` names the cell in the help."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out", default=str(out))
+    parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--point", action="append", metavar="CORNER:TEMP[:VDD]")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--extracted", action="store_true",
+                        help=f"the extracted {what} of the last signoff run, not the built netlist")
+    source.add_argument("--schematic", action="store_true", help=f"the {what} written from the sizing table")
+    return parser
+
+
+def source_name(args):
+    return "extracted" if args.extracted else "schematic" if args.schematic else "built"
+
+
 def source_netlist(kit, signoff, source, name, schematic, root=ROOT):
     """A periphery cell's netlist: 'schematic' from its sizing, 'built' by make, 'extracted' by signoff."""
     if source == "schematic":
