@@ -2,7 +2,6 @@
 #  column_mux2_study.py   column mux and read latch row over ten points
 # ==============================================================================
 
-import json
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -763,10 +762,7 @@ def main(argv):
         print(f"column_mux2_study: {error}", file=sys.stderr)
         return 1
 
-    rows = [{"corner": corner, "vdd": vdd, "temp": temp, **figures}
-            for (corner, vdd, temp), figures in zip(points, found)]
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "figures.json").write_text(json.dumps({"run": run_name, "rows": rows}, indent=1))
+    rows = column.saved_rows(out, run_name, points, found)
     print(f"run: {run_name}")
     for row in rows:
         print(report(row))

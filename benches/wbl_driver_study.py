@@ -580,10 +580,7 @@ def main(argv):
         print(f"wbl_driver_study: {error}", file=sys.stderr)
         return 1
 
-    rows = [{"corner": corner, "vdd": vdd, "temp": temp, **figures}
-            for (corner, vdd, temp), figures in zip(points, found)]
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "figures.json").write_text(json.dumps({"run": run_name, "rows": rows}, indent=1))
+    rows = column.saved_rows(out, run_name, points, found)
     print(f"run: {run_name}")
     for row in rows:
         print(point_lines(row))

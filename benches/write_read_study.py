@@ -241,6 +241,16 @@ def source_name(args):
     return "extracted" if args.extracted else "schematic" if args.schematic else "built"
 
 
+def saved_rows(out, run_name, points, found):
+    """One row per point with its figures, written to figures.json under `out` with the run's name."""
+    rows = [{"corner": corner, "vdd": vdd, "temp": temp, **figures}
+            for (corner, vdd, temp), figures in zip(points, found)]
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "figures.json").write_text(json.dumps({"run": run_name, "rows": rows}, indent=1))
+    return rows
+
+
 def source_netlist(kit, signoff, source, name, schematic, root=ROOT):
     """A periphery cell's netlist: 'schematic' from its sizing, 'built' by make, 'extracted' by signoff."""
     if source == "schematic":
