@@ -5,7 +5,7 @@
 from types import SimpleNamespace
 
 from rhomemtile.cells.column_slice import (bands, bit_line_tracks, column_row, first_row, gate_pad, geometry, jog,
-                                           ring_cap, stack_reach, strip, track, via1)
+                                           contact_rows, ring_cap, stack_reach, strip, track, via1)
 from rhomemtile.cells.wbl_driver import _plan as wbl_plan
 from rhomemtile.description import Cell, DescriptionError, snap, snap_up
 from rhomemtile.floorplan import pitches, slice_pitch
@@ -67,30 +67,6 @@ def _piece(kit, kind, piece):
 # ------------------------------------------------------------------------------
 #  Contact rows
 # ------------------------------------------------------------------------------
-
-def _rows(g, gate_pitch, start, rows, direction):
-    """y of each contact row, moving away from the strip from `start` in `direction` (+1 or -1).
-
-    rows are (net, pad x list); rows whose pads face each other across less
-    than the poly space keep the poly pads apart.
-    """
-    rule = g.rule
-    found = []
-    y = start
-    for index, (_, pads) in enumerate(rows):
-        if index:
-            pitch = g.jog_pitch
-            before = rows[index - 1][1]
-            close = any(abs(a - b) < 2 * g.pad_x + rule["poly.space"] - 1e-9 for a in pads for b in before)
-            if close:
-                pitch = max(pitch, 2 * g.pad_y + rule["poly.space"])
-            near = any(abs(a - b) < 2 * g.li_x + rule["li.space"] - 1e-9 for a in pads for b in before)
-            if near:
-                pitch = max(pitch, 2 * g.li_y + rule["li.space"])
-            y = snap(y + direction * snap_up(pitch, g.grid), g.grid)
-        found.append(y)
-    return found
-
 
 # ------------------------------------------------------------------------------
 #  Plan of the slice
@@ -193,20 +169,20 @@ def _plan(kit):
     y = {}
     y["p_low"] = g.edge
     y["NB"] = snap_up(y["p_low"] + tap + g.to_ptap, grid)
-    rows_nb = _rows(g, pitch, snap(y["NB"] + wn + offset("nmos", True), grid),
+    rows_nb = contact_rows(g, snap(y["NB"] + wn + offset("nmos", True), grid),
                     plan.rows["NB"], +1)
     y["n_low"] = snap_up(max(y["NB"] + wn + rule["nwell.space.ndiff"] + rule["nwell.enclose.ntap"],
                              rows_nb[-1] + clear), grid)
-    rows_pb_from_strip = _rows(g, pitch, 0.0, plan.rows["PB"], -1)
+    rows_pb_from_strip = contact_rows(g, 0.0, plan.rows["PB"], -1)
     lowest = y["n_low"] + tap + clear
     y["PB"] = snap_up(lowest - rows_pb_from_strip[-1] + offset("pmos", False), grid)
     rows_pb = [snap(y["PB"] - offset("pmos", False) + r, grid) for r in rows_pb_from_strip]
     y["n_mid"] = snap_up(y["PB"] + wp + g.to_ntap, grid)
     y["PA"] = snap_up(y["n_mid"] + tap + g.to_ntap, grid)
-    rows_pa = _rows(g, pitch, snap(y["PA"] + wp + offset("pmos", True), grid),
+    rows_pa = contact_rows(g, snap(y["PA"] + wp + offset("pmos", True), grid),
                     plan.rows["PA"], +1)
     y["n_high"] = snap_up(rows_pa[-1] + clear, grid)
-    rows_na_from_strip = _rows(g, pitch, 0.0, plan.rows["NA"], -1)
+    rows_na_from_strip = contact_rows(g, 0.0, plan.rows["NA"], -1)
     lowest = y["n_high"] + tap + clear
     y["NA"] = snap_up(max(lowest - rows_na_from_strip[-1] + offset("nmos", False),
                           y["n_high"] + tap + rule["nwell.enclose.ntap"] + rule["nwell.space.ndiff"]), grid)

@@ -84,15 +84,28 @@ def stack_reach(kit, width):
     return reach["li"], reach["met1"]
 
 
-def row_pitch(g, gate_pitch, neighbours):
-    """Pitch of two contact rows, whose pads face each other across one gate pitch if `neighbours`."""
+def contact_rows(g, start, rows, direction):
+    """y of each contact row, moving away from the strip from `start` in `direction` (+1 or -1).
+
+    rows are (net, pad x list); rows whose pads face each other across less
+    than the poly space keep the poly pads apart.
+    """
     rule = g.rule
-    pitch = max(g.jog_pitch, 2 * g.li_y + rule["li.space"])
-    if neighbours and gate_pitch - 2 * g.pad_x < rule["poly.space"] - 1e-9:
-        pitch = max(pitch, 2 * g.pad_y + rule["poly.space"])
-    if neighbours and gate_pitch - 2 * g.li_x < rule["li.space"] - 1e-9:
-        pitch = max(pitch, 2 * g.li_y + rule["li.space"])
-    return snap_up(pitch, g.grid)
+    found = []
+    y = start
+    for index, (_, pads) in enumerate(rows):
+        if index:
+            pitch = g.jog_pitch
+            before = rows[index - 1][1]
+            close = any(abs(a - b) < 2 * g.pad_x + rule["poly.space"] - 1e-9 for a in pads for b in before)
+            if close:
+                pitch = max(pitch, 2 * g.pad_y + rule["poly.space"])
+            near = any(abs(a - b) < 2 * g.li_x + rule["li.space"] - 1e-9 for a in pads for b in before)
+            if near:
+                pitch = max(pitch, 2 * g.li_y + rule["li.space"])
+            y = snap(y + direction * snap_up(pitch, g.grid), g.grid)
+        found.append(y)
+    return found
 
 
 def gate_pad(cell, g, x, y, net):

@@ -5,7 +5,7 @@
 from types import SimpleNamespace
 
 from rhomemtile.cells.column_slice import (bands, bit_line_tracks, check_fit, column_row, first_row, gate_pad,
-                                           geometry, jog, ring_cap, row_pitch, strip, track, via1)
+                                           contact_rows, geometry, jog, ring_cap, strip, track, via1)
 from rhomemtile.description import Cell, DescriptionError, snap, snap_up
 from rhomemtile.floorplan import slice_pitch
 from rhomemtile.primitives.mos import mos_stack
@@ -88,10 +88,9 @@ def _plan(kit):
     plan.p_low = g.edge
     plan.n_y = snap_up(plan.p_low + tap + g.to_ptap, grid)
     reach = max(nmos.anchors[f"li{index}_top"][1] for index in range(len(GATES) + 1)) - wn
-    far = row_pitch(g, pitch, neighbours=True)
-    plan.row_wblb = snap(plan.n_y + wn + first_row(g, "nmos", reach), grid)
-    plan.row_d = snap(plan.row_wblb + far, grid)
-    plan.row_we = snap(plan.row_d + far, grid)
+    plan.row_wblb, plan.row_d, plan.row_we = contact_rows(
+        g, snap(plan.n_y + wn + first_row(g, "nmos", reach), grid),
+        [(net, [x]) for net, x in zip(GATES, plan.gate_x)], +1)
 
     # lower n tap of the PMOS ring, over which WE crosses on metal 1
     strip_li_low = tap / 2 - g.strip_li
@@ -108,9 +107,9 @@ def _plan(kit):
     # PMOS contact rows below its strip: WE, D, wblb
     wp = pmos.anchors["end"][1]
     below = -min(pmos.anchors[f"li{index}_bottom"][1] for index in range(len(GATES) + 1))
-    plan.prow_we = snap_up(plan.n_low + tap + clear, grid)
-    plan.prow_d = snap(plan.prow_we + far, grid)
-    plan.prow_wblb = snap(plan.prow_d + far, grid)
+    plan.prow_we, plan.prow_d, plan.prow_wblb = contact_rows(
+        g, snap_up(plan.n_low + tap + clear, grid),
+        [(net, [x]) for net, x in reversed(list(zip(GATES, plan.gate_x)))], +1)
     plan.p_y = snap_up(plan.prow_wblb + first_row(g, "pmos", below), grid)
 
     # upper n tap, n-well, upper p tap
