@@ -4,8 +4,8 @@
 
 from types import SimpleNamespace
 
-from rhomemtile.cells.column_slice import (bands, bit_line_tracks, column_row, first_row, gate_pad, geometry, jog,
-                                           contact_rows, ring_cap, stack_reach, strip, track, via1)
+from rhomemtile.cells.column_slice import (bands, bit_line_tracks, column_row, contact_rows, first_row, gate_pad,
+                                           geometry, jog, ring_cap, stack_reach, strip, strip_clearance, track, via1)
 from rhomemtile.cells.wbl_driver import _plan as wbl_plan
 from rhomemtile.description import Cell, DescriptionError, snap, snap_up
 from rhomemtile.floorplan import pitches, slice_pitch
@@ -161,11 +161,7 @@ def _plan(kit):
         stack_li, stack_met1 = stack_reach(kit, w)
         return first_row(g, kind, max(li, stack_li), stack_met1)
 
-    strip_li_low = tap / 2 - g.strip_li
-    licon_low = tap / 2 - g.licon / 2
-    clear = snap_up(max(rule["poly.space.tap"] + g.pad_y, rule["polylicon.space.diff"] + g.licon / 2,
-                        g.li_y + rule["li.space"] - strip_li_low, g.licon / 2 + rule["licon.space"] - licon_low),
-                    grid)
+    clear = strip_clearance(g)
     y = {}
     y["p_low"] = g.edge
     y["NB"] = snap_up(y["p_low"] + tap + g.to_ptap, grid)

@@ -108,6 +108,16 @@ def contact_rows(g, start, rows, direction):
     return found
 
 
+def strip_clearance(g):
+    """Least distance from a gate contact row to the edge of a tap strip that runs beside it."""
+    rule = g.rule
+    strip_li_low = g.tap / 2 - g.strip_li
+    licon_low = g.tap / 2 - g.licon / 2
+    return snap_up(max(rule["poly.space.tap"] + g.pad_y, rule["polylicon.space.diff"] + g.licon / 2,
+                       g.li_y + rule["li.space"] - strip_li_low, g.licon / 2 + rule["licon.space"] - licon_low),
+                   g.grid)
+
+
 def gate_pad(cell, g, x, y, net):
     """Poly pad, contact, interconnect and mcon of one gate at (x, y)."""
     half = g.licon / 2

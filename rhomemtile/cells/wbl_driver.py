@@ -4,8 +4,8 @@
 
 from types import SimpleNamespace
 
-from rhomemtile.cells.column_slice import (bands, bit_line_tracks, check_fit, column_row, first_row, gate_pad,
-                                           contact_rows, geometry, jog, ring_cap, strip, track, via1)
+from rhomemtile.cells.column_slice import (bands, bit_line_tracks, check_fit, column_row, contact_rows, first_row,
+                                           gate_pad, geometry, jog, ring_cap, strip, strip_clearance, track, via1)
 from rhomemtile.description import Cell, DescriptionError, snap, snap_up
 from rhomemtile.floorplan import slice_pitch
 from rhomemtile.primitives.mos import mos_stack
@@ -93,16 +93,9 @@ def _plan(kit):
         [(net, [x]) for net, x in zip(GATES, plan.gate_x)], +1)
 
     # lower n tap of the PMOS ring, over which WE crosses on metal 1
-    strip_li_low = tap / 2 - g.strip_li
-    licon_low = tap / 2 - g.licon / 2
+    clear = strip_clearance(g)
     plan.n_low = snap_up(max(plan.n_y + wn + rule["nwell.space.ndiff"] + rule["nwell.enclose.ntap"],
-                             plan.row_we + g.pad_y + rule["poly.space.tap"],
-                             plan.row_we + g.licon / 2 + rule["polylicon.space.diff"],
-                             plan.row_we + g.li_y + rule["li.space"] - strip_li_low,
-                             plan.row_we + g.licon / 2 + rule["licon.space"] - licon_low), grid)
-    clear = max(rule["poly.space.tap"] + g.pad_y, rule["polylicon.space.diff"] + g.licon / 2,
-                g.li_y + rule["li.space"] - strip_li_low,
-                g.licon / 2 + rule["licon.space"] - licon_low)
+                             plan.row_we + clear), grid)
 
     # PMOS contact rows below its strip: WE, D, wblb
     wp = pmos.anchors["end"][1]
