@@ -67,7 +67,7 @@ On SG13G2 every metal is one level higher, as for the bitcell ("Floorplan and Pi
 | column_mux2 | Q0 to Q3 | met2 | bottom edge of each pair |
 | column_mux2 | CS, RE, VDD, GND | met1 | lines from edge to edge |
 
-drc, lvs and pex pass on both signed-off cells on both kits, and the tap-ring check passes with 8 device regions in `wbl_driver` and 32 in `column_mux2` (signoff run of `.ci/run` on a clean clone, Section 5). `tests/test_column_slices.py` holds the pitches, the devices against the sizing tables, the drawn gates against the netlists, the spacing of shapes of different nets in the rows and across the seam of two driver slices on one mux slice, the tracks against the bitcell's and the tap rings with and without the caps. The seam of the driver with the sense_trim above it is not checked, because the sense_trim is not drawn.
+drc, lvs and pex pass on both signed-off cells on both kits, and the tap-ring check passes with 8 device regions in `wbl_driver` and 32 in `column_mux2` (`.ci/run` on a clean clone with an empty HOME at f21bf49). `tests/test_column_slices.py` holds the pitches, the devices against the sizing tables, the drawn gates against the netlists, the spacing of shapes of different nets in the rows and across the seam of two driver slices on one mux slice, the tracks against the bitcell's and the tap rings with and without the caps. The seam of the driver with the sense_trim above it is not checked, because the sense_trim is not drawn.
 
 ## 4 Characterisation
 
