@@ -149,10 +149,7 @@ def driver_wiring():
     for slot in range(SLICES):
         nets[f"SO{slot}"] = "0"
     ports = [port if port != "GND" else "VSSD" for port in row_ports(SLICES)]
-    unknown = [port for port in ports if port not in nets]
-    if unknown:
-        raise column.StudyError(f"{DRIVER}: no bench net for port {', '.join(unknown)}")
-    return {port: nets[port] for port in ports}
+    return column.port_nets(DRIVER, nets, ports)
 
 
 def predischarge_wiring():

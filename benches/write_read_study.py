@@ -297,9 +297,14 @@ def driver_nets():
         nets.update({f"SEL{row}": f"sel{row}", f"RWL{row}": "rwl" if row == 0 else f"rwl{row}",
                      f"WWLE{row}": "wwl_cell" if row == 0 else "wwl_rest", f"WWLO{row}": "vdd"})
     ports = rwl_driver.column_ports(DRIVER_ROWS)
+    return port_nets(DRIVER, nets, ports)
+
+
+def port_nets(name, nets, ports):
+    """`nets` in the order of `ports`, failing on a port that has no bench net."""
     unknown = [port for port in ports if port not in nets]
     if unknown:
-        raise StudyError(f"{DRIVER}: no bench net for port {', '.join(unknown)}")
+        raise StudyError(f"{name}: no bench net for port {', '.join(unknown)}")
     return {port: nets[port] for port in ports}
 
 
@@ -332,10 +337,7 @@ def wbl_driver_nets():
     for slot in range(1, SLICE_COLUMNS):
         nets.update({f"D{slot}": "0", f"WBL{slot}": f"wbl_open{slot}", f"SO{slot}": "0"})
     ports = wbl_driver.row_ports(SLICE_COLUMNS)
-    unknown = [port for port in ports if port not in nets]
-    if unknown:
-        raise StudyError(f"{WBL_DRIVER}: no bench net for port {', '.join(unknown)}")
-    return {port: nets[port] for port in ports}
+    return port_nets(WBL_DRIVER, nets, ports)
 
 
 def column_predischarge_nets():
