@@ -2,7 +2,7 @@
 
 ## 1 Operating conditions
 
-Every bench is an ngspice deck with a title line, rendered per kit and run on the extracted cells, which prints its figures as `name = value`. Each run uses one thread and a fixed seed. Every limit inside a bench is a count of steps or iterations, and TSTEP and TMAX are set explicitly. Only the measured nodes are saved.
+Every bench is an ngspice deck with a title line, rendered per kit and run on the extracted cells, which prints its figures as `name = value`. Each run uses one thread and a fixed seed. Every limit inside a bench is a count of steps or iterations, and TSTEP and TMAX are set explicitly. Only the measured nodes are saved. Every deck that measures a level held on a storage node sets gmin to 1e-15 S, because ngspice places gmin across every junction diode of the SKY130 models and its 1 pS default leaks more into the node than the real junctions do ("Gain-Cell Sizing on SKY130", Section 3).
 
 The corners are listed in the table below.
 

@@ -4,7 +4,7 @@ The read word-line driver takes a select from the row decoder in the VDD domain 
 
 ## 1 Circuit
 
-Two inverters in the VDD domain make selb and the delayed select seld from the select. A cross-coupled level shifter on VRWL (p1, p2) turns the select into the complementary nodes a and b. Its pull-downs reach a and b through NMOS cascodes with their gates on VDD. a is pulled down by n1 on the select and by n1b on seld, and b by n2 on selb. A taper of two inverters on VRWL (p3 and n3, then p4 and n4) follows a, and the output inverter (pout, nout) drives RWL. In hold the select is low, a is at VRWL, d is at VRWL and nout holds RWL at ground.
+Two inverters in the VDD domain make selb and the delayed select seld from the select. A cross-coupled level shifter on VRWL (p1, p2) turns the select into the complementary nodes a and b. Its pull-downs reach a and b through NMOS cascodes with their gates on VDD. a is pulled down by n1 on the select and by n1b on seld, and b by n2 on selb. A taper of two inverters on VRWL (p3 and n3, then p4 and n4) follows a, and the output inverter (pout, nout) drives RWL. In hold the select is low, a is at VRWL, d is at VRWL and nout holds RWL at ground. VDD must be up before VRWL rises, because with VRWL up and VDD at ground the read word lines follow VRWL and forward-bias the source junction of every PR on them.
 
 The devices are given in the table below. Every PMOS but those of the two input inverters sits in the one n-well on VRWL, and every NMOS sits in the substrate at ground. W is the total over the drawn fingers.
 
@@ -100,7 +100,7 @@ The figures are defined in the table below. Delays are taken from the select cro
 
 ### 3.2 Figures
 
-The figures of the extracted column at the ten points are given in the tables below, from the runs `python3 benches/rwl_driver_study.py --kit <kit> --extracted --jobs 2 at 51ebbb2`. The oxide_v of the bench is 1.700 V on SKY130 and 1.550 V on SG13G2 wherever the driver stays lower, which is VDD - VNEG across the write devices of the cells during the write.
+The figures of the extracted column at the ten points are given in the tables below, from the runs `python3 benches/rwl_driver_study.py --kit <kit> --extracted --jobs 2 at 51ebbb2`. The oxide_v of the bench is 1.700 V on SKY130 and 1.550 V on SG13G2 wherever the driver stays lower, which is VDD - VNEG across the write devices of the cells during the write. On SKY130 the study runs ngspice in its default mode, not in the kit's mode (`ngbehavior=hsa`), which sign-off uses. pout is drawn at L = 0.18 um, a bin edge of the pfet_01v8 model, and leaks more in the kit's mode, so the SKY130 hold VRWL figures here and at the crossings are not bounds.
 
 | kit | corner | temp (°C) | VRWL (V) | delay VDD/2 (ps) | delay 90% (ps) | drop (mV) | RBL at VDD/2 (ns) | overshoot (mV) | driver oxide_v (V) | hold VRWL (nA) | V(RWL) - VDD (V) | junction, row (nA) |
 |--------|----|-----|-------|-------|-------|-------|------|------|-------|----------|--------|------------|

@@ -76,6 +76,8 @@ On SG13G2 the DRC deck adds nBuLay under every n-well wider than about 3 um, 1.0
 
 Two drivers are pulsed in turn, WWLE1 in a mirrored slice and WWLO2 in a plain one, while the other six hold. Each select rises with a 100 ps edge, which stands for a decoder gate, and falls 2 ns later. VNEG is VDD - (oxide limit - 0.1 V). The transient runs to 11 ns with a 1 ps step. Delays run from the select at VDD/2 to WWL at VDD/2 and at 90% of its swing. The undershoot is the largest excursion of the pulsed WWL below VNEG and the overshoot the largest above VDD. The held lines figure is the largest excursion of the six held WWLs from VDD. oxide_v is the largest gate-to-terminal voltage of any device in the column and the cells. The hold current is an operating point with every select at ground, per driver (the column's rail current over eight). A shunt of 1e14 ohm at every node is needed for that operating point to converge at ss and -40 °C on SG13G2, and it adds under 1 pA per driver.
 
+On SKY130 the study runs ngspice in its default mode, not in the kit's mode (`ngbehavior=hsa`), which sign-off uses. pshift is drawn at L = 0.18 um, a bin edge of the pfet_01v8 model, where the two modes give the device different currents, and in the kit's mode it leaks more.
+
 The figures of SKY130 are given in the table below, from the run `python3 benches/wwl_driver_study.py --kit sky130 --extracted --jobs 4 at fad2ec6`.
 
 | corner | temp (°C) | VDD (V) | line | fall VDD/2 (ps) | fall 90% (ps) | rise VDD/2 (ps) | rise 90% (ps) | undershoot (mV) | overshoot (mV) | held lines (mV) | oxide_v (V) |
@@ -101,7 +103,7 @@ The figures of SKY130 are given in the table below, from the run `python3 benche
 | fs | 85 | 1.20 | WWLE1 | 601.8 | 683.9 | 554.4 | 596.4 | 5.7 | 33.0 | 51.3 | 1.766 |
 | fs | 85 | 1.20 | WWLO2 | 643.3 | 719.3 | 567.5 | 607.5 | 5.2 | 33.4 | 51.3 | 1.766 |
 
-The currents of the same SKY130 run are given in the table below. The write current is the VNEG current averaged over the last 0.5 ns of the WWLE1 write. At ss and -40 °C the fall of WWLE1 is not complete within the 2 ns select, so that average still holds part of the edge.
+The currents of the same SKY130 run are given in the table below. Its hold columns were taken without the kit's ngspice mode, so they are not bounds. The write current is the VNEG current averaged over the last 0.5 ns of the WWLE1 write. At ss and -40 °C the fall of WWLE1 is not complete within the 2 ns select, so that average still holds part of the edge.
 
 | corner | temp (°C) | VDD (V) | I(VNEG) write (nA) | hold VDD (nA) | hold VNEG (nA) | hold GND (nA) |
 |---|---|---|---|---|---|---|
@@ -158,7 +160,7 @@ The currents of the same SG13G2 run are given in the table below.
 
 ## 4 Crossings
 
-The extracted column was run once at ss and -40 °C with 1.32 V and at ff and 85 °C with 1.08 V. The bench holds no lumped passive, and the extracted wiring has no corner of its own, so the passives were not moved. The figures are given in the table below, from the runs `python3 benches/wwl_driver_study.py --kit KIT --extracted --jobs 2 --out build/study/wwl_driver_crossings --point ss:-40:1.32 --point ff:85:1.08 at fad2ec6`.
+The extracted column was run once at ss and -40 °C with 1.32 V and at ff and 85 °C with 1.08 V. The bench holds no lumped passive, and the extracted wiring has no corner of its own, so the passives were not moved. The figures are given in the table below, from the runs `python3 benches/wwl_driver_study.py --kit KIT --extracted --jobs 2 --out build/study/wwl_driver_crossings --point ss:-40:1.32 --point ff:85:1.08 at fad2ec6`. The SKY130 hold VNEG figures are not bounds, as in Section 3.
 
 | kit    | corner | temp (°C) | VDD (V) | line  | fall 90% (ps) | rise 90% (ps) | undershoot (mV) | overshoot (mV) | held lines (mV) | oxide_v (V) | hold VNEG (nA) |
 |--------|--------|-----------|---------|-------|---------------|---------------|-----------------|----------------|-----------------|-------------|----------------|
@@ -203,6 +205,6 @@ The tests of the scan (`tests/test_wwl_driver.py`) hold a case in `tests/cases/o
 
 The gate oxide is within its limit at every point and crossing on both kits. Extracted, oxide_v is at most 1.781 V on SKY130 (ss at -40 °C with 1.32 V, against 1.8 V) and 1.630 V on SG13G2 (fs at -40 °C, against 1.65 V), about 20 mV under the limit. The VNEG margin stays at 0.1 V, so the write and read path study keeps its chosen path and was not run again. The largest excursions are now the held line of the same row (up to 66 mV on SKY130 and 105 mV above or below VDD on SG13G2), the selb of the pulsed driver lifted past VDD by the select edge, and the overshoot of the pulsed WWL (up to 56 mV on SKY130).
 
-The hold current from VNEG is at most 2.59 nA per driver on SKY130 (ff and 85 °C), within the aim of 5 nA, against 55 nA for the first drawn driver. On SG13G2 it is at most 9.32 nA, which is the leakage of the wide nout. 32 drivers of a 16x16 array, each with 1.7 V across its off devices, would draw about 0.55 nW per bit on SKY130 at ff and 85 °C. That is 20 times less than the first drawn driver and still about 10 times the 53.78 pW per bit of the reference paper's cell.
+The hold current from VNEG is at most 2.59 nA per driver on SKY130 (ff and 85 °C), within the aim of 5 nA, against 55 nA for the first drawn driver. On SG13G2 it is at most 9.32 nA, which is the leakage of the wide nout. 32 drivers of a 16x16 array, each with 1.7 V across its off devices, would draw about 0.55 nW per bit on SKY130 at ff and 85 °C. That is 20 times less than the first drawn driver and still about 10 times the 53.78 pW per bit of the reference paper's cell. Both SKY130 figures were taken without the kit's ngspice mode, and pshift, at L = 0.18 um on a model bin edge, leaks more in the kit's mode, which sign-off uses. They are therefore not bounds (Section 3).
 
 The driver is slow at the slow corners. On SKY130 at ss and -40 °C WWL reaches 90% of its fall 2.11 ns after the select, later than the 2 ns select itself, and it releases within 1.31 ns. The write then still holds WWL below 90% of its swing for about 1.2 ns, against a t_write_ns of 0.35 ns at that point in the write and read path study. The WE pulse of the block must be stated with this delay. In a run outside the repository with the sizes of fad2ec6 but nin at 1.00 um, the fall at ss and -40 °C took 1.51 ns, but gn went under VNEG at ff and -40 °C far enough for oxide_v to reach 1.804 V, so speed and oxide are traded here. SG13G2 falls within 0.42 ns and releases within 0.51 ns at every point.
