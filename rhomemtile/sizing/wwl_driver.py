@@ -21,10 +21,9 @@ from rhomemtile.kits import KITS
 # so that its channel charge, dumped into gn as selb falls, stays small. A
 # long ratioed NMOS in its place took gn 140 mV under VNEG at sf and -40 C on
 # SKY130, past the oxide margin. pshift is long because in hold it carries
-# VDD - VNEG, and a pfet_01v8 there leaks about 30 nA per um at L = 0.15 um
-# at ff and 85 C, against under 2 nA per um at L = 0.18 um. L = 0.18 um is a
-# bin edge of the model, where the kit's ngspice mode gives more leakage than
-# the default mode.
+# VDD - VNEG, where a pfet_01v8 at L = 0.15 um leaks tens of nA per um at ff
+# and 85 C. L = 0.18 um is a bin edge of the model, and the kit's ngspice mode
+# gives it more leakage than the default mode.
 #
 #   name     kind    drain   gate    source  body
 DEVICES = (

@@ -205,6 +205,6 @@ The tests of the scan (`tests/test_wwl_driver.py`) hold a case in `tests/cases/o
 
 The gate oxide is within its limit at every point and crossing on both kits. Extracted, oxide_v is at most 1.781 V on SKY130 (ss at -40 °C with 1.32 V, against 1.8 V) and 1.630 V on SG13G2 (fs at -40 °C, against 1.65 V), about 20 mV under the limit. The VNEG margin stays at 0.1 V, so the write and read path study keeps its chosen path and was not run again. The largest excursions are now the held line of the same row (up to 66 mV on SKY130 and 105 mV above or below VDD on SG13G2), the selb of the pulsed driver lifted past VDD by the select edge, and the overshoot of the pulsed WWL (up to 56 mV on SKY130).
 
-The hold current from VNEG is at most 2.59 nA per driver on SKY130 (ff and 85 °C), within the aim of 5 nA, against 55 nA for the first drawn driver. On SG13G2 it is at most 9.32 nA, which is the leakage of the wide nout. 32 drivers of a 16x16 array, each with 1.7 V across its off devices, would draw about 0.55 nW per bit on SKY130 at ff and 85 °C. That is 20 times less than the first drawn driver and still about 10 times the 53.78 pW per bit of the reference paper's cell. Both SKY130 figures were taken without the kit's ngspice mode, and pshift, at L = 0.18 um on a model bin edge, leaks more in the kit's mode, which sign-off uses. They are therefore not bounds (Section 3).
+The hold current from VNEG is at most 2.59 nA per driver on SKY130 (ff and 85 °C), within the aim of 5 nA, against 55 nA for the first drawn driver. On SG13G2 it is at most 9.32 nA, which is the leakage of the wide nout. 32 drivers of a 16x16 array, each with 1.7 V across its off devices, would draw about 0.55 nW per bit on SKY130 at ff and 85 °C. That is 20 times less than the first drawn driver and still about 10 times the 53.78 pW per bit of the reference paper's cell. Both SKY130 figures were taken without the kit's ngspice mode, which sign-off uses, so they are not bounds (Section 3).
 
 The driver is slow at the slow corners. On SKY130 at ss and -40 °C WWL reaches 90% of its fall 2.11 ns after the select, later than the 2 ns select itself, and it releases within 1.31 ns. The write then still holds WWL below 90% of its swing for about 1.2 ns, against a t_write_ns of 0.35 ns at that point in the write and read path study. The WE pulse of the block must be stated with this delay. In a run outside the repository with the sizes of fad2ec6 but nin at 1.00 um, the fall at ss and -40 °C took 1.51 ns, but gn went under VNEG at ff and -40 °C far enough for oxide_v to reach 1.804 V, so speed and oxide are traded here. SG13G2 falls within 0.42 ns and releases within 0.51 ns at every point.
